@@ -1,0 +1,27 @@
+"""Pictures of the pair cells for the layout notes, drawn with `klayout -zz -r doc/pictures.py`.
+
+Reads build/gds/{cell}.gds and writes doc/img/{cell}.png, coloured with the kit's layer properties.
+"""
+
+import os
+
+import klayout.db as db
+import klayout.lay as lay
+
+CELLS = ["input_pair", "cross_pair"]
+LAYERS = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
+
+def render(name):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(f"build/gds/{name}.gds")
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], LAYERS))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(f"doc/img/{name}.png", 900, 700)
+
+
+for cell in CELLS:
+    render(cell)

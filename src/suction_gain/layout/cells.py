@@ -1,0 +1,48 @@
+"""The matched pair cells and their schematics."""
+
+import json
+from pathlib import Path
+
+from .. import netlist
+from .matched import Device, PairSpec, draw_pair
+
+
+def input_pair(name, fingers, finger_width, length):
+    return PairSpec(
+        cell=name, group="M1", model="nfet_01v8",
+        fingers=fingers, finger_width=finger_width, length=length,
+        a=Device("M1a", "DA", "GA", "S"), b=Device("M1b", "DB", "GB", "S"),
+        body="VSS", ports=["DA", "DB", "GA", "GB", "S", "VSS"])
+
+
+def cross_pair(name, fingers, finger_width, length):
+    return PairSpec(
+        cell=name, group="M6", model="nfet_01v8",
+        fingers=fingers, finger_width=finger_width, length=length,
+        a=Device("M6a", "XP", "XN", "T"), b=Device("M6b", "XN", "XP", "T"),
+        body="VSS", ports=["XP", "XN", "T", "VSS"])
+
+
+# Placeholder sizes until the sizing step writes them; the variants bound the generator's range
+PAIR_CELLS = [
+    input_pair("input_pair", 8, 2500, 500),
+    cross_pair("cross_pair", 4, 1000, 2000),
+    input_pair("input_pair_min", 2, 420, 150),
+    cross_pair("cross_pair_max", 8, 5000, 4000),
+]
+
+
+def build(out="build"):
+    gds_dir = Path(out) / "gds"
+    net_dir = Path(out) / "netlist"
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    net_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for spec in PAIR_CELLS:
+        drawing, group = draw_pair(spec)
+        drawing.write(gds_dir / f"{spec.cell}.gds")
+        (gds_dir / f"{spec.cell}.groups.json").write_text(
+            json.dumps({"cell": spec.cell, "groups": [group]}, indent=2) + "\n")
+        (net_dir / f"{spec.cell}.spice").write_text(netlist.pair_subckt(spec))
+        written.append(spec.cell)
+    return written
