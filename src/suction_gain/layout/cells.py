@@ -23,12 +23,21 @@ def cross_pair(name, fingers, finger_width, length):
         body="VSS", ports=["XP", "XN", "T", "VSS"])
 
 
+def fold_pair(name, fingers, finger_width, length):
+    return PairSpec(
+        cell=name, group="M2", model="pfet_01v8",
+        fingers=fingers, finger_width=finger_width, length=length,
+        a=Device("M2a", "XP", "VBP", "VDD"), b=Device("M2b", "XN", "VBP", "VDD"),
+        body="VDD", ports=["XP", "XN", "VBP", "VDD"])
+
+
 # Placeholder sizes until the sizing step writes them; the variants bound the generator's range
 PAIR_CELLS = [
     input_pair("input_pair", 8, 2500, 500),
     cross_pair("cross_pair", 4, 1000, 2000),
     input_pair("input_pair_min", 2, 420, 150),
     cross_pair("cross_pair_max", 8, 5000, 4000),
+    fold_pair("fold_pair", 8, 2000, 500),
 ]
 
 

@@ -209,8 +209,10 @@ def draw_pair(spec):
         bottom = min(ys) - via_reach
         top = max(ys) + via_reach
         x = trunk_x[net]
-        box = drawing.rect(R.MET1, x - half_m1, bottom, x + half_m1, top)
-        drawing.label(R.MET1, net, (x - half_m1, top - R.MET1_VIA_WIDTH, x + half_m1, top))
+        reach[net] = (bottom, top)
+        drawing.rect(R.MET1, x - half_m1, bottom, x + half_m1, top)
+        if net != spec.body:
+            drawing.label(R.MET1, net, (x - half_m1, top - R.MET1_VIA_WIDTH, x + half_m1, top))
 
     # dummy gates onto the met1 of their outer strips
     pad_li = R.CONTACT // 2 + R.rule("li.5")
@@ -227,6 +229,10 @@ def draw_pair(spec):
                 inner[2] + clearance + R.RING_TAP, inner[3] + clearance + R.RING_TAP)
     ring_box = tuple(v - v % R.GRID for v in ring_box)
     P.ring(drawing, ring_box, "p" if nmos else "n")
+    # a source on the body net joins the ring through its trunk
+    if spec.body in trunk_x:
+        x = trunk_x[spec.body]
+        drawing.rect(R.MET1, x - half_m1, ring_box[1], x + half_m1, reach[spec.body][0])
     if not nmos:
         well = R.rule("difftap.10")
         drawing.rect(R.NWELL, ring_box[0] - well, ring_box[1] - well,

@@ -138,9 +138,10 @@ def ring(drawing, outer, kind, contacts=True):
         drawing.rect(R.MET1, x - m1_half, y0 + centre - m1_half, x + m1_half, y1 - centre + m1_half)
     if contacts:
         margin = R.rule("licon.7")
+        # the horizontal sides carry contacts into the corners
         for y in ys:
             cut_row(drawing, R.LICON, R.CONTACT,
-                    centred_positions(x0 + width, x1 - width, R.CONTACT, R.CONTACT_PITCH, margin), y)
+                    centred_positions(x0, x1, R.CONTACT, R.CONTACT_PITCH, margin), y)
             cut_row(drawing, R.MCON, R.rule("ct.1"),
                     centred_positions(x0 + width, x1 - width, R.rule("ct.1"), R.MCON_PITCH, R.rule("m1.5")), y)
         for x in xs:

@@ -1,0 +1,66 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from suction_gain import netlist
+from suction_gain.layout import cells, matched
+
+
+def parse_devices(text):
+    devices = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = dict(re.findall(r"(\w+)=([\d.]+)", line))
+        devices[line.split()[0]] = {k: float(v) for k, v in fields.items()}
+    return devices
+
+
+def drawn_gates(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(66, 20)))
+    diff = db.Region(top.begin_shapes_rec(layout.layer(65, 20)))
+    return [(p.bbox().width() * layout.dbu, p.bbox().height() * layout.dbu)
+            for p in (poly & diff).each()]
+
+
+@pytest.mark.parametrize("spec", cells.PAIR_CELLS, ids=lambda s: s.cell)
+def test_w_over_nf_is_drawn_finger_width(spec, tmp_path):
+    drawing, _ = matched.draw_pair(spec)
+    drawing.write(tmp_path / "cell.gds")
+    gates = drawn_gates(tmp_path / "cell.gds")
+    assert len(gates) == 2 * spec.fingers + 4          # both devices and four dummies
+    lengths = {round(g[0], 3) for g in gates}
+    widths = {round(g[1], 3) for g in gates}
+    assert lengths == {spec.length / 1000}
+    assert widths == {spec.finger_width / 1000}
+
+    finger = next(iter(widths))
+    devices = parse_devices(netlist.pair_subckt(spec))
+    assert len(devices) == 2
+    for values in devices.values():
+        assert values["nf"] == spec.fingers
+        assert values["w"] / values["nf"] == pytest.approx(finger)
+        assert values["l"] == pytest.approx(spec.length / 1000)
+
+
+def test_w_is_total_width():
+    line = netlist.mos_line("M1", "d", "g", "s", "b", "nfet_01v8", 4, 2000, 500)
+    assert "w=8 l=0.5 nf=4" in line
+    assert "sky130_fd_pr__nfet_01v8" in line
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(ValueError, match="unknown device"):
+        netlist.mos_line("M1", "d", "g", "s", "b", "nokit_nfet", 1, 1000, 150)
+
+
+def test_cross_pair_gates_are_crossed():
+    spec = next(s for s in cells.PAIR_CELLS if s.cell == "cross_pair")
+    text = netlist.pair_subckt(spec)
+    assert "XM6a XP XN T VSS" in text
+    assert "XM6b XN XP T VSS" in text
+    assert " m=" not in text
