@@ -22,6 +22,7 @@ test: layout
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check-rings
 	signoff run signoff/ota.toml
+	signoff run signoff/baseline.toml
 	$(MAKE) --no-print-directory pending
 
 pending:

@@ -1,0 +1,36 @@
+# suction-gain
+
+suction-gain sizes, draws and signs off positive-feedback gain-enhanced OTAs on the SKY130 1.8 V
+devices. The first block is `pfb_ota`, a fully differential folded cascode with a cross-coupled pair
+at the cascode nodes, CMFB and trim, and its baseline `fc_ota` without the pair. The layouts are drawn
+by our own gdstk generator; no kit cell or PCell is used.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | installs the Python package, draws every cell and writes its schematic into `build/`, and runs the guard-ring check |
+| `make test` | runs the unit tests, the guard-ring check, `signoff run` on `signoff/ota.toml` and `signoff/baseline.toml`, and prints `signoff/pending` |
+
+`.ci/run` installs what the build uses and calls `make test`.
+
+## Tools
+
+The project needs the SKY130 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice and the
+`signoff` command. `signoff run signoff/NAME.toml` judges what the build made: DRC, LVS,
+extraction, the specification rows and the planted faults. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, each row with its reason.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `src/suction_gain/layout/` | rules, primitives, common-centroid pairs and the cell list |
+| `src/suction_gain/netlist.py` | schematics written from the same parameters as the layout |
+| `src/suction_gain/checks/` | the guard-ring check |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | pytest; `tests/faults/` holds the planted-fault patches |
+| `doc/` | design notes and the design review table |
+
+The specification is `signoff/*.limits.toml`, copied from the lock and never edited here.
