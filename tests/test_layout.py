@@ -52,7 +52,7 @@ def test_finger_below_minimum_width():
 
 def test_gate_below_minimum_length():
     with pytest.raises(ValueError, match="minimum"):
-        matched.draw_pair(pair(length=rules.rule("poly.1a") - rules.GRID))
+        matched.draw_pair(pair(length=rules.rule("poly.1a") - 2 * rules.GRID))
 
 
 def test_off_grid_rectangle_is_refused():
@@ -99,3 +99,8 @@ def test_gates_and_strips_keep_contact_spacing(tmp_path):
     contacts = layer(rules.LICON) & layer(rules.DIFF)
     assert gate.separation_check(contacts, rules.rule("licon.11")).is_empty()
     assert not contacts.is_empty()
+
+
+def test_gate_length_that_puts_centres_off_grid_is_refused():
+    with pytest.raises(ValueError, match="off the"):
+        matched.draw_pair(pair(length=155))

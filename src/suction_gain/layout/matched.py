@@ -65,6 +65,8 @@ def draw_pair(spec):
         raise ValueError(f"{spec.cell}: the pair must share its source")
     if spec.fingers % 2:
         raise ValueError(f"{spec.cell}: {spec.fingers} fingers per device do not split over two rows")
+    if spec.length % (2 * R.GRID) or spec.finger_width % R.GRID:
+        raise ValueError(f"{spec.cell}: gate centres or finger edges fall off the {R.GRID} nm grid")
     nmos = spec.model.startswith("nfet")
     drawing = P.Drawing(spec.cell)
     width, length = spec.finger_width, spec.length
@@ -115,9 +117,8 @@ def draw_pair(spec):
     # upper row takes A from above and B from the middle bar; lower row B from the middle
     gates_top = gate_extents(owners_top, top_y0, top_y1, "A", upper_pad)
     gates_bottom = gate_extents(owners_bottom, bottom_y0, bottom_y1, "B", lower_pad)
-    # lower row: A goes down, B goes up; gate_extents puts the upper letter upward
     centres, m1_top, diff_top = P.mos_row(drawing, 0, top_y0, width, length, gates_top)
-    _, m1_bottom, diff_bottom = P.mos_row(drawing, 0, bottom_y0, width, length, gates_bottom)
+    _, m1_bottom, _ = P.mos_row(drawing, 0, bottom_y0, width, length, gates_bottom)
     row_x1 = diff_top[2]
     pitch = R.SD_WIDTH + length
     gate_x = [R.SD_WIDTH + i * pitch + length // 2 for i in range(len(owners_top))]
@@ -134,7 +135,6 @@ def draw_pair(spec):
         drawing.rect(R.POLY, left, y - half_bar, right, y + half_bar)
         for x in xs:
             P.poly_contact(drawing, x, y, vertical=True)
-        return max(xs)
 
     a_top = [x for x, o in zip(gate_x, owners_top) if o == "A"]
     a_bottom = [x for x, o in zip(gate_x, owners_bottom) if o == "A"]
