@@ -125,7 +125,8 @@ def contact_gap(gap):
     cleared = tops[middle:middle + 4]
     left_edge = tops[middle - 1][2]
     kept = redraw(drawing, lambda layer, box: not (layer == R.LICON and box in cleared))
-    kept.rect(R.LICON, left_edge + gap, y - 85, left_edge + gap + R.CONTACT, y + 85)
+    half = R.CONTACT // 2
+    kept.rect(R.LICON, left_edge + gap, y - half, left_edge + gap + R.CONTACT, y + half)
     return kept
 
 
