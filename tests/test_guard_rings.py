@@ -43,7 +43,8 @@ def ringed(kind="p", contacts=True):
     devices(drawing, kind=kind)
     P.ring(drawing, RING, kind, contacts=contacts)
     if kind == "n":
-        drawing.rect(R.NWELL, RING[0] - 180, RING[1] - 180, RING[2] + 180, RING[3] + 180)
+        well = R.rule("difftap.10")
+        drawing.rect(R.NWELL, RING[0] - well, RING[1] - well, RING[2] + well, RING[3] + well)
     return drawing
 
 

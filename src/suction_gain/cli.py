@@ -16,10 +16,8 @@ def main(argv=None):
         for name in cells.build(args.out):
             print(f"layout: {args.out}/gds/{name}.gds")
         return 0
-    if args.step == "check-rings":
-        from .checks import guard_rings
-        return guard_rings.main(args.gds)
-    return 2
+    from .checks import guard_rings
+    return guard_rings.main(args.gds)
 
 
 if __name__ == "__main__":

@@ -11,11 +11,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-TAP = (65, 44)
-LICON = (66, 44)
-IMPLANT = {"p": (94, 20), "n": (93, 44)}
+from ..layout.rules import CONTACT_PITCH, LICON, NSDM, PSDM, TAP
 
-ALLOWED_OPENING_NM = 340     # one licon pitch (licon.1 + licon.2)
+IMPLANT = {"p": PSDM, "n": NSDM}
+
+ALLOWED_OPENING_NM = CONTACT_PITCH
 MAX_CONTACT_GAP_NM = 1000
 SEARCH_NM = 20000            # how far from a group a ring is looked for
 
@@ -68,7 +68,6 @@ def judge(layout, top, group):
     near = db.Region(box.enlarged(search, search))
     tap = region(layout, top, TAP) & region(layout, top, IMPLANT[group["ring"]])
     tap = (tap & near).merged()
-    tap.merged_semantics = True
     if tap.is_empty():
         return "guard ring missing"
 

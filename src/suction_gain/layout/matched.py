@@ -134,7 +134,7 @@ def draw_pair(spec):
         right = max(xs) + max(length // 2, R.CONTACT // 2 + R.rule("licon.8"))
         drawing.rect(R.POLY, left, y - half_bar, right, y + half_bar)
         for x in xs:
-            P.poly_contact(drawing, x, y, vertical=True)
+            P.poly_contact(drawing, x, y)
 
     a_top = [x for x, o in zip(gate_x, owners_top) if o == "A"]
     a_bottom = [x for x, o in zip(gate_x, owners_bottom) if o == "A"]
@@ -146,8 +146,8 @@ def draw_pair(spec):
         bar_with_contacts(y, xs)
     dummies = [gate_x[0], gate_x[-1]]
     for x in dummies:
-        P.poly_contact(drawing, x, upper_pad, vertical=True)
-        P.poly_contact(drawing, x, lower_pad, vertical=True)
+        P.poly_contact(drawing, x, upper_pad)
+        P.poly_contact(drawing, x, lower_pad)
 
     # npc over every poly contact, one piece above, one in the middle, one below
     npc = R.CONTACT // 2 + R.rule("licon.15")

@@ -32,8 +32,8 @@ class Drawing:
         self.cell.add(gdstk.Label(text, ((x0 + x1) / 2000, (y0 + y1) / 2000),
                                   layer=R.LABEL[layer][0], texttype=R.LABEL[layer][1]))
 
-    def bbox(self, layers=None):
-        chosen = [b for layer, b in self.boxes if layers is None or layer in layers]
+    def bbox(self):
+        chosen = [b for _, b in self.boxes]
         if not chosen:
             return None
         return (min(b[0] for b in chosen), min(b[1] for b in chosen),
@@ -69,20 +69,16 @@ def cut_row(drawing, layer, size, x_centres, y_centre):
         drawing.rect(layer, x - half, y_centre - half, x + half, y_centre + half)
 
 
-def via1(drawing, x, y, met1_vertical=True):
-    """Via1 with met1 and met2 pads; the long side of each pad takes the one-direction enclosure."""
+def via1(drawing, x, y):
+    """Via1 with a vertical met1 pad and a horizontal met2 pad, each long along its wire."""
     half = R.rule("via.1a") // 2
     drawing.rect(R.VIA1, x - half, y - half, x + half, y + half)
     m1_across = half + R.rule("via.4a")
     m1_along = half + R.rule("via.5a")
     m2_across = half + R.rule("m2.4")
     m2_along = half + R.rule("m2.5")
-    if met1_vertical:
-        drawing.rect(R.MET1, x - m1_across, y - m1_along, x + m1_across, y + m1_along)
-        drawing.rect(R.MET2, x - m2_along, y - m2_across, x + m2_along, y + m2_across)
-    else:
-        drawing.rect(R.MET1, x - m1_along, y - m1_across, x + m1_along, y + m1_across)
-        drawing.rect(R.MET2, x - m2_across, y - m2_along, x + m2_across, y + m2_along)
+    drawing.rect(R.MET1, x - m1_across, y - m1_along, x + m1_across, y + m1_along)
+    drawing.rect(R.MET2, x - m2_along, y - m2_across, x + m2_along, y + m2_across)
 
 
 def mcon(drawing, x, y):
@@ -94,16 +90,13 @@ def mcon(drawing, x, y):
     drawing.rect(R.MET1, x - m1, y - m1_along, x + m1, y + m1_along)
 
 
-def poly_contact(drawing, x, y, vertical):
-    """Licon on poly with its pad, npc and li; `vertical` puts the one-direction enclosure along y."""
+def poly_contact(drawing, x, y):
+    """Licon on a poly pad, with the one-direction enclosure along y; npc and li are the caller's."""
     half = R.CONTACT // 2
     drawing.rect(R.LICON, x - half, y - half, x + half, y + half)
     across = half + R.rule("licon.8")
     along = half + R.rule("licon.8a")
-    if vertical:
-        drawing.rect(R.POLY, x - across, y - along, x + across, y + along)
-    else:
-        drawing.rect(R.POLY, x - along, y - across, x + along, y + across)
+    drawing.rect(R.POLY, x - across, y - along, x + across, y + along)
 
 
 def ring(drawing, outer, kind, contacts=True):
