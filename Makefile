@@ -2,12 +2,21 @@ PYTHON ?= python3
 SG = PYTHONPATH=src $(PYTHON) -m suction_gain.cli
 PAIR_CELLS = input_pair cross_pair input_pair_min cross_pair_max fold_pair
 
-.PHONY: all install layout check-rings pictures test signoff pending clean
+.PHONY: all install tables bench-tables tables-accuracy layout check-rings pictures plots test signoff pending clean
 
-all: install layout check-rings
+all: install tables layout check-rings
 
 install:
 	$(PYTHON) -m pip install -q -e '.[test]'
+
+tables:
+	$(SG) tables
+
+bench-tables:
+	$(SG) bench-tables
+
+tables-accuracy: tables
+	PYTHONPATH=src $(PYTHON) doc/tables_accuracy.py
 
 layout:
 	$(SG) layout
@@ -18,7 +27,10 @@ check-rings:
 pictures: layout
 	klayout -zz -r doc/pictures.py
 
-test: layout
+plots: tables
+	PYTHONPATH=src $(PYTHON) doc/plot_tables.py build/tables doc/img/gm_id_tt.png
+
+test: tables layout
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check-rings
 	signoff run signoff/ota.toml

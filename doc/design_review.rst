@@ -27,7 +27,7 @@ Plan review
      - A netlist that writes the finger width as ``w`` simulates a device nf times too narrow and fails LVS on size.
      - high
      - ``w`` is nf times the drawn finger width.
-     - ``tests/test_netlist.py`` holds ``w/nf`` and ``l`` to the gates measured in the drawn GDS of every pair cell, and sign-off LVS matches sizes within 1 % on the five pair cells. The operating-point check against the tables is not built yet.
+     - ``tests/test_netlist.py`` holds ``w/nf`` and ``l`` to the gates measured in the drawn GDS of every pair cell, and sign-off LVS matches sizes within 1 % on the five pair cells. ``tests/test_tables.py`` holds the tables' ID/W and gm/gds to a direct ngspice operating point of a device written as ``w=8 nf=4`` within 2 %, at one point of each table device.
    * - R3
      - The crossing placed at go1 + go2 + go6 sits 4 to 18 codes early, so ``settled_rhp`` can pass without a right-half-plane case.
      - high
@@ -52,7 +52,7 @@ Plan review
      - go2 taken at 0.6 V instead of the real 0.18 V is four to seven times too small, and the trim cannot reach the crossing.
      - high
      - Every conductance comes from the tables at the bias point of each corner.
-     - not built yet
+     - The tables hold gds from a VDS of 0.05 V at every corner, and ``tests/test_tables.py`` holds a pfet_01v8 lookup at a VSD of 0.175 V, ss, 125 C to a direct operating point. The sizing report's go2 per corner is not built yet.
    * - R8
      - The oversize fault is repaired by the DAC sizing or crashes the build, and the searches can wrap.
      - medium

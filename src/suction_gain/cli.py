@@ -2,15 +2,83 @@ import argparse
 import sys
 
 
+def tables_step(args):
+    from . import tables
+    manifest = tables.build(args.out, pdk=args.pdk, force=args.force)
+    built = len(manifest["tables"])
+    if "seconds" in manifest:
+        print(f"tables: {built} tables in {args.out} ({manifest['workers']} workers, "
+              f"{manifest['seconds']} s)")
+    return 0
+
+
+def bench_tables_step(args):
+    from . import tables
+    figures = tables.bench(args.out, pdk=args.pdk)
+    print(f"decks = {figures['decks']}")
+    print(f"points_per_deck = {figures['points_per_deck']}")
+    print(f"points = {figures['points']}")
+    print(f"workers = {figures['workers']}")
+    print(f"one_deck_s = {figures['one_deck_s']}")
+    print(f"all_decks_s = {figures['all_decks_s']}")
+    print(f"ratio_all_to_one = {figures['ratio']}")
+    print(f"speedup = {figures['speedup']}")
+    return 0
+
+
+def lookup_step(args):
+    from .lookup import Tables
+    table = Tables(args.tables, pdk=args.pdk).device(args.device, args.process, args.temp)
+    if args.gm_id is not None:
+        point = table.at_gm_id(args.gm_id, args.l, args.vds, args.vsb)
+    else:
+        point = table.at_vgs(args.vgs, args.l, args.vds, args.vsb)
+    for name, value in vars(point).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="suction-gain")
     steps = parser.add_subparsers(dest="step", required=True)
+
+    build_tables = steps.add_parser("tables", help="build the gm/ID tables with batch ngspice")
+    build_tables.add_argument("--out", default="build/tables")
+    build_tables.add_argument("--pdk", default=None, help="kit under $PDK_ROOT (default $PDK)")
+    build_tables.add_argument("--force", action="store_true", help="rebuild when up to date")
+
+    bench = steps.add_parser("bench-tables", help="time one deck and the whole table set")
+    bench.add_argument("--out", default="build/bench-tables")
+    bench.add_argument("--pdk", default=None)
+
+    query = steps.add_parser("lookup", help="one operating point from the tables")
+    query.add_argument("device")
+    query.add_argument("--process", default="tt")
+    query.add_argument("--temp", type=float, default=27)
+    query.add_argument("--l", type=float, required=True)
+    query.add_argument("--vds", type=float, required=True)
+    query.add_argument("--vsb", type=float, default=0.0)
+    bias = query.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--gm-id", type=float)
+    bias.add_argument("--vgs", type=float)
+    query.add_argument("--tables", default="build/tables")
+    query.add_argument("--pdk", default=None)
+
     layout = steps.add_parser("layout", help="draw the pair cells and write their schematics")
     layout.add_argument("--out", default="build")
     rings = steps.add_parser("check-rings", help="guard-ring check on drawn layouts")
     rings.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
 
+    if args.step in ("tables", "bench-tables", "lookup"):
+        from .tables import TableError
+        step = {"tables": tables_step, "bench-tables": bench_tables_step,
+                "lookup": lookup_step}[args.step]
+        try:
+            return step(args)
+        except TableError as error:
+            print(f"suction-gain {args.step}: {error}", file=sys.stderr)
+            return 1
     if args.step == "layout":
         from .layout import cells
         for name in cells.build(args.out):

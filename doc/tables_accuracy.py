@@ -1,0 +1,105 @@
+"""Lookup error against direct ngspice operating points at fixed-seed random biases (make tables-accuracy)."""
+
+import sys
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from suction_gain import spice, tables
+from suction_gain.lookup import Tables, corners
+from suction_gain.tables import TableError
+
+SEED = 7
+PER_RUN = 24
+FINGERS = tables.FINGERS
+
+
+def draws(device, corner_index):
+    """Half the lengths on the grid and half between, and the folding-source bias for the pfet."""
+    rng = np.random.default_rng([SEED, tables.DEVICES.index(device), corner_index])
+    points = []
+    for index in range(PER_RUN):
+        on_grid = index % 2 == 0
+        length = (float(rng.choice(tables.LENGTHS)) if on_grid
+                  else float(np.exp(rng.uniform(np.log(0.15), np.log(4.0)))))
+        if device == "pfet_01v8" and index % 3 == 0:
+            vds, gm_id = float(rng.uniform(0.15, 0.25)), float(rng.uniform(8, 14))
+        else:
+            vds, gm_id = float(rng.uniform(0.1, 1.2)), float(rng.uniform(5, 22))
+        points.append((on_grid, length, vds, float(rng.uniform(0, 0.4)), gm_id))
+    return points
+
+
+def deck(device, corner, looked_up):
+    sign = -1 if device.startswith("pfet") else 1
+    width = FINGERS * tables.FINGER_WIDTH
+    lines = [f"* lookup accuracy: {device} {corner.name}",
+             f'.lib "{spice.kit_models()}" {corner.process}', f".temp {corner.temp:g}"]
+    for index, point in enumerate(looked_up):
+        lines += [f"vg{index} g{index} 0 {sign * point.vgs}", f"vd{index} d{index} 0 {sign * point.vds}",
+                  f"vb{index} b{index} 0 {-sign * point.vsb}",
+                  f"x{index} d{index} g{index} 0 b{index} sky130_fd_pr__{device} "
+                  f"w={width} l={point.l:.4f} nf={FINGERS}"]
+    lines += [".control", "op"]
+    for index in range(len(looked_up)):
+        node = f"@m.x{index}.msky130_fd_pr__{device}"
+        lines.append(f"print {node}[id] {node}[gm] {node}[gds]")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(job):
+    device, corner_index, folder = job
+    corner = corners()[corner_index]
+    table = Tables().device(device, corner.process, corner.temp)
+    looked_up, kept, refused = [], [], 0
+    for on_grid, length, vds, vsb, gm_id in draws(device, corner_index):
+        try:
+            looked_up.append(table.at_gm_id(gm_id, length, vds, vsb))
+            kept.append(on_grid)
+        except TableError:
+            refused += 1
+    found = spice.figures(spice.run(deck(device, corner, looked_up), Path(folder), "accuracy"))
+    rows = []
+    for index, (point, on_grid) in enumerate(zip(looked_up, kept)):
+        node = f"@m.x{index}.msky130_fd_pr__{device}"
+        current, gm, gds = (abs(found[f"{node}[{key}]"]) for key in ("id", "gm", "gds"))
+        rows.append((on_grid, point.vds, point.id_w / (current / (FINGERS * tables.FINGER_WIDTH)) - 1,
+                     point.gm_gds / (gm / gds) - 1))
+    return device, corner.name, rows, refused
+
+
+def summary(label, errors):
+    errors = np.abs(np.asarray(errors)) * 100
+    return (f"{label:<34} {len(errors):>4} {np.median(errors):>8.2f} "
+            f"{np.percentile(errors, 95):>8.2f} {errors.max():>8.2f}")
+
+
+def main():
+    count = len(corners())
+    with tempfile.TemporaryDirectory() as scratch:
+        jobs = [(device, index, f"{scratch}/{device}_{index}") for device in tables.DEVICES
+                for index in range(count)]
+        with ProcessPoolExecutor(max_workers=tables.workers()) as pool:
+            results = list(pool.map(run, jobs))
+    print(f"seed = {SEED}, {PER_RUN} draws for each device and corner, {FINGERS} fingers of "
+          f"{tables.FINGER_WIDTH:g} um")
+    print(f"{'|error| in %':<34} {'n':>4} {'median':>8} {'95th':>8} {'max':>8}")
+    for device in tables.DEVICES:
+        rows = [row for name, corner, found, _ in results if name == device for row in found]
+        refused = sum(count for name, _, _, count in results if name == device)
+        for on_grid, label in ((True, "L on the grid"), (False, "L between grid points")):
+            chosen = [row for row in rows if row[0] == on_grid]
+            print(summary(f"{device} ID/W, {label}", [row[2] for row in chosen]))
+            print(summary(f"{device} gm/gds, {label}", [row[3] for row in chosen]))
+        if device == "pfet_01v8":
+            low = [row for row in rows if row[1] <= 0.25]
+            print(summary("pfet_01v8 gm/gds, VSD up to 0.25 V", [row[3] for row in low]))
+        print(f"{device}: {refused} draws refused as gm/ID reached more than once or off the table")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,8 +9,11 @@ by our own gdstk generator; no kit cell or PCell is used.
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Python package, draws every cell and writes its schematic into `build/`, and runs the guard-ring check |
+| `make` | installs the Python package, builds the gm/ID tables, draws every cell and writes its schematic into `build/`, and runs the guard-ring check |
 | `make test` | runs the unit tests, the guard-ring check, `signoff run` on `signoff/ota.toml` and `signoff/baseline.toml`, and prints `signoff/pending` |
+| `make bench-tables` | builds one table deck alone and then the whole set, and prints the counts and the parallel speed-up |
+| `make tables-accuracy` | compares lookups with direct ngspice operating points at fixed-seed random biases |
+| `make plots` | draws `doc/img/gm_id_tt.png` from the tables (needs the `doc` extra, matplotlib) |
 
 `.ci/run` installs what the build uses and calls `make test`.
 
@@ -26,11 +29,14 @@ extraction, the specification rows and the planted faults. Its last line is the 
 
 | path | contents |
 | --- | --- |
+| `src/suction_gain/tables.py` | the gm/ID table decks, their batch runs and the manifest |
+| `src/suction_gain/lookup.py` | operating points per width from the tables, at a gm/ID or a VGS |
+| `src/suction_gain/spice.py` | ngspice runs in their own folders and the raw-file reader |
 | `src/suction_gain/layout/` | rules, primitives, common-centroid pairs and the cell list |
 | `src/suction_gain/netlist.py` | schematics written from the same parameters as the layout |
 | `src/suction_gain/checks/` | the guard-ring check |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/faults/` holds the planted-fault patches |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the tables' notes and plot generator, and the design review table |
 
 The specification is `signoff/*.limits.toml`, copied from the lock and never edited here.
