@@ -73,7 +73,7 @@ def run(job):
 
 def summary(label, errors):
     errors = np.abs(np.asarray(errors)) * 100
-    return (f"{label:<34} {len(errors):>4} {np.median(errors):>8.2f} "
+    return (f"{label:<46} {len(errors):>4} {np.median(errors):>8.2f} "
             f"{np.percentile(errors, 95):>8.2f} {errors.max():>8.2f}")
 
 
@@ -86,7 +86,7 @@ def main():
             results = list(pool.map(run, jobs))
     print(f"seed = {SEED}, {PER_RUN} draws for each device and corner, {FINGERS} fingers of "
           f"{tables.FINGER_WIDTH:g} um")
-    print(f"{'|error| in %':<34} {'n':>4} {'median':>8} {'95th':>8} {'max':>8}")
+    print(f"{'|error| in %':<46} {'n':>4} {'median':>8} {'95th':>8} {'max':>8}")
     for device in tables.DEVICES:
         rows = [row for name, corner, found, _ in results if name == device for row in found]
         refused = sum(count for name, _, _, count in results if name == device)
@@ -95,8 +95,9 @@ def main():
             print(summary(f"{device} ID/W, {label}", [row[2] for row in chosen]))
             print(summary(f"{device} gm/gds, {label}", [row[3] for row in chosen]))
         if device == "pfet_01v8":
-            low = [row for row in rows if row[1] <= 0.25]
-            print(summary("pfet_01v8 gm/gds, VSD up to 0.25 V", [row[3] for row in low]))
+            low = [row for row in rows if row[0] and row[1] <= 0.25]
+            print(summary("pfet_01v8 gm/gds, VSD up to 0.25 V, L on the grid",
+                          [row[3] for row in low]))
         print(f"{device}: {refused} draws refused as gm/ID reached more than once or off the table")
     return 0
 
