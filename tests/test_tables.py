@@ -1,4 +1,5 @@
 import json
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +63,13 @@ def test_lookup_against_direct_operating_point(built, tmp_path, device, process,
     assert point.id_w == pytest.approx(id_w, rel=0.02)
     assert point.gm_gds == pytest.approx(gm_gds, rel=0.02)
     assert direct_gm_id == pytest.approx(gm_id, rel=0.02)
+
+
+def test_exchanged_bias_misses_the_table(built, tmp_path):
+    point = built.device("nfet_01v8", "tt", 27).at_gm_id(12.0, 0.5, 1.125, 0.1)
+    exchanged = replace(point, vgs=point.vds, vds=point.vgs)
+    id_w, gm_gds, _ = run_op(tmp_path, "nfet_01v8", "tt", 27, exchanged, tables.FINGERS)
+    assert abs(point.id_w / id_w - 1) > 0.02 and abs(point.gm_gds / gm_gds - 1) > 0.02
 
 
 def test_capacitances_against_ac_admittance(built, tmp_path):
