@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from suction_gain import spice, tables
+from suction_gain import cli, spice, tables
 from suction_gain.lookup import Tables
 from suction_gain.tables import TableError
 
@@ -198,3 +198,17 @@ def test_sweep_on_another_grid_fails():
     vgs, vds = np.meshgrid(tables.vgs_grid(), tables.vds_grid())
     with pytest.raises(TableError, match="not the table's grid"):
         tables.convert("nfet_01v8", {"v(g)": vds.ravel(), "v(d)": vgs.ravel()})
+
+
+# command line
+
+def test_command_line_refuses_an_unknown_kit(tmp_path, capsys):
+    assert cli.main(["tables", "--pdk", "nokit", "--out", str(tmp_path)]) == 1
+    assert "no kit nokit" in capsys.readouterr().err
+
+
+def test_command_line_lookup(capsys):
+    assert cli.main(["lookup", "pfet_01v8", "--process", "ss", "--temp", "125", "--l", "1",
+                     "--vds", "0.175", "--gm-id", "10"]) == 0
+    printed = spice.figures(capsys.readouterr().out)
+    assert printed["gm_id"] == 10 and printed["l"] == 1 and printed["id_w"] > 0

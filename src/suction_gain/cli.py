@@ -6,7 +6,9 @@ def tables_step(args):
     from . import tables
     manifest = tables.build(args.out, pdk=args.pdk, force=args.force)
     built = len(manifest["tables"])
-    if "seconds" in manifest:
+    if manifest.get("reused"):
+        print(f"tables: {built} tables in {args.out} are up to date")
+    else:
         print(f"tables: {built} tables in {args.out} ({manifest['workers']} workers, "
               f"{manifest['seconds']} s)")
     return 0

@@ -4,7 +4,7 @@ import json
 import math
 import os
 import tomllib
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -207,9 +207,7 @@ class DeviceTable:
     def at_gm_id(self, gm_id, l, vds, vsb=0.0):
         per_node = [(self.along_vgs(node, self.crossing(node, gm_id)), weight)
                     for node, weight in self.nodes(l, vds, vsb)]
-        found = self.point(per_node, l, vds, vsb)
-        return OperatingPoint(**{**{f.name: getattr(found, f.name) for f in fields(found)},
-                                 "gm_id": float(gm_id)})
+        return replace(self.point(per_node, l, vds, vsb), gm_id=float(gm_id))
 
 
 class Tables:

@@ -275,7 +275,7 @@ def build(out="build/tables", pdk=None, pdk_root=None, selected=None, force=Fals
     expected = manifest_for(library, pdk)
     chosen = selected or jobs()
     if selected is None and not force and up_to_date(out, expected):
-        return json.loads((out / "manifest.json").read_text())
+        return dict(json.loads((out / "manifest.json").read_text()), reused=True)
 
     out.mkdir(parents=True, exist_ok=True)
     (out / "manifest.json").unlink(missing_ok=True)
