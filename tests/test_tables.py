@@ -159,9 +159,12 @@ def write_raw(path, names, rows):
 
 
 def test_raw_file_is_read(tmp_path):
-    write_raw(tmp_path / "a.raw", ["v(g)", "v(d)"], [[0.0, 1.0], [0.5, 1.5]])
+    names = ["v(g)", "i(@m.x1.mn[id])", "v(@m.x1.mn[vth])"]
+    write_raw(tmp_path / "a.raw", names, [[0.0, 1e-6, 0.4], [0.5, 2e-6, 0.41]])
     vectors = spice.read_raw(tmp_path / "a.raw")
-    assert vectors["v(g)"].tolist() == [0.0, 0.5] and vectors["v(d)"].tolist() == [1.0, 1.5]
+    assert vectors["v(g)"].tolist() == [0.0, 0.5]
+    assert vectors["@m.x1.mn[id]"].tolist() == [1e-6, 2e-6]
+    assert vectors["@m.x1.mn[vth]"].tolist() == [0.4, 0.41]
 
 
 def test_truncated_raw_file_fails(tmp_path):

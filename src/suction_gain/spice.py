@@ -96,4 +96,11 @@ def read_raw(path):
     if len(body) != 8 * count * points:
         raise SpiceError(f"{path}: {len(body)} bytes of data for {points} points of {count} variables")
     values = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    return {name: values[:, column].copy() for column, name in enumerate(names)}
+    return {unwrap(name): values[:, column].copy() for column, name in enumerate(names)}
+
+
+def unwrap(name):
+    """A device vector by its saved name; ngspice writes i(@m...[id]) and v(@m...[vth])."""
+    if name[:3] in ("i(@", "v(@") and name.endswith(")"):
+        return name[2:-1]
+    return name

@@ -173,9 +173,7 @@ def convert(device, vectors):
         for j in range(len(VSBS)):
             for quantity in SAVED:
                 name = probe(device, length, j, quantity)
-                # ngspice writes currents as i(...) and voltages as v(...)
-                values = next((vectors[key] for key in (name, f"i({name})", f"v({name})")
-                               if key in vectors), None)
+                values = vectors.get(name)
                 if values is None:
                     raise TableError(f"{device}: {name} is missing from the sweep")
                 raw[quantity][i, j] = values.reshape(len(vds), len(vgs))
