@@ -18,7 +18,7 @@ FLOOR = 1e-9  # A/um, below which no block of ours biases a device
 
 def curve(table, length):
     """The grid's own points on the falling branch of gm/ID, at one length."""
-    node = (tables.LENGTHS.index(length), tables.VSBS.index(VSB),
+    node = (tables.LENGTHS.index(length), tables.vsbs(table.device).index(VSB),
             int(np.argmin(np.abs(table.vds - VDS))))
     gm_id = table.curves["gm_id"][node]
     kept = np.arange(len(gm_id)) >= int(np.argmax(gm_id))

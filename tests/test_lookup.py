@@ -8,12 +8,9 @@ from suction_gain import lookup, spice, tables
 from suction_gain.lookup import Corner, Tables
 from suction_gain.tables import TableError
 
-SHAPE = (len(tables.LENGTHS), len(tables.VSBS), len(tables.vds_grid()), len(tables.vgs_grid()))
-
-
-def synthetic(scale=1.0, hump=False):
+def synthetic(scale=1.0, hump=False, device="nfet_01v8"):
     """A device whose ID goes as 1/L and whose gm/ID falls as 30 / (1 + 5 VGS)."""
-    l, vsb, vds, vgs = np.meshgrid(tables.LENGTHS, tables.VSBS, tables.vds_grid(),
+    l, vsb, vds, vgs = np.meshgrid(tables.LENGTHS, tables.vsbs(device), tables.vds_grid(),
                                    tables.vgs_grid(), indexing="ij")
     gm_id = 30 / (1 + 5 * vgs)
     if hump:
@@ -49,7 +46,7 @@ def synthetic_set(tmp_path_factory):
     return write_set(folder, {("nfet_01v8", "tt", 27): synthetic(),
                               ("nfet_01v8", "ss", 125): synthetic(scale=0.5),
                               ("nfet_01v8", "ff", -40): synthetic(scale=2.0),
-                              ("pfet_01v8", "tt", 27): synthetic(hump=True)})
+                              ("pfet_01v8", "tt", 27): synthetic(hump=True, device="pfet_01v8")})
 
 
 @pytest.fixture(scope="module")
@@ -91,7 +88,7 @@ def test_vgs_and_gm_id_lookups_agree(device):
 @pytest.mark.parametrize("axis, inside, outside", [
     ("l", 0.15, 0.149), ("l", 4.0, 4.01),
     ("vds", 0.05, 0.049), ("vds", 1.8, 1.801),
-    ("vsb", 0.0, -0.001), ("vsb", 0.4, 0.401),
+    ("vsb", 0.0, -0.001), ("vsb", 1.2, 1.201),
 ])
 def test_query_just_outside_the_grid_fails(device, axis, inside, outside):
     bias = {"l": 1.0, "vds": 0.6, "vsb": 0.2}
@@ -212,7 +209,8 @@ def test_table_without_a_quantity_fails(tmp_path):
     folder.mkdir()
     arrays = synthetic()
     path = folder / "nfet_01v8_tt_27.npz"
-    np.savez(path, l=np.array(tables.LENGTHS), vsb=np.array(tables.VSBS), vds=tables.vds_grid(),
+    np.savez(path, l=np.array(tables.LENGTHS), vsb=np.array(tables.NMOS_VSBS),
+             vds=tables.vds_grid(),
              vgs=tables.vgs_grid(), width=np.float64(8.0),
              **{key: value for key, value in arrays.items() if key != "gds"})
     manifest = {"kit": "sky130A", "models_sha256": tables.models_digest(spice.kit_models()),
@@ -265,3 +263,28 @@ def test_garbled_limits_fail(tmp_path):
         lookup.corners(path)
     with pytest.raises(TableError, match="no corners read"):
         lookup.corners(tmp_path / "absent.toml")
+
+
+# lookups by current density
+
+def test_current_density_returns_the_vgs_that_carries_it(device):
+    forward = device.at_vgs(0.73, l=0.7, vds=0.625, vsb=0.3)
+    back = device.at_id_w(forward.id_w, l=0.7, vds=0.625, vsb=0.3)
+    assert back.vgs == pytest.approx(0.73, abs=1e-4)
+    assert back.gm_id == pytest.approx(forward.gm_id, rel=1e-3)
+
+
+def test_current_density_past_the_table_fails(device):
+    top = device.at_vgs(1.8, l=1.0, vds=0.6).id_w
+    device.at_id_w(0.999 * top, l=1.0, vds=0.6)
+    with pytest.raises(TableError, match="ID/W = .* is outside the table"):
+        device.at_id_w(1.01 * top, l=1.0, vds=0.6)
+    with pytest.raises(TableError, match="outside the table"):
+        device.at_id_w(float("nan"), l=1.0, vds=0.6)
+
+
+def test_pfet_grid_stops_at_its_own_body_bias(synthetic_set):
+    pfet = Tables(synthetic_set).device("pfet_01v8", "tt", 27)
+    pfet.at_vgs(0.8, l=1.0, vds=0.6, vsb=0.4)
+    with pytest.raises(TableError, match="VSB = 0.401"):
+        pfet.at_vgs(0.8, l=1.0, vds=0.6, vsb=0.401)

@@ -40,6 +40,30 @@ def lookup_step(args):
     return 0
 
 
+def size_step(args):
+    from . import sizing
+    _, _, text = sizing.run(args.spec, args.tables, args.out, pdk=args.pdk)
+    print(text, end="")
+    return 0
+
+
+def bench_sizing_step(args):
+    import time
+    from . import sizing, spice
+    from .checks import equation
+    start = time.perf_counter()
+    sizing.run(args.spec, args.tables, f"{args.out}/sizing", pdk=args.pdk)
+    middle = time.perf_counter()
+    data = equation.load(f"{args.out}/sizing/pfb_ota.json")
+    text, _ = equation.deck(data, spice.kit_models(), [], data["design"]["equation"]["code"])
+    spice.run(text, f"{args.out}/op", name="op")
+    end = time.perf_counter()
+    print(f"sizing_s = {middle - start:.2f}")
+    print(f"operating_point_s = {end - middle:.2f}")
+    print(f"ratio_sizing_to_op = {(middle - start) / (end - middle):.2f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="suction-gain")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -66,8 +90,25 @@ def main(argv=None):
     query.add_argument("--tables", default="build/tables")
     query.add_argument("--pdk", default=None)
 
+    size = steps.add_parser("size", help="size pfb_ota and fc_ota from a design spec")
+    size.add_argument("spec")
+    size.add_argument("--tables", default="build/tables")
+    size.add_argument("--out", default="build/sizing")
+    size.add_argument("--pdk", default=None)
+
     layout = steps.add_parser("layout", help="draw the pair cells and write their schematics")
     layout.add_argument("--out", default="build")
+    bench_size = steps.add_parser("bench-sizing",
+                                  help="time one sizing beside one ngspice operating point")
+    bench_size.add_argument("spec", nargs="?", default="specs/pfb_ota.toml")
+    bench_size.add_argument("--tables", default="build/tables")
+    bench_size.add_argument("--out", default="build/bench-sizing")
+    bench_size.add_argument("--pdk", default=None)
+
+    equations = steps.add_parser("check-equations",
+                                 help="the equation core against ngspice at tt")
+    equations.add_argument("sizing", nargs="?", default="build/sizing/pfb_ota.json")
+    equations.add_argument("--run", default="build/equation")
     rings = steps.add_parser("check-rings", help="guard-ring check on drawn layouts")
     rings.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
@@ -81,11 +122,21 @@ def main(argv=None):
         except TableError as error:
             print(f"suction-gain {args.step}: {error}", file=sys.stderr)
             return 1
+    if args.step in ("size", "bench-sizing"):
+        from .sizing import SizingError
+        try:
+            return (size_step if args.step == "size" else bench_sizing_step)(args)
+        except SizingError as error:
+            print(f"suction-gain size: {error}", file=sys.stderr)
+            return 1
     if args.step == "layout":
         from .layout import cells
         for name in cells.build(args.out):
             print(f"layout: {args.out}/gds/{name}.gds")
         return 0
+    if args.step == "check-equations":
+        from .checks import equation
+        return equation.main([args.sizing, args.run])
     from .checks import guard_rings
     return guard_rings.main(args.gds)
 

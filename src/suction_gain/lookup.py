@@ -192,6 +192,26 @@ class DeviceTable:
                 high = middle
         return 0.5 * (low + high)
 
+    def level(self, node, id_w):
+        """The VGS at which ID/W reaches the target; ID rises with VGS at every node."""
+        curve = self.curves["id_w"][node]
+        where = f"{self.device} {self.process} {self.temp:g} C at L = {self.l[node[0]]:g} um, " \
+                f"VSB = {self.vsb[node[1]]:g} V, VDS = {self.vds[node[2]]:g} V"
+        if not math.isfinite(id_w) or not curve[0] <= id_w <= curve[-1]:
+            raise TableError(f"ID/W = {id_w:.4g} A/um is outside the table: {where} reaches "
+                             f"{curve[0]:.3g} to {curve[-1]:.3g}")
+        if np.any(np.diff(curve) <= 0):
+            raise TableError(f"ID/W does not rise with VGS everywhere ({where})")
+        upper = max(int(np.searchsorted(curve, id_w)), 1)
+        low, high = float(self.vgs[upper - 1]), float(self.vgs[upper])
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if self.along_vgs(node, middle, ("id_w",))["id_w"] <= id_w:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
     def point(self, per_node, l, vds, vsb):
         weights = [weight for _, weight in per_node]
         merged = {key: combine([values[key] for values, _ in per_node], weights,
@@ -208,6 +228,12 @@ class DeviceTable:
         per_node = [(self.along_vgs(node, self.crossing(node, gm_id)), weight)
                     for node, weight in self.nodes(l, vds, vsb)]
         return replace(self.point(per_node, l, vds, vsb), gm_id=float(gm_id))
+
+    def at_id_w(self, id_w, l, vds, vsb=0.0):
+        """The point that carries a current density, as a mirror sets it at every corner."""
+        per_node = [(self.along_vgs(node, self.level(node, id_w)), weight)
+                    for node, weight in self.nodes(l, vds, vsb)]
+        return replace(self.point(per_node, l, vds, vsb), id_w=float(id_w))
 
 
 class Tables:

@@ -22,12 +22,15 @@ TEMPS = (-40, 27, 125)
 # bend sharply between two edges
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
 VSBS = (0.0, 0.2, 0.4)
+# The cross-coupled pair's sources sit 0.7 to 1.2 V above VSS and the CMFB sense sources up to
+# 0.7 V, so the NMOS tables reach further in VSB
+NMOS_VSBS = (0.0, 0.2, 0.4, 0.6, 0.9, 1.2)
 VGS_STEP = 0.025
 VDS_STEP = 0.05
 VGS_STOP = 1.8
 VDS_START = 0.05
 VDS_STOP = 1.8
-FORMAT = 3
+FORMAT = 4
 
 # The kit shifts VTH at the corners by an amount that depends on the total width, so the
 # table device has several fingers, as the blocks' devices do
@@ -64,9 +67,13 @@ def vds_grid():
     return np.round(VDS_START + np.arange(count) * VDS_STEP, 6)
 
 
+def vsbs(device):
+    return VSBS if device.startswith("pfet") else NMOS_VSBS
+
+
 def grid():
-    return {"l": list(LENGTHS), "vsb": list(VSBS), "vds": vds_grid().tolist(),
-            "vgs": vgs_grid().tolist()}
+    return {"l": list(LENGTHS), "vsb": {device: list(vsbs(device)) for device in DEVICES},
+            "vds": vds_grid().tolist(), "vgs": vgs_grid().tolist()}
 
 
 def stem(device, process, temp):
@@ -135,18 +142,18 @@ def deck(device, process, temp, library):
         lines += ["vg 0 g 0", f"vd 0 d {VDS_START}"]
     else:
         lines += ["vg g 0 0", f"vd d 0 {VDS_START}"]
-    for index, vsb in enumerate(VSBS):
+    for index, vsb in enumerate(vsbs(device)):
         lines.append(f"vb{index} b{index} 0 {vsb if pmos else -vsb}")
 
     for length in LENGTHS:
-        for index in range(len(VSBS)):
+        for index in range(len(vsbs(device))):
             lines.append(f"{instance(device, length, index)} d g 0 b{index} sky130_fd_pr__{device} "
                          f"w={FINGERS * FINGER_WIDTH:g} l={length} nf={FINGERS} "
                          f"ad={drain_area:.4f} as={source_area:.4f} "
                          f"pd={drain_edge:.4f} ps={source_edge:.4f}")
 
     saves = ["v(g)", "v(d)"] + [probe(device, length, index, quantity) for length in LENGTHS
-                                for index in range(len(VSBS)) for quantity in SAVED]
+                                for index in range(len(vsbs(device))) for quantity in SAVED]
     lines += [".control", "save " + " ".join(saves[:2])]
     lines += [f"save {name}" for name in saves[2:]]
     lines += [f"dc vg 0 {VGS_STOP} {VGS_STEP} vd {VDS_START} {VDS_STOP} {VDS_STEP}",
@@ -167,10 +174,10 @@ def convert(device, vectors):
             or np.abs(swept_drain.reshape(len(vds), len(vgs)) - vds[:, None]).max() > 1e-6):
         raise TableError(f"{device}: the swept voltages are not the table's grid")
 
-    shape = (len(LENGTHS), len(VSBS), len(vds), len(vgs))
+    shape = (len(LENGTHS), len(vsbs(device)), len(vds), len(vgs))
     raw = {quantity: np.empty(shape) for quantity in SAVED}
     for i, length in enumerate(LENGTHS):
-        for j in range(len(VSBS)):
+        for j in range(len(vsbs(device))):
             for quantity in SAVED:
                 name = probe(device, length, j, quantity)
                 values = vectors.get(name)
@@ -200,7 +207,8 @@ def convert(device, vectors):
 def write_table(path, device, process, temp, arrays):
     path = Path(path)
     np.savez(path, device=np.str_(device), process=np.str_(process), temp=np.float64(temp),
-             width=np.float64(FINGERS * FINGER_WIDTH), l=np.array(LENGTHS), vsb=np.array(VSBS),
+             width=np.float64(FINGERS * FINGER_WIDTH), l=np.array(LENGTHS),
+             vsb=np.array(vsbs(device)),
              vds=vds_grid(), vgs=vgs_grid(), **{q: arrays[q] for q in STORED})
     return path
 
@@ -295,8 +303,8 @@ def build(out="build/tables", pdk=None, pdk_root=None, selected=None, force=Fals
     return manifest
 
 
-def points_per_deck():
-    return len(LENGTHS) * len(VSBS) * len(vds_grid()) * len(vgs_grid())
+def points_per_deck(device):
+    return len(LENGTHS) * len(vsbs(device)) * len(vds_grid()) * len(vgs_grid())
 
 
 def bench(out="build/bench-tables", pdk=None):
@@ -308,8 +316,10 @@ def bench(out="build/bench-tables", pdk=None):
     whole = build(out / "all", pdk=pdk, force=True)
     one = single["seconds"]
     decks = len(jobs())
-    return {"decks": decks, "points_per_deck": points_per_deck(),
-            "points": decks * points_per_deck(), "workers": whole["workers"],
+    return {"decks": decks, "points_per_deck": points_per_deck(jobs()[0][0]),
+            "points": sum(points_per_deck(device) for device, _, _ in jobs()),
+            "workers": whole["workers"],
             "one_deck_s": one, "all_decks_s": whole["seconds"],
             "ratio": round(whole["seconds"] / one, 2),
-            "speedup": round(decks * one / whole["seconds"], 2)}
+            "speedup": round(sum(entry["seconds"] for entry in whole["tables"].values())
+                             / whole["seconds"], 2)}

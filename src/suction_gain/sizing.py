@@ -1,0 +1,1140 @@
+"""Sizing of pfb_ota and fc_ota from the gm/ID tables and the design spec."""
+
+import json
+import math
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from . import core, tables
+from .lookup import Tables, corners as read_corners
+from .tables import TableError
+
+# The tables hold devices of 2 um fingers, and the kit's per-width figures move with the finger
+# width (narrow-width effect), so every device is drawn in fingers of the tables' width
+FINGER_WIDTHS = (tables.FINGER_WIDTH,)
+PASSES = 8
+BISECTIONS = 36
+SLOW = "ss_hot"
+COLD = "ss_cold"
+ROLES = ("m0", "m1", "m2", "m3", "m4", "m5", "m6", "copy", "dac", "sense", "sense_tail",
+         "sense_load")
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# design spec
+
+def _number(table, key, where, positive=True):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}: {key} must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise SizingError(f"{where}: {key} must be positive, not {value!r}")
+    return float(value)
+
+
+def _choices(table, key, where):
+    value = table.get(key)
+    values = value if isinstance(value, list) else [value]
+    if not values:
+        raise SizingError(f"{where}: {key} has no candidates")
+    return [_number({key: item}, key, where) for item in values]
+
+
+@dataclass(frozen=True)
+class Role:
+    name: str
+    device: str
+    lengths: tuple
+    gm_ids: tuple
+    extra: dict = field(default_factory=dict)
+
+
+def load_spec(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no design spec at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path} cannot be read as TOML: {error}") from None
+    spec = {"path": str(path)}
+    try:
+        spec["cell"] = str(data["cell"])
+        spec["baseline"] = str(data["baseline"])
+        spec["corners"] = str(data["corners"])
+        sections = {name: data[name] for name in ("load", "targets", "bias", "swing", "trim",
+                                                  "cmfb", "devices")}
+    except KeyError as error:
+        raise SizingError(f"{path}: missing {error.args[0]}") from None
+    for name, section in sections.items():
+        if not isinstance(section, dict):
+            raise SizingError(f"{path}: [{name}] must be a table")
+    load, targets, bias = sections["load"], sections["targets"], sections["bias"]
+    swing, trim, cmfb = sections["swing"], sections["trim"], sections["cmfb"]
+    spec["cload"] = _number(load, "cload_pf", f"{path} [load]") * 1e-12
+    spec["wiring"] = _number(load, "wiring_pf", f"{path} [load]", positive=False) * 1e-12
+    for key in ("ugf_mhz", "ugf_margin", "phase_margin_deg", "fold_pole_ratio",
+                "current_budget_ua"):
+        spec[key] = _number(targets, key, f"{path} [targets]")
+    spec["phase_margin_margin_deg"] = _number(targets, "phase_margin_margin_deg",
+                                              f"{path} [targets]", positive=False)
+    for key in ("ibias_ua", "bias_ua", "trim_bias_ua"):
+        spec[key] = _number(bias, key, f"{path} [bias]", positive=False)
+    for key in ("differential_v", "vcm_min", "vcm_max", "vcm_step", "drain_margin_v",
+                "y_margin_v"):
+        spec[key] = _number(swing, key, f"{path} [swing]")
+    spec["levels"] = [_number({"v": v}, "v", f"{path} [swing] levels_v", positive=False)
+                      for v in _list(swing, "levels_v", f"{path} [swing]")]
+    spec["sense_ends"] = [_number({"v": v}, "v", f"{path} [swing] sense_ends_v")
+                          for v in _list(swing, "sense_ends_v", f"{path} [swing]")]
+    if spec["vcm_min"] >= spec["vcm_max"]:
+        raise SizingError(f"{path} [swing]: vcm_min must be below vcm_max")
+    spec["bits"] = int(_number(trim, "bits", f"{path} [trim]"))
+    for key in ("allowance_low_ua", "allowance_high_ua"):
+        spec[key] = _number(trim, key, f"{path} [trim]", positive=False)
+    for key in ("lsb_max_ua", "first_iadj_ua"):
+        spec[key] = _number(trim, key, f"{path} [trim]")
+    spec["candidate_codes"] = int(_number(trim, "candidate_codes", f"{path} [trim]"))
+    for key in ("tail_ua", "resistor_kohm", "share"):
+        spec[key] = _number(cmfb, key, f"{path} [cmfb]")
+    roles = {}
+    for name in ROLES:
+        entry = sections["devices"].get(name)
+        where = f"{path} [devices.{name}]"
+        if not isinstance(entry, dict):
+            raise SizingError(f"{where} is missing")
+        device = entry.get("device")
+        if device not in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"):
+            raise SizingError(f"{where}: unknown device {device!r}")
+        extra = {key: _number(entry, key, where, positive=False) for key in entry
+                 if key not in ("device", "l", "gm_id")}
+        gm_ids = () if name in ("copy", "dac") else tuple(_choices(entry, "gm_id", where))
+        roles[name] = Role(name, device, tuple(_choices(entry, "l", where)), gm_ids, extra)
+    if "vdsat_max_v" not in roles["m2"].extra or "gain_min" not in roles["m3"].extra:
+        raise SizingError(f"{path}: [devices.m2] needs vdsat_max_v and [devices.m3] gain_min")
+    if "switch_drop_v" not in roles["dac"].extra:
+        raise SizingError(f"{path}: [devices.dac] needs switch_drop_v")
+    for name in ("copy", "dac"):
+        if roles[name].extra.get("finger_um") not in FINGER_WIDTHS:
+            raise SizingError(f"{path}: [devices.{name}] needs finger_um, one of "
+                              f"{', '.join(f'{w:g}' for w in FINGER_WIDTHS)}")
+    if "from_bit" not in roles["copy"].extra:
+        raise SizingError(f"{path}: [devices.copy] needs from_bit")
+    spec["roles"] = roles
+    return spec
+
+
+def _list(table, key, where):
+    value = table.get(key)
+    if not isinstance(value, list) or not value:
+        raise SizingError(f"{where}: {key} must be a list")
+    return value
+
+
+# widths in whole fingers
+
+def fingers(width):
+    """Finger width and count nearest a total width, preferring the widest finger within 10 %."""
+    if not math.isfinite(width) or width <= 0:
+        raise SizingError(f"width {width!r} um cannot be drawn")
+    if width < FINGER_WIDTHS[0]:
+        return FINGER_WIDTHS[0], 1
+    options = []
+    for finger in FINGER_WIDTHS:
+        count = max(1, round(width / finger))
+        options.append((abs(count * finger - width) / width, finger, count))
+    close = [option for option in options if option[0] <= 0.10]
+    _, finger, count = max(close, key=lambda option: option[1]) if close else min(options)
+    return finger, count
+
+
+@dataclass(frozen=True)
+class Device:
+    role: str
+    device: str
+    l: float
+    finger_width: float
+    nf: int
+
+    @property
+    def w(self):
+        return round(self.finger_width * self.nf, 6)
+
+
+def drawn(role, device, l, width):
+    finger, count = fingers(width)
+    return Device(role, device, l, finger, count)
+
+
+# checks of the sizing bounds
+
+def trim_ends(crossings, allowance_low, allowance_high, bits, lsb_max, ibias):
+    """Base units and LSB of the DAC from the lowest and highest crossings (all in uA).
+
+    The LSB is IBIAS over a whole number of reference units, and the base a whole number of
+    LSBs. When the low end would need a base under one unit, the base is one unit and the low
+    allowance is cut; when the span needs an LSB coarser than lsb_max, the LSB is held at its
+    largest and the range is centred on the crossings. Either way the ends do not fit, and the
+    problems say why.
+    """
+    if not crossings:
+        raise SizingError("no crossings to place the trim range on")
+    low, high = min(crossings.values()), max(crossings.values())
+    codes = 2 ** bits - 1
+    bottom, top = low - allowance_low, high + allowance_high
+    problems = []
+    needed = (top - bottom) / codes
+    floor_limited = bottom < needed
+    if floor_limited:
+        needed = top / (codes + 1)
+    units = math.floor(ibias / needed)
+    if units < 1 or ibias / units > lsb_max:
+        problems.append(f"the crossings from {low:.2f} to {high:.2f} uA with allowances of "
+                        f"{allowance_low:g} and {allowance_high:g} uA need an LSB of "
+                        f"{needed:.3f} uA, coarser than the largest of {lsb_max:g} uA")
+        units = max(units, math.ceil(ibias / lsb_max))
+    lsb = ibias / units
+    if floor_limited and not problems:
+        base = 1
+    else:
+        base = max(1, round((bottom + top) / (2 * lsb) - codes / 2))
+    room_low = low / lsb - base
+    room_high = base + codes - high / lsb
+    if room_low * lsb < allowance_low - 1e-9:
+        problems.append(f"the low end leaves {room_low * lsb:.2f} uA below the lowest crossing "
+                        f"against an allowance of {allowance_low:g} uA")
+    if room_high * lsb < allowance_high - 1e-9:
+        problems.append(f"the high end leaves {room_high * lsb:.2f} uA above the highest "
+                        f"crossing against an allowance of {allowance_high:g} uA")
+    return {"bits": bits, "lsb_ua": lsb, "reference_units": units, "base_units": base,
+            "iadj_min_ua": base * lsb, "iadj_max_ua": (base + codes) * lsb,
+            "room_low_codes": room_low, "room_high_codes": room_high,
+            "fits": not problems, "problems": problems}
+
+
+def vcm_window(rows, vcm_min, vcm_max):
+    """The VCM inside the window that leaves the most headroom in the worst row.
+
+    rows maps a VCM to {label: VDS - VDSAT}. Ties in the worst row, which happen when a row that
+    does not move with VCM is the least, go to the VCM with the better next rows. A window where
+    some row is negative at every VCM is refused, naming the row that limits the best VCM.
+    """
+    if not rows:
+        raise SizingError("no VCM was evaluated")
+    best = None
+    for vcm, margins in sorted(rows.items()):
+        if not vcm_min - 1e-9 <= vcm <= vcm_max + 1e-9:
+            continue
+        ranked = sorted(margins.values())
+        if best is None or ranked > best[2]:
+            best = (vcm, min(margins, key=margins.get), ranked)
+    if best is None:
+        raise SizingError(f"no VCM was evaluated between {vcm_min:g} and {vcm_max:g} V")
+    if best[2][0] < 0:
+        raise SizingError(f"no VCM between {vcm_min:g} and {vcm_max:g} V keeps every device above "
+                          f"its VDSAT: at the best, {best[0]:.3f} V, {best[1]} is "
+                          f"{-1000 * best[2][0]:.0f} mV short")
+    return best[0], best[1], best[2][0]
+
+
+def check_sense_tails(rows):
+    """Refuse a sizing that leaves a CMFB sense tail below its VDSAT."""
+    short = {label: margin for label, margin in rows.items() if margin < 0}
+    if short:
+        label = min(short, key=short.get)
+        raise SizingError(f"CMFB sense tail below its VDSAT: {label} is "
+                          f"{-1000 * short[label]:.0f} mV short; sizing refused")
+
+
+def check_budget(currents, budget):
+    """Refuse a sizing whose total current exceeds the budget at any corner (uA)."""
+    name, current = worst(currents, largest=True)
+    if current > budget:
+        raise SizingError(f"total current {current:.1f} uA at {name} exceeds the budget of "
+                          f"{budget:g} uA")
+    return name
+
+
+def check_headroom(rows):
+    """Refuse a sizing that leaves a device of the signal path below its VDSAT."""
+    short = {label: margin for label, margin in rows.items() if margin < 0}
+    if short:
+        label = min(short, key=short.get)
+        raise SizingError(f"{label} is {-1000 * short[label]:.0f} mV below its VDSAT")
+
+
+def worst(values, largest):
+    """The corner with the greatest (largest=True) or least value."""
+    if not values:
+        raise SizingError("no corners to pick from")
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{name} has no finite value")
+    chosen = (max if largest else min)(values, key=values.get)
+    return chosen, values[chosen]
+
+
+# operating points at the bias that the mirrors set
+
+class Evaluator:
+    """Operating points of the sized devices at each corner, from the tables."""
+
+    def __init__(self, spec, found, corner_list):
+        self.spec = spec
+        self.found = found
+        self.corners = {corner.name: corner for corner in corner_list}
+        self.cache = {}
+
+    def table(self, device, corner):
+        return self.found.device(device, corner.process, corner.temp)
+
+    def at_current(self, device, corner, current, vds, vsb=0.0):
+        key = ("i", device, corner.name, round(current, 13), round(vds, 5), round(vsb, 5))
+        if key not in self.cache:
+            try:
+                self.cache[key] = self.table(device.device, corner).at_id_w(
+                    current / device.w, device.l, vds, vsb)
+            except TableError as error:
+                raise SizingError(f"{device.role} at {corner.name}: {error}") from None
+        return self.cache[key]
+
+    def at_vgs(self, device, corner, vgs, vds, vsb=0.0):
+        key = ("v", device, corner.name, round(vgs, 7), round(vds, 5), round(vsb, 5))
+        if key not in self.cache:
+            try:
+                self.cache[key] = self.table(device.device, corner).at_vgs(vgs, device.l, vds,
+                                                                           vsb)
+            except TableError as error:
+                raise SizingError(f"{device.role} at {corner.name}: {error}") from None
+        return self.cache[key]
+
+    def coupled(self, device, corner, current, vds, vsb, low, high):
+        """A device whose VDS and VSB move with its own VGS, solved for its current."""
+        target = current / device.w
+
+        def density(vgs):
+            return self.at_vgs(device, corner, vgs, vds(vgs), vsb(vgs)).id_w
+
+        if not density(low) <= target <= density(high):
+            raise SizingError(f"{device.role} at {corner.name} cannot carry {current * 1e6:.2f} "
+                              f"uA with VGS between {low:.3f} and {high:.3f} V")
+        for _ in range(BISECTIONS):
+            middle = 0.5 * (low + high)
+            if density(middle) < target:
+                low = middle
+            else:
+                high = middle
+        vgs = 0.5 * (low + high)
+        return self.at_vgs(device, corner, vgs, vds(vgs), vsb(vgs))
+
+    def cross_pair(self, design, corner, vgs):
+        m6, vx = design["devices"]["m6"], corner.vdd - design["vsd2"]
+        return self.at_vgs(m6, corner, vgs, vgs, vx - vgs)
+
+
+# one corner of a sized amplifier
+
+def outputs(design, level):
+    """Output voltages of the two sides at a differential output level."""
+    return design["vcm"] + level / 2, design["vcm"] - level / 2
+
+
+def side_point(ev, design, corner, vout):
+    """Every device but the cross-coupled pair, with one output at vout."""
+    devices, vcm = design["devices"], design["vcm"]
+    vx = corner.vdd - design["vsd2"]
+    found = {"vx": vx, "vout": vout}
+    found["m1"] = ev.coupled(devices["m1"], corner, design["i1"],
+                             lambda vgs: vx - vcm + vgs, lambda vgs: vcm - vgs,
+                             max(0.06, vcm - 1.19), vcm - 0.001)
+    found["vs"] = vcm - found["m1"].vgs
+    if found["vs"] < 0.05:
+        raise SizingError(f"input tail at {corner.name} sits at {found['vs']:.3f} V")
+    found["m0"] = ev.at_current(devices["m0"], corner, 2 * design["i1"], found["vs"])
+    found["m2"] = ev.at_current(devices["m2"], corner, design["i2"], design["vsd2"])
+    if design["cross"] and "copy" in devices:
+        found["copy"] = ev.at_current(devices["copy"], corner, copy_unit_current(design),
+                                      design["vsd2"])
+    if vx - vout < 0.05 or vout - design["vy"] < 0.05:
+        raise SizingError(f"output at {vout:.3f} V leaves no room for the cascodes at "
+                          f"{corner.name}")
+    found["m3"] = ev.at_current(devices["m3"], corner, design["i3"], vx - vout, design["vsd2"])
+    found["m4"] = ev.at_current(devices["m4"], corner, design["i3"], vout - design["vy"],
+                                design["vy"])
+    found["m5"] = ev.at_current(devices["m5"], corner, design["i3"], design["vy"])
+    # source junctions of the cascodes, read as drain junctions at the same reverse bias
+    found["cjs3"] = ev.at_vgs(devices["m3"], corner, found["m3"].vgs, design["vsd2"]).cjd_w
+    found["cjs4"] = ev.at_vgs(devices["m4"], corner, found["m4"].vgs, design["vy"]).cjd_w
+    return found
+
+
+def cross_point(ev, design, corner, iadj):
+    vx = corner.vdd - design["vsd2"]
+    return ev.coupled(design["devices"]["m6"], corner, iadj / 2, lambda vgs: vgs,
+                      lambda vgs: vx - vgs, max(0.1, vx - 1.19), min(1.79, vx - 0.01))
+
+
+def copy_unit_current(design):
+    """One copy finger carries half of 2**from_bit LSBs; the lower bits are not copied."""
+    return 2 ** design["copy_from_bit"] * design["lsb"] / 2
+
+
+def copy_units(design, iadj):
+    """Copy fingers that are on beside each M2 at an IADJ, from the code at or below it."""
+    code = max(0, math.floor(iadj / design["lsb"] - design["trim"]["base_units"] + 1e-6))
+    return code // 2 ** design["copy_from_bit"] + design["copy_base_units"]
+
+
+def copy_conductance(design, found, iadj):
+    """Output conductance of the copy units that are on at a given IADJ, beside one M2.
+
+    Before the copy unit is chosen, the copy is taken at the density and VSD of M2.
+    """
+    if "copy" not in found:
+        return iadj / 2 * found["m2"].gds_w / found["m2"].id_w
+    return copy_units(design, iadj) * design["devices"]["copy"].w * found["copy"].gds_w
+
+
+def capacitances(design, found, m6):
+    """Every capacitance on X, OUT and Y of one half, by its source, in farads."""
+    devices = design["devices"]
+    w = {name: devices[name].w for name in devices}
+    x = {"M1 drain": found["m1"].cdd_w * w["m1"],
+         "M2 drain": found["m2"].cdd_w * w["m2"],
+         "M3 gate-source": found["m3"].cgs_w * w["m3"],
+         "M3 source junction": found["cjs3"] * w["m3"]}
+    if design["cross"]:
+        x["IADJ/2 copy drains"] = (found["copy"] if "copy" in found else found["m2"]).cdd_w \
+            * design["copy_width"]
+        x["IADJ/2 copy switches"] = 0.0
+        x["M6 drain and gate"] = (m6.cdd_w + m6.cgg_w + 2 * m6.cgd_w) * w["m6"]
+    x["wiring"] = design["wiring_x"]
+    out = {"load": design["cload"], "wiring": design["wiring"],
+           "M3 drain": found["m3"].cdd_w * w["m3"], "M4 drain": found["m4"].cdd_w * w["m4"],
+           "M1 gate (feedback)": found["m1"].cgg_w * w["m1"],
+           "CMFB sense gate": design["sense_cgg"]}
+    y = {"M5 drain": found["m5"].cdd_w * w["m5"], "M4 gate-source": found["m4"].cgs_w * w["m4"],
+         "M4 source junction": found["cjs4"] * w["m4"]}
+    return x, out, y
+
+
+def half(design, found, m6, iadj):
+    devices = design["devices"]
+    x, out, y = capacitances(design, found, m6)
+    go_copy = copy_conductance(design, found, iadj) if design["cross"] else 0.0
+    return core.HalfCircuit(
+        gm1=found["m1"].gm_w * devices["m1"].w, go1=found["m1"].gds_w * devices["m1"].w,
+        go2=found["m2"].gds_w * devices["m2"].w + go_copy,
+        go6=m6.gds_w * devices["m6"].w if m6 else 0.0,
+        gm6=m6.gm_w * devices["m6"].w if m6 else 0.0,
+        gm3=(found["m3"].gm_w + found["m3"].gmbs_w) * devices["m3"].w,
+        go3=found["m3"].gds_w * devices["m3"].w,
+        gm4=(found["m4"].gm_w + found["m4"].gmbs_w) * devices["m4"].w,
+        go4=found["m4"].gds_w * devices["m4"].w, go5=found["m5"].gds_w * devices["m5"].w,
+        cx=sum(x.values()), cout=sum(out.values()), cy=sum(y.values()))
+
+
+def crossing(ev, design, corner, found):
+    """IADJ in amperes where the full denominator reaches zero, and gm6 there."""
+    vx = corner.vdd - design["vsd2"]
+    low, high = max(0.1, vx - 1.19), min(1.5, vx - 0.01)
+    width = design["devices"]["m6"].w
+
+    def residual(vgs):
+        m6 = ev.cross_pair(design, corner, vgs)
+        iadj = 2 * m6.id_w * width
+        circuit = half(design, found, m6, iadj)
+        return circuit.gm6 - core.crossing_gm6(circuit), iadj, circuit
+
+    if residual(low)[0] > 0:
+        raise SizingError(f"at {corner.name} the pair is past the crossing at its least current")
+    if residual(high)[0] < 0:
+        raise SizingError(f"at {corner.name} the pair cannot reach the crossing with VGS up to "
+                          f"{high:.2f} V")
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if residual(middle)[0] < 0:
+            low = middle
+        else:
+            high = middle
+    _, iadj, circuit = residual(0.5 * (low + high))
+    return iadj, circuit.gm6
+
+
+def side(design, found, m6, iadj):
+    circuit = half(design, found, m6, iadj)
+    return core.Side(gm1=circuit.gm1, go1=circuit.go1, go2=circuit.go2, gm6=circuit.gm6,
+                     go6=circuit.go6, gm3=circuit.gm3, go3=circuit.go3, gm4=circuit.gm4,
+                     go4=circuit.go4, go5=circuit.go5,
+                     gmbs1=found["m1"].gmbs_w * design["devices"]["m1"].w,
+                     gmbs6=m6.gmbs_w * design["devices"]["m6"].w if m6 else 0.0)
+
+
+def level_gain(ev, design, corner, iadj, level, m6=None):
+    """Differential gain with the outputs split by a level, both halves solved together."""
+    out_a, out_b = outputs(design, level)
+    a = side_point(ev, design, corner, out_a)
+    b = side_point(ev, design, corner, out_b)
+    if design["cross"] and m6 is None:
+        m6 = cross_point(ev, design, corner, iadj)
+    go0 = a["m0"].gds_w * design["devices"]["m0"].w
+    go_dac = design["dac_go_per_a"] * iadj if design["cross"] else 0.0
+    return core.two_sided(side(design, a, m6, iadj), side(design, b, m6, iadj), go0, go_dac,
+                          design["gcm"])
+
+
+def sense_pair(ev, design, corner, vout):
+    """A split-tail sense pair with one gate at vout and the other at VCM."""
+    devices, vcm, tail = design["devices"], design["vcm"], design["it"]
+    # the sense drains fold into a PMOS source that sits as low under VDD as M2
+    drain = corner.vdd - design["vsd2"]
+    sense = devices["sense"]
+    through = 0.0
+    for _ in range(8):
+        found = {}
+        for name, gate, current in (("a", vout, tail - through), ("b", vcm, tail + through)):
+            found[name] = ev.coupled(sense, corner, current,
+                                     lambda vgs, g=gate: drain - g + vgs,
+                                     lambda vgs, g=gate: g - vgs,
+                                     max(0.06, gate - 1.19, gate - drain + 0.06), gate - 0.001)
+        sources = {name: gate - found[name].vgs
+                   for name, gate in (("a", vout), ("b", vcm))}
+        through = (sources["b"] - sources["a"]) / design["resistor"]
+        through = max(-0.9 * tail, min(0.9 * tail, through))
+    margins = {}
+    for name in ("a", "b"):
+        sink = ev.at_current(devices["sense_tail"], corner, tail, max(sources[name], 0.05))
+        margins[name] = sources[name] - sink.vdsat
+    gm = found["b"].gm_w * sense.w
+    return {"sources": sources, "margins": margins, "drain": drain,
+            "gm_eff": gm / (1 + gm * design["resistor"] / 2), "through": through}
+
+
+# headroom
+
+def headroom_rows(ev, design, corner, iadj=None, ends=True):
+    """VDS - VDSAT of every device at both swing ends, by label, in volts."""
+    rows = {}
+    swing = design["swing"]
+    vcm = design["vcm"]
+    top = side_point(ev, design, corner, vcm + swing)
+    bottom = side_point(ev, design, corner, vcm - swing)
+    rows["M0 input tail"] = top["vs"] - top["m0"].vdsat
+    rows["M1 input pair"] = top["vx"] - top["vs"] - top["m1"].vdsat
+    rows["M2 folding source"] = design["vsd2"] - top["m2"].vdsat
+    rows["M3 at the top output"] = top["vx"] - (vcm + swing) - top["m3"].vdsat
+    rows["M4 at the bottom output"] = vcm - swing - design["vy"] - bottom["m4"].vdsat
+    rows["M5 lower sink"] = design["vy"] - top["m5"].vdsat
+    if design["cross"] and iadj is not None:
+        rows["IADJ/2 copy"] = rows["M2 folding source"]
+        m6 = cross_point(ev, design, corner, iadj)
+        tail = top["vx"] - m6.vgs
+        unit = ev.at_current(design["devices"]["dac"], corner, design["lsb"],
+                             max(0.05, tail - design["dac_drop"]))
+        rows["DAC unit under T"] = tail - design["dac_drop"] - unit.vdsat
+    if ends:
+        rows.update(sense_rows(ev, design, corner, [vcm - swing, vcm + swing]))
+    return rows
+
+
+def sense_rows(ev, design, corner, levels):
+    rows = {}
+    for vout in levels:
+        pair = sense_pair(ev, design, corner, vout)
+        rows[f"sense tail, output at {vout:.3f} V"] = pair["margins"]["a"]
+        rows[f"sense tail, VCM side, output at {vout:.3f} V"] = pair["margins"]["b"]
+    return rows
+
+
+def vcm_rows(ev, design, vcm):
+    """Headroom at ss_cold and ss_hot for one VCM: (rows, rows that rise with VCM)."""
+    trial = dict(design, vcm=vcm)
+    rows, rising = {}, {}
+    for name in (COLD, SLOW):
+        corner = ev.corners[name]
+        found = headroom_rows(ev, trial, corner, ends=False)
+        bottom = vcm - design["swing"]
+        pair = sense_pair(ev, trial, corner, bottom)
+        found["sense tail at the bottom output"] = pair["margins"]["a"]
+        for label, value in found.items():
+            rows[f"{label} ({name})"] = value
+        for label in ("M0 input tail", "M4 at the bottom output",
+                      "sense tail at the bottom output"):
+            rising[f"{label} ({name})"] = found[label]
+    return rows, rising
+
+
+def choose_vcm(ev, design, spec):
+    """Bisect the window for the VCM where the rising and falling headroom meet."""
+    count = int(round((spec["vcm_max"] - spec["vcm_min"]) / spec["vcm_step"]))
+    grid = [round(spec["vcm_min"] + index * spec["vcm_step"], 6) for index in range(count + 1)]
+    evaluated = {}
+
+    def balance(index):
+        rows, rising = vcm_rows(ev, design, grid[index])
+        evaluated[grid[index]] = rows
+        falling = [rows[f"{label} ({name})"] for name in (COLD, SLOW)
+                   for label in ("M1 input pair", "M3 at the top output")]
+        return min(rising.values()) - min(falling)
+
+    low, high = 0, len(grid) - 1
+    if balance(low) < 0 and balance(high) > 0:
+        while high - low > 1:
+            middle = (low + high) // 2
+            if balance(middle) < 0:
+                low = middle
+            else:
+                high = middle
+    return vcm_window(evaluated, spec["vcm_min"], spec["vcm_max"])
+
+
+# the design procedure
+
+def density(found, role, corner, gm_id, l, vds, vsb=0.0):
+    try:
+        return found.device(role.device, corner.process, corner.temp).at_gm_id(gm_id, l, vds, vsb)
+    except TableError as error:
+        raise SizingError(f"{role.name} at gm/ID {gm_id:g}, L = {l:g} um: {error}") from None
+
+
+def pick_m2(ev, spec, tt, slow):
+    """The least gm/ID, so the smallest M2, whose VDSAT at ss_hot stays under the limit."""
+    role = spec["roles"]["m2"]
+    limit = role.extra["vdsat_max_v"]
+    tried = []
+    for gm_id in sorted(role.gm_ids):
+        point = density(ev.found, role, tt, gm_id, role.lengths[0], 0.2)
+        unit = Device("m2", role.device, role.lengths[0], 2.0, 1)
+        hot = ev.at_current(unit, slow, point.id_w * unit.w, 0.2)
+        tried.append(f"{gm_id:g}: {1000 * hot.vdsat:.0f} mV")
+        if hot.vdsat <= limit:
+            return gm_id, point.id_w
+    raise SizingError(f"no gm/ID of M2 keeps its VDSAT at ss_hot under {1000 * limit:.0f} mV "
+                      f"({', '.join(tried)})")
+
+
+def pick_m3(ev, spec, design, tt, slow):
+    """The M3 with the highest folding pole (least Cgs per gm) that keeps gm/gds at the top
+    output at ss_hot."""
+    role = spec["roles"]["m3"]
+    floor = role.extra["gain_min"]
+    vsd = slow.vdd - design["vsd2"] - design["vcm"] - design["swing"]
+    tried, best = [], None
+    for length in sorted(role.lengths):
+        for gm_id in sorted(role.gm_ids):
+            point = density(ev.found, role, tt, gm_id, length, 0.4, 0.2)
+            unit = Device("m3", role.device, length, 2.0, 1)
+            hot = ev.at_current(unit, slow, point.id_w * unit.w, max(vsd, 0.05), design["vsd2"])
+            ratio = (hot.gm_w + hot.gmbs_w) / hot.gds_w
+            delay = point.cgs_w / (point.gm_w + point.gmbs_w)
+            tried.append(f"{length:g} um at {gm_id:g}: {ratio:.1f}")
+            if ratio >= floor and (best is None or delay < best[0]):
+                best = (delay, length, gm_id, point.id_w)
+    if best is None:
+        raise SizingError(f"no M3 keeps gm/gds at {floor:g} at the top output at ss_hot "
+                          f"({', '.join(tried)})")
+    return best[1], best[2], best[3]
+
+
+def pick_sense(ev, spec, design, tt):
+    """The sense gm/ID that leaves the sense tails the most headroom at 0.75 V."""
+    role = spec["roles"]["sense"]
+    best = None
+    for gm_id in role.gm_ids:
+        point = density(ev.found, role, tt, gm_id, role.lengths[0], 0.3, 0.3)
+        trial = dict(design)
+        trial["devices"] = dict(design["devices"],
+                                sense=drawn("sense", role.device, role.lengths[0],
+                                            design["it"] / point.id_w))
+        try:
+            margin = min(min(sense_pair(ev, trial, ev.corners[name],
+                                        min(spec["sense_ends"]))["margins"].values())
+                         for name in (COLD, SLOW))
+        except SizingError:
+            continue
+        if best is None or margin > best[0]:
+            best = (margin, gm_id, trial["devices"]["sense"])
+    if best is None:
+        raise SizingError("no sense gm/ID can carry the tail current at the lowest output")
+    return best[1], best[2]
+
+
+def size_devices(ev, spec, design, choices):
+    roles, tt = spec["roles"], ev.corners["tt"]
+    devices = dict(design["devices"])
+    currents = {"m0": 2 * design["i1"], "m1": design["i1"], "m2": design["i2"],
+                "m3": design["i3"], "m4": design["i3"], "m5": design["i3"],
+                "m6": design["iadj_hot"] / 2}
+    bias = {"m0": (0.2, 0.0), "m1": (1.0, 0.2), "m4": (0.5, 0.2), "m5": (0.2, 0.0),
+            "m6": (0.7, 0.8)}
+    for name, current in currents.items():
+        if name in ("m2", "m3"):
+            per_width = choices[name]
+            length = choices[f"{name}_l"]
+        else:
+            role = roles[name]
+            vds, vsb = bias[name]
+            length = role.lengths[0]
+            # the pair is sized where it carries the most, so every crossing is in reach
+            where = ev.corners[SLOW] if name == "m6" else tt
+            per_width = density(ev.found, role, where, role.gm_ids[0], length, vds, vsb).id_w
+        # a drawn width within 10 % is kept, so the passes do not flip between finger counts
+        old = devices.get(name)
+        width = current / per_width
+        if old is None or old.l != length or abs(width / old.w - 1) > 0.10:
+            devices[name] = drawn(name, roles[name].device, length, width)
+    return devices
+
+
+def evaluate(ev, design, corner, iadj):
+    found = side_point(ev, design, corner, design["vcm"])
+    m6 = cross_point(ev, design, corner, iadj) if design["cross"] else None
+    circuit = half(design, found, m6, iadj)
+    ugf, phase = core.unity_crossing(circuit)
+    fold = core.pole_frequency(circuit.gm3, circuit.cx)
+    return {"found": found, "m6": m6, "circuit": circuit, "ugf": ugf, "pm": phase,
+            "fold": fold}
+
+
+def size_pfb(spec, found, corner_list):
+    ev = Evaluator(spec, found, corner_list)
+    names = [corner.name for corner in corner_list]
+    for needed in ("tt", COLD, SLOW):
+        if needed not in names:
+            raise SizingError(f"the corners in {spec['corners']} lack {needed}")
+    roles, tt, slow = spec["roles"], ev.corners["tt"], ev.corners[SLOW]
+    design = {"cell": spec["cell"], "cross": True, "cload": spec["cload"],
+              "wiring": spec["wiring"], "wiring_x": 0.0, "swing": spec["differential_v"] / 4,
+              "vcm": 1.0, "it": spec["tail_ua"] * 1e-6, "resistor": spec["resistor_kohm"] * 1e3,
+              "iadj_hot": spec["first_iadj_ua"] * 1e-6, "dac_drop": roles["dac"].extra[
+                  "switch_drop_v"], "lsb": 0.5e-6, "copy_width": 0.0, "sense_cgg": 0.0,
+              "devices": {}}
+    log = []
+
+    # folding source: the least gm/ID under the VDSAT limit, VSD from its worst corner
+    gm_id2, per_width2 = pick_m2(ev, spec, tt, slow)
+    unit = Device("m2", roles["m2"].device, roles["m2"].lengths[0], 2.0, 1)
+    design["vsd2"] = round(worst({corner.name: ev.at_current(unit, corner, per_width2 * unit.w,
+                                                             0.2).vdsat
+                                  for corner in corner_list}, largest=True)[1]
+                           + spec["drain_margin_v"], 3)
+    unit5 = density(found, roles["m5"], tt, roles["m5"].gm_ids[0], roles["m5"].lengths[0], 0.2)
+    sink = Device("m5", roles["m5"].device, roles["m5"].lengths[0], 2.0, 1)
+    design["vy"] = round(worst({corner.name: ev.at_current(sink, corner, unit5.id_w * sink.w,
+                                                           0.2).vdsat
+                                for corner in corner_list}, largest=True)[1]
+                         + spec["y_margin_v"], 3)
+    choices = {"m2": per_width2, "m2_l": roles["m2"].lengths[0], "gm_id_m2": gm_id2}
+    length3, gm_id3, per_width3 = pick_m3(ev, spec, design, tt, slow)
+    choices.update(m3=per_width3, m3_l=length3, gm_id_m3=gm_id3)
+
+    # CMFB tails and loads carry fixed currents
+    for name in ("sense_tail", "sense_load"):
+        role = roles[name]
+        current = design["it"] * (3 if name == "sense_load" else 1)
+        point = density(found, role, tt, role.gm_ids[0], role.lengths[0],
+                        0.15 if name == "sense_tail" else 0.2)
+        design["devices"][name] = drawn(name, role.device, role.lengths[0], current / point.id_w)
+
+    # first currents from the UGF target at ss_hot
+    gm1 = 2 * math.pi * spec["ugf_mhz"] * 1e6 * spec["ugf_margin"] * spec["cload"] * 1.25
+    design["i1"] = gm1 / (0.8 * roles["m1"].gm_ids[0])
+    design["i3"] = design["i1"]
+    ugf_target = spec["ugf_mhz"] * 1e6 * spec["ugf_margin"]
+    for step in range(PASSES):
+        design["i2"] = design["i1"] + design["i3"]
+        design["devices"] = size_devices(ev, spec, design, choices)
+        if step == 0:
+            gm_id_s, design["devices"]["sense"] = pick_sense(ev, spec, design, tt)
+            choices["gm_id_sense"] = gm_id_s
+        sense_point = sense_pair(ev, design, tt, design["vcm"])
+        design["sense_cgg"] = ev.at_current(design["devices"]["sense"], tt, design["it"],
+                                            sense_point["drain"] - sense_point["sources"]["b"],
+                                            sense_point["sources"]["b"]).cgg_w * \
+            design["devices"]["sense"].w
+        design["gcm"] = sense_point["gm_eff"] * spec["share"] * design["i3"] / design["it"]
+        design["vcm"] = choose_vcm(ev, design, spec)[0]
+
+        # crossings, then the trim range and the parts sized from its LSB
+        for widening in range(4):
+            try:
+                crossings = {corner.name: crossing(ev, design, corner,
+                                                   side_point(ev, design, corner, design["vcm"]))[0]
+                             for corner in corner_list}
+                break
+            except SizingError as error:
+                if "cannot reach" not in str(error) or widening == 3:
+                    raise
+                m6 = design["devices"]["m6"]
+                design["devices"]["m6"] = drawn("m6", m6.device, m6.l, 1.5 * m6.w)
+        design["iadj_hot"] = crossings[SLOW]
+        ends = trim_ends({name: value * 1e6 for name, value in crossings.items()},
+                         spec["allowance_low_ua"], spec["allowance_high_ua"], spec["bits"],
+                         spec["lsb_max_ua"], spec["ibias_ua"])
+        design["lsb"] = ends["lsb_ua"] * 1e-6
+        design["trim"] = ends
+        copy = roles["copy"]
+        design["copy_from_bit"] = int(copy.extra["from_bit"])
+        design["copy_base_units"] = round(ends["base_units"] / 2 ** design["copy_from_bit"])
+        design["devices"]["copy"] = Device("copy", copy.device, copy.lengths[0],
+                                           copy.extra["finger_um"], 1)
+        top_units = design["copy_base_units"] + 2 ** (spec["bits"] - design["copy_from_bit"]) - 1
+        design["copy_width"] = top_units * design["devices"]["copy"].w
+        dac_role = roles["dac"]
+        design["devices"]["dac"] = Device("dac", dac_role.device, dac_role.lengths[0],
+                                          dac_role.extra["finger_um"], 1)
+        unit = ev.at_current(design["devices"]["dac"], tt, design["lsb"], 0.6)
+        design["dac_go_per_a"] = unit.gds_w / unit.id_w
+
+        # dynamics near the crossing at every corner
+        results = {corner.name: evaluate(ev, design, corner, 0.97 * crossings[corner.name])
+                   for corner in corner_list}
+        ratios = {name: result["fold"] / result["ugf"] for name, result in results.items()}
+        margins = {name: result["pm"] for name, result in results.items()}
+        log.append({"pass": step + 1, "i1_ua": design["i1"] * 1e6, "i3_ua": design["i3"] * 1e6,
+                    "vcm": design["vcm"], "ugf_slow_mhz": results[SLOW]["ugf"] / 1e6,
+                    "fold_ratio_min": min(ratios.values()), "pm_min": min(margins.values())})
+        scale1 = ugf_target / results[SLOW]["ugf"]
+        scale3 = max(0.8, min(1.5, spec["fold_pole_ratio"] / worst(ratios, False)[1])) ** 0.6
+        design["converged"] = abs(scale1 - 1) < 0.03 and abs(scale3 - 1) < 0.03
+        if design["converged"] or step == PASSES - 1:
+            break
+        design["i1"] *= scale1
+        design["i3"] *= scale3
+    design["passes"] = log
+    design["choices"] = choices
+    design["crossings"] = crossings
+    return ev, design
+
+
+# predictions per corner
+
+def total_current(spec, design, iadj):
+    """Current from VDD and into IBIAS, in amperes."""
+    total = 2 * design["i2"] + 4 * design["it"] + (spec["bias_ua"] + spec["ibias_ua"]) * 1e-6
+    if design["cross"]:
+        total += iadj + spec["trim_bias_ua"] * 1e-6
+    return total
+
+
+def candidate_codes(code, count, codes):
+    """Codes just below a crossing code, highest first, never wrapping past either end."""
+    if code <= 0:
+        return []
+    top = min(codes, math.ceil(code) - 1)
+    return [top - step for step in range(count) if top - step >= 0]
+
+
+def predict(ev, spec, design, corner):
+    """The figures of one corner, with the code that a loop_gain search would keep."""
+    result = {"vdd": corner.vdd}
+    levels = sorted({abs(level) for level in spec["levels"]})
+    if design["cross"]:
+        found = side_point(ev, design, corner, design["vcm"])
+        iadj_x, gm6_x = crossing(ev, design, corner, found)
+        lsb, base = design["lsb"], design["trim"]["base_units"]
+        codes = 2 ** spec["bits"] - 1
+        code_x = iadj_x / lsb - base
+        result.update(crossing_iadj_ua=iadj_x * 1e6, crossing_gm6_us=gm6_x * 1e6,
+                      crossing_code=code_x)
+        best = None
+        tried = {}
+        for code in candidate_codes(code_x, spec["candidate_codes"], codes):
+            iadj = (base + code) * lsb
+            m6 = cross_point(ev, design, corner, iadj)
+            gains = {level: level_gain(ev, design, corner, iadj, level, m6) for level in levels}
+            tried[code] = {f"{level:g}": core.gain_db(g) if g < 0 else None
+                           for level, g in gains.items()}
+            if all(g < 0 for g in gains.values()):
+                least = min(abs(g) for g in gains.values())
+                if best is None or least > best[1]:
+                    best = (code, least, gains)
+        result["codes_tried"] = tried
+        if best is None:
+            result.update(trim_code=-1, gain_db=None, gain_min_db=None)
+            code = 0
+            iadj = base * lsb
+        else:
+            code, _, gains = best
+            iadj = (base + code) * lsb
+            result.update(trim_code=code,
+                          gain_db=core.gain_db(gains[0.0]) if 0.0 in gains else None,
+                          gain_min_db=core.gain_db(min(abs(g) for g in gains.values())),
+                          gain_levels_db={f"{level:g}": core.gain_db(g)
+                                          for level, g in gains.items()})
+        m6 = cross_point(ev, design, corner, iadj)
+    else:
+        iadj, m6 = 0.0, None
+        found = side_point(ev, design, corner, design["vcm"])
+        gains = {level: level_gain(ev, design, corner, 0.0, level) for level in levels}
+        result.update(gain_db=core.gain_db(gains[0.0]),
+                      gain_min_db=core.gain_db(min(abs(g) for g in gains.values())),
+                      gain_levels_db={f"{level:g}": core.gain_db(g) for level, g in gains.items()})
+    circuit = half(design, found, m6, iadj)
+    ugf, phase = core.unity_crossing(circuit)
+    x, out, y = capacitances(design, found, m6)
+    result.update(
+        iadj_ua=iadj * 1e6, ugf_mhz=ugf / 1e6, pm_deg=phase,
+        gain_short_db=core.gain_db(core.gain_short(circuit)),
+        gain_full_db=core.gain_db(core.gain_full(circuit)),
+        fold_pole_mhz=core.pole_frequency(circuit.gm3, circuit.cx) / 1e6,
+        go2_us=found["m2"].gds_w * design["devices"]["m2"].w * 1e6,
+        go_copy_us=copy_conductance(design, found, iadj) * 1e6 if design["cross"] else 0.0,
+        gm1_us=circuit.gm1 * 1e6, gm3_us=circuit.gm3 * 1e6, go3_us=circuit.go3 * 1e6,
+        cx_ff={label: value * 1e15 for label, value in x.items()},
+        cout_ff={label: value * 1e15 for label, value in out.items()},
+        cy_ff={label: value * 1e15 for label, value in y.items()},
+        vx=found["vx"], vs=found["vs"],
+        headroom_mv={label: 1000 * value for label, value in
+                     headroom_rows(ev, design, corner, iadj if design["cross"] else None).items()},
+        current_ua=total_current(spec, design, iadj) * 1e6)
+    result["bias_v"] = {"vsg2": found["m2"].vgs, "vg3": found["vx"] - found["m3"].vgs,
+                        "vg4": design["vy"] + found["m4"].vgs, "vg5": found["m5"].vgs,
+                        "vgs1": found["m1"].vgs}
+    if design["cross"]:
+        result["bias_v"]["vsg_copy"] = found["copy"].vgs
+        # the lower bits and the base are not copied, so M3 moves by their share
+        result["copy_residual_ua"] = 1e6 * (iadj / 2 - copy_units(design, iadj)
+                                            * copy_unit_current(design))
+    return result
+
+
+def flipped(circuit):
+    """The half circuit with gm6 taken with the wrong sign, built without the core's own sign."""
+    return replace(circuit, go6=circuit.go6 + circuit.gm6, gm6=0.0)
+
+
+def equation_code(ev, spec, design, corner, gap_db=9.0, error=0.05, spread_db=0.75):
+    """The code for the equation test at one corner.
+
+    A wrong sign of gm6 must move the gain by gap_db or more, while a relative error in go2
+    moves it by spread_db or less. The lowest code that meets both is kept, because both
+    figures grow towards the crossing.
+    """
+    found = side_point(ev, design, corner, design["vcm"])
+    base, lsb = design["trim"]["base_units"], design["lsb"]
+    rows = []
+    for code in range(2 ** spec["bits"]):
+        iadj = (base + code) * lsb
+        circuit = half(design, found, cross_point(ev, design, corner, iadj), iadj)
+        if not core.in_left_half_plane(circuit):
+            break
+        clean = core.gain_db(core.gain_full(circuit))
+        gap = clean - core.gain_db(core.gain_full(flipped(circuit)))
+        spread = abs(core.gain_db(core.gain_full(replace(circuit, go2=circuit.go2 * (1 + error))))
+                     - clean)
+        rows.append((code, gap, spread))
+        if gap >= gap_db and spread <= spread_db:
+            return {"code": code, "gap_db": gap, "spread_db": spread, "error": error}
+    raise SizingError(f"no code at {corner.name} gives a gap of {gap_db:g} dB with a spread "
+                      f"under {spread_db:g} dB")
+
+
+def sense_check(ev, spec, design):
+    """R6: every sense tail above its VDSAT at ss_cold and ss_hot with an output at each end."""
+    ends = sorted(set(spec["sense_ends"]) | {design["vcm"] - design["swing"],
+                                             design["vcm"] + design["swing"]})
+    rows = {}
+    for name in (COLD, SLOW):
+        for label, value in sense_rows(ev, design, ev.corners[name], ends).items():
+            rows[f"{label} ({name})"] = value
+    check_sense_tails(rows)
+    return {label: 1000 * value for label, value in rows.items()}
+
+
+def size_fc(ev, spec, pfb):
+    """The baseline: no pair, DAC or copy; their current goes to the input pair and folding."""
+    moved = pfb["predictions"]["tt"]["iadj_ua"] * 1e-6 + spec["trim_bias_ua"] * 1e-6
+    scale = (2 * pfb["i2"] + moved) / (2 * pfb["i2"])
+    design = {key: value for key, value in pfb.items() if key not in (
+        "predictions", "trim", "crossings", "passes", "sense_rows", "equation")}
+    design.update(cell=spec["baseline"], cross=False, i1=pfb["i1"] * scale,
+                  i2=pfb["i2"] * scale, i3=pfb["i3"] * scale, copy_width=0.0)
+    devices = {name: device for name, device in pfb["devices"].items()
+               if name not in ("m6", "copy", "dac")}
+    for name in ("m0", "m1", "m2", "m3", "m4", "m5"):
+        old = devices[name]
+        devices[name] = drawn(name, old.device, old.l, old.w * scale)
+    design["devices"] = devices
+    design["gcm"] = pfb["gcm"] * scale
+    design["predictions"] = {name: predict(ev, spec, design, corner)
+                             for name, corner in ev.corners.items()}
+    design["sense_rows"] = sense_check(ev, spec, design)
+    return design
+
+
+def size(spec, found, corner_list):
+    """Both amplifiers, with every refusal checked."""
+    ev, design = size_pfb(spec, found, corner_list)
+    design["sense_rows"] = sense_check(ev, spec, design)
+    design["predictions"] = {corner.name: predict(ev, spec, design, corner)
+                             for corner in corner_list}
+    currents = {name: result["current_ua"] for name, result in design["predictions"].items()}
+    check_budget(currents, spec["current_budget_ua"])
+    check_headroom({f"{label} ({name})": value / 1000
+                    for name, result in design["predictions"].items()
+                    for label, value in result["headroom_mv"].items()
+                    if not label.startswith("sense")})
+    design["equation"] = equation_code(ev, spec, design, ev.corners["tt"])
+    baseline = size_fc(ev, spec, design)
+    check_budget({name: result["current_ua"] for name, result in
+                  baseline["predictions"].items()}, spec["current_budget_ua"])
+    return design, baseline
+
+
+# files and the report
+
+def plain(value):
+    """A JSON-ready copy of the sizing's nested values."""
+    if isinstance(value, dict):
+        return {str(key): plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    if isinstance(value, Device):
+        return {"device": value.device, "l": value.l, "w": value.w, "nf": value.nf,
+                "finger_width": value.finger_width}
+    if isinstance(value, bool) or value is None or isinstance(value, (str, int)):
+        return value
+    return float(value)
+
+
+def record(spec, design, manifest):
+    kept = {key: value for key, value in design.items()
+            if key not in ("passes", "sense_rows", "predictions")}
+    data = {"generated_by": "suction-gain size", "spec": spec["path"], "cell": design["cell"],
+            "kit": manifest.get("kit"), "ngspice": manifest.get("ngspice"),
+            "models_sha256": manifest.get("models_sha256"),
+            "design": plain(kept), "passes": plain(design.get("passes", [])),
+            "sense_tails_mv": plain(design["sense_rows"]),
+            "predictions": plain(design["predictions"])}
+    return data
+
+
+def row(label, values, form):
+    cells = []
+    for value in values:
+        if value is None:
+            cells.append(f"{'-':>9}")
+        else:
+            cells.append(f"{format(value, form):>9}")
+    return f"  {label:<34}" + "".join(cells)
+
+
+def report(spec, pfb, fc):
+    names = list(pfb["predictions"])
+    lines = [f"Sizing of {pfb['cell']} and {fc['cell']} from {spec['path']}", ""]
+
+    lines.append("Devices (W and current per device; fc_ota where it differs)")
+    lines.append(f"  {'role':<11}{'device':<15}{'L um':>6}{'fingers':>14}{'W um':>9}"
+                 f"{'I uA':>9}{'fc W um':>10}{'fc I uA':>9}")
+    currents = {"m0": 2 * pfb["i1"], "m1": pfb["i1"], "m2": pfb["i2"], "m3": pfb["i3"],
+                "m4": pfb["i3"], "m5": pfb["i3"], "sense": pfb["it"], "sense_tail": pfb["it"],
+                "sense_load": 3 * pfb["it"], "copy": copy_unit_current(pfb), "dac": pfb["lsb"]}
+    scale = fc["i2"] / pfb["i2"]
+    for name, device in pfb["devices"].items():
+        other = fc["devices"].get(name)
+        current = currents.get(name)
+        fc_current = current * scale if name in ("m0", "m1", "m2", "m3", "m4", "m5") else current
+        lines.append(
+            f"  {name:<11}{device.device:<15}{device.l:>6g}"
+            f"{f'{device.nf} x {device.finger_width:g}':>14}{device.w:>9.2f}"
+            f"{current * 1e6 if current else 0:>9.2f}"
+            + (f"{other.w:>10.2f}{fc_current * 1e6:>9.2f}" if other else f"{'-':>10}{'-':>9}"))
+    m6 = pfb["devices"]["m6"]
+    lines.append(f"  M6 carries IADJ/2 at the trim code; its width is set at the ss_hot crossing "
+                 f"({m6.nf} x {m6.finger_width:g} um).")
+    lines.append("")
+
+    trim = pfb["trim"]
+    lines.append("Bias, VCM and trim")
+    lines.append(f"  VCM = {pfb['vcm']:.3f} V, chosen in {spec['vcm_min']:g} to "
+                 f"{spec['vcm_max']:g} V at ss_cold and ss_hot")
+    lines.append(f"  X sits {1000 * pfb['vsd2']:.0f} mV under VDD and Y {1000 * pfb['vy']:.0f} mV "
+                 f"over VSS, held by the wide-swing bias")
+    lines.append(f"  IADJ = LSB x ({trim['base_units']} + TRIM[6:0]), LSB = IBIAS / "
+                 f"{trim['reference_units']} = {trim['lsb_ua']:.4f} uA, {trim['iadj_min_ua']:.2f} "
+                 f"to {trim['iadj_max_ua']:.2f} uA")
+    lines.append(f"  The IADJ/2 copy beside each M2 follows TRIM[6:{pfb['copy_from_bit']}] in "
+                 f"fingers of {1e6 * copy_unit_current(pfb):.3f} uA, with "
+                 f"{pfb['copy_base_units']} for the base; the rest, at most "
+                 f"{1e6 * (2 ** pfb['copy_from_bit'] - 1) * pfb['lsb'] / 2:.2f} uA, "
+                 "comes out of M3")
+    lines.append(f"  Trim ends: first pass, from the predicted crossings with allowances of "
+                 f"{spec['allowance_low_ua']:g} uA (low) and {spec['allowance_high_ua']:g} uA "
+                 f"(high)")
+    lines.append(f"  Room beyond the crossings: {trim['room_low_codes']:.1f} codes under the "
+                 f"lowest, {trim['room_high_codes']:.1f} codes over the highest")
+    if trim["fits"]:
+        lines.append("  The crossings and both allowances fit in the 128 codes.")
+    else:
+        lines.append("  The crossings and the allowances do NOT fit in the 128 codes:")
+        lines.extend(f"    {problem}" for problem in trim["problems"])
+    lines.append("")
+
+    lines.append(f"{'':<36}" + "".join(f"{name:>9}" for name in names))
+    for design, title in ((pfb, pfb["cell"]), (fc, fc["cell"])):
+        results = [design["predictions"][name] for name in names]
+        lines.append(title)
+        if design["cross"]:
+            lines.append(row("crossing IADJ (uA)", [r["crossing_iadj_ua"] for r in results],
+                             ".2f"))
+            lines.append(row("crossing code", [r["crossing_code"] for r in results], ".1f"))
+            lines.append(row("trim code", [r["trim_code"] for r in results], "d"))
+            lines.append(row("IADJ at the code (uA)", [r["iadj_ua"] for r in results], ".2f"))
+        for level in sorted({abs(level) for level in spec["levels"]}):
+            label = "gain at 0 V (dB)" if level == 0 else f"gain at +-{level:g} V (dB)"
+            lines.append(row(label, [(r.get("gain_levels_db") or {}).get(f"{level:g}")
+                                     for r in results], ".1f"))
+        lines.append(row("least gain over the swing (dB)", [r["gain_min_db"] for r in results],
+                         ".1f"))
+        lines.append(row("gain, short form (dB)", [r["gain_short_db"] for r in results], ".1f"))
+        lines.append(row("UGF at 0.5 pF (MHz)", [r["ugf_mhz"] for r in results], ".1f"))
+        lines.append(row("phase margin at 0.5 pF (deg)", [r["pm_deg"] for r in results], ".1f"))
+        lines.append(row("folding pole (MHz)", [r["fold_pole_mhz"] for r in results], ".0f"))
+        lines.append(row("gm1 (uS)", [r["gm1_us"] for r in results], ".0f"))
+        lines.append(row("go2 at its bias (uS)", [r["go2_us"] for r in results], ".2f"))
+        if design["cross"]:
+            lines.append(row("go of the copy at the code (uS)", [r["go_copy_us"] for r in results],
+                             ".2f"))
+            lines.append(row("IADJ/2 not copied (uA)", [r["copy_residual_ua"] for r in results],
+                             ".2f"))
+        for label in results[0]["cx_ff"]:
+            lines.append(row(f"Cx: {label} (fF)", [r["cx_ff"][label] for r in results], ".1f"))
+        lines.append(row("Cx in all (fF)", [sum(r["cx_ff"].values()) for r in results], ".1f"))
+        lines.append(row("output in all (fF)", [sum(r["cout_ff"].values()) for r in results],
+                         ".1f"))
+        for label in results[0]["headroom_mv"]:
+            lines.append(row(f"{label} (mV)"[:34], [r["headroom_mv"][label] for r in results],
+                             ".0f"))
+        lines.append(row("VCM (V)", [design["vcm"]] * len(results), ".3f"))
+        lines.append(row("total current (uA)", [r["current_ua"] for r in results], ".1f"))
+    lines.append("")
+    lines.append("Headroom is VDS - VDSAT with the outputs at VCM +- 0.25 V (the swing ends).")
+    lines.append("CMFB sense tails at ss_cold and ss_hot, VDS - VDSAT (mV):")
+    for label, value in pfb["sense_rows"].items():
+        lines.append(f"  {label:<58}{value:>7.0f}")
+    ratio = fc["predictions"]["tt"]["current_ua"] / pfb["predictions"]["tt"]["current_ua"]
+    lines.append(f"fc_ota draws {100 * (ratio - 1):+.2f} % of the current of pfb_ota at tt.")
+    return "\n".join(lines) + "\n"
+
+
+def run(spec_path, tables_folder="build/tables", out="build/sizing", pdk=None):
+    spec = load_spec(spec_path)
+    try:
+        found = Tables(tables_folder, pdk=pdk)
+        corner_list = read_corners(spec["corners"])
+    except TableError as error:
+        raise SizingError(str(error)) from None
+    pfb, fc = size(spec, found, corner_list)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for design in (pfb, fc):
+        (out / f"{design['cell']}.json").write_text(
+            json.dumps(record(spec, design, found.manifest), indent=1) + "\n")
+    text = report(spec, pfb, fc)
+    (out / "report.txt").write_text(text)
+    return pfb, fc, text
