@@ -176,32 +176,42 @@ def trim_ends(crossings, allowance_low, allowance_high, bits, lsb_max, ibias):
     """Base units and LSB of the DAC from the lowest and highest crossings (all in uA).
 
     The LSB is IBIAS over a whole number of reference units, and the base a whole number of
-    LSBs. When the low end would need a base under one unit, the base is one unit and the low
-    allowance is cut; when the span needs an LSB coarser than lsb_max, the LSB is held at its
-    largest and the range is centred on the crossings. Either way the ends do not fit, and the
-    problems say why.
+    LSBs, at least one. The finest LSB whose range holds both crossings with their allowances is
+    kept, with the base in the middle of the bases that do. When none does, the ends do not fit:
+    the base goes to one unit if the low end is short, the LSB to its largest if the span is too
+    wide, and the problems say why.
     """
     if not crossings:
         raise SizingError("no crossings to place the trim range on")
+    for name, value in crossings.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"crossing at {name} is {value!r}, not a positive current")
     low, high = min(crossings.values()), max(crossings.values())
     codes = 2 ** bits - 1
     bottom, top = low - allowance_low, high + allowance_high
+    coarsest = math.ceil(ibias / lsb_max)
+    finest = max(coarsest, math.floor(ibias * codes / max(top - bottom, 1e-12)))
+    for units in range(finest, coarsest - 1, -1):
+        lsb = ibias / units
+        least = max(1, math.ceil(top / lsb - codes - 1e-9))
+        most = math.floor(bottom / lsb + 1e-9)
+        if least <= most:
+            base = (least + most) // 2
+            break
+    else:
+        if (top - bottom) / codes > ibias / coarsest:
+            lsb = ibias / coarsest
+            base = max(1, round((bottom + top) / (2 * lsb) - codes / 2))
+        else:
+            lsb = ibias / max(coarsest, math.floor(ibias * (codes + 1) / top))
+            base = 1
+        units = round(ibias / lsb)
     problems = []
-    needed = (top - bottom) / codes
-    floor_limited = bottom < needed
-    if floor_limited:
-        needed = top / (codes + 1)
-    units = math.floor(ibias / needed)
-    if units < 1 or ibias / units > lsb_max:
+    if (top - bottom) / codes > ibias / coarsest:
         problems.append(f"the crossings from {low:.2f} to {high:.2f} uA with allowances of "
                         f"{allowance_low:g} and {allowance_high:g} uA need an LSB of "
-                        f"{needed:.3f} uA, coarser than the largest of {lsb_max:g} uA")
-        units = max(units, math.ceil(ibias / lsb_max))
-    lsb = ibias / units
-    if floor_limited and not problems:
-        base = 1
-    else:
-        base = max(1, round((bottom + top) / (2 * lsb) - codes / 2))
+                        f"{(top - bottom) / codes:.3f} uA, coarser than the largest of "
+                        f"{lsb_max:g} uA")
     room_low = low / lsb - base
     room_high = base + codes - high / lsb
     if room_low * lsb < allowance_low - 1e-9:

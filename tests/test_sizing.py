@@ -1,0 +1,313 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from suction_gain import cli, sizing
+from suction_gain.checks import equation
+from suction_gain.sizing import SizingError
+
+SPEC = Path("specs/pfb_ota.toml")
+BUILT = Path("build/sizing")
+TABLES = Path("build/tables")
+
+
+@pytest.fixture(scope="module")
+def pfb():
+    return json.loads((BUILT / "pfb_ota.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def fc():
+    return json.loads((BUILT / "fc_ota.json").read_text())
+
+
+# widths
+
+def test_widths_are_whole_fingers_of_the_tables_width():
+    assert sizing.fingers(13.0) == (2.0, 6)
+    assert sizing.fingers(13.1) == (2.0, 7)
+    assert sizing.fingers(0.3) == (2.0, 1)
+
+
+@pytest.mark.parametrize("width", [0.0, -2.0, float("nan")])
+def test_impossible_width_fails(width):
+    with pytest.raises(SizingError, match="cannot be drawn"):
+        sizing.fingers(width)
+
+
+# trim range
+
+CROSSINGS = {"tt": 45.0, "ss_hot": 60.0, "ff_cold": 40.0}
+
+
+def test_trim_just_inside_fits():
+    ends = sizing.trim_ends(CROSSINGS, 35.0, 35.0, 7, 0.75, 10)
+    assert ends["fits"] and not ends["problems"]
+    assert ends["room_low_codes"] * ends["lsb_ua"] >= 35.0
+    assert ends["room_high_codes"] * ends["lsb_ua"] >= 35.0
+
+
+def test_trim_just_past_says_so_and_goes_on():
+    ends = sizing.trim_ends(CROSSINGS, 35.02, 35.02, 7, 0.75, 10)
+    assert not ends["fits"]
+    assert "allowance of 35.02 uA" in " ".join(ends["problems"])
+    assert ends["lsb_ua"] <= 0.75 and ends["base_units"] >= 1
+
+
+def test_trim_span_too_wide_for_the_largest_lsb():
+    ends = sizing.trim_ends(CROSSINGS, 60.0, 60.0, 7, 0.75, 10)
+    assert not ends["fits"]
+    assert "coarser than the largest" in ends["problems"][0]
+    assert ends["lsb_ua"] == pytest.approx(10 / 14)
+
+
+def test_trim_low_end_below_one_unit():
+    ends = sizing.trim_ends({"cold": 4.0, "hot": 11.0}, 12.0, 12.0, 7, 0.75, 10)
+    assert not ends["fits"] and ends["base_units"] == 1
+    assert "low end leaves" in ends["problems"][0]
+    assert ends["iadj_max_ua"] >= 23.0
+
+
+@pytest.mark.parametrize("order", [("ff_cold", "tt", "ss_hot"), ("ss_hot", "tt", "ff_cold")])
+def test_trim_ends_take_the_least_and_greatest_crossing_in_any_order(order):
+    ends = sizing.trim_ends({name: CROSSINGS[name] for name in order}, 12.0, 12.0, 7, 0.75, 10)
+    assert (40.0 / ends["lsb_ua"] - ends["base_units"]) == pytest.approx(ends["room_low_codes"])
+    assert ends["base_units"] + 127 - 60.0 / ends["lsb_ua"] == pytest.approx(
+        ends["room_high_codes"])
+
+
+@pytest.mark.parametrize("low, high", [(12.0, 20.0), (20.0, 12.0)])
+def test_each_end_keeps_its_own_allowance(low, high):
+    ends = sizing.trim_ends(CROSSINGS, low, high, 7, 0.75, 10)
+    assert ends["fits"]
+    assert ends["room_low_codes"] * ends["lsb_ua"] >= low
+    assert ends["room_high_codes"] * ends["lsb_ua"] >= high
+
+
+@pytest.mark.parametrize("crossings", [{}, {"tt": float("nan")}, {"tt": -3.0}])
+def test_trim_with_garbled_crossings_fails(crossings):
+    with pytest.raises(SizingError):
+        sizing.trim_ends(crossings, 12.0, 12.0, 7, 0.75, 10)
+
+
+# VCM window and headroom
+
+def test_vcm_window_picks_the_most_headroom():
+    rows = {0.95: {"tail": 0.02, "m3": 0.12}, 0.97: {"tail": 0.06, "m3": 0.08},
+            1.00: {"tail": 0.10, "m3": 0.03}}
+    assert sizing.vcm_window(rows, 0.95, 1.10)[0] == 0.97
+    reversed_rows = dict(reversed(list(rows.items())))
+    assert sizing.vcm_window(reversed_rows, 0.95, 1.10)[0] == 0.97
+
+
+def test_vcm_window_breaks_ties_on_the_next_row():
+    rows = {0.95: {"m2": 0.05, "tail": 0.06, "m3": 0.12},
+            0.97: {"m2": 0.05, "tail": 0.08, "m3": 0.09}}
+    assert sizing.vcm_window(rows, 0.95, 1.10)[0] == 0.97
+
+
+def test_vcm_window_just_past_is_refused():
+    rows = {0.95: {"tail": -0.001, "m3": 0.12}, 1.10: {"tail": 0.10, "m3": -0.001}}
+    with pytest.raises(SizingError, match="no VCM between 0.95 and 1.1 V.*1 mV short"):
+        sizing.vcm_window(rows, 0.95, 1.10)
+    rows[1.0] = {"tail": 0.001, "m3": 0.001}
+    assert sizing.vcm_window(rows, 0.95, 1.10)[0] == 1.0
+
+
+def test_vcm_outside_the_window_is_not_chosen():
+    rows = {0.90: {"tail": 0.2}, 1.0: {"tail": 0.1}}
+    assert sizing.vcm_window(rows, 0.95, 1.10)[0] == 1.0
+    with pytest.raises(SizingError, match="no VCM was evaluated"):
+        sizing.vcm_window({0.90: {"tail": 0.2}}, 0.95, 1.10)
+
+
+def test_sense_tail_just_below_vdsat_is_refused():
+    sizing.check_sense_tails({"sense tail, output at 0.750 V (ss_cold)": 0.0005})
+    with pytest.raises(SizingError, match="sense tail below its VDSAT.*0.750 V.*refused"):
+        sizing.check_sense_tails({"sense tail, output at 0.750 V (ss_cold)": -0.0005,
+                                  "sense tail, output at 1.250 V (ss_cold)": 0.3})
+
+
+def test_device_just_below_vdsat_is_refused():
+    sizing.check_headroom({"M3 at the top output (ss_hot)": 0.0})
+    with pytest.raises(SizingError, match="M3 at the top output .* below its VDSAT"):
+        sizing.check_headroom({"M3 at the top output (ss_hot)": -0.001, "M2 (ss_hot)": 0.05})
+
+
+# current budget and the worst corner
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_budget_picks_the_greatest_corner_in_either_order(order):
+    currents = {"tt": 299.0, "ss_hot": 305.0}
+    assert sizing.check_budget({name: currents[name] for name in order}, 305.0) == "ss_hot"
+    with pytest.raises(SizingError, match="305.0 uA at ss_hot exceeds the budget of 304.9"):
+        sizing.check_budget({name: currents[name] for name in order}, 304.9)
+
+
+@pytest.mark.parametrize("largest, expected", [(True, "b"), (False, "a")])
+def test_worst_in_either_order(largest, expected):
+    assert sizing.worst({"a": 1.0, "b": 2.0}, largest)[0] == expected
+    assert sizing.worst({"b": 2.0, "a": 1.0}, largest)[0] == expected
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan")}, {"a": None}])
+def test_worst_without_finite_values_fails(values):
+    with pytest.raises(SizingError):
+        sizing.worst(values, True)
+
+
+@pytest.mark.parametrize("code, expected", [
+    (30.5, [30, 29, 28, 27]), (30.0, [29, 28, 27, 26]), (1.2, [1, 0]), (0.0, []),
+    (-3.0, []), (140.0, [127, 126, 125, 124])])
+def test_candidate_codes_never_wrap(code, expected):
+    assert sizing.candidate_codes(code, 4, 127) == expected
+
+
+# design spec
+
+def write_spec(folder, text):
+    path = folder / "spec.toml"
+    path.write_text(text)
+    return path
+
+
+def test_missing_spec_fails(tmp_path):
+    with pytest.raises(SizingError, match="no design spec at"):
+        sizing.load_spec(tmp_path / "none.toml")
+
+
+def test_garbled_spec_fails(tmp_path):
+    with pytest.raises(SizingError, match="cannot be read as TOML"):
+        sizing.load_spec(write_spec(tmp_path, "cell = \n[load\n"))
+
+
+def test_spec_without_a_section_fails(tmp_path):
+    text = SPEC.read_text().replace("[cmfb]", "[cmfb_old]")
+    with pytest.raises(SizingError, match="missing cmfb"):
+        sizing.load_spec(write_spec(tmp_path, text))
+
+
+def test_spec_with_a_word_for_a_number_fails(tmp_path):
+    text = SPEC.read_text().replace("cload_pf = 0.5", 'cload_pf = "half"')
+    with pytest.raises(SizingError, match="cload_pf must be a number"):
+        sizing.load_spec(write_spec(tmp_path, text))
+
+
+def test_spec_with_an_unknown_device_fails(tmp_path):
+    text = SPEC.read_text().replace('device = "nfet_01v8_lvt"', 'device = "nokit_nfet"')
+    with pytest.raises(SizingError, match="unknown device 'nokit_nfet'"):
+        sizing.load_spec(write_spec(tmp_path, text))
+
+
+def test_default_spec_reads():
+    spec = sizing.load_spec(SPEC)
+    assert spec["bits"] == 7 and spec["cload"] == pytest.approx(0.5e-12)
+    assert spec["allowance_low_ua"] == 12 and spec["allowance_high_ua"] == 12
+    assert spec["roles"]["m3"].lengths == (0.35, 0.5)
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(SizingError, match="no table manifest"):
+        sizing.run(SPEC, tmp_path / "tables", tmp_path / "out")
+
+
+def test_missing_table_fails(tmp_path):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    shutil.copy(TABLES / "manifest.json", folder)
+    for path in TABLES.glob("*.npz"):
+        if path.name != "pfet_01v8_tt_27.npz":
+            (folder / path.name).symlink_to(path.resolve())
+    with pytest.raises(SizingError, match="pfet_01v8_tt_27.npz is missing"):
+        sizing.run(SPEC, folder, tmp_path / "out")
+
+
+def test_other_kit_fails(tmp_path):
+    with pytest.raises(SizingError, match="not nokit"):
+        sizing.run(SPEC, TABLES, tmp_path / "out", pdk="nokit")
+
+
+def test_command_line_refusal_is_one_line(tmp_path, capsys):
+    assert cli.main(["size", str(tmp_path / "none.toml")]) == 1
+    assert capsys.readouterr().err.strip() == f"suction-gain size: no design spec at " \
+                                               f"{tmp_path / 'none.toml'}"
+
+
+# the default sizing, as `make size` wrote it
+
+def test_both_amplifiers_draw_the_same_current(pfb, fc):
+    ours = pfb["predictions"]["tt"]["current_ua"]
+    theirs = fc["predictions"]["tt"]["current_ua"]
+    assert abs(theirs / ours - 1) <= 0.02
+
+
+def test_vcm_is_inside_its_window(pfb):
+    assert 0.95 <= pfb["design"]["vcm"] <= 1.10
+
+
+def test_every_device_is_whole_fingers(pfb, fc):
+    for data in (pfb, fc):
+        for device in data["design"]["devices"].values():
+            assert device["finger_width"] == 2.0
+            assert device["w"] == pytest.approx(device["nf"] * 2.0)
+
+
+def test_sense_tails_keep_their_vdsat(pfb):
+    rows = pfb["sense_tails_mv"]
+    assert any("0.750 V (ss_cold)" in label for label in rows)
+    assert any("1.250 V (ss_hot)" in label for label in rows)
+    assert min(rows.values()) >= 0
+
+
+def test_headroom_at_the_swing_ends_by_hand(pfb):
+    # M3 at the top output: VX - (VCM + 0.25) - VDSAT, with VX = VDD - VSD2
+    design = pfb["design"]
+    for name, result in pfb["predictions"].items():
+        top = result["headroom_mv"]["M3 at the top output"] / 1000
+        vx = result["vdd"] - design["vsd2"]
+        assert vx == pytest.approx(result["vx"], abs=1e-9)
+        assert 0 < top < vx - design["vcm"] - 0.25
+
+
+def test_trim_codes_stay_inside_the_range(pfb):
+    for result in pfb["predictions"].values():
+        assert 0 <= result["trim_code"] <= 127
+        assert result["trim_code"] < result["crossing_code"]
+
+
+def test_report_names_both_amplifiers_and_the_trim_fit():
+    text = (BUILT / "report.txt").read_text()
+    assert "pfb_ota" in text and "fc_ota" in text
+    assert "fit in the 128 codes" in text
+
+
+# the equation test against ngspice
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    return equation.run(BUILT / "pfb_ota.json", tmp_path_factory.mktemp("equation"))
+
+
+def test_core_agrees_with_simulation(simulated):
+    assert abs(simulated["error_db"]) <= equation.LIMIT_DB
+
+
+def test_flipped_gm6_would_move_the_gain(simulated):
+    assert simulated["gap_db"] >= equation.GAP_DB
+
+
+def test_predicted_crossing_against_simulation_in_codes(simulated):
+    assert simulated["crossing_simulated"] is not None
+    assert abs(simulated["crossing_predicted"] - simulated["crossing_simulated"]) \
+        <= equation.CROSSING_CODES
+
+
+def test_equation_test_on_a_garbled_sizing_fails(tmp_path):
+    path = tmp_path / "pfb_ota.json"
+    path.write_text('{"design": {}}')
+    with pytest.raises(equation.EquationError, match="not a pfb_ota sizing"):
+        equation.run(path, tmp_path / "run")
+    with pytest.raises(equation.EquationError, match="no sizing at"):
+        equation.run(tmp_path / "none.json", tmp_path / "run")
