@@ -27,13 +27,15 @@ sweeps VGS and VDS with a nested DC sweep over a row of devices, one for each le
    * - L
      - 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8 and 4 um
    * - VSB
-     - 0, 0.2 and 0.4 V
+     - 0, 0.2 and 0.4 V for pfet_01v8; 0, 0.2, 0.4, 0.6, 0.9 and 1.2 V for the two nfets
    * - VDS
      - 0.05 to 1.8 V in 50 mV steps
    * - VGS
      - 0 to 1.8 V in 25 mV steps
 
-For the pfet the axes are VSG, VSD and VBS, and every figure is stored as a magnitude. The kit's
+For the pfet the axes are VSG, VSD and VBS, and every figure is stored as a magnitude. The nfets
+reach further in VSB because the sources of the cross-coupled pair sit 0.7 to 1.2 V above VSS and
+those of the CMFB sense pairs up to about 0.7 V. The kit's
 models are binned in length, with bin edges at 0.18, 0.25, 0.5, 1, 2 and 4 um. We sweep every
 edge and one length inside each bin, because the figures bend sharply between two edges.
 
@@ -74,17 +76,19 @@ The capacitances are the ones that an AC admittance sees at the terminal: ``cgg`
 ``cgg`` plus ``cgso``, ``cgdo`` and ``cgbo``, and ``cdd`` is ``cdd`` plus ``cgdo`` and ``capbd``.
 A test holds both to the imaginary part of a simulated admittance within 2 %.
 
-In ``make bench-tables`` at commit 18df88f on 2026-12-24 (8 cores), the set had 45 decks of 86,724
-points, 3,902,580 points in all. One deck alone took 11.0 s and the whole set 73.0 s on 8 workers,
-which is 6.6 times one deck and a speed-up of 6.8. On a 2-core machine the set should take about
-45 x 11 s / 2, or 4 minutes, which was not measured here.
+In ``make bench-tables`` at commit 8e80521 on 2026-12-24 (8 cores), the set had 30 NMOS decks of
+173,448 points and 15 PMOS decks of 86,724, 6,504,300 points in all. One NMOS deck alone took
+10.7 s and the whole set 70.4 s on 8 workers, which is 6.6 times one deck. The decks' own times
+added up to 7.8 times the whole set's. On a 2-core machine the set should take about half of that
+sum, 4.6 minutes, which was not measured here.
 
 How they are read
 -----------------
 
 ``suction_gain.lookup.Tables`` opens the manifest and refuses tables that were built for another
 kit or from other model files than the installed ones. ``device()`` loads one table and checks its
-digest. A table answers at a gm/ID or at a VGS, for any L, VDS and VSB inside the grid.
+digest. A table answers at a gm/ID, at a VGS or at a current density
+(``at_id_w``, as a mirror sets a device at every corner), for any L, VDS and VSB inside the grid.
 
 .. code-block:: python
 
@@ -140,6 +144,7 @@ A lookup fails with a ``TableError`` that says why when:
 - L, VDS, VSB or VGS lies outside the grid, by any amount;
 - the gm/ID is above the curve's maximum or below its value at 1.8 V at any node that the query uses;
 - the gm/ID is reached more than once on the falling part of a node's curve (see the pfet below);
+- a current density is above the node's current at 1.8 V or below its current at 0 V;
 - the manifest or a table is missing, garbled or does not match its digest, or the kit named is not
   installed.
 
@@ -162,7 +167,8 @@ differed from the table's by 89 % for the nfet and by factors over 20,000 for th
 ``make tables-accuracy`` repeats the comparison at 24 fixed-seed random biases for each device and
 each of the seven corners of the specification, half of them at grid lengths and half between.
 For the pfet a third of the draws sit at the folding source's bias (VSD 0.15 to 0.25 V, gm/ID 8
-to 14). Its run at commit 5fd4ac4 on 2026-12-24 printed:
+to 14). Its run at commit 5fd4ac4 on 2026-12-24, before the NMOS VSB axis was extended and not
+repeated since, printed:
 
 .. list-table:: Lookup error against ngspice, in %
    :header-rows: 1

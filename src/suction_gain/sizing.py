@@ -540,7 +540,7 @@ def headroom_rows(ev, design, corner, iadj=None, ends=True):
     rows["M4 at the bottom output"] = vcm - swing - design["vy"] - bottom["m4"].vdsat
     rows["M5 lower sink"] = design["vy"] - top["m5"].vdsat
     if design["cross"] and iadj is not None:
-        rows["IADJ/2 copy"] = rows["M2 folding source"]
+        rows["IADJ/2 copy"] = design["vsd2"] - top["copy"].vdsat
         m6 = cross_point(ev, design, corner, iadj)
         tail = top["vx"] - m6.vgs
         unit = ev.at_current(design["devices"]["dac"], corner, design["lsb"],
@@ -1054,9 +1054,18 @@ def report(spec, pfb, fc):
             f"{f'{device.nf} x {device.finger_width:g}':>14}{device.w:>9.2f}"
             f"{current * 1e6 if current else 0:>9.2f}"
             + (f"{other.w:>10.2f}{fc_current * 1e6:>9.2f}" if other else f"{'-':>10}{'-':>9}"))
-    m6 = pfb["devices"]["m6"]
-    lines.append(f"  M6 carries IADJ/2 at the trim code; its width is set at the ss_hot crossing "
-                 f"({m6.nf} x {m6.finger_width:g} um).")
+    choices, roles = pfb["choices"], spec["roles"]
+    lines.append(f"  Picks: M2 at gm/ID {choices['gm_id_m2']:g}, the least whose VDSAT at ss_hot "
+                 f"stays under {1000 * roles['m2'].extra['vdsat_max_v']:.0f} mV; M3 at L = "
+                 f"{choices['m3_l']:g} um and gm/ID {choices['gm_id_m3']:g}, the fastest that "
+                 f"keeps gm/gds {roles['m3'].extra['gain_min']:g} at the top output at ss_hot;")
+    lines.append(f"  CMFB sense at gm/ID {choices['gm_id_sense']:g}, the most tail headroom at "
+                 f"{min(spec['sense_ends']):g} V; M6 carries IADJ/2 and is sized at its ss_hot "
+                 "crossing.")
+    passes = pfb["passes"]
+    lines.append(f"  {len(passes)} passes; "
+                 + ("converged within 3 %." if pfb["converged"] else
+                    "NOT converged: the last pass still moved a current by more than 3 %."))
     lines.append("")
 
     trim = pfb["trim"]

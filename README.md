@@ -9,7 +9,10 @@ by our own gdstk generator; no kit cell or PCell is used.
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Python package, builds the gm/ID tables, draws every cell and writes its schematic into `build/`, and runs the guard-ring check |
+| `make` | installs the Python package, builds the gm/ID tables, sizes `pfb_ota` and `fc_ota` from `specs/pfb_ota.toml` and prints the sizing report, draws every cell and writes its schematic into `build/`, and runs the guard-ring check |
+| `make size` | sizes both amplifiers into `build/sizing/` (`pfb_ota.json`, `fc_ota.json`, `report.txt`) and prints the report |
+| `make check-equations` | runs the equation test: the core against an ngspice operating point and 1 Hz gain of the sized core at tt |
+| `make bench-sizing` | times one whole sizing beside one ngspice operating point of the same core |
 | `make test` | runs the unit tests, the guard-ring check, `signoff run` on `signoff/ota.toml` and `signoff/baseline.toml`, and prints `signoff/pending` |
 | `make bench-tables` | builds one table deck alone and then the whole set, and prints the counts and the parallel speed-up |
 | `make tables-accuracy` | compares lookups with direct ngspice operating points at fixed-seed random biases |
@@ -32,9 +35,12 @@ extraction, the specification rows and the planted faults. Its last line is the 
 | `src/suction_gain/tables.py` | the gm/ID table decks, their batch runs and the manifest |
 | `src/suction_gain/lookup.py` | operating points per width from the tables, at a gm/ID or a VGS |
 | `src/suction_gain/spice.py` | ngspice runs in their own folders and the raw-file reader |
+| `src/suction_gain/core.py` | the small-signal equations: gain, crossing, UGF and phase margin |
+| `src/suction_gain/sizing.py` | the sizing procedure, its refusals and the report |
+| `specs/` | design targets that the sizing reads (load, UGF, current, swing, trim, device roles) |
 | `src/suction_gain/layout/` | rules, primitives, common-centroid pairs and the cell list |
 | `src/suction_gain/netlist.py` | schematics written from the same parameters as the layout |
-| `src/suction_gain/checks/` | the guard-ring check |
+| `src/suction_gain/checks/` | the guard-ring check and the equation test |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/faults/` holds the planted-fault patches |
 | `doc/` | design notes, the tables' notes and plot generator, and the design review table |
