@@ -1043,7 +1043,8 @@ def report(spec, pfb, fc):
                  f"{'I uA':>9}{'fc W um':>10}{'fc I uA':>9}")
     currents = {"m0": 2 * pfb["i1"], "m1": pfb["i1"], "m2": pfb["i2"], "m3": pfb["i3"],
                 "m4": pfb["i3"], "m5": pfb["i3"], "sense": pfb["it"], "sense_tail": pfb["it"],
-                "sense_load": 3 * pfb["it"], "copy": copy_unit_current(pfb), "dac": pfb["lsb"]}
+                "sense_load": 3 * pfb["it"], "copy": copy_unit_current(pfb), "dac": pfb["lsb"],
+                "m6": pfb["predictions"]["tt"]["iadj_ua"] * 1e-6 / 2}
     scale = fc["i2"] / pfb["i2"]
     for name, device in pfb["devices"].items():
         other = fc["devices"].get(name)
@@ -1055,13 +1056,14 @@ def report(spec, pfb, fc):
             f"{current * 1e6 if current else 0:>9.2f}"
             + (f"{other.w:>10.2f}{fc_current * 1e6:>9.2f}" if other else f"{'-':>10}{'-':>9}"))
     choices, roles = pfb["choices"], spec["roles"]
-    lines.append(f"  Picks: M2 at gm/ID {choices['gm_id_m2']:g}, the least whose VDSAT at ss_hot "
-                 f"stays under {1000 * roles['m2'].extra['vdsat_max_v']:.0f} mV; M3 at L = "
-                 f"{choices['m3_l']:g} um and gm/ID {choices['gm_id_m3']:g}, the fastest that "
-                 f"keeps gm/gds {roles['m3'].extra['gain_min']:g} at the top output at ss_hot;")
-    lines.append(f"  CMFB sense at gm/ID {choices['gm_id_sense']:g}, the most tail headroom at "
-                 f"{min(spec['sense_ends']):g} V; M6 carries IADJ/2 and is sized at its ss_hot "
-                 "crossing.")
+    lines.append(f"  M2 at gm/ID {choices['gm_id_m2']:g}: the least whose VDSAT at ss_hot stays "
+                 f"under {1000 * roles['m2'].extra['vdsat_max_v']:.0f} mV")
+    lines.append(f"  M3 at L = {choices['m3_l']:g} um and gm/ID {choices['gm_id_m3']:g}: the "
+                 f"fastest that keeps gm/gds {roles['m3'].extra['gain_min']:g} at the top output "
+                 "at ss_hot")
+    lines.append(f"  CMFB sense at gm/ID {choices['gm_id_sense']:g}: the most tail headroom "
+                 f"with an output at {min(spec['sense_ends']):g} V")
+    lines.append("  M6 carries IADJ/2 (tt current shown) and is sized at its ss_hot crossing")
     passes = pfb["passes"]
     lines.append(f"  {len(passes)} passes; "
                  + ("converged within 3 %." if pfb["converged"] else
