@@ -556,7 +556,7 @@ def sense_rows(ev, design, corner, levels):
     for vout in levels:
         pair = sense_pair(ev, design, corner, vout)
         rows[f"sense tail, output at {vout:.3f} V"] = pair["margins"]["a"]
-        rows[f"sense tail, VCM side, output at {vout:.3f} V"] = pair["margins"]["b"]
+        rows[f"sense tail on VCM, output at {vout:.3f} V"] = pair["margins"]["b"]
     return rows
 
 
@@ -1031,7 +1031,7 @@ def row(label, values, form):
             cells.append(f"{'-':>9}")
         else:
             cells.append(f"{format(value, form):>9}")
-    return f"  {label:<34}" + "".join(cells)
+    return f"  {label:<44}" + "".join(cells)
 
 
 def report(spec, pfb, fc):
@@ -1096,7 +1096,7 @@ def report(spec, pfb, fc):
         lines.extend(f"    {problem}" for problem in trim["problems"])
     lines.append("")
 
-    lines.append(f"{'':<36}" + "".join(f"{name:>9}" for name in names))
+    lines.append(f"{'':<46}" + "".join(f"{name:>9}" for name in names))
     for design, title in ((pfb, pfb["cell"]), (fc, fc["cell"])):
         results = [design["predictions"][name] for name in names]
         lines.append(title)
@@ -1129,8 +1129,7 @@ def report(spec, pfb, fc):
         lines.append(row("output in all (fF)", [sum(r["cout_ff"].values()) for r in results],
                          ".1f"))
         for label in results[0]["headroom_mv"]:
-            lines.append(row(f"{label} (mV)"[:34], [r["headroom_mv"][label] for r in results],
-                             ".0f"))
+            lines.append(row(f"{label} (mV)", [r["headroom_mv"][label] for r in results], ".0f"))
         lines.append(row("VCM (V)", [design["vcm"]] * len(results), ".3f"))
         lines.append(row("total current (uA)", [r["current_ua"] for r in results], ".1f"))
     lines.append("")
