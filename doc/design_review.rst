@@ -3,7 +3,7 @@ Design review table
 
 The plan was reviewed before design work, and a second reading of the plan and the specification
 added one more case. This table keeps each finding with its failing case, the fix in the plan, and
-what in the project now covers it. A row whose part is not built yet says so, and stays listed
+what in the project now covers it. Two later rounds read the plan's trim section again. A row whose part is not built yet says so, and stays listed
 under ``release:review:design_review`` in ``signoff/pending`` until a test or run covers it.
 
 Plan review
@@ -32,7 +32,7 @@ Plan review
      - The crossing placed at go1 + go2 + go6 sits 4 to 18 codes early, so ``settled_rhp`` can pass without a right-half-plane case.
      - high
      - The core places the crossing at the zero of the full denominator, and ``unity_step`` runs its own bisection.
-     - not built yet
+     - Partly. ``tests/test_core.py`` holds the crossing at the zero of the full denominator, past go1 + go2 + go6, with the pole still in the left half-plane at go1 + go2 + go6. ``tests/test_sizing.py`` compares the predicted tt crossing with the simulated one, in codes (1.2 codes in ``make check-equations`` at commit a99c526). ``unity_step`` and ``trim_sweep`` are not built yet.
    * - R4
      - One level source in one feedback path drags the input common mode to 0.75 V and collapses the tail at ss_cold.
      - medium
@@ -42,17 +42,17 @@ Plan review
      - Without gmbs in the cascodes the equation test misses by 1.8 dB on a clean copy.
      - medium
      - gm + gmbs for M3 and M4, and operating-point values from the same simulation.
-     - not built yet
+     - The equation test (``make check-equations``, ``tests/test_sizing.py``) agrees with ngspice within 0.002 dB at code 11 at commit a99c526, and the ``[[fault]]`` ``gm6_sign_flip`` makes it miss by 9.4 dB, which sign-off's faults check catches.
    * - R6
      - At gm/ID 7 the CMFB sense tails sit near 0 V at ss_cold and the CM loop collapses.
      - high
      - Split tails with degeneration, devices at gm/ID 15 to 20, refusal of a tail below VDSAT.
-     - not built yet
+     - Partly. The sizing report's sense-tail rows at 0.75 V, 1.25 V and both swing ends at ss_cold and ss_hot, and its refusal of a tail below VDSAT (``tests/test_sizing.py``, a case 0.5 mV past). The operating point of the netlist at ss_cold is not built yet.
    * - R7
      - go2 taken at 0.6 V instead of the real 0.18 V is four to seven times too small, and the trim cannot reach the crossing.
      - high
      - Every conductance comes from the tables at the bias point of each corner.
-     - The tables hold gds from a VDS of 0.05 V at every corner, and ``tests/test_tables.py`` holds a pfet_01v8 lookup at a VSD of 0.175 V, ss, 125 C to a direct operating point. The sizing report's go2 per corner is not built yet.
+     - The tables hold gds from a VDS of 0.05 V at every corner, and ``tests/test_tables.py`` holds a pfet_01v8 lookup at a VSD of 0.175 V, ss, 125 C to a direct operating point. The sizing looks every device up at its own current and bias per corner, and the report prints go2 per corner (30.5 to 45.0 uS in ``make size`` at commit a99c526). ``trim_sweep`` is not built yet.
    * - R8
      - The oversize fault is repaired by the DAC sizing or crashes the build, and the searches can wrap.
      - medium
@@ -62,7 +62,7 @@ Plan review
      - Cx without M3's own Cgs leaves the phase margin under 60 degrees.
      - medium
      - M6 at L of 2 um or less, Cx held at 0.30 pF, every capacitance on X in the sizing report.
-     - not built yet
+     - Partly. M6 is at L = 1 um, and the report lists every capacitance on X per corner (164 to 178 fF) and the predicted margin at 0.5 pF (75.0 to 76.2 degrees), in ``make size`` at commit a99c526. ``loop_gain.pm_deg`` after extraction is not built yet.
    * - R10
      - The datasheet was written before the sign-off run that it needs.
      - medium
@@ -86,3 +86,84 @@ Second review
      - high
      - ``unity_step`` prints ``settled`` and ``settled_rhp`` as 0 unless the output common mode is within 10 mV of VCM after the ramp and after the step, at each code it tests.
      - not built yet. The case holds for the plan by reading its benches; nothing was simulated, because neither the CMFB nor ``unity_step`` exists. The rule stands in the reason of ``release:bench:unity_step``.
+
+Third round: trim, replica and phase margin
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Putting tt at mid-code leaves ss_hot under 4 codes from the top of the range.
+     - high
+     - Base and LSB from the lowest and highest corner crossings; tt falls where it falls.
+     - Partly. ``sizing.trim_ends`` and its tests in ``tests/test_sizing.py``, and the report's crossing code per corner (21.1 to 60.7, tt 30.5, in ``make size`` at commit a99c526). ``trim_sweep`` is not built yet.
+   * - T2
+     - A replica of go1 + go2 follows the wrong term and multiplies the mismatch of M2.
+     - high
+     - Base and LSB mirrored from IBIAS.
+     - Partly. The report's line ``LSB = IBIAS / N``; no replica of the folding branch is sized. ``mc_trimmed_gain`` is not built yet.
+   * - T3
+     - At ss_hot, 1.62 V and the top output, M2 and M3 sit in triode at VCM = 1.0 V.
+     - high
+     - VCM keeps M2, the copy and M3 above VDSAT at the top output at ss_cold and ss_hot.
+     - Partly. The VCM choice uses those rows at both corners, and the report's headroom table gives them per corner (M3 at the top output 78 mV at ss_hot, M2 52 mV, in ``make size`` at commit a99c526). ``loop_gain`` at ss_hot is not built yet.
+   * - T4
+     - Without a copy of IADJ/2 the CMFB has to absorb the whole trim range and saturates.
+     - high
+     - A switched PMOS copy of IADJ/2 beside each M2; failing figures when the CM loop is weak.
+     - Partly. The sizing places the copy on TRIM[6:3] and reports the part of IADJ/2 that is not copied (at most 0.73 uA) per corner. The CM figures of the benches are not built yet.
+   * - T5
+     - Widening M6 alone cannot move the ss_hot crossing below code 0.
+     - medium
+     - The oversize fault raises the base current and widens M6, by factors worked out at tt.
+     - not built yet
+   * - T6
+     - Mismatch moves the crossing past an end of the range on some dies.
+     - high
+     - A mismatch allowance at each end of the range, 7 bits.
+     - Partly. The spec's allowances (12 uA at each end, first pass) and the report's plain statement that they do not fit below the lowest crossing. The Monte Carlo runs are not built yet.
+
+Fourth round: the 7-bit DAC and its allowance
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - Eight bisection reads are one short for 7 bits.
+     - high
+     - At most 9 reads in ``loop_gain`` and ``unity_step``.
+     - not built yet
+   * - U2
+     - Ends placed from predicted crossings leave no room for the tables' error.
+     - high
+     - Measured crossings and spreads go back into the design spec.
+     - not built yet
+   * - U3
+     - One allowance in microamps buys unequal conductance at the two ends.
+     - medium
+     - Each end takes its own allowance.
+     - not built yet. The sizing already takes the two allowances separately (``tests/test_sizing.py``, both orders).
+   * - U4
+     - Nothing in CI holds the mismatch room at the ends.
+     - high
+     - The project row ``mc_trim_margin``.
+     - not built yet
+   * - U5
+     - The IADJ/2 copy is missing from the capacitance on X.
+     - medium
+     - The copy and its switches count in Cx.
+     - Partly. The report's Cx list has the copy drains (13 to 16 fF) and its switches (0 fF, because they switch the copy's gates), in ``make size`` at commit a99c526. ``loop_gain.pm_deg`` is not built yet.
