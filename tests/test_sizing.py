@@ -311,3 +311,45 @@ def test_equation_test_on_a_garbled_sizing_fails(tmp_path):
         equation.run(path, tmp_path / "run")
     with pytest.raises(equation.EquationError, match="no sizing at"):
         equation.run(tmp_path / "none.json", tmp_path / "run")
+
+
+# predicted rows against the specification
+
+ROWS = [{"name": "ugf", "figure": "loop_gain.ugf_mhz", "min": 100},
+        {"name": "supply_current", "figure": "loop_gain.idd_ua", "max": 1000},
+        {"name": "trim_range", "figure": "trim_sweep.margin_codes", "min": 4},
+        {"name": "mc", "figure": "loop_gain.gain_min_db", "min": 70, "samples": 30},
+        {"name": "overshoot", "figure": "unity_step.overshoot_pct", "max": 10}]
+
+
+def predictions(order):
+    values = {"tt": {"ugf_mhz": 150.0, "current_ua": 1000.0, "crossing_code": 30.0},
+              "ss_hot": {"ugf_mhz": 99.9, "current_ua": 1000.1, "crossing_code": 123.5}}
+    return {name: values[name] for name in order}
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_predicted_rows_take_the_worst_corner_in_either_order(order):
+    found = {row[0]: row[1:5] for row in sizing.predicted_rows(ROWS, predictions(order))}
+    assert found["ugf"] == (100.0, "ss_hot", 99.9, False)
+    assert found["supply_current"] == (1000.0, "ss_hot", 1000.1, False)
+    assert found["trim_range"] == (4.0, "ss_hot", 3.5, False)
+    assert set(found) == {"ugf", "supply_current", "trim_range"}
+
+
+def test_predicted_rows_just_inside_are_met():
+    values = {"tt": {"ugf_mhz": 100.0, "current_ua": 1000.0, "crossing_code": 4.0}}
+    assert all(row[4] for row in sizing.predicted_rows(ROWS, values))
+
+
+def test_predicted_row_without_a_code_is_missed():
+    rows = [{"name": "dc_gain", "figure": "loop_gain.gain_db", "min": 70}]
+    found = sizing.predicted_rows(rows, {"tt": {"gain_db": 95.0}, "ss_hot": {"gain_db": None}})
+    assert found[0][2:5] == ("ss_hot", None, False)
+
+
+def test_limits_without_rows_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("kind = 'analog'\n")
+    with pytest.raises(SizingError, match="no specification rows read"):
+        sizing.limit_rows(path, "pfb_ota")

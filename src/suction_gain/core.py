@@ -146,23 +146,10 @@ def with_gm6(circuit, gm6):
 # both halves at once, for the swing ends where the two outputs sit at different levels
 
 @dataclass(frozen=True)
-class Side:
-    """One half's conductances; gm3 and gm4 are gm + gmbs."""
-    gm1: float
-    go1: float
-    go2: float
-    gm6: float
-    go6: float
-    gm3: float
-    go3: float
-    gm4: float
-    go4: float
-    go5: float
+class Side(HalfCircuit):
+    """One half of the pair of halves, with the body effect of M1 and M6 on their shared sources."""
     gmbs1: float = 0.0
     gmbs6: float = 0.0
-    cx: float = 0.0
-    cout: float = 0.0
-    cy: float = 0.0
 
 
 NODES = ("xa", "xb", "oa", "ob", "ya", "yb", "t", "s")

@@ -66,6 +66,7 @@ def load_spec(path):
         spec["cell"] = str(data["cell"])
         spec["baseline"] = str(data["baseline"])
         spec["corners"] = str(data["corners"])
+        spec["baseline_limits"] = str(data["baseline_limits"])
         sections = {name: data[name] for name in ("load", "targets", "bias", "swing", "trim",
                                                   "cmfb", "devices")}
     except KeyError as error:
@@ -477,10 +478,7 @@ def crossing(ev, design, corner, found):
 
 def side(design, found, m6, iadj):
     circuit = half(design, found, m6, iadj)
-    return core.Side(gm1=circuit.gm1, go1=circuit.go1, go2=circuit.go2, gm6=circuit.gm6,
-                     go6=circuit.go6, gm3=circuit.gm3, go3=circuit.go3, gm4=circuit.gm4,
-                     go4=circuit.go4, go5=circuit.go5,
-                     gmbs1=found["m1"].gmbs_w * design["devices"]["m1"].w,
+    return core.Side(**vars(circuit), gmbs1=found["m1"].gmbs_w * design["devices"]["m1"].w,
                      gmbs6=m6.gmbs_w * design["devices"]["m6"].w if m6 else 0.0)
 
 
@@ -810,6 +808,9 @@ def size_pfb(spec, found, corner_list):
                     "fold_ratio_min": min(ratios.values()), "pm_min": min(margins.values())})
         scale1 = ugf_target / results[SLOW]["ugf"]
         scale3 = max(0.8, min(1.5, spec["fold_pole_ratio"] / worst(ratios, False)[1])) ** 0.6
+        # a margin short of the target buys more cascode current, never less gm1 than the UGF needs
+        if worst(margins, False)[1] < spec["phase_margin_deg"] + spec["phase_margin_margin_deg"]:
+            scale3 = max(scale3, 1.1)
         design["converged"] = abs(scale1 - 1) < 0.03 and abs(scale3 - 1) < 0.03
         if design["converged"] or step == PASSES - 1:
             break
@@ -942,6 +943,49 @@ def equation_code(ev, spec, design, corner, gap_db=9.0, error=0.05, spread_db=0.
             return {"code": code, "gap_db": gap, "spread_db": spread, "error": error}
     raise SizingError(f"no code at {corner.name} gives a gap of {gap_db:g} dB with a spread "
                       f"under {spread_db:g} dB")
+
+
+PREDICTED = {"loop_gain.gain_db": "gain_db", "loop_gain.gain_min_db": "gain_min_db",
+             "loop_gain.ugf_mhz": "ugf_mhz", "loop_gain.pm_deg": "pm_deg",
+             "loop_gain.idd_ua": "current_ua"}
+
+
+def limit_rows(path, cell):
+    """The specification's rows of one cell, with their bounds; mismatch rows are not predicted."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        rows = [entry for entry in data["spec"] if entry["cell"] == cell]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizingError(f"no specification rows read from {path}: {error}") from None
+    return rows
+
+
+def predicted_rows(rows, predictions):
+    """Each predicted row at its worst corner: (name, bound, corner, value, met)."""
+    found = []
+    for entry in rows:
+        if "samples" in entry:
+            continue
+        if entry["figure"] == "trim_sweep.margin_codes":
+            values = {name: min(result["crossing_code"], 127 - result["crossing_code"])
+                      for name, result in predictions.items() if "crossing_code" in result}
+        elif entry["figure"] in PREDICTED:
+            key = PREDICTED[entry["figure"]]
+            values = {name: result[key] for name, result in predictions.items()}
+        else:
+            continue
+        if "min" in entry:
+            bound, largest = float(entry["min"]), False
+        else:
+            bound, largest = float(entry["max"]), True
+        if any(value is None for value in values.values()):
+            missing = [name for name, value in values.items() if value is None]
+            found.append((entry["name"], bound, missing[0], None, False, entry))
+            continue
+        corner, value = worst(values, largest)
+        met = value <= bound if largest else value >= bound
+        found.append((entry["name"], bound, corner, value, met, entry))
+    return found
 
 
 def sense_check(ev, spec, design):
@@ -1137,6 +1181,19 @@ def report(spec, pfb, fc):
     lines.append("CMFB sense tails at ss_cold and ss_hot, VDS - VDSAT (mV):")
     for label, value in pfb["sense_rows"].items():
         lines.append(f"  {label:<58}{value:>7.0f}")
+    for design, path in ((pfb, spec["corners"]), (fc, spec["baseline_limits"])):
+        lines.append("")
+        lines.append(f"{design['cell']} against the specification ({path}), at the worst corner:")
+        for name, bound, corner, value, met, entry in predicted_rows(
+                limit_rows(path, design["cell"]), design["predictions"]):
+            sense = "max" if "max" in entry else "min"
+            shown = "no code in the left half-plane" if value is None else f"{value:.1f}"
+            verdict = "met" if met else "MISSED"
+            if entry.get("stretch"):
+                verdict += " (stretch)"
+            lines.append(f"  {name:<18}{sense} {bound:g} {entry.get('unit', '')}: {shown} at "
+                         f"{corner}, {verdict}")
+    lines.append("")
     ratio = fc["predictions"]["tt"]["current_ua"] / pfb["predictions"]["tt"]["current_ua"]
     lines.append(f"fc_ota draws {100 * (ratio - 1):+.2f} % of the current of pfb_ota at tt.")
     return "\n".join(lines) + "\n"
