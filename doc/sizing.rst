@@ -161,7 +161,7 @@ the equation test measures that distance at tt. The loop_gain bench will measure
 The report of the default spec
 ------------------------------
 
-``make size`` at commit a99c526 on 2026-12-24 printed:
+``make size`` at commit 8ae9e6d on 2026-12-24 printed:
 
 .. code-block:: text
 
@@ -288,6 +288,23 @@ The report of the default spec
       sense tail on VCM, output at 1.220 V (ss_hot)                 343
       sense tail, output at 1.250 V (ss_hot)                        545
       sense tail on VCM, output at 1.250 V (ss_hot)                 347
+
+    pfb_ota against the specification (signoff/ota.limits.toml), at the worst corner:
+      supply_current    max 1000 uA: 296.5 at ss_hot, met
+      dc_gain           min 70 dB: 88.4 at ss_hot, met
+      gain_over_swing   min 70 dB: 88.3 at ss_hot, met
+      dc_gain_stretch   min 90 dB: 88.3 at ss_hot, MISSED (stretch)
+      ugf               min 100 MHz: 129.7 at ss_hot, met
+      phase_margin      min 60 deg: 75.0 at ss_hot, met
+      trim_range        min 4 codes: 21.1 at ss_cold, met
+
+    fc_ota against the specification (signoff/baseline.limits.toml), at the worst corner:
+      supply_current    max 1000 uA: 291.4 at tt, met
+      ugf               min 100 MHz: 135.6 at ss_hot, met
+      phase_margin      min 60 deg: 77.2 at ss_cold, met
+      dc_gain           min 70 dB: 57.1 at ss_hot, MISSED (stretch)
+      gain_over_swing   min 70 dB: 54.0 at ss_hot, MISSED (stretch)
+
     fc_ota draws +0.00 % of the current of pfb_ota at tt.
 
 At this first pass the 12 uA allowances of the spec do not fit below the lowest crossing. Our
@@ -296,3 +313,10 @@ crossings (4.0 uA at ss_cold to 11.2 uA at ss_hot) are far lower than the plan's
 The base therefore sits at one unit, and the nominal crossings keep 21 codes to the bottom of the
 range and 66 to the top. The second pass of the trim ends replaces both allowances with measured
 spreads.
+
+Against the specification, the predictions meet every row that the sizing can predict at its worst
+corner. The stretch row misses at ss_hot (88.3 dB against 90 dB), where the code just below the
+crossing is held back by the +-0.5 V level. For ``fc_ota`` the two gain rows, which are stretch
+rows of the baseline, miss at 54 to 57 dB, as a folded cascode without the pair is expected to.
+The Monte Carlo row and the unity-step and CM rows are not predicted here.
+
