@@ -127,7 +127,7 @@ def main(argv=None):
         try:
             return (size_step if args.step == "size" else bench_sizing_step)(args)
         except SizingError as error:
-            print(f"suction-gain size: {error}", file=sys.stderr)
+            print(f"suction-gain {args.step}: {error}", file=sys.stderr)
             return 1
     if args.step == "layout":
         from .layout import cells

@@ -295,7 +295,6 @@ class Evaluator:
     """Operating points of the sized devices at each corner, from the tables."""
 
     def __init__(self, spec, found, corner_list):
-        self.spec = spec
         self.found = found
         self.corners = {corner.name: corner for corner in corner_list}
         self.cache = {}

@@ -11,7 +11,7 @@ import json
 import sys
 from pathlib import Path
 
-from .. import core, spice, tables
+from .. import core, netlist, spice, tables
 from ..sizing import flipped
 
 LIMIT_DB = 1.5
@@ -20,7 +20,6 @@ CROSSING_CODES = 2.0
 FEEDBACK_H = 1e12
 CMFB_GAIN = 100
 QUANTITIES = ("gm", "gds", "gmbs")
-KIT = "sky130_fd_pr__"
 
 
 class EquationError(RuntimeError):
@@ -47,15 +46,17 @@ def load(path):
 
 
 def device_line(name, drain, gate, source, body, device):
+    """The netlist writer's line, with the junctions of the tables' finger row."""
     fingers, finger = device["nf"], device["finger_width"]
     drain_area, source_area, drain_edge, source_edge = tables.junctions(fingers, finger)
-    return (f"x{name} {drain} {gate} {source} {body} {KIT}{device['device']} "
-            f"w={fingers * finger:.4g} l={device['l']:g} nf={fingers} "
-            f"ad={drain_area:.4f} as={source_area:.4f} pd={drain_edge:.4f} ps={source_edge:.4f}")
+    line = netlist.mos_line(name, drain, gate, source, body, device["device"], fingers,
+                            round(finger * 1000), round(device["l"] * 1000))
+    return (f"{line} ad={drain_area:.4f} as={source_area:.4f} pd={drain_edge:.4f} "
+            f"ps={source_edge:.4f}")
 
 
 def probe(name, device, quantity):
-    return f"@m.x{name}.m{KIT}{device['device']}[{quantity}]"
+    return f"@m.x{name}.m{netlist.KIT_PREFIX}{device['device']}[{quantity}]"
 
 
 def bits_on(code, bits):
