@@ -4,10 +4,10 @@ PAIR_CELLS = input_pair cross_pair input_pair_min cross_pair_max fold_pair
 
 SPEC = specs/pfb_ota.toml
 
-.PHONY: all install tables bench-tables tables-accuracy size bench-sizing check-equations layout \
+.PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report bench-plots layout \
 	check-rings pictures plots test signoff pending clean
 
-all: install tables size layout check-rings
+all: install tables size netlist layout check-rings
 
 install:
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -24,12 +24,27 @@ tables-accuracy: tables
 size:
 	$(SG) size $(SPEC)
 
+netlist: size
+	$(SG) netlist $(SPEC)
+
 bench-sizing:
 	$(SG) bench-sizing $(SPEC)
 
 # reads the sizing already built, so a patched core is judged against the clean design
 check-equations:
 	$(SG) check-equations build/sizing/pfb_ota.json
+
+# reads the netlist already built: the CM phase margin against a step, the Tian gain against a
+# DC servo, at tt
+check-loops:
+	$(SG) check-loops
+
+# after both sign-off runs: the schematic figures per corner beside the sizing's predictions
+runs-report:
+	$(PYTHON) runs/schematic.py
+
+bench-plots:
+	PYTHONPATH=src $(PYTHON) doc/plot_benches.py
 
 layout:
 	$(SG) layout
@@ -43,11 +58,12 @@ pictures: layout
 plots: tables
 	PYTHONPATH=src $(PYTHON) doc/plot_tables.py build/tables doc/img/gm_id_tt.png
 
-test: tables size layout
+test: tables size netlist layout
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check-rings
 	signoff run signoff/ota.toml
 	signoff run signoff/baseline.toml
+	$(PYTHON) runs/schematic.py --check
 	$(MAKE) --no-print-directory pending
 
 pending:

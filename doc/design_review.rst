@@ -22,22 +22,22 @@ Plan review
      - The CMFB loop lies wholly inside the cell, so a bench cannot cut it and ``cm_pm_deg`` has no crossing.
      - high
      - CMFB senses its own pins SENSEP and SENSEN, and the CM probe sits between each output and its sense pin.
-     - not built yet
+     - Partly. ``loop_gain`` breaks the CM loop only at the sense pins with Tian probes and prints ``cm_pm_deg`` and ``cm_gain_db``, and every read needs a CM loop gain of 20 dB at 1 Hz. In ``signoff run signoff/ota.toml`` at commit a4dd510 the schematic's CM margin is 63.0 deg at ff_hot and 67.5 to 79.6 deg elsewhere, and its CM loop gain at 1 Hz 72.9 to 75.8 dB. ``make check-loops`` compares the margin with a step at the sense pins. The extracted netlist waits for the layout.
    * - R2
      - A netlist that writes the finger width as ``w`` simulates a device nf times too narrow and fails LVS on size.
      - high
      - ``w`` is nf times the drawn finger width.
-     - ``tests/test_netlist.py`` holds ``w/nf`` and ``l`` to the gates measured in the drawn GDS of every pair cell, and sign-off LVS matches sizes within 1 % on the five pair cells. ``tests/test_tables.py`` holds the tables' ID/W and gm/gds to a direct ngspice operating point of a device written as ``w=8 nf=4`` within 2 %, at one point of each table device.
+     - ``tests/test_netlist.py`` holds ``w/nf`` and ``l`` to the gates measured in the drawn GDS of every pair cell, and sign-off LVS matches sizes within 1 % on the five pair cells. ``tests/test_tables.py`` holds the tables' ID/W and gm/gds to a direct ngspice operating point of a device written as ``w=8 nf=4`` within 2 %, at one point of each table device. The netlist writer of the amplifier is held to the same rule for every device (``tests/test_amplifier.py``).
    * - R3
      - The crossing placed at go1 + go2 + go6 sits 4 to 18 codes early, so ``settled_rhp`` can pass without a right-half-plane case.
      - high
      - The core places the crossing at the zero of the full denominator, and ``unity_step`` runs its own bisection.
-     - Partly. ``tests/test_core.py`` holds the crossing at the zero of the full denominator, past go1 + go2 + go6, with the pole still in the left half-plane at go1 + go2 + go6. ``tests/test_sizing.py`` compares the predicted tt crossing with the simulated one, in codes (1.2 codes in ``make check-equations`` at commit a99c526). ``unity_step`` and ``trim_sweep`` are not built yet.
+     - Partly. ``tests/test_core.py`` holds the crossing at the zero of the full denominator. ``unity_step`` runs its own bisection and prints ``sign_above``, and ``settled_rhp`` is 0 unless it shows a right-half-plane pole; in ``signoff run signoff/ota.toml`` on the tree of commit e96c1a3 ``sign_above`` is -1 at every corner. ``make test`` runs ``python3 runs/schematic.py --check`` after sign-off, which fails when the crossings of ``unity_step`` and ``trim_sweep`` part by more than 1 code at tt or ss_hot (they agree to the printed digits, because both interpolate 1/T between the same two codes). The sizing's prediction misses the simulated crossing by +3.5 to -37.1 codes, most at the corners with high or low resistors, where the bias moves VSD of M2 (``runs/schematic.md``); the equation test holds it within 1.15 codes at tt with ideal bias.
    * - R4
      - One level source in one feedback path drags the input common mode to 0.75 V and collapses the tail at ss_cold.
      - medium
      - Two sources of +V/2 and -V/2, and failing figures when the input common mode is 10 mV off VCM.
-     - not built yet
+     - Partly. ``loop_gain`` sets the level with +V/2 and -V/2 in the two feedback paths, prints the input common mode and the tail voltage at every level (``input_cm_off_mv_K``, ``tail_vds_mv_K``) and fails every figure past 10 mV at any read. In ``signoff run signoff/ota.toml`` at commit a4dd510 every corner's search is valid, ss_cold at +-0.5 V included, and the 30 Monte Carlo samples stay within 7.0 mV. The extracted netlist waits for the layout.
    * - R5
      - Without gmbs in the cascodes the equation test misses by 1.8 dB on a clean copy.
      - medium
@@ -47,7 +47,7 @@ Plan review
      - At gm/ID 7 the CMFB sense tails sit near 0 V at ss_cold and the CM loop collapses.
      - high
      - Split tails with degeneration, devices at gm/ID 15 to 20, refusal of a tail below VDSAT.
-     - Partly. The sizing report's sense-tail rows at 0.75 V, 1.25 V and both swing ends at ss_cold and ss_hot, and its refusal of a tail below VDSAT (``tests/test_sizing.py``, a case 0.5 mV past). The operating point of the netlist at ss_cold is not built yet.
+     - Partly. The sizing report's sense-tail rows and refusal, and the bench case ``sense_tails`` (``tests/test_bench_cases.py``), an operating point of the netlist with the outputs at 0.75 V and 1.25 V that holds every sense tail of the fast pairs and of the servo above its VDSAT at ss_cold and ss_hot. ``cm_gain_db`` and ``cm_pm_deg`` come from every corner of the sign-off run. The corner crossings outside CI are not run.
    * - R7
      - go2 taken at 0.6 V instead of the real 0.18 V is four to seven times too small, and the trim cannot reach the crossing.
      - high
@@ -57,7 +57,7 @@ Plan review
      - The oversize fault is repaired by the DAC sizing or crashes the build, and the searches can wrap.
      - medium
      - Widen M6 after the DAC is sized, report instead of abort, never wrap codes.
-     - not built yet
+     - Partly. The ``[[fault]]`` ``gm6_oversized`` raises the base and widens M6 after the LSB is sized, the rebuild completes, and sign-off reports it caught by ``spec:trim_range/schematic`` with -44.0 to -27.4 codes at all seven corners (``signoff run signoff/ota.toml`` on the tree of commit e96c1a3). ``trim_sweep`` prints a negative ``margin_codes`` when nothing changes sign, ``loop_gain`` prints ``trim_code = -1`` and never reads a code outside 0 to 127. The bench cases with the crossing just inside and just past 4 codes from the top end pass (4.31 and 3.35 codes). The case with M6 four times weaker is a listed miss: the DAC still reaches its crossing.
    * - R9
      - Cx without M3's own Cgs leaves the phase margin under 60 degrees.
      - medium
@@ -85,7 +85,7 @@ Second review
      - After a supply ramp at ff_cold the outputs can settle together near 1.3 V. The differential loop still works, so ``overshoot_pct``, ``settled`` and ``settled_rhp`` pass while the chip's output common mode sits 0.3 V off VCM.
      - high
      - ``unity_step`` prints ``settled`` and ``settled_rhp`` as 0 unless the output common mode is within 10 mV of VCM after the ramp and after the step, at each code it tests.
-     - not built yet. The case holds for the plan by reading its benches; nothing was simulated, because neither the CMFB nor ``unity_step`` exists. The rule stands in the reason of ``release:bench:unity_step``.
+     - ``unity_step`` ramps the supply from 0 V before each step and prints ``settled`` and ``settled_rhp`` as 0 unless the output common mode is within 10 mV of VCM after the ramp and after the step at each code. In ``signoff run signoff/ota.toml`` on the tree of commit e96c1a3 it is within 0.4 mV at every corner and both codes. The ramp at corners outside CI is not run.
 
 Third round: trim, replica and phase margin
 -------------------------------------------
@@ -103,7 +103,7 @@ Third round: trim, replica and phase margin
      - Putting tt at mid-code leaves ss_hot under 4 codes from the top of the range.
      - high
      - Base and LSB from the lowest and highest corner crossings; tt falls where it falls.
-     - Partly. ``sizing.trim_ends`` and its tests in ``tests/test_sizing.py``, and the report's crossing code per corner (21.1 to 60.7, tt 30.5, in ``make size`` at commit a99c526). ``trim_sweep`` is not built yet.
+     - Partly. The sizing places the ends from the lowest and highest predicted crossings, and ``trim_sweep`` measures ``margin_codes`` at every corner: in ``signoff run signoff/ota.toml`` on the tree of commit e96c1a3 the least is 18.9 codes, at ss_cold, and ss_hot keeps 99.5 codes to the top end. The measured spreads at ff_cold and ss_hot are not run yet.
    * - T2
      - A replica of go1 + go2 follows the wrong term and multiplies the mismatch of M2.
      - high
@@ -118,17 +118,17 @@ Third round: trim, replica and phase margin
      - Without a copy of IADJ/2 the CMFB has to absorb the whole trim range and saturates.
      - high
      - A switched PMOS copy of IADJ/2 beside each M2; failing figures when the CM loop is weak.
-     - Partly. The sizing places the copy on TRIM[6:3] and reports the part of IADJ/2 that is not copied (at most 0.73 uA) per corner. The CM figures of the benches are not built yet.
+     - Partly. The netlist copies IADJ/2 on TRIM[6:2], so at most 0.4 uA per side comes out of M3, and a slow servo nulls the CMFB's offset. ``loop_gain`` fails every figure when a visited code has an input common mode 10 mV off VCM or a CM loop gain under 20 dB at 1 Hz. In ``signoff run signoff/ota.toml`` at commit a4dd510 every visited code at every corner passes (input common mode within 1.3 mV at the corners). ``trim_sweep`` is not built yet.
    * - T5
      - Widening M6 alone cannot move the ss_hot crossing below code 0.
      - medium
      - The oversize fault raises the base current and widens M6, by factors worked out at tt.
-     - not built yet
+     - The ``[[fault]]`` ``gm6_oversized`` (``tests/faults/gm6_oversized.patch``) grows the base and M6 by one factor worked out from the tables' tt crossing, so that the base alone carries 1.5 times the crossing current; sign-off catches it by ``spec:trim_range/schematic`` at every corner, the least -44.0 codes at ss_cold (``signoff run signoff/ota.toml`` on the tree of commit e96c1a3).
    * - T6
      - Mismatch moves the crossing past an end of the range on some dies.
      - high
      - A mismatch allowance at each end of the range, 7 bits.
-     - Partly. The spec's allowances (12 uA at each end, first pass) and the report's plain statement that they do not fit below the lowest crossing. The Monte Carlo runs are not built yet.
+     - Partly. The 30-sample row runs ``loop_gain`` at tt with its own search per sample. In ``signoff run signoff/ota.toml`` at commit a4dd510, 3 sigma of the kept code is 13.6 codes (2.6 uA), 22 % of the first-pass allowance of 12 uA, in ``runs/schematic.md``. Sample 14 keeps no code and stays in ``signoff/pending``. The measured spreads at ss_hot and ff_cold are not run yet.
 
 Fourth round: the 7-bit DAC and its allowance
 ---------------------------------------------
@@ -146,7 +146,7 @@ Fourth round: the 7-bit DAC and its allowance
      - Eight bisection reads are one short for 7 bits.
      - high
      - At most 9 reads in ``loop_gain`` and ``unity_step``.
-     - not built yet
+     - ``loop_gain`` and ``unity_step`` print ``bisection_reads`` (at most 9: codes 0 and 127 and seven halvings), ``loop_gain`` also ``candidate_codes`` and ``reads``, and ``trim_sweep`` ``points`` (128). In ``signoff run signoff/ota.toml`` on the tree of commit e96c1a3 every corner took 9 bisection reads in both benches and 29 reads in ``loop_gain``, and no code outside 0 to 127 was read (also the bench case of M6 four times weaker).
    * - U2
      - Ends placed from predicted crossings leave no room for the tables' error.
      - high

@@ -64,7 +64,9 @@ The steps, in the order the tool takes them:
    poly resistor between the two sources of each pair. Their drains fold into a PMOS source that
    sits as low under VDD as M2, which leaves the sense devices room at 1.62 V. The tool takes the
    sense gm/ID from 15 to 20 that leaves the most tail headroom with an output at 0.75 V at ss_cold
-   and ss_hot.
+   and ss_hot. M5 is modelled as its fixed part (``fixed_share`` of the cascode current, set by the
+   CMFB's servo in the netlist) beside the CMFB share, a shorter device whose output conductance
+   adds to go5 and moves the crossing. The netlist notes describe the circuit around them.
 4. **Currents, in passes.** gm1 is set so that the UGF at ss_hot, with the whole output
    capacitance (the bare 0.5 pF, the cascode drains, the gate of M1 that the feedback wire drives,
    the sense gates), is ``ugf_margin`` times the specification's 100 MHz, and no higher. The
@@ -140,11 +142,12 @@ the sizing: the lowest code where a wrong sign of gm6 moves the predicted gain b
 while a 5 % error in go2 moves it by 0.75 dB or less. The same run sweeps the codes around the
 predicted crossing and finds where the 1 Hz gain changes sign.
 
-In ``make check-equations`` at commit a99c526 the code was 11. The simulation gave 68.508 dB and
-the core 68.507 dB; a flipped gm6 would give 59.139 dB, 9.4 dB lower. The crossing was at code
-29.28 in the simulation and 30.47 in the sizing's prediction from the tables, 1.2 codes apart.
-The ``[[fault]]`` entry ``gm6_sign_flip`` flips the sign in ``core.cross_conductance`` and runs the
-same test, which then misses by 9.4 dB.
+In ``make check-equations`` at commit a4dd510 the code was 12. The simulation gave 69.595 dB and
+the core 69.578 dB; a flipped gm6 would give 59.909 dB, 9.7 dB lower. The crossing was at code
+31.23 in the simulation and 32.38 in the sizing's prediction from the tables, 1.15 codes apart.
+The bench's M5 is the fixed part beside the CMFB share, as in the block. The ``[[fault]]`` entry
+``gm6_sign_flip`` flips the sign in ``core.cross_conductance`` and runs the same test, which then
+misses by about 9.7 dB.
 
 ``make bench-sizing`` times one whole sizing beside one ngspice operating point of the same core.
 At commit a99c526 on this 8-core machine the sizing took 39.0 s and the operating point 5.9 s (most
@@ -156,12 +159,15 @@ What the predictions leave out
 The predictions are for the schematic with ideal bias voltages at their designed values. They
 leave out the bias network, wiring, the CMFB's own poles and mismatch. The DM gain at a code is as
 good as the tables near the crossing, where a 5 % error in go2 moves the crossing by about a code;
-the equation test measures that distance at tt. The loop_gain bench will measure the rest.
+the equation test measures that distance at tt. The netlist's bias puts X and Y where the sizing
+placed them only at tt: its cascode gate generators hang on poly resistors, so at the corners with
+high or low resistors VSD of M2 moves by tens of millivolts and go2 with it. The schematic report
+of the runs folder gives the prediction error of every row at every corner.
 
 The report of the default spec
 ------------------------------
 
-``make size`` at commit 8ae9e6d on 2026-12-24 printed:
+``make size`` at commit a4dd510 on 2026-12-25 printed:
 
 .. code-block:: text
 
@@ -169,154 +175,155 @@ The report of the default spec
 
     Devices (W and current per device; fc_ota where it differs)
       role       device           L um       fingers     W um     I uA   fc W um  fc I uA
-      sense_tail nfet_01v8           1         7 x 2    14.00     8.00     14.00     8.00
-      sense_load pfet_01v8           1        12 x 2    24.00    24.00     24.00    24.00
-      m0         nfet_01v8           1        41 x 2    82.00    88.83     94.00   102.73
-      m1         nfet_01v8         0.5         7 x 2    14.00    44.41     16.00    51.37
-      m2         pfet_01v8         0.5        66 x 2   132.00    81.89    152.00    94.71
-      m3         pfet_01v8        0.35        19 x 2    38.00    37.47     44.00    43.34
-      m4         nfet_01v8           1        11 x 2    22.00    37.47     26.00    43.34
-      m5         nfet_01v8           2        14 x 2    28.00    37.47     32.00    43.34
-      m6         nfet_01v8           1         1 x 2     2.00     2.82         -        -
-      sense      nfet_01v8_lvt       1         8 x 2    16.00     8.00     16.00     8.00
-      copy       pfet_01v8         0.5         1 x 2     2.00     0.73         -        -
-      dac        nfet_01v8           2         1 x 2     2.00     0.18         -        -
+      sense_tail nfet_01v8           4        42 x 2    84.00    16.00     84.00    16.00
+      m0         nfet_01v8           2        69 x 2   138.00    87.80    160.00   101.79
+      m1         nfet_01v8         0.5        15 x 2    30.00    43.90     34.00    50.89
+      m2         pfet_01v8         0.5        62 x 2   124.00    82.68    144.00    95.85
+      m3         pfet_01v8        0.35        20 x 2    40.00    38.78     46.00    44.96
+      m4         nfet_01v8           1        10 x 2    20.00    38.78     24.00    44.96
+      m5         nfet_01v8           2        15 x 2    30.00    38.78     34.00    44.96
+      m6         nfet_01v8           1         1 x 2     2.00     3.17         -        -
+      share      nfet_01v8         0.5         4 x 2     8.00    17.45     10.00    20.23
+      sense      nfet_01v8_lvt       1        16 x 2    32.00    16.00     32.00    16.00
+      copy       pfet_01v8         0.5         1 x 2     2.00     0.38         -        -
+      dac        nfet_01v8           2         1 x 2     2.00     0.19         -        -
       M2 at gm/ID 14: the least whose VDSAT at ss_hot stays under 140 mV
       M3 at L = 0.35 um and gm/ID 14: the fastest that keeps gm/gds 20 at the top output at ss_hot
       CMFB sense at gm/ID 20: the most tail headroom with an output at 0.75 V
       M6 carries IADJ/2 (tt current shown) and is sized at its ss_hot crossing
-      3 passes; converged within 3 %.
+      6 passes; converged within 3 %.
 
     Bias, VCM and trim
       VCM = 0.970 V, chosen in 0.95 to 1.1 V at ss_cold and ss_hot
       X sits 181 mV under VDD and Y 263 mV over VSS, held by the wide-swing bias
-      IADJ = LSB x (1 + TRIM[6:0]), LSB = IBIAS / 55 = 0.1818 uA, 0.18 to 23.27 uA
-      The IADJ/2 copy beside each M2 follows TRIM[6:3] in fingers of 0.727 uA, with 0 for the base; the rest, at most 0.64 uA, comes out of M3
+      IADJ = LSB x (1 + TRIM[6:0]), LSB = IBIAS / 52 = 0.1923 uA, 0.19 to 24.62 uA
+      The IADJ/2 copy beside each M2 follows TRIM[6:2] in fingers of 0.385 uA, with 0 for the base; the rest, at most 0.29 uA, comes out of M3
       Trim ends: first pass, from the predicted crossings with allowances of 12 uA (low) and 12 uA (high)
-      Room beyond the crossings: 21.1 codes under the lowest, 66.2 codes over the highest
+      Room beyond the crossings: 22.2 codes under the lowest, 62.4 codes over the highest
       The crossings and the allowances do NOT fit in the 128 codes:
-        the low end leaves 3.84 uA below the lowest crossing against an allowance of 12 uA
+        the low end leaves 4.27 uA below the lowest crossing against an allowance of 12 uA
 
                                                          tt  ss_cold   ss_hot  ff_cold   ff_hot       sf       fs
     pfb_ota
-      crossing IADJ (uA)                               5.72     4.02    11.22     4.07    10.31     5.71     5.74
-      crossing code                                    30.5     21.1     60.7     21.4     55.7     30.4     30.6
-      trim code                                          30       20       58       21       55       30       30
-      IADJ at the code (uA)                            5.64     3.82    10.73     4.00    10.18     5.64     5.64
-      gain at 0 V (dB)                                101.7     92.5     88.4    102.1    101.2    103.0    100.1
-      gain at +-0.25 V (dB)                           100.7     92.4     88.3    101.3     98.5    101.8     99.2
-      gain at +-0.5 V (dB)                             97.5     93.0     95.6     98.6     92.2     98.3     96.4
-      least gain over the swing (dB)                   97.5     92.4     88.3     98.6     92.2     98.3     96.4
-      gain, short form (dB)                            83.9     82.9     75.1     87.4     80.2     84.1     83.7
-      UGF at 0.5 pF (MHz)                             156.3    176.8    129.7    183.9    135.3    156.3    156.3
-      phase margin at 0.5 pF (deg)                     75.6     75.5     75.0     76.2     75.6     75.2     76.0
-      folding pole (MHz)                                602      673      476      744      524      585      622
-      gm1 (uS)                                          651      742      542      764      559      652      650
-      go2 at its bias (uS)                            34.76    30.51    44.98    31.48    43.72    34.77    34.77
-      go of the copy at the code (uS)                  0.75     0.47     2.05     0.49     1.77     0.75     0.75
-      IADJ/2 not copied (uA)                           0.64     0.45     0.27     0.55     0.73     0.64     0.64
-      Cx: M1 drain (fF)                                 6.6      7.0      7.1      6.0      6.1      5.8      7.3
-      Cx: M2 drain (fF)                                67.1     67.4     74.3     61.6     67.7     71.0     62.9
-      Cx: M3 gate-source (fF)                          57.8     63.2     53.6     61.5     51.9     57.8     57.8
-      Cx: M3 source junction (fF)                      12.3     12.8     13.4     11.2     11.7     13.4     11.1
-      Cx: IADJ/2 copy drains (fF)                      14.2     14.4     15.5     13.1     14.1     15.1     13.2
+      crossing IADJ (uA)                               6.42     4.46    12.61     4.51    11.51     6.40     6.44
+      crossing code                                    32.4     22.2     64.6     22.5     58.9     32.3     32.5
+      trim code                                          32       21       62       22       58       32       32
+      IADJ at the code (uA)                            6.35     4.23    12.12     4.42    11.35     6.35     6.35
+      gain at 0 V (dB)                                105.2     93.3     91.5    102.6    100.7    107.1    103.0
+      gain at +-0.25 V (dB)                           103.5     93.2     91.4    101.5     98.1    105.0    101.6
+      gain at +-0.5 V (dB)                             98.9     94.2    106.3     98.3     92.0     99.9     97.7
+      least gain over the swing (dB)                   98.9     93.2     91.4     98.3     92.0     99.9     97.7
+      gain, short form (dB)                            84.1     82.5     76.9     86.5     81.2     84.2     83.9
+      UGF at 0.5 pF (MHz)                             157.3    177.1    129.9    182.6    134.0    157.3    157.4
+      phase margin at 0.5 pF (deg)                     74.3     74.3     73.7     75.3     74.6     73.9     74.7
+      folding pole (MHz)                                556      622      439      689      484      542      572
+      gm1 (uS)                                          782      889      647      906      659      783      781
+      go2 at its bias (uS)                            36.47    31.72    47.95    32.56    46.34    36.49    36.48
+      go of the copy at the code (uS)                  0.93     0.56     1.89     0.61     1.83     0.93     0.93
+      IADJ/2 not copied (uA)                           0.10     0.19     0.29     0.29     0.29     0.10     0.10
+      Cx: M1 drain (fF)                                14.1     15.1     15.3     12.9     13.1     12.5     15.5
+      Cx: M2 drain (fF)                                63.8     64.0     70.8     58.5     64.5     67.5     59.9
+      Cx: M3 gate-source (fF)                          60.7     66.4     56.3     64.6     54.5     60.7     60.7
+      Cx: M3 source junction (fF)                      12.9     13.4     14.1     11.8     12.3     14.1     11.7
+      Cx: IADJ/2 copy drains (fF)                      27.7     28.3     29.9     25.8     27.2     29.5     25.7
       Cx: IADJ/2 copy switches (fF)                     0.0      0.0      0.0      0.0      0.0      0.0      0.0
-      Cx: M6 drain and gate (fF)                       12.6     12.9     12.7     12.7     12.5     12.4     12.7
+      Cx: M6 drain and gate (fF)                       12.6     12.9     12.8     12.8     12.6     12.5     12.7
       Cx: wiring (fF)                                   0.0      0.0      0.0      0.0      0.0      0.0      0.0
-      Cx in all (fF)                                  170.5    177.6    176.6    166.2    164.0    175.5    165.0
-      output in all (fF)                              642.8    645.6    643.6    642.2    640.0    642.2    643.2
-      M0 input tail (mV)                                102       75       91      109      129      127       77
-      M1 input pair (mV)                               1304     1191     1069     1523     1401     1279     1330
-      M2 folding source (mV)                             72       85       52       88       56       72       72
-      M3 at the top output (mV)                         282      114       78      481      446      282      282
-      M4 at the bottom output (mV)                      337      359      301      362      305      337      336
-      M5 lower sink (mV)                                122      147       82      150       87      122      121
-      IADJ/2 copy (mV)                                   91      103       74      105       77       91       91
-      DAC unit under T (mV)                             684      514      486      854      831      709      660
-      sense tail, output at 0.720 V (mV)                123       78      128      122      174      149       96
-      sense tail on VCM, output at 0.720 V (mV)         304      262      303      307      350      330      277
-      sense tail, output at 1.220 V (mV)                521      478      520      524      567      548      494
-      sense tail on VCM, output at 1.220 V (mV)         338      293      343      337      390      365      312
+      Cx in all (fF)                                  191.9    200.1    199.2    186.4    184.2    196.8    186.3
+      output in all (fF)                              764.0    768.7    763.1    765.6    759.8    763.6    764.3
+      M0 input tail (mV)                                140      108      137      141      174      165      114
+      M1 input pair (mV)                               1291     1178     1056     1509     1387     1265     1316
+      M2 folding source (mV)                             69       82       48       85       53       69       69
+      M3 at the top output (mV)                         283      115       79      481      447      283      283
+      M4 at the bottom output (mV)                      330      354      293      357      298      330      330
+      M5 lower sink (mV)                                124      149       85      152       90      124      123
+      CMFB share of M5 (mV)                             165      184      134      187      138      165      165
+      IADJ/2 copy (mV)                                  108      118       92      120       94      108      108
+      DAC unit under T (mV)                             677      508      474      849      821      701      652
+      sense tail, output at 0.720 V (mV)                124       80      128      124      174      150       98
+      sense tail on VCM, output at 0.720 V (mV)         293      253      290      298      337      320      267
+      sense tail, output at 1.220 V (mV)                510      470      507      515      554      537      483
+      sense tail on VCM, output at 1.220 V (mV)         339      294      343      339      389      366      312
       VCM (V)                                         0.970    0.970    0.970    0.970    0.970    0.970    0.970
-      total current (uA)                              291.4    289.6    296.5    289.8    296.0    291.4    291.4
+      total current (uA)                              330.4    328.3    336.2    328.5    335.4    330.4    330.4
     fc_ota
-      gain at 0 V (dB)                                 62.5     64.5     57.1     65.5     58.9     62.4     62.5
-      gain at +-0.25 V (dB)                            62.3     64.2     56.8     65.4     58.8     62.3     62.3
-      gain at +-0.5 V (dB)                             61.9     62.7     54.0     65.2     58.5     61.9     61.9
-      least gain over the swing (dB)                   61.9     62.7     54.0     65.2     58.5     61.9     61.9
-      gain, short form (dB)                            61.7     63.7     56.2     64.8     58.1     61.7     61.7
-      UGF at 0.5 pF (MHz)                             167.9    192.6    135.6    200.1    141.6    168.1    167.8
-      phase margin at 0.5 pF (deg)                     77.7     77.2     78.0     78.0     78.5     77.4     78.1
-      folding pole (MHz)                                715      797      568      882      627      695      739
-      gm1 (uS)                                          750      856      625      880      644      751      749
-      go2 at its bias (uS)                            40.29    35.35    52.19    36.46    50.71    40.31    40.30
-      Cx: M1 drain (fF)                                 7.5      8.1      8.2      6.9      7.0      6.7      8.3
-      Cx: M2 drain (fF)                                77.3     77.7     85.6     71.0     78.0     81.8     72.5
-      Cx: M3 gate-source (fF)                          66.9     73.1     62.1     71.2     60.1     66.9     67.0
-      Cx: M3 source junction (fF)                      14.2     14.8     15.5     12.9     13.6     15.5     12.8
+      gain at 0 V (dB)                                 63.4     65.3     58.1     66.3     59.8     63.4     63.4
+      gain at +-0.25 V (dB)                            63.3     65.1     57.7     66.2     59.7     63.3     63.3
+      gain at +-0.5 V (dB)                             62.8     63.6     55.0     66.0     59.4     62.8     62.8
+      least gain over the swing (dB)                   62.8     63.6     55.0     66.0     59.4     62.8     62.8
+      gain, short form (dB)                            62.6     64.4     57.2     65.5     59.0     62.6     62.6
+      UGF at 0.5 pF (MHz)                             168.9    192.8    135.8    198.4    140.1    169.0    168.8
+      phase margin at 0.5 pF (deg)                     77.5     77.0     77.8     77.9     78.5     77.2     77.8
+      folding pole (MHz)                                706      785      560      871      620      691      723
+      gm1 (uS)                                          902     1026      747     1046      761      903      901
+      go2 at its bias (uS)                            42.25    36.75    55.51    37.72    53.66    42.26    42.25
+      Cx: M1 drain (fF)                                16.0     17.1     17.3     14.7     14.8     14.2     17.6
+      Cx: M2 drain (fF)                                74.1     74.3     82.2     67.9     74.9     78.3     69.6
+      Cx: M3 gate-source (fF)                          69.9     76.4     64.8     74.4     62.7     69.9     69.9
+      Cx: M3 source junction (fF)                      14.9     15.4     16.2     13.5     14.2     16.2     13.4
       Cx: wiring (fF)                                   0.0      0.0      0.0      0.0      0.0      0.0      0.0
-      Cx in all (fF)                                  166.0    173.7    171.3    162.0    158.6    170.9    160.6
-      output in all (fF)                              652.9    656.2    653.9    652.2    649.7    652.2    653.4
-      M0 input tail (mV)                                101       74       90      108      127      126       75
-      M1 input pair (mV)                               1304     1192     1070     1523     1401     1279     1330
-      M2 folding source (mV)                             72       85       52       88       56       72       72
-      M3 at the top output (mV)                         282      114       78      481      446      283      282
-      M4 at the bottom output (mV)                      338      360      303      363      307      338      337
-      M5 lower sink (mV)                                121      147       81      150       86      121      121
-      sense tail, output at 0.720 V (mV)                123       78      128      122      174      149       96
-      sense tail on VCM, output at 0.720 V (mV)         304      262      303      307      350      330      277
-      sense tail, output at 1.220 V (mV)                521      478      520      524      567      548      494
-      sense tail on VCM, output at 1.220 V (mV)         338      293      343      337      390      365      312
+      Cx in all (fF)                                  174.8    183.3    180.6    170.5    166.7    178.6    170.5
+      output in all (fF)                              779.8    785.1    778.9    781.6    775.0    779.3    780.2
+      M0 input tail (mV)                                138      107      136      140      172      164      113
+      M1 input pair (mV)                               1291     1178     1057     1510     1387     1266     1317
+      M2 folding source (mV)                             69       82       48       85       53       69       69
+      M3 at the top output (mV)                         283      114       79      481      447      283      283
+      M4 at the bottom output (mV)                      332      355      296      358      300      332      332
+      M5 lower sink (mV)                                122      148       83      151       88      122      122
+      CMFB share of M5 (mV)                             168      186      137      189      142      168      168
+      sense tail, output at 0.720 V (mV)                124       80      128      124      174      150       98
+      sense tail on VCM, output at 0.720 V (mV)         293      253      290      298      337      320      267
+      sense tail, output at 1.220 V (mV)                510      470      507      515      554      537      483
+      sense tail on VCM, output at 1.220 V (mV)         339      294      343      339      389      366      312
       VCM (V)                                         0.970    0.970    0.970    0.970    0.970    0.970    0.970
-      total current (uA)                              291.4    291.4    291.4    291.4    291.4    291.4    291.4
+      total current (uA)                              331.2    331.2    331.2    331.2    331.2    331.2    331.2
 
     Headroom is VDS - VDSAT with the outputs at VCM +- 0.25 V (the swing ends).
     CMFB sense tails at ss_cold and ss_hot, VDS - VDSAT (mV):
-      sense tail, output at 0.720 V (ss_cold)                        78
-      sense tail on VCM, output at 0.720 V (ss_cold)                262
-      sense tail, output at 0.750 V (ss_cold)                       101
-      sense tail on VCM, output at 0.750 V (ss_cold)                263
-      sense tail, output at 1.220 V (ss_cold)                       478
-      sense tail on VCM, output at 1.220 V (ss_cold)                293
-      sense tail, output at 1.250 V (ss_cold)                       503
-      sense tail on VCM, output at 1.250 V (ss_cold)                295
+      sense tail, output at 0.720 V (ss_cold)                        80
+      sense tail on VCM, output at 0.720 V (ss_cold)                253
+      sense tail, output at 0.750 V (ss_cold)                       102
+      sense tail on VCM, output at 0.750 V (ss_cold)                255
+      sense tail, output at 1.220 V (ss_cold)                       470
+      sense tail on VCM, output at 1.220 V (ss_cold)                294
+      sense tail, output at 1.250 V (ss_cold)                       494
+      sense tail on VCM, output at 1.250 V (ss_cold)                299
       sense tail, output at 0.720 V (ss_hot)                        128
-      sense tail on VCM, output at 0.720 V (ss_hot)                 303
-      sense tail, output at 0.750 V (ss_hot)                        150
-      sense tail on VCM, output at 0.750 V (ss_hot)                 305
-      sense tail, output at 1.220 V (ss_hot)                        520
+      sense tail on VCM, output at 0.720 V (ss_hot)                 290
+      sense tail, output at 0.750 V (ss_hot)                        149
+      sense tail on VCM, output at 0.750 V (ss_hot)                 292
+      sense tail, output at 1.220 V (ss_hot)                        507
       sense tail on VCM, output at 1.220 V (ss_hot)                 343
-      sense tail, output at 1.250 V (ss_hot)                        545
-      sense tail on VCM, output at 1.250 V (ss_hot)                 347
+      sense tail, output at 1.250 V (ss_hot)                        531
+      sense tail on VCM, output at 1.250 V (ss_hot)                 348
 
     pfb_ota against the specification (signoff/ota.limits.toml), at the worst corner:
-      supply_current    max 1000 uA: 296.5 at ss_hot, met
-      dc_gain           min 70 dB: 88.4 at ss_hot, met
-      gain_over_swing   min 70 dB: 88.3 at ss_hot, met
-      dc_gain_stretch   min 90 dB: 88.3 at ss_hot, MISSED (stretch)
-      ugf               min 100 MHz: 129.7 at ss_hot, met
-      phase_margin      min 60 deg: 75.0 at ss_hot, met
-      trim_range        min 4 codes: 21.1 at ss_cold, met
+      supply_current    max 1000 uA: 336.2 at ss_hot, met
+      dc_gain           min 70 dB: 91.5 at ss_hot, met
+      gain_over_swing   min 70 dB: 91.4 at ss_hot, met
+      dc_gain_stretch   min 90 dB: 91.4 at ss_hot, met (stretch)
+      ugf               min 100 MHz: 129.9 at ss_hot, met
+      phase_margin      min 60 deg: 73.7 at ss_hot, met
+      trim_range        min 4 codes: 22.2 at ss_cold, met
 
     fc_ota against the specification (signoff/baseline.limits.toml), at the worst corner:
-      supply_current    max 1000 uA: 291.4 at tt, met
-      ugf               min 100 MHz: 135.6 at ss_hot, met
-      phase_margin      min 60 deg: 77.2 at ss_cold, met
-      dc_gain           min 70 dB: 57.1 at ss_hot, MISSED (stretch)
-      gain_over_swing   min 70 dB: 54.0 at ss_hot, MISSED (stretch)
+      supply_current    max 1000 uA: 331.2 at tt, met
+      ugf               min 100 MHz: 135.8 at ss_hot, met
+      phase_margin      min 60 deg: 77.0 at ss_cold, met
+      dc_gain           min 70 dB: 58.1 at ss_hot, MISSED (stretch)
+      gain_over_swing   min 70 dB: 55.0 at ss_hot, MISSED (stretch)
 
-    fc_ota draws +0.00 % of the current of pfb_ota at tt.
+    fc_ota draws +0.23 % of the current of pfb_ota at tt.
 
 At this first pass the 12 uA allowances of the spec do not fit below the lowest crossing. Our
-crossings (4.0 uA at ss_cold to 11.2 uA at ss_hot) are far lower than the plan's study (20 to
-58 uA), because M2 runs with real drain headroom and go2 is 30 to 45 uS rather than 116 to 148 uS.
-The base therefore sits at one unit, and the nominal crossings keep 21 codes to the bottom of the
-range and 66 to the top. The second pass of the trim ends replaces both allowances with measured
+crossings (4.5 uA at ss_cold to 12.6 uA at ss_hot) are far lower than the plan's study (20 to
+58 uA), because M2 runs with real drain headroom and go2 is 32 to 48 uS rather than 116 to 148 uS.
+The base therefore sits at one unit, and the nominal crossings keep 22 codes to the bottom of the
+range and 62 to the top. The second pass of the trim ends replaces both allowances with measured
 spreads.
 
 Against the specification, the predictions meet every row that the sizing can predict at its worst
-corner. The stretch row misses at ss_hot (88.3 dB against 90 dB), where the code just below the
-crossing is held back by the +-0.5 V level. For ``fc_ota`` the two gain rows, which are stretch
-rows of the baseline, miss at 54 to 57 dB, as a folded cascode without the pair is expected to.
-The Monte Carlo row and the unity-step and CM rows are not predicted here.
+corner, the stretch row included (91.4 dB at ss_hot). For ``fc_ota`` the two gain rows, which are
+stretch rows of the baseline, miss at 55 to 58 dB, as a folded cascode without the pair is
+expected to. The Monte Carlo row and the unity-step and CM rows are not predicted here.
 

@@ -47,6 +47,14 @@ def size_step(args):
     return 0
 
 
+def netlist_step(args):
+    from . import amplifier, sizing
+    spec = sizing.load_spec(args.spec)
+    for path in amplifier.build(spec, args.sizing, args.out):
+        print(f"netlist: {path}")
+    return 0
+
+
 def bench_sizing_step(args):
     import time
     from . import sizing, spice
@@ -96,6 +104,11 @@ def main(argv=None):
     size.add_argument("--out", default="build/sizing")
     size.add_argument("--pdk", default=None)
 
+    write = steps.add_parser("netlist", help="write the netlists of pfb_ota and fc_ota")
+    write.add_argument("spec")
+    write.add_argument("--sizing", default="build/sizing")
+    write.add_argument("--out", default="build/netlist")
+
     layout = steps.add_parser("layout", help="draw the pair cells and write their schematics")
     layout.add_argument("--out", default="build")
     bench_size = steps.add_parser("bench-sizing",
@@ -109,6 +122,10 @@ def main(argv=None):
                                  help="the equation core against ngspice at tt")
     equations.add_argument("sizing", nargs="?", default="build/sizing/pfb_ota.json")
     equations.add_argument("--run", default="build/equation")
+    loop_checks = steps.add_parser("check-loops",
+                                   help="loop figures of pfb_ota against a second method at tt")
+    loop_checks.add_argument("netlist", nargs="?", default="build/netlist/pfb_ota.spice")
+    loop_checks.add_argument("--run", default="build/loops")
     rings = steps.add_parser("check-rings", help="guard-ring check on drawn layouts")
     rings.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
@@ -129,6 +146,14 @@ def main(argv=None):
         except SizingError as error:
             print(f"suction-gain {args.step}: {error}", file=sys.stderr)
             return 1
+    if args.step == "netlist":
+        from .amplifier import AmplifierError
+        from .sizing import SizingError
+        try:
+            return netlist_step(args)
+        except (AmplifierError, SizingError) as error:
+            print(f"suction-gain netlist: {error}", file=sys.stderr)
+            return 1
     if args.step == "layout":
         from .layout import cells
         for name in cells.build(args.out):
@@ -137,6 +162,9 @@ def main(argv=None):
     if args.step == "check-equations":
         from .checks import equation
         return equation.main([args.sizing, args.run])
+    if args.step == "check-loops":
+        from .checks import loops
+        return loops.main([args.netlist, args.run])
     from .checks import guard_rings
     return guard_rings.main(args.gds)
 

@@ -23,6 +23,8 @@ class Corner:
     process: str
     temp: float
     vdd: float
+    res: str = None
+    cap: str = None
 
 
 @dataclass(frozen=True)
@@ -55,7 +57,8 @@ def corners(limits="signoff/ota.limits.toml"):
     """The specification's corners, in its order."""
     try:
         data = tomllib.loads(Path(limits).read_text())
-        return [Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]))
+        return [Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                       entry.get("res"), entry.get("cap"))
                 for entry in data["corner"]]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise TableError(f"no corners read from {limits}: {error}") from None

@@ -18,7 +18,7 @@ BISECTIONS = 36
 SLOW = "ss_hot"
 COLD = "ss_cold"
 ROLES = ("m0", "m1", "m2", "m3", "m4", "m5", "m6", "copy", "dac", "sense", "sense_tail",
-         "sense_load")
+         "share")
 
 
 class SizingError(RuntimeError):
@@ -100,8 +100,10 @@ def load_spec(path):
     for key in ("lsb_max_ua", "first_iadj_ua"):
         spec[key] = _number(trim, key, f"{path} [trim]")
     spec["candidate_codes"] = int(_number(trim, "candidate_codes", f"{path} [trim]"))
-    for key in ("tail_ua", "resistor_kohm", "share"):
+    for key in ("tail_ua", "resistor_kohm", "mirror_ratio", "fixed_share", "diode_min_ua"):
         spec[key] = _number(cmfb, key, f"{path} [cmfb]")
+    if not 0 < spec["fixed_share"] < 1:
+        raise SizingError(f"{path} [cmfb]: fixed_share must lie between 0 and 1")
     roles = {}
     for name in ROLES:
         entry = sections["devices"].get(name)
@@ -376,6 +378,8 @@ def side_point(ev, design, corner, vout):
     found["m4"] = ev.at_current(devices["m4"], corner, design["i3"], vout - design["vy"],
                                 design["vy"])
     found["m5"] = ev.at_current(devices["m5"], corner, design["i3"], design["vy"])
+    found["share"] = ev.at_current(devices["share"], corner,
+                                   (1 - design["fixed_share"]) * design["i3"], design["vy"])
     # source junctions of the cascodes, read as drain junctions at the same reverse bias
     found["cjs3"] = ev.at_vgs(devices["m3"], corner, found["m3"].vgs, design["vsd2"]).cjd_w
     found["cjs4"] = ev.at_vgs(devices["m4"], corner, found["m4"].vgs, design["vy"]).cjd_w
@@ -427,7 +431,10 @@ def capacitances(design, found, m6):
            "M3 drain": found["m3"].cdd_w * w["m3"], "M4 drain": found["m4"].cdd_w * w["m4"],
            "M1 gate (feedback)": found["m1"].cgg_w * w["m1"],
            "CMFB sense gate": design["sense_cgg"]}
-    y = {"M5 drain": found["m5"].cdd_w * w["m5"], "M4 gate-source": found["m4"].cgs_w * w["m4"],
+    fixed = design["fixed_share"]
+    y = {"M5 drain": found["m5"].cdd_w * w["m5"] * fixed,
+         "CMFB share of M5, drain": found["share"].cdd_w * w["share"],
+         "M4 gate-source": found["m4"].cgs_w * w["m4"],
          "M4 source junction": found["cjs4"] * w["m4"]}
     return x, out, y
 
@@ -444,7 +451,9 @@ def half(design, found, m6, iadj):
         gm3=(found["m3"].gm_w + found["m3"].gmbs_w) * devices["m3"].w,
         go3=found["m3"].gds_w * devices["m3"].w,
         gm4=(found["m4"].gm_w + found["m4"].gmbs_w) * devices["m4"].w,
-        go4=found["m4"].gds_w * devices["m4"].w, go5=found["m5"].gds_w * devices["m5"].w,
+        go4=found["m4"].gds_w * devices["m4"].w,
+        go5=(found["m5"].gds_w * devices["m5"].w * design["fixed_share"]
+             + found["share"].gds_w * devices["share"].w),
         cx=sum(x.values()), cout=sum(out.values()), cy=sum(y.values()))
 
 
@@ -536,6 +545,7 @@ def headroom_rows(ev, design, corner, iadj=None, ends=True):
     rows["M3 at the top output"] = top["vx"] - (vcm + swing) - top["m3"].vdsat
     rows["M4 at the bottom output"] = vcm - swing - design["vy"] - bottom["m4"].vdsat
     rows["M5 lower sink"] = design["vy"] - top["m5"].vdsat
+    rows["CMFB share of M5"] = design["vy"] - top["share"].vdsat
     if design["cross"] and iadj is not None:
         rows["IADJ/2 copy"] = design["vsd2"] - top["copy"].vdsat
         m6 = cross_point(ev, design, corner, iadj)
@@ -675,9 +685,10 @@ def size_devices(ev, spec, design, choices):
     devices = dict(design["devices"])
     currents = {"m0": 2 * design["i1"], "m1": design["i1"], "m2": design["i2"],
                 "m3": design["i3"], "m4": design["i3"], "m5": design["i3"],
-                "m6": design["iadj_hot"] / 2}
+                "m6": design["iadj_hot"] / 2,
+                "share": (1 - spec["fixed_share"]) * design["i3"]}
     bias = {"m0": (0.2, 0.0), "m1": (1.0, 0.2), "m4": (0.5, 0.2), "m5": (0.2, 0.0),
-            "m6": (0.7, 0.8)}
+            "m6": (0.7, 0.8), "share": (0.2, 0.0)}
     for name, current in currents.items():
         if name in ("m2", "m3"):
             per_width = choices[name]
@@ -739,13 +750,12 @@ def size_pfb(spec, found, corner_list):
     length3, gm_id3, per_width3 = pick_m3(ev, spec, design, tt, slow)
     choices.update(m3=per_width3, m3_l=length3, gm_id_m3=gm_id3)
 
-    # CMFB tails and loads carry fixed currents
-    for name in ("sense_tail", "sense_load"):
-        role = roles[name]
-        current = design["it"] * (3 if name == "sense_load" else 1)
-        point = density(found, role, tt, role.gm_ids[0], role.lengths[0],
-                        0.15 if name == "sense_tail" else 0.2)
-        design["devices"][name] = drawn(name, role.device, role.lengths[0], current / point.id_w)
+    # CMFB tails carry a fixed current
+    role = roles["sense_tail"]
+    point = density(found, role, tt, role.gm_ids[0], role.lengths[0], 0.15)
+    design["devices"]["sense_tail"] = drawn("sense_tail", role.device, role.lengths[0],
+                                            design["it"] / point.id_w)
+    design["fixed_share"] = spec["fixed_share"]
 
     # first currents from the UGF target at ss_hot
     gm1 = 2 * math.pi * spec["ugf_mhz"] * 1e6 * spec["ugf_margin"] * spec["cload"] * 1.25
@@ -763,7 +773,8 @@ def size_pfb(spec, found, corner_list):
                                             sense_point["drain"] - sense_point["sources"]["b"],
                                             sense_point["sources"]["b"]).cgg_w * \
             design["devices"]["sense"].w
-        design["gcm"] = sense_point["gm_eff"] * spec["share"] * design["i3"] / design["it"]
+        # both pairs fold into one diode, which each side's share of M5 mirrors
+        design["gcm"] = 2 * sense_point["gm_eff"] * spec["mirror_ratio"]
         design["vcm"] = choose_vcm(ev, design, spec)[0]
 
         # crossings, then the trim range and the parts sized from its LSB
@@ -825,7 +836,8 @@ def size_pfb(spec, found, corner_list):
 
 def total_current(spec, design, iadj):
     """Current from VDD and into IBIAS, in amperes."""
-    total = 2 * design["i2"] + 4 * design["it"] + (spec["bias_ua"] + spec["ibias_ua"]) * 1e-6
+    diode = (1 - spec["fixed_share"]) * design["i3"] / spec["mirror_ratio"]
+    total = 2 * design["i2"] + 4 * design["it"] + diode + (spec["bias_ua"] + spec["ibias_ua"]) * 1e-6
     if design["cross"]:
         total += iadj + spec["trim_bias_ua"] * 1e-6
     return total
@@ -1009,7 +1021,7 @@ def size_fc(ev, spec, pfb):
                   i2=pfb["i2"] * scale, i3=pfb["i3"] * scale, copy_width=0.0)
     devices = {name: device for name, device in pfb["devices"].items()
                if name not in ("m6", "copy", "dac")}
-    for name in ("m0", "m1", "m2", "m3", "m4", "m5"):
+    for name in ("m0", "m1", "m2", "m3", "m4", "m5", "share"):
         old = devices[name]
         devices[name] = drawn(name, old.device, old.l, old.w * scale)
     design["devices"] = devices
@@ -1086,13 +1098,15 @@ def report(spec, pfb, fc):
                  f"{'I uA':>9}{'fc W um':>10}{'fc I uA':>9}")
     currents = {"m0": 2 * pfb["i1"], "m1": pfb["i1"], "m2": pfb["i2"], "m3": pfb["i3"],
                 "m4": pfb["i3"], "m5": pfb["i3"], "sense": pfb["it"], "sense_tail": pfb["it"],
-                "sense_load": 3 * pfb["it"], "copy": copy_unit_current(pfb), "dac": pfb["lsb"],
+                "share": (1 - pfb["fixed_share"]) * pfb["i3"],
+                "copy": copy_unit_current(pfb), "dac": pfb["lsb"],
                 "m6": pfb["predictions"]["tt"]["iadj_ua"] * 1e-6 / 2}
     scale = fc["i2"] / pfb["i2"]
     for name, device in pfb["devices"].items():
         other = fc["devices"].get(name)
         current = currents.get(name)
-        fc_current = current * scale if name in ("m0", "m1", "m2", "m3", "m4", "m5") else current
+        fc_current = current * scale if name in ("m0", "m1", "m2", "m3", "m4", "m5",
+                                                 "share") else current
         lines.append(
             f"  {name:<11}{device.device:<15}{device.l:>6g}"
             f"{f'{device.nf} x {device.finger_width:g}':>14}{device.w:>9.2f}"

@@ -35,7 +35,7 @@ def load(path):
         design = data["design"]
         tt = data["predictions"]["tt"]
         for key in ("devices", "trim", "equation", "i1", "i2", "lsb", "vcm", "vsd2", "vy",
-                    "copy_from_bit", "copy_base_units"):
+                    "copy_from_bit", "copy_base_units", "fixed_share"):
             design[key]
         design["trim"]["bits"]
         for key in ("bias_v", "crossing_code"):
@@ -71,6 +71,8 @@ def deck(data, library, codes, op_code, vdd=1.8):
     first = int(design["copy_from_bit"])
     lsb, base = design["lsb"], trim["base_units"]
     vx = vdd - design["vsd2"]
+    # M5 is a fixed part biased like M5 and the CMFB's share, as in the block
+    fixed = dict(devices["m5"], nf=max(1, round(devices["m5"]["nf"] * design["fixed_share"])))
     lines = [f"* equation test bench: pfb_ota core at tt, ideal bias",
              f'.lib "{library}" tt', ".temp 27",
              f"vdd vdd 0 {vdd}", f"vcm vcm 0 {design['vcm']}",
@@ -91,7 +93,8 @@ def deck(data, library, codes, op_code, vdd=1.8):
                   device_line(f"m6{side}", f"x{side}", f"x{other}", "t", "0", devices["m6"]),
                   device_line(f"m3{side}", f"o{side}", "vbc", f"x{side}", "vdd", devices["m3"]),
                   device_line(f"m4{side}", f"o{side}", "vbn", f"y{side}", "0", devices["m4"]),
-                  device_line(f"m5{side}", f"y{side}", "g5", "0", "0", devices["m5"])]
+                  device_line(f"m5{side}", f"y{side}", "vbs", "0", "0", fixed),
+                  device_line(f"m5c{side}", f"y{side}", "g5", "0", "0", devices["share"])]
         unit = devices["copy"]
         if design["copy_base_units"]:
             lines.append(device_line(f"q{side}base", f"x{side}", "vbq", "vdd", "vdd",
@@ -106,7 +109,8 @@ def deck(data, library, codes, op_code, vdd=1.8):
     saves = [(name, device, quantity)
              for name, device in (("m1a", devices["m1"]), ("m2a", devices["m2"]),
                                   ("m6a", devices["m6"]), ("m3a", devices["m3"]),
-                                  ("m4a", devices["m4"]), ("m5a", devices["m5"]))
+                                  ("m4a", devices["m4"]), ("m5a", devices["m5"]),
+                                  ("m5ca", devices["share"]))
              for quantity in QUANTITIES]
     saves += [(f"qa{bit}", unit, "gds") for bit in range(first, bits)]
     if design["copy_base_units"]:
@@ -146,7 +150,8 @@ def operating_point(found, data, op_code, bits):
         gm3=value("m3a", devices["m3"], "gm") + value("m3a", devices["m3"], "gmbs"),
         go3=value("m3a", devices["m3"], "gds"),
         gm4=value("m4a", devices["m4"], "gm") + value("m4a", devices["m4"], "gmbs"),
-        go4=value("m4a", devices["m4"], "gds"), go5=value("m5a", devices["m5"], "gds"))
+        go4=value("m4a", devices["m4"], "gds"),
+        go5=value("m5a", devices["m5"], "gds") + value("m5ca", devices["share"], "gds"))
 
 
 def crossing(gains):

@@ -1,0 +1,506 @@
+Sign-off benches
+================
+
+``benches/loop_gain.sp`` measures the differential and the common-mode loop gain of ``pfb_ota`` in
+unity feedback, finds the trim code by itself, and prints the figures that sign-off judges.
+``benches/loop_gain_fc.sp`` does the same for the baseline ``fc_ota``, which has no trim.
+``signoff run signoff/ota.toml`` runs the first at every corner of the specification and at the
+Monte Carlo samples, and ``signoff run signoff/baseline.toml`` runs the second at every corner.
+Two more benches of ``pfb_ota`` run at every corner of the first: ``benches/trim_sweep.sp`` reads
+the whole trim range, and ``benches/unity_step.sp`` steps the amplifier in unity feedback after
+power-up.
+
+The test circuit
+----------------
+
+The amplifier sits in unity feedback with each output returned to the opposite input, so ``outp``
+drives ``inn`` and ``outn`` drives ``inp``. Each output carries its ``{cload}`` and the block is fed
+from ``{vdd}``, with VCM and IBIAS from ideal sources.
+
+Every loop is broken by two probes in the style of Tian (M. Tian, V. Visvanathan, J. Hantgan and
+K. Kundert, "Striving for small-signal stability", IEEE Circuits and Devices Magazine, 2001), a
+zero-volt source in series with the loop and a zero-amp current source into the node beside it.
+The bench runs one AC analysis with the voltage sources driven and one with the current sources
+driven, and combines the voltages and currents of the two runs into the loop gain T. The loop is
+never opened at DC, and the operating point is that of the closed loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - probe
+     - placed
+     - driven
+   * - ``vdp``, ``idp``
+     - in the feedback path from ``outp`` towards ``inn``
+     - +1 for the differential loop
+   * - ``vdn``, ``idn``
+     - in the feedback path from ``outn`` towards ``inp``
+     - -1 for the differential loop
+   * - ``vcp``, ``icp``
+     - between ``outp`` and its CMFB sense pin ``sensep``
+     - +1 for the common-mode loop
+   * - ``vcn``, ``icn``
+     - between ``outn`` and its CMFB sense pin ``sensen``
+     - +1 for the common-mode loop
+
+The differential probes are driven in anti-phase and see the differential loop with the CM loop
+left alone. The common-mode probes break the CM loop only where the CMFB senses the outputs, and
+the differential feedback path stays closed while the CM loop is measured.
+
+Two level sources set the differential output. ``vlp`` sits in the feedback path of ``outp`` at
+half the level and ``vln`` in that of ``outn`` at minus half the level. With high gain the two
+inputs settle equal, so ``outp - outn`` settles at the level. The five levels are -0.5, -0.25, 0,
++0.25 and +0.5 V, which span the 1 V peak-to-peak swing of the specification.
+
+The seven trim pins ``tr6`` to ``tr0`` are driven from sources at 0 or VDD, one bit of the code
+each, and the bench sets a new code between two analyses.
+
+One read
+--------
+
+A read is one code at one level. The bench sets both, finds the operating point, and notes the
+input common mode against VCM (``icm_off``, in V) and the supply current. It then runs the four
+AC analyses at 1 Hz and keeps the real part of each loop gain (``t_dm`` and ``t_cm``, in V/V).
+Every read is echoed into the log as::
+
+    read code = C level = L t_dm = T t_cm = X icm_off = Y
+
+A positive ``t_dm`` means that the dominant pole is in the left half-plane. Past the crossing the
+1 Hz loop gain changes sign, which is what the search looks for. Note that ``t_dm`` grows without
+bound just below the crossing, so the gain in dB is not a smooth function of the code there.
+
+The trim search
+---------------
+
+The search runs at 0 V in two phases.
+
+1. **Bisection.** Code 0 is read first. If its ``t_dm`` is not positive, no code can keep the pole
+   in the left half-plane and the search stops. Code 127 is read next, and if it is still positive
+   the crossing lies above the range and the candidates start at 127. Otherwise the bench halves
+   the interval between the highest positive and the lowest negative code, seven times, until the
+   two are adjacent. The highest positive code is the top of the candidates. This takes at most
+   nine reads (``bisection_reads``).
+2. **Candidates.** The top code and the three codes below it (never below code 0) are each read at
+   the five levels, from -0.5 V up. A candidate qualifies when ``t_dm`` is positive at every level.
+   Of the qualifying codes the bench keeps the one with the highest least gain over the levels.
+   This is the rule that the sizing uses for its predictions (Sizing, section "How the sizing
+   works", step 9).
+
+A whole search therefore takes at most 29 reads. The level-0 read of the top code is repeated in
+the second phase, and the log shows that line twice.
+
+When no candidate qualifies, the bench prints ``trim_code = -1`` and both gains as 0. This happens
+when the crossing at the highest or lowest level sits further below the crossing at 0 V than the
+candidates reach, and the schematic report names the levels at which each candidate crossed.
+
+Validity
+--------
+
+Every read must be a read of the amplifier we mean to trim. The bench requires at each read that
+the input common mode is within 10 mV of VCM and that the CM loop gain at 1 Hz is at least 20 dB
+(``t_cm`` of 10 or more). A read that misses either stops the search at once, because a circuit
+whose CMFB has lost hold says nothing about the crossing. After the search the bench reads the
+input common mode again at the kept code (code 0 when none was kept) at all five levels, with the
+same rule.
+
+Any miss sets ``search_valid = 0``, and then ``gain_db``, ``gain_min_db``, ``ugf_mhz``, ``pm_deg``
+and ``cm_pm_deg`` are printed as 0, so every row that uses them fails. ``trim_code``,
+``cm_gain_db``, ``idd_ua`` and the offsets of the final sweep are still printed as measured, which
+helps to find out what went wrong.
+
+The full sweep
+--------------
+
+At the kept code and 0 V the bench runs both loops from 1 Hz to 10 GHz at 20 points per decade.
+The UGF is where the magnitude of T falls through 0 dB, and the phase margin is 180 degrees plus
+the phase of T there. The differential magnitude and phase are written to ``loop_dm.txt`` in the
+run folder, in four columns: frequency, ``dm_db``, frequency again and ``dm_phase`` (degrees).
+
+The bench prints these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - meaning
+   * - ``input_cm_off_mv_K``
+     - mV
+     - input common mode minus VCM at level K (K = 0 to 4 for -0.5 to +0.5 V) in the final sweep
+   * - ``tail_vds_mv_K``
+     - mV
+     - voltage of the input pair's tail node at level K
+   * - ``trim_code``
+     - code
+     - kept code, or -1 when no candidate qualified
+   * - ``gain_db``
+     - dB
+     - differential loop gain at 1 Hz and 0 V, at the kept code
+   * - ``gain_min_db``
+     - dB
+     - least differential loop gain at 1 Hz over the five levels, at the kept code
+   * - ``ugf_mhz``
+     - MHz
+     - unity-gain frequency of the differential loop
+   * - ``pm_deg``
+     - deg
+     - phase margin of the differential loop
+   * - ``cm_pm_deg``
+     - deg
+     - phase margin of the common-mode loop
+   * - ``cm_gain_db``
+     - dB
+     - common-mode loop gain at 1 Hz
+   * - ``cm_ugf_mhz``
+     - MHz
+     - unity-gain frequency of the common-mode loop
+   * - ``idd_ua``
+     - uA
+     - current drawn from VDD at 0 V, the 10 uA of IBIAS included
+   * - ``fom``
+     - MHz pF/mA
+     - UGF times the load on one output, over the supply current
+   * - ``bisection_reads``, ``candidate_codes``, ``levels``, ``reads``
+     -
+     - counts of the search
+   * - ``search_valid``
+     -
+     - 1 when every read and the final sweep passed the validity rules
+
+Sign-off takes ``idd_ua`` for ``supply_current``, ``gain_db`` for ``dc_gain``, ``gain_min_db`` for
+``gain_over_swing`` and its stretch row, ``ugf_mhz`` for ``ugf``, ``pm_deg`` for ``phase_margin``
+and ``cm_pm_deg`` for ``cm_phase_margin``.
+
+The baseline bench
+------------------
+
+``loop_gain_fc.sp`` has the same probes, level sources and full sweep, but no trim pins and no
+search. It reads the five levels once each with the same two validity rules. A miss does not stop
+the reads here, since nothing is steered by them, but it still prints the failing figures.
+``gain_db`` and ``gain_min_db`` are printed when ``t_dm`` is positive at every level and as 0
+otherwise. The bench prints the same figures as ``loop_gain`` except ``trim_code``,
+``bisection_reads`` and ``candidate_codes``.
+
+The Monte Carlo row
+-------------------
+
+The ``mc_trimmed_gain`` row runs ``loop_gain`` at tt with the kit's mismatch models switched on,
+once per sample, each sample with its own seed. Each sample runs its own search, and the row
+judges the gain after trim. Every sample must meet the limit with its ``gain_min_db``, and a sample
+with failing figures prints 0 dB and fails the row.
+
+The kept codes of the samples show how far mismatch moves the crossing. The schematic report
+(written by ``python3 runs/schematic.py``) lists every sample with its seed, the spread of the kept
+code in codes and in uA against the first-pass trim allowance of the sizing, and the spread of the
+input common-mode offset.
+
+Runs of our own
+---------------
+
+``suction_gain.benches.run`` runs a bench outside sign-off at one corner of the specification,
+with the kit's models, in a folder of its own (with ``ngbehavior=hsa`` set there). It returns the
+printed figures and the log:
+
+.. code-block:: python
+
+    from suction_gain import benches
+
+    figures, log = benches.run("benches/loop_gain.sp", ["build/netlist/pfb_ota.spice"],
+                               "ss_hot", "build/try/ss_hot")
+    print(figures["trim_code"], figures["gain_min_db"], figures["search_valid"])
+
+``benches.run`` loads the kit's model files as sign-off does, with the corner's resistors and
+capacitors (high at ss_cold and ss_hot, low at ff_cold and ff_hot), so our own run at a corner
+keeps the code and prints the figures of sign-off's run there. The resistor corner matters here:
+the cascode gate generators hang on poly resistors, and at ss_hot the kept code is 27 with high
+resistors against 44 with nominal ones.
+
+A run takes about a minute. To see why a corner kept its code, read the ``read`` lines of its log
+in order. The bisection reads are all at level 0, and each group of five that follows is one
+candidate, from -0.5 to +0.5 V.
+
+Trim sweep
+----------
+
+``benches/trim_sweep.sp`` reads the 1 Hz loop gain of ``pfb_ota`` at every code from 0 to 127 at
+0 V output, so we can see the whole trim range at once and judge how far the crossing sits from
+either end. It uses the probes, level sources and trim pins of ``loop_gain``. Each code takes one
+operating point and one pair of AC analyses, with the differential probes driven in anti-phase and
+the common-mode probes in phase. Because the block is symmetric at a corner, the difference of the
+two outputs gives the differential loop and their sum the CM loop. Every code is echoed as a
+point::
+
+    point code = C gain = G pole_hz = P t_cm = X icm_off_mv = Y
+
+``gain`` is the real part of the differential loop gain T at 1 Hz. ``pole_hz`` is the dominant
+pole, taken from T at 1 Hz as if it had a single pole (minus the real part over the imaginary part).
+Going up in code, the gain rises, passes through infinity at the crossing and comes back negative,
+while the pole falls through 0 Hz and is negative in the right half-plane.
+
+The bench looks for the first code with a positive gain whose next code is negative. T runs off to
+infinity between the two, but 1/T passes smoothly through zero, so the crossing is placed where the
+straight line through 1/T at the two codes crosses zero. At tt in the sign-off run of the results
+below, for example, code 26 reads T = 196035 and code 27 reads T = -87771, which puts the crossing
+at 26.31. ``margin_codes`` is the
+distance from the crossing to the nearer end of the range, the lesser of ``crossing_code`` and
+127 - ``crossing_code``.
+
+When the gain does not change sign inside the range, the crossing is extrapolated along the slope
+of 1/T at the end where it would lie (codes 126 and 127 when code 127 is still positive, codes 0
+and 1 when code 0 is already negative). ``margin_codes`` is then minus the distance past that end,
+so a crossing 3 codes above code 127 gives -3. When the slope points away from the range there is
+no crossing to extrapolate to, and ``margin_codes`` is printed as -128.
+
+Every code must pass the validity rules of ``loop_gain`` (input common mode within 10 mV of VCM and
+``t_cm`` of 10 or more). The sweep does not stop at a miss, since nothing is steered by the reads,
+but any miss sets ``sweep_valid = 0`` and ``margin_codes = -128``, so ``trim_range`` fails.
+``points`` counts the codes read and is 128 in a complete run. The schematic report refuses a log
+whose point lines do not add up to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - meaning
+   * - ``crossing_code``
+     - code
+     - interpolated right-half-plane crossing at 0 V, or the extrapolated one past an end
+   * - ``margin_codes``
+     - codes
+     - distance from the crossing to the nearer end, negative past an end, -128 when invalid
+   * - ``points``
+     -
+     - codes read
+   * - ``sweep_valid``
+     -
+     - 1 when every code passed the validity rules
+
+Sign-off takes ``margin_codes`` for ``trim_range``.
+
+.. figure:: img/trim_sweep.png
+
+   Signed 1 Hz differential gain in dB (negative in the right half-plane) and the dominant pole of
+   ``pfb_ota`` against the trim code at 0 V, at tt, ss_hot and ff_cold, with the crossing of each
+   corner dotted. Drawn by ``PYTHONPATH=src python3 doc/plot_benches.py``
+   (``benches/trim_sweep.sp`` at tt, ss_hot and ff_cold) at commit 537a2c7.
+
+Near the crossing the gain in dB jumps from a large positive to a large negative value within one
+code, so read the crossing from the dotted line and not from the peak of the curve. The pole axis is
+logarithmic away from zero and linear within 1 kHz of it, so the pole can be followed through zero.
+
+Unity step
+----------
+
+``benches/unity_step.sp`` powers ``pfb_ota`` up in unity feedback and applies a 100 mV
+differential step, once at the highest code below its crossing and once at a code past it. The
+first shows that the trimmed amplifier settles, and the second that a code past the crossing,
+where the 1 Hz loop gain has turned negative, still gives a stable closed loop. The circuit is that
+of ``loop_gain``, and the two level sources carry the step.
+
+IBIAS comes from a behavioral source that gives its 10 uA only while the pin sits below VDD. An
+ideal source drives the pin to kilovolts at the first time point of the ramp, while the reference
+cascode is still off, and the bias never recovers. At 0.5 V under VDD the source is within 1e-4
+of the ideal one.
+
+The bench runs in three steps.
+
+1. **Bisection.** The bench finds the crossing by itself with the bisection of ``loop_gain`` at
+   0 V, the same validity rules at each read, and at most 9 reads (``bisection_reads``). A miss
+   stops the search. The highest code with a positive ``t_dm`` becomes ``code_below``, and
+   ``code_above`` is ``code_below`` + 4 (held at 127). ``crossing_code`` is interpolated on 1/T
+   between the last two codes, as in ``trim_sweep``. When code 127 is still positive, both codes
+   are 127 and ``crossing_code`` stays at -1.
+2. **Sign past the crossing.** One more read at ``code_above`` gives ``sign_above``, which is -1
+   when ``t_dm`` is negative there and +1 otherwise. ``reads`` counts every read, 10 in a normal
+   run.
+3. **Transients.** Each code gets one transient to 7 us at a 5 ns step (``transients`` counts
+   them, 2 in a normal run). VDD and the trim pins ramp together from 0 V over the first 1 us. They
+   are set to 0 V dc and ramped by PWL, because the operating point of a transient takes the dc
+   value of a source and not its value at time 0. At 5 us the level sources step the differential
+   output by 100 mV with 0.1 ns edges. An idle pulse train on a spare node holds the time step at
+   100 ps for 30 ns after the step. Without it, tt overshoots 4.2 % against a converged 1.5 %, and a
+   100 ps step over the whole run costs minutes per code.
+
+Every transient is echoed as a step line::
+
+    step code = C overshoot = O settled = S cm_ramp_mv = R cm_step_mv = M
+
+The output common mode is taken against VCM twice, as the average from 4.8 to 4.99 us (after the
+ramp) and over the last 100 ns (after the step). The overshoot is the peak of the differential
+output after the step minus its final value, in percent of the 100 mV step. The step has arrived
+when the final value lies within 1 % of 100 mV above the value before the step. It has settled when
+it has arrived and the output stays within 0.1 % of the step (0.1 mV) around its final value from
+1 us after the step to the end of the run.
+
+The printed figures follow these rules:
+
+* A transient that stops before 7 us counts as neither arrived nor settled, and its common-mode
+  figures are printed as 1000 mV. A step that has not arrived prints an overshoot of 1000 %.
+* ``settled_rhp`` is 0 when ``sign_above`` is +1, because ``code_above`` is then not past the
+  crossing and the row would prove nothing.
+* ``settled`` and ``settled_rhp`` are both 0 when any of the four common-mode figures is more than
+  10 mV from VCM. A step that settles while the CMFB has lost its hold was not taken on the circuit
+  we mean to sign off.
+* When code 0 is already past the crossing or a read missed the validity rules, both overshoots
+  are printed as 1000 %, both settled flags as 0 and ``crossing_code`` as -1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - meaning
+   * - ``crossing_code``
+     - code
+     - interpolated crossing of the bisection, or -1 when none was found
+   * - ``code_below``, ``code_above``
+     - code
+     - the two codes stepped
+   * - ``sign_above``
+     -
+     - sign of ``t_dm`` at ``code_above``
+   * - ``overshoot_pct``, ``overshoot_rhp_pct``
+     - %
+     - overshoot of the step at ``code_below`` and at ``code_above``
+   * - ``settled``, ``settled_rhp``
+     -
+     - 1 when the step settled at ``code_below`` and at ``code_above``, after the rules above
+   * - ``cm_after_ramp_below_mv``, ``cm_after_step_below_mv``
+     - mV
+     - output common mode minus VCM after the ramp and after the step at ``code_below``
+   * - ``cm_after_ramp_above_mv``, ``cm_after_step_above_mv``
+     - mV
+     - the same at ``code_above``
+   * - ``bisection_reads``, ``reads``, ``transients``
+     -
+     - counts of the run
+   * - ``search_valid``
+     -
+     - 1 when every read passed the validity rules
+
+Sign-off takes ``overshoot_pct`` for ``unity_overshoot``, ``settled`` for ``unity_settles`` and
+``settled_rhp`` for ``unity_settles_rhp``. ``overshoot_rhp_pct`` is printed but not judged.
+
+To read a run, compare its ``crossing_code`` with that of ``trim_sweep`` at the same corner. Both
+interpolate between the same two codes when the gain changes sign only once. We hold the two within
+1 code at tt and ss_hot, and the schematic report prints whether they are. ``code_below`` is the top code of the ``loop_gain``
+search, so it equals the kept code of ``loop_gain`` unless that bench kept a lower candidate for
+its gain over the swing.
+
+Cross-checks
+------------
+
+Sign-off does not re-simulate the loop figures by another method, so ``make check-loops`` does it
+once at tt, on the built netlist, at code 20 and 0 V.
+
+* The Tian differential loop gain at 1 Hz is compared with the open-loop gain of a second copy of
+  the block that is closed at DC through 1 TH and driven through 1 F. The two must agree within
+  1 dB and in sign.
+* The CM phase margin from the Tian sweep is compared with the overshoot of a 10 mV step in
+  series with the sense pins. The overshoot must lie between those of a two-pole loop with the
+  margin divided and multiplied by the square root of 2, with 0.5 % to spare, which a margin off
+  by a factor of 2 or a swapped loop sign cannot meet. A 10 mV step on VCM is also applied and
+  must settle. Its overshoot is larger than the margin gives, because VCM also feeds the replicas
+  of the tails and the VCM-side drains of the pairs sit on the fast fold, so it is printed but not
+  compared.
+
+In ``make check-loops`` at commit 26798ae both methods gave a gain of 9557.9 (79.6 dB) at code 20.
+The CM margin was 69.9 deg, and the sense step overshot 0.9 % against a band of 0 to 18.7 %
+(1.5 % for the margin itself). The VCM step overshot 16.5 % and settled.
+
+Results on the schematic
+------------------------
+
+The schematic report collects the sign-off figures of both amplifiers beside the sizing's
+predictions, corner by corner, after each sign-off run. The table below takes the worst corner of
+each ``pfb_ota`` row from it, with the sizing's prediction for that corner. The sizing predicts
+the crossing code but not the steps, so the margin of ``trim_range`` is predicted from the crossing.
+
+.. list-table:: Worst corner of each row of ``pfb_ota`` on the schematic, from ``signoff run
+   signoff/ota.toml`` on the tree of commit e96c1a3, collected by ``python3 runs/schematic.py``
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+     - predicted there
+   * - ``supply_current``
+     - at most 1000 uA
+     - 377.8 uA
+     - ff_hot
+     - 335.4 uA
+   * - ``dc_gain``
+     - at least 70 dB
+     - 95.8 dB
+     - ss_cold
+     - 93.3 dB
+   * - ``gain_over_swing``
+     - at least 70 dB (stretch 90 dB)
+     - 91.2 dB
+     - sf
+     - 99.9 dB
+   * - ``ugf``
+     - at least 100 MHz
+     - 143.5 MHz
+     - ss_hot
+     - 129.9 MHz
+   * - ``phase_margin``
+     - at least 60 deg
+     - 67.5 deg
+     - ss_cold
+     - 74.3 deg
+   * - ``cm_phase_margin``
+     - at least 45 deg
+     - 63.0 deg
+     - ff_hot
+     - not predicted
+   * - ``trim_range``
+     - at least 4 codes
+     - 18.9 codes
+     - ss_cold
+     - 22.2 codes
+   * - ``unity_overshoot``
+     - at most 10 %
+     - 1.71 %
+     - ss_cold
+     - not predicted
+   * - ``unity_settles``
+     - at least 1
+     - 1
+     - every corner
+     - not predicted
+   * - ``unity_settles_rhp``
+     - at least 1
+     - 1
+     - every corner
+     - not predicted
+   * - ``mc_trimmed_gain``
+     - at least 70 dB
+     - 0 dB (sample 14 keeps no code); 81.0 dB is the least of the other 29
+     - tt, 30 samples
+     - not predicted
+
+The crossing of ``trim_sweep`` lies between code 18.9 (ss_cold) and 46.2 (ff_hot), and
+``unity_step`` finds the same crossing to the printed digits at every corner, with ``code_below``
+equal to the kept code of ``loop_gain``. Every step past the crossing reads ``sign_above = -1`` and
+settles, and the output common mode stays within 0.4 mV of VCM after every ramp and step. The
+sizing's crossing is furthest off at ss_hot, where it predicts 64.6 against 27.5.
+
+The two plots below come from ``PYTHONPATH=src python3 doc/plot_benches.py``, which runs
+``loop_gain`` at tt and ss_hot through ``suction_gain.benches.run`` into ``build/bench-plots/``
+(together with the ``trim_sweep`` runs of the plot under "Trim sweep").
+
+.. figure:: img/loop_gain_tt.png
+
+   Magnitude and phase of the differential loop gain of ``pfb_ota`` at tt, at the kept code and
+   0 V, with the UGF and the phase margin marked. Drawn by ``PYTHONPATH=src python3
+   doc/plot_benches.py`` (``benches/loop_gain.sp`` at tt) at commit 537a2c7.
+
+.. figure:: img/gain_levels.png
+
+   Differential loop gain at 1 Hz against the output level at the kept code, at tt and ss_hot, with
+   the limit of ``gain_over_swing``. Drawn by ``PYTHONPATH=src python3 doc/plot_benches.py``
+   (``benches/loop_gain.sp`` at tt and ss_hot) at commit 537a2c7. Both runs keep the codes of the
+   sign-off run (26 and 27).

@@ -1,0 +1,101 @@
+Netlists
+========
+
+``suction-gain netlist specs/pfb_ota.toml`` (run by ``make``) reads the sizing in
+``build/sizing/`` and writes ``build/netlist/pfb_ota.spice`` and ``fc_ota.spice``, each one flat
+subcircuit of kit devices, with a plan beside it (``pfb_ota.json``) that lists every finger count
+and branch current. Nothing in the block is ideal: the bias, the CMFB, the trim DAC and the copy of
+IADJ/2 are all transistors and poly resistors, and the only inputs are IBIAS and VCM.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - pin
+     - direction
+     - use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - INP, INN
+     - input
+     - differential input; INP drives the side whose cascode feeds OUTN
+   * - OUTP, OUTN
+     - output
+     - differential output, common mode held at VCM
+   * - SENSEP, SENSEN
+     - input
+     - CMFB sense pins, joined to OUTP and OUTN at the level above
+   * - VCM
+     - input
+     - output common-mode reference, 0.970 V as sized
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+   * - TRIM[6:0]
+     - input
+     - static trim code; pfb_ota only
+
+Mirrors in whole copies
+-----------------------
+
+Every current is a ratio of IBIAS set by finger counts. The kit's corner models move the current per
+finger with the number of fingers of a device, although at tt they do not. The bench case
+``finger_count`` (run by the bench-case tests) gives, for a pfet at L = 0.5 um and VSG = 1.0 V,
+1.1 % more current per finger with 66 fingers than with 8 at sf and 10.9 % more than with one;
+at fs the sign turns (-0.9 % and -7.4 %). A ratio drawn as one device of each size would therefore change between
+corners, and the common-mode balance with it. So the output of each mirror is written as whole copies
+of its reference device, with at most one smaller remainder, and a test holds the netlist to that.
+
+The resistors are ``res_high_po_0p35``. The ``xhigh_po`` model lets its body resistance turn negative
+at a few volts, and ngspice then found operating points with internal nodes at tens of volts.
+
+Bias
+----
+
+IBIAS flows into a low-voltage cascode reference of M5's device, whose gate line biases every NMOS
+sink. A PMOS reference of M2's device, fed by a cascoded sink, gives the gate line of M2 and of every
+PMOS source. The cascode gates come from a device at the density of M3 (of M4) over a poly resistor
+whose drop puts X (Y) where the sizing placed it at tt; the resistor values are worked out from the
+tables. These two generators run on plain mirrors, so IBIAS alone starts every branch and no
+start-up circuit is needed.
+
+The tail of the input pair is biased from a replica of M1 over M0 whose gate sits at VCM, so M0 sees
+the drain voltage it has in the amplifier. The CMFB tails have the same kind of replica.
+
+CMFB
+----
+
+Two split-tail pairs of ``nfet_01v8_lvt`` compare SENSEP and SENSEN with VCM, with a poly resistor
+between the sources of each pair so that they stay linear with one output 0.25 V off VCM. This
+fast path folds the VCM-side drain current into a PMOS cascode and a diode, and the diode drives
+the CMFB share of M5 on both sides. It sets the common-mode loop's bandwidth and phase margin.
+
+The fast path has a DC offset that a circuit at this supply cannot make small. Its fold current and
+its tail currents are absolute currents of about 30 uA from different mirrors, and the pairs turn
+a common-mode error into current at only about 35 uS, so a few percent of mismatch moves the
+output common mode by tens of millivolts. Because the loop-gain bench fails every figure when the
+input common mode is more than 10 mV off VCM, a slow servo nulls it. A second set of pairs at half
+the size and current feeds two matched folds of long, wide pfets (200 fingers at L = 4 um); the
+difference of the two fold currents is integrated on the servo node, whose MOS capacitor sets its
+speed, and the servo node is the gate of the fixed part of M5. The servo only compares the pairs'
+own currents, so its offset comes from the matching of devices that can be made large.
+
+DAC and copy
+------------
+
+IADJ is a binary DAC of M6's tail on TRIM[6:0] plus a base unit, with an ``nfet_01v8`` switch in
+series with each branch. The DAC, its reference and the sink of the copy's reference all sit under
+cascodes on the M4 gate line, so every unit sees the same drain voltage at any code. Beside each M2
+a PMOS copy of IADJ/2, switched at its gates by the same bits, returns the current that the pair
+draws from X, so that M3 keeps its current at every code. Bits under the copy's first bit and the
+base are not copied; their current comes out of M3.
+
+The baseline
+------------
+
+``fc_ota`` is written by the same code from its own sizing, without M6, the DAC and the copy, and
+with the same pins less TRIM.

@@ -1,0 +1,234 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+SOURCE = Path(__file__).resolve().parents[1] / "runs" / "schematic.py"
+loader = importlib.util.spec_from_file_location("runs_schematic", SOURCE)
+schematic = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(schematic)
+
+LOG = """Note: Compatibility modes selected: hs a
+read code = 26 level = -0.5 t_dm = 53051.7 t_cm = 25.1465 icm_off = 0.00286732
+dm_ugf              =  1.814593e+08
+trim_code = 26
+gain_db = 104.279
+search_valid = 1
+"""
+
+
+def write(folder, text, name="run.log"):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def test_log_figures_and_reads(tmp_path):
+    figures, reads = schematic.read_log(write(tmp_path, LOG))
+    assert figures["trim_code"] == 26
+    assert figures["dm_ugf"] == pytest.approx(1.814593e8)
+    assert reads == [{"code": 26, "level": -0.5, "t_dm": 53051.7, "t_cm": 25.1465,
+                      "icm_off": 0.00286732}]
+
+
+def test_missing_figure_fails(tmp_path):
+    figures, _ = schematic.read_log(write(tmp_path, LOG))
+    with pytest.raises(schematic.ReportError, match="no figure pm_deg"):
+        schematic.figure(figures, "pm_deg", "tt/run.log")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(schematic.ReportError, match="is missing"):
+        schematic.read_log(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("line", ["gain_min_db = 9O.5",
+                                  "trim_code = $&trim_code",
+                                  "read code = 26 level = 0 t_dm = 1.2e4",
+                                  "read code = 26 level = 0 t_dm = x t_cm = 27 icm_off = 0.001"])
+def test_garbled_line_fails(tmp_path, line):
+    with pytest.raises(schematic.ReportError, match="line 7"):
+        schematic.read_log(write(tmp_path, LOG + line + "\n"))
+
+
+def test_values_missing_place_fails(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\nugf,tt,181.5,MHz,schematic\n",
+                 "values.csv")
+    values = schematic.read_values(path)
+    assert schematic.value_at(values, "ugf", "tt", path) == 181.5
+    with pytest.raises(schematic.ReportError, match="ugf at ss_hot"):
+        schematic.value_at(values, "ugf", "ss_hot", path)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot", "ff_cold"), ("ff_cold", "ss_hot", "tt")])
+def test_worst_picks_the_corner(order):
+    figures = {"tt": 94.5, "ss_hot": 88.9, "ff_cold": 100.5}
+    values = {corner: figures[corner] for corner in order}
+    assert schematic.worst(values, "min") == ("ss_hot", 88.9)
+    assert schematic.worst(values, "max") == ("ff_cold", 100.5)
+
+
+def test_three_sigma_of_a_known_list():
+    stats = schematic.spread([24, 25, 28, 30, 33])
+    assert stats["count"] == 5
+    assert stats["mean"] == pytest.approx(28.0)
+    assert stats["sigma"] == pytest.approx(math.sqrt(13.5))
+    assert stats["three_sigma"] == pytest.approx(3 * math.sqrt(13.5))
+
+
+def test_spread_of_one_value_fails():
+    with pytest.raises(schematic.ReportError):
+        schematic.spread([26])
+
+
+def test_reason_names_the_right_half_plane_reads():
+    reads = [{"code": 0, "level": 0, "t_dm": 1700.0, "t_cm": 5757.0, "icm_off": 0.003},
+             {"code": 28, "level": 0, "t_dm": 96511.0, "t_cm": 5762.0, "icm_off": 0.003},
+             {"code": 28, "level": 0.5, "t_dm": -21921.0, "t_cm": 5447.0, "icm_off": 0.005},
+             {"code": 27, "level": 0.5, "t_dm": 28803.0, "t_cm": 5405.0, "icm_off": 0.005}]
+    figures = {"trim_code": -1, "search_valid": 1}
+    assert schematic.failure(figures, reads, "run.log") == \
+        "right half-plane reads: code 28 at +0.5 V"
+    assert schematic.failure({"trim_code": 27, "search_valid": 1}, reads, "run.log") is None
+
+
+SWEEP_LOG = """Note: Compatibility modes selected: hs a
+point code = 26 gain = 196035 pole_hz = 0.9 t_cm = 5700.72 icm_off_mv = 0.335409
+point code = 27 gain = -87771.1 pole_hz = -2.0 t_cm = 5682.24 icm_off_mv = 0.333151
+crossing_code = 26.3093
+margin_codes = 26.3093
+points = 2
+sweep_valid = 1
+"""
+
+STEP_LOG = """read code = 26 level = 0 t_dm = 196035 t_cm = 5700.72 icm_off = 0.000335409
+dm_peak             =  1.015378e-01 at=  5.002829e-06
+step code = 26 overshoot = 1.53832 settled = 1 cm_ramp_mv = 0.3354 cm_step_mv = 0.2739
+step code = 30 overshoot = 1.6574 settled = 1 cm_ramp_mv = 0.3354 cm_step_mv = 0.274
+crossing_code = 26.3093
+code_below = 26
+code_above = 30
+sign_above = -1
+overshoot_pct = 1.53832
+reads = 10
+"""
+
+
+def test_sweep_points_and_figures(tmp_path):
+    figures, found = schematic.records(write(tmp_path, SWEEP_LOG))
+    assert figures["margin_codes"] == pytest.approx(26.3093)
+    assert figures["points"] == 2
+    assert [point["code"] for point in found["point"]] == [26, 27]
+    assert found["point"][1]["gain"] == pytest.approx(-87771.1)
+    assert schematic.sweep_log(tmp_path / "run.log")["sweep_valid"] == 1
+
+
+def test_step_lines_and_figures(tmp_path):
+    figures, found = schematic.records(write(tmp_path, STEP_LOG))
+    assert figures["sign_above"] == -1
+    assert "dm_peak" not in figures
+    assert found["step"][1] == {"code": 30, "overshoot": 1.6574, "settled": 1,
+                                "cm_ramp_mv": 0.3354, "cm_step_mv": 0.274}
+    assert schematic.step_log(tmp_path / "run.log")["code_above"] == 30
+
+
+@pytest.mark.parametrize("reader", ["sweep_log", "step_log"])
+def test_missing_sweep_or_step_log_fails(tmp_path, reader):
+    with pytest.raises(schematic.ReportError, match="run.log is missing"):
+        getattr(schematic, reader)(tmp_path / "run.log")
+
+
+def test_sweep_without_margin_fails(tmp_path):
+    figures = schematic.sweep_log(write(tmp_path, SWEEP_LOG.replace("margin_codes", "margin")))
+    with pytest.raises(schematic.ReportError, match="no figure margin_codes"):
+        schematic.figure(figures, "margin_codes", "trim_sweep/tt/run.log")
+
+
+@pytest.mark.parametrize("name", ["points", "code_above"])
+def test_missing_count_or_code_fails(tmp_path, name):
+    text = SWEEP_LOG if name == "points" else STEP_LOG
+    reader = schematic.sweep_log if name == "points" else schematic.step_log
+    with pytest.raises(schematic.ReportError, match=f"no figure {name}"):
+        reader(write(tmp_path, text.replace(f"{name} =", f"{name}_gone =")))
+
+
+def test_missing_point_line_fails(tmp_path):
+    text = SWEEP_LOG.replace("point code = 27", "# code = 27")
+    with pytest.raises(schematic.ReportError, match="1 point lines but points = 2"):
+        schematic.sweep_log(write(tmp_path, text))
+
+
+def test_step_at_another_code_fails(tmp_path):
+    text = STEP_LOG.replace("step code = 30", "step code = 31")
+    with pytest.raises(schematic.ReportError, match="stepped codes \\[26, 31\\]"):
+        schematic.step_log(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("line", ["point code = 3 gain = 1.9e3 pole_hz = 9e4 t_cm = 5721.25",
+                                  "point code = 3 gain = nan pole_hz = 9e4 t_cm = 5721.25 "
+                                  "icm_off_mv = 0.3",
+                                  "step code = 30 overshoot = 1.66 settled = 1",
+                                  "step code = 30 overshoot = 1,66 settled = 1 cm_ramp_mv = 0.3 "
+                                  "cm_step_mv = 0.3",
+                                  "margin_codes = 26.3O93"])
+def test_garbled_sweep_or_step_line_fails(tmp_path, line):
+    with pytest.raises(schematic.ReportError, match="line 8"):
+        schematic.records(write(tmp_path, SWEEP_LOG + line + "\n"))
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot", "ff_cold"), ("ff_cold", "ss_hot", "tt")])
+def test_worst_trim_margin_and_overshoot(order):
+    margins = {"tt": 26.3, "ss_hot": 27.5, "ff_cold": 3.9}
+    overshoots = {"tt": 1.54, "ss_hot": 1.65, "ff_cold": 1.49}
+    assert schematic.worst({corner: margins[corner] for corner in order}, "min") == \
+        ("ff_cold", 3.9)
+    assert schematic.worst({corner: overshoots[corner] for corner in order}, "max") == \
+        ("ss_hot", 1.65)
+
+
+@pytest.mark.parametrize("offset, agrees", [(0.999, True), (-0.999, True), (0.0, True),
+                                            (1.001, False), (-1.001, False)])
+def test_crossings_agree_within_one_code(offset, agrees):
+    difference, within = schematic.agreement(26.3093, 26.3093 + offset)
+    assert difference == pytest.approx(offset)
+    assert within is agrees
+
+
+def test_no_unity_crossing_does_not_agree():
+    assert schematic.agreement(26.3093, -1) == (None, False)
+
+
+def test_config_with_one_of_the_two_benches_fails(tmp_path):
+    config = write(tmp_path, """include = "signoff/ota.limits.toml"
+
+[library]
+schematic = "build/netlist/{cell}.spice"
+
+[[cell]]
+name = "pfb_ota"
+
+[[bench]]
+name = "loop_gain"
+deck = "benches/loop_gain.sp"
+
+[[bench]]
+name = "trim_sweep"
+deck = "benches/trim_sweep.sp"
+""", "ota.toml")
+    with pytest.raises(schematic.ReportError, match="list both or neither"):
+        schematic.setup(config)
+
+
+@pytest.mark.parametrize("misses, fails", [([], False), (["ss_hot"], True)])
+def test_check_fails_when_the_crossings_part(tmp_path, monkeypatch, misses, fails):
+    monkeypatch.setattr(schematic, "report", lambda: "report\n")
+    monkeypatch.setattr(schematic, "OUT", tmp_path / "schematic.md")
+    monkeypatch.setattr(schematic, "ROOT", tmp_path)
+    monkeypatch.setattr(schematic, "CROSSING_MISSES", list(misses))
+    if fails:
+        with pytest.raises(SystemExit, match="part by more than 1 code at ss_hot"):
+            schematic.main(["--check"])
+    else:
+        schematic.main(["--check"])
+        assert (tmp_path / "schematic.md").read_text() == "report\n"
