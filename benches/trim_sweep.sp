@@ -65,29 +65,21 @@ while code lt 128
   op
   let icm_off = abs((v(inp) + v(inn)) / 2 - vref)
 
-  * Both loops at once: the differential probes are driven in anti-phase and the common-mode
-  * ones in phase, and the block is symmetric at a corner, so the differences of the two runs
-  * hold the differential loop and the sums the common-mode loop
+  * differential loop: voltage then current injection, in anti-phase. The common-mode loop gets
+  * runs of its own: under mismatch the halves differ, and one run for both loops would fold the
+  * common-mode loop into the differential figure.
   alter vdp ac = 1
   alter vdn ac = -1
-  alter vcp ac = 1
-  alter vcn ac = 1
   ac lin 1 1 1
   set run_v = $curplot
   alter vdp ac = 0
   alter vdn ac = 0
-  alter vcp ac = 0
-  alter vcn ac = 0
   alter idp ac = 1
   alter idn ac = -1
-  alter icp ac = 1
-  alter icn ac = 1
   ac lin 1 1 1
   set run_i = $curplot
   alter idp ac = 0
   alter idn ac = 0
-  alter icp ac = 0
-  alter icn ac = 0
   let v1 = ({$run_v}.v(outp) - {$run_v}.v(outn)) / 2
   let i1 = ({$run_v}.i(vdp) - {$run_v}.i(vdn)) / 2
   let v2 = ({$run_i}.v(outp) - {$run_i}.v(outn)) / 2
@@ -96,6 +88,20 @@ while code lt 128
   let gain = real(loop)
   * a single pole at 1 Hz: Im/Re = -f/fp, so fp < 0 is a pole in the right half-plane
   let pole_hz = -real(loop) / imag(loop)
+
+  * common-mode loop at the sense pins, in phase
+  alter vcp ac = 1
+  alter vcn ac = 1
+  ac lin 1 1 1
+  set run_v = $curplot
+  alter vcp ac = 0
+  alter vcn ac = 0
+  alter icp ac = 1
+  alter icn ac = 1
+  ac lin 1 1 1
+  set run_i = $curplot
+  alter icp ac = 0
+  alter icn ac = 0
   let v1 = ({$run_v}.v(outp) + {$run_v}.v(outn)) / 2
   let i1 = ({$run_v}.i(vcp) + {$run_v}.i(vcn)) / 2
   let v2 = ({$run_i}.v(outp) + {$run_i}.v(outn)) / 2

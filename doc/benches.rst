@@ -225,10 +225,16 @@ Trim sweep
 ``benches/trim_sweep.sp`` reads the 1 Hz loop gain of ``pfb_ota`` at every code from 0 to 127 at
 0 V output, so we can see the whole trim range at once and judge how far the crossing sits from
 either end. It uses the probes, level sources and trim pins of ``loop_gain``. Each code takes one
-operating point and one pair of AC analyses, with the differential probes driven in anti-phase and
-the common-mode probes in phase. Because the block is symmetric at a corner, the difference of the
-two outputs gives the differential loop and their sum the CM loop. Every code is echoed as a
-point::
+operating point and two pairs of AC analyses, one pair with the differential probes driven in
+anti-phase and one with the common-mode probes in phase, as in ``loop_gain``. The first version
+drove all four probes in one pair of runs and took the differential loop from the difference of
+the outputs and the CM loop from their sum. That holds only while the two halves are equal: on a
+mismatch sample the CM loop leaked into the differential figure and moved the crossing, by 3.2
+codes at tt for seed 1 (26.90 against 23.66) and by 13.8 codes for seed 14 (42.46 against 28.63),
+where ``trim_search`` and the bisection of ``loop_gain`` agree with each other. With separate runs
+``trim_sweep`` gives 23.66 and 28.63 for the two seeds, and the nominal crossing at tt is 26.31
+either way (our runs of both benches through ``suction_gain.benches.run``, before the change at
+commit de0bee3 and after it). Every code is echoed as a point::
 
     point code = C gain = G pole_hz = P t_cm = X icm_off_mv = Y
 

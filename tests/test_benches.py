@@ -29,6 +29,13 @@ def test_models_follow_the_resistor_corner(tmp_path):
     lines = benches.model_lines(library, benches.corner("ss_hot"))
     assert any(line.endswith("rescap/res_high__cap_high.spice") for line in lines)
     assert any(line.endswith("parameters_res_high.spice") for line in lines)
+    assert ".param MC_MM_SWITCH=0" in lines
+    assert not any(line.startswith(".option seed") for line in lines)
+    drawn = benches.model_lines(library, benches.corner("ss_hot"), seed=7)
+    assert ".param MC_MM_SWITCH=1" in drawn and ".option seed=7" in drawn
+    for seed in (0, -3, 2.5, "7", True):
+        with pytest.raises(benches.BenchError, match="is not a whole number"):
+            benches.model_lines(library, benches.corner("ss_hot"), seed=seed)
     with pytest.raises(benches.BenchError, match="the kit has no"):
         benches.model_lines(library, benches.corner("tt"))
 

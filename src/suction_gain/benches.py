@@ -34,14 +34,22 @@ def corner(name, limits=LIMITS):
     return where
 
 
-def model_lines(library, where):
-    """The kit's model files for a corner, as sign-off loads them, resistors and caps included."""
+def model_lines(library, where, seed=None):
+    """The kit's model files for a corner, as sign-off loads them, resistors and caps included.
+
+    A seed (1 or more) switches on the kit's mismatch models and fixes the draw with
+    .option seed, so that the same seed gives the same sample.
+    """
     root = Path(library).parent
     res, cap = RES_CAP[where.res], RES_CAP[where.cap]
     rescap = ("res_typical__cap_typical" if res == "nom"
               else f"res_{res}__cap_{cap}")
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise BenchError(f"seed {seed!r} is not a whole number of 1 or more")
+    lines = [f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     files = [f"continuous/parameters_fet_{where.process}.spice",
              f"continuous/parameters_res_{res}.spice", f"continuous/parameters_cap_{cap}.spice",
              "continuous/models_global.spice", "continuous/models_fet.spice",
@@ -67,15 +75,16 @@ def deck_body(path):
     return "\n".join(lines[1:]) + "\n"
 
 
-def compose(deck, netlists, where, params=None, title=None, pdk_root=None, pdk=None):
-    """A runnable deck: the kit's models at one corner, the cells, then the bench."""
+def compose(deck, netlists, where, params=None, title=None, pdk_root=None, pdk=None, seed=None):
+    """A runnable deck: the kit's models at one corner (one mismatch sample with a seed), the
+    cells, then the bench."""
     try:
         library = spice.kit_models(pdk_root, pdk)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
     values = {"vdd": where.vdd, "cload": CLOAD}
     values.update(params or {})
-    head = [f"* {title or Path(deck).stem} at {where.name}"] + model_lines(library, where) + [
+    head = [f"* {title or Path(deck).stem} at {where.name}"] + model_lines(library, where, seed) + [
             f".temp {where.temp:g}",
             ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())]
     for path in netlists:
@@ -96,9 +105,9 @@ def compose(deck, netlists, where, params=None, title=None, pdk_root=None, pdk=N
     return "\n".join(head + kept) + "\n"
 
 
-def run(deck, netlists, corner_name, folder, params=None, limits=LIMITS):
-    """Figures that a bench printed at one corner, and its log."""
-    text = compose(deck, netlists, corner(corner_name, limits), params)
+def run(deck, netlists, corner_name, folder, params=None, limits=LIMITS, seed=None):
+    """Figures that a bench printed at one corner (one mismatch sample with a seed), and its log."""
+    text = compose(deck, netlists, corner(corner_name, limits), params, seed=seed)
     try:
         log = spice.run(text, folder, name=Path(deck).stem)
     except spice.SpiceError as error:

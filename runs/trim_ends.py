@@ -1,0 +1,299 @@
+"""Characterisation of the trim ends, outside CI: where the dominant pole crosses at each end corner
+and how far mismatch spreads it, written to runs/trim_ends.md and runs/trim_ends.csv.
+
+    python3 runs/trim_ends.py [--workers N]    run every bench, then write the report
+    python3 runs/trim_ends.py --report         write the report from runs/trim_ends.csv
+
+trim_sweep runs at the nominal die and at 30 mismatch samples at each corner of END_CORNERS.
+trim_search runs at tt on the same seeds at the output levels of LEVELS, for the spread of the
+crossing over the swing, which the four candidate codes of loop_gain must span. Each run has its
+own folder under build/trim_ends/ and one ngspice thread. The netlist is the one that `make netlist`
+built, and the report names the commit and the seeds.
+"""
+
+import argparse
+import csv
+import math
+import os
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+from suction_gain import benches  # noqa: E402
+
+NETLIST = ROOT / "build" / "netlist" / "pfb_ota.spice"
+SIZING = ROOT / "build" / "sizing" / "pfb_ota.json"
+FOLDER = ROOT / "build" / "trim_ends"
+CSV_OUT = ROOT / "runs" / "trim_ends.csv"
+MD_OUT = ROOT / "runs" / "trim_ends.md"
+SWEEP = ROOT / "benches" / "trim_sweep.sp"
+SEARCH = ROOT / "benches" / "trim_search.sp"
+COMMAND = "python3 runs/trim_ends.py"
+
+# The plan names ff_cold and ss_hot as the ends; the schematic sign-off of the first pass put the
+# lowest crossing at ss_cold and the highest at ff_hot, so all four are measured.
+END_CORNERS = ("ss_cold", "ff_cold", "ss_hot", "ff_hot")
+# Seeds apart from sign-off's 1 to 30, so that mc_trim_margin judges samples that the
+# allowances were not taken from.
+SEEDS = tuple(range(101, 131))
+LEVEL_CORNER = "tt"
+LEVELS = (-0.5, 0.0, 0.5)
+CODES = 127
+FIELDS = ("bench", "corner", "seed", "level", "crossing_code", "margin_codes", "valid")
+
+
+class TrimEndsError(RuntimeError):
+    pass
+
+
+def jobs():
+    """Every run, nominal first: (bench, corner, seed or 0 for the nominal die, level)."""
+    found = []
+    for corner in END_CORNERS:
+        found += [("trim_sweep", corner, seed, 0.0) for seed in (0,) + SEEDS]
+    for level in LEVELS:
+        found += [("trim_search", LEVEL_CORNER, seed, level) for seed in (0,) + SEEDS]
+    return found
+
+
+def run_one(job):
+    bench, corner, seed, level = job
+    tag = "nominal" if seed == 0 else f"seed_{seed}"
+    folder = FOLDER / bench / corner / f"{tag}_level_{level:+g}"
+    deck = SWEEP if bench == "trim_sweep" else SEARCH
+    params = {"level": level} if bench == "trim_search" else None
+    try:
+        figures, _ = benches.run(deck, [NETLIST], corner, folder, params=params,
+                                 seed=seed or None)
+    except benches.BenchError as error:
+        return dict(zip(FIELDS, (bench, corner, seed, level, "", "", 0)), error=str(error))
+    valid = figures.get("sweep_valid" if bench == "trim_sweep" else "search_valid")
+    return dict(zip(FIELDS, (bench, corner, seed, level, figures.get("crossing_code", ""),
+                             figures.get("margin_codes", ""), int(valid or 0))))
+
+
+def run_all(workers):
+    if not NETLIST.is_file():
+        raise TrimEndsError(f"no netlist at {NETLIST}: run make netlist first")
+    rows, errors = [], []
+    with ProcessPoolExecutor(workers) as pool:
+        for row in pool.map(run_one, jobs()):
+            if "error" in row:
+                errors.append(row.pop("error"))
+            rows.append(row)
+    with CSV_OUT.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return errors
+
+
+# reading and statistics
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise TrimEndsError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TrimEndsError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def read_rows(path=CSV_OUT):
+    """The runs of the CSV; a missing file, column or run, or a garbled figure, is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimEndsError(f"no runs at {path}: run {COMMAND} first")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or tuple(reader.fieldnames) != FIELDS:
+            raise TrimEndsError(f"{path}: columns {reader.fieldnames} are not {list(FIELDS)}")
+        rows = list(reader)
+    found = {}
+    for index, row in enumerate(rows, start=2):
+        where = f"{path} line {index}"
+        key = (row["bench"], row["corner"], int(number(row["seed"], where)),
+               number(row["level"], where))
+        valid = int(number(row["valid"], where))
+        figures = {"valid": valid}
+        if valid:
+            figures["crossing_code"] = number(row["crossing_code"], where)
+            figures["margin_codes"] = number(row["margin_codes"], where)
+        found[key] = figures
+    missing = [job for job in jobs() if job not in found]
+    if missing:
+        raise TrimEndsError(f"{path} lacks {len(missing)} runs, the first {missing[0]}")
+    return found
+
+
+def spread(values):
+    """Mean, sigma and three sigma of at least two values."""
+    if len(values) < 2:
+        raise TrimEndsError(f"{len(values)} valid samples are too few for a spread")
+    sigma = statistics.stdev(values)
+    return statistics.fmean(values), sigma, 3 * sigma
+
+
+def dac(sizing=SIZING):
+    """LSB and base units of the DAC that the runs were made with."""
+    import json
+    path = Path(sizing)
+    if not path.is_file():
+        raise TrimEndsError(f"no sizing at {path}: run make size first")
+    try:
+        trim = json.loads(path.read_text())["design"]["trim"]
+        return float(trim["lsb_ua"]), int(trim["base_units"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise TrimEndsError(f"{path}: no trim LSB and base ({error})") from None
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                              capture_output=True, text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=ROOT, check=True, capture_output=True, text=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" + uncommitted changes" if dirty.strip() else "")
+
+
+def summary(found, lsb, base):
+    """Per corner: nominal crossing, spread of the samples and the invalid seeds."""
+    ends = {}
+    for corner in END_CORNERS:
+        nominal = found[("trim_sweep", corner, 0, 0.0)]
+        if not nominal["valid"]:
+            raise TrimEndsError(f"the nominal trim_sweep at {corner} printed failing figures")
+        samples = {seed: found[("trim_sweep", corner, seed, 0.0)] for seed in SEEDS}
+        codes = {seed: row["crossing_code"] for seed, row in samples.items() if row["valid"]}
+        mean, sigma, three = spread(list(codes.values()))
+        ends[corner] = {
+            "nominal_code": nominal["crossing_code"],
+            "nominal_ua": lsb * (base + nominal["crossing_code"]),
+            "mean_code": mean, "sigma_code": sigma, "three_sigma_code": three,
+            "three_sigma_ua": three * lsb,
+            "least_code": min(codes.values()), "greatest_code": max(codes.values()),
+            "least_margin": min(samples[seed]["margin_codes"] for seed in codes),
+            "invalid": sorted(seed for seed, row in samples.items() if not row["valid"]),
+            "valid": len(codes)}
+    return ends
+
+
+def level_spread(found, lsb):
+    """Per seed at tt: how far the crossing at either end of the swing lies under the one at 0 V."""
+    below = {}
+    invalid = []
+    for seed in (0,) + SEEDS:
+        rows = {level: found[("trim_search", LEVEL_CORNER, seed, level)] for level in LEVELS}
+        if not all(row["valid"] for row in rows.values()):
+            invalid.append(seed)
+            continue
+        middle = rows[0.0]["crossing_code"]
+        below[seed] = max(middle - rows[level]["crossing_code"] for level in LEVELS if level)
+    if 0 not in below:
+        raise TrimEndsError(f"the nominal trim_search at {LEVEL_CORNER} printed failing figures")
+    values = [below[seed] for seed in SEEDS if seed in below]
+    mean, sigma, three = spread(values)
+    worst = max((seed for seed in SEEDS if seed in below), key=below.get)
+    return {"nominal": below[0], "mean": mean, "sigma": sigma, "three_sigma": three,
+            "worst_seed": worst, "worst": below[worst], "per_seed": below, "invalid": invalid,
+            "lsb": lsb}
+
+
+def ends_of(ends):
+    """The low end is the corner whose nominal crossing less three sigma is least, the high end
+    the one whose crossing plus three sigma is greatest."""
+    low = min(ends, key=lambda name: ends[name]["nominal_ua"] - ends[name]["three_sigma_ua"])
+    high = max(ends, key=lambda name: ends[name]["nominal_ua"] + ends[name]["three_sigma_ua"])
+    return low, high
+
+
+def report(found, lsb, base, where):
+    ends = summary(found, lsb, base)
+    levels = level_spread(found, lsb)
+    low, high = ends_of(ends)
+    lines = [f"Generated by `{COMMAND}`; edit the generator, not this file.", "",
+             "# Trim ends from measured crossings and spread", "",
+             f"Run: `{COMMAND}` at {where}, on the schematic netlist of `make netlist`, "
+             f"with the first-pass DAC (LSB {lsb:.4f} uA, IADJ = LSB x ({base} + TRIM[6:0])). "
+             f"Mismatch samples use seeds {SEEDS[0]} to {SEEDS[-1]} (`.option seed=N`, the "
+             "kit's mismatch models); sign-off's `mc_trim_margin` uses seeds 1 to 30, so it "
+             "judges samples that these figures were not taken from. The runs are in "
+             "runs/trim_ends.csv.", "",
+             "## Crossing per corner, trim_sweep at 0 V", "",
+             "| Corner | nominal crossing (code) | nominal crossing (uA) | mean of samples (code) "
+             "| sigma (codes) | 3 sigma (codes) | 3 sigma (uA) | least / greatest sample (code) "
+             "| least margin (codes) | valid samples |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, end in ends.items():
+        lines.append(f"| {corner} | {end['nominal_code']:.2f} | {end['nominal_ua']:.3f} | "
+                     f"{end['mean_code']:.2f} | {end['sigma_code']:.2f} | "
+                     f"{end['three_sigma_code']:.2f} | {end['three_sigma_ua']:.3f} | "
+                     f"{end['least_code']:.2f} / {end['greatest_code']:.2f} | "
+                     f"{end['least_margin']:.2f} | {end['valid']} of {len(SEEDS)} |")
+    for corner, end in ends.items():
+        if end["invalid"]:
+            lines.append("")
+            lines.append(f"At {corner}, seeds {', '.join(map(str, end['invalid']))} printed "
+                         "failing figures and are left out of the spread.")
+    lines += ["", f"The low end is {low} (nominal crossing less three sigma is least) and the "
+              f"high end {high} (nominal crossing plus three sigma is greatest).", "",
+              "## Spread of the crossing over the swing, trim_search at tt", "",
+              f"How far the crossing at -0.5 V or +0.5 V lies under the one at 0 V, the more of "
+              f"the two, per sample (codes of {lsb:.4f} uA). loop_gain tries the four codes under "
+              "the 0 V crossing, so a sample whose crossing at an end of the swing lies more "
+              "than four codes under it keeps no code.", "",
+              "| Figure | codes | uA |", "|---|---|---|",
+              f"| nominal die | {levels['nominal']:.2f} | {levels['nominal'] * lsb:.3f} |",
+              f"| mean | {levels['mean']:.2f} | {levels['mean'] * lsb:.3f} |",
+              f"| sigma | {levels['sigma']:.2f} | {levels['sigma'] * lsb:.3f} |",
+              f"| 3 sigma | {levels['three_sigma']:.2f} | {levels['three_sigma'] * lsb:.3f} |",
+              f"| worst sample (seed {levels['worst_seed']}) | {levels['worst']:.2f} | "
+              f"{levels['worst'] * lsb:.3f} |"]
+    if levels["invalid"]:
+        lines.append("")
+        lines.append(f"Seeds {', '.join(map(str, levels['invalid']))} printed failing figures at "
+                     "some level and are left out.")
+    lines += ["", "## Figures for the design spec", "",
+              "The second pass of `make size` reads these from [trim.measured] of "
+              "specs/pfb_ota.toml:", "", "```toml",
+              f'low_corner = "{low}"',
+              f"low_crossing_ua = {ends[low]['nominal_ua']:.3f}",
+              f"low_allowance_ua = {ends[low]['three_sigma_ua']:.3f}",
+              f'high_corner = "{high}"',
+              f"high_crossing_ua = {ends[high]['nominal_ua']:.3f}",
+              f"high_allowance_ua = {ends[high]['three_sigma_ua']:.3f}",
+              f"level_spread_ua = {(levels['mean'] + levels['three_sigma']) * lsb:.3f}",
+              "```", "",
+              "level_spread_ua is the mean plus three sigma of the spread over the swing."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--report", action="store_true", help="only write the report")
+    args = parser.parse_args(argv)
+    try:
+        lsb, base = dac()
+        if not args.report:
+            errors = run_all(args.workers)
+            for error in errors:
+                print(f"trim-ends: {error}", file=sys.stderr)
+        MD_OUT.write_text(report(read_rows(), lsb, base, commit()))
+    except TrimEndsError as error:
+        print(f"trim-ends: {error}", file=sys.stderr)
+        return 1
+    print(f"trim-ends: wrote {MD_OUT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
