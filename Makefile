@@ -4,7 +4,7 @@ PAIR_CELLS = input_pair cross_pair input_pair_min cross_pair_max fold_pair
 
 SPEC = specs/pfb_ota.toml
 
-.PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report bench-plots layout \
+.PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report trim-ends bench-plots layout \
 	check-rings pictures plots test signoff pending clean
 
 all: install tables size netlist layout check-rings
@@ -42,6 +42,10 @@ check-loops:
 # after both sign-off runs: the schematic figures per corner beside the sizing's predictions
 runs-report:
 	$(PYTHON) runs/schematic.py
+
+# characterisation outside CI, for the second pass of the trim ends
+trim-ends: netlist
+	$(PYTHON) runs/trim_ends.py
 
 bench-plots:
 	PYTHONPATH=src $(PYTHON) doc/plot_benches.py

@@ -119,7 +119,7 @@ while searching eq 1
   let t_cm = real(-1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2)))
   destroy all
   let reads = reads + 1
-  echo "read code = $&code t_dm = $&t_dm inv_dm = $&inv_dm t_cm = $&t_cm icm_off = $&icm_off"
+  echo "search code = $&code t_dm = $&t_dm inv_dm = $&inv_dm t_cm = $&t_cm icm_off = $&icm_off"
 
   * a read from another circuit never steers the search: under 20 dB of CM loop gain, or the
   * inputs more than 10 mV off VCM

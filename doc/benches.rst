@@ -8,7 +8,8 @@ unity feedback, finds the trim code by itself, and prints the figures that sign-
 Monte Carlo samples, and ``signoff run signoff/baseline.toml`` runs the second at every corner.
 Two more benches of ``pfb_ota`` run at every corner of the first: ``benches/trim_sweep.sp`` reads
 the whole trim range, and ``benches/unity_step.sp`` steps the amplifier in unity feedback after
-power-up.
+power-up. ``benches/trim_search.sp`` finds the crossing of each mismatch sample at the end corners
+for the project's row ``mc_trim_margin``.
 
 The test circuit
 ----------------
@@ -190,9 +191,15 @@ judges the gain after trim. Every sample must meet the limit with its ``gain_min
 with failing figures prints 0 dB and fails the row.
 
 The kept codes of the samples show how far mismatch moves the crossing. The schematic report
-(written by ``python3 runs/schematic.py``) lists every sample with its seed, the spread of the kept
-code in codes and in uA against the first-pass trim allowance of the sizing, and the spread of the
-input common-mode offset.
+(written by ``python3 runs/schematic.py``) lists every sample with its seed, three sigma of the
+kept code in codes and in uA against the allowances of the sizing pass that placed the trim ends,
+and the spread of the input common-mode offset.
+
+The specification samples only tt, where the crossing lies far from either end. The project's own
+row ``mc_trim_margin`` in ``signoff/ota.toml`` samples the corners where the crossing lies lowest
+and highest, ss_cold, ff_cold, ss_hot and ff_hot, with 30 seeds each, and wants every sample's
+``trim_search.margin_codes`` at 4 codes or more. The schematic report gives its least margin and
+three sigma of the crossing per corner.
 
 Runs of our own
 ---------------
@@ -393,6 +400,49 @@ interpolate between the same two codes when the gain changes sign only once. We 
 1 code at tt and ss_hot, and the schematic report prints whether they are. ``code_below`` is the top code of the ``loop_gain``
 search, so it equals the kept code of ``loop_gain`` unless that bench kept a lower candidate for
 its gain over the swing.
+
+Trim search
+-----------
+
+``benches/trim_search.sp`` finds the crossing of one die with the fewest reads, for the project's
+row ``mc_trim_margin``, which runs it on 30 mismatch samples at each of four corners. It is the
+bisection of ``unity_step`` without the transients. Each read is one operating point and two pairs
+of 1 Hz AC analyses (differential, then common-mode), and is echoed as::
+
+    search code = C t_dm = T inv_dm = I t_cm = X icm_off = Y
+
+``inv_dm`` is the real part of 1/T. For a single pole it equals 1/T at DC whatever the pole, so the
+interpolation does not lean on the pole lying far above 1 Hz. The search reads codes 0 and 127 and
+then halves the bracket until two neighbouring codes remain, 9 reads at most, and places
+``crossing_code`` where the line through 1/T at those two codes crosses zero. When codes 0 and 127
+read the same sign, one more read beside that end gives the slope of 1/T, and the crossing is
+extrapolated past the end as in ``trim_sweep``, with a negative ``margin_codes``. A read that misses
+the validity rules of ``loop_gain`` stops the search and prints ``margin_codes = -128``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - meaning
+   * - ``crossing_code``
+     - code
+     - interpolated crossing at the output level, or the extrapolated one past an end
+   * - ``margin_codes``
+     - codes
+     - distance from the crossing to the nearer end, negative past an end, -128 when invalid
+   * - ``reads``
+     -
+     - reads of the run, at most 9
+   * - ``search_valid``
+     -
+     - 1 when every read passed the validity rules
+
+The deck has a parameter ``level`` (0 V in sign-off) that sets the two level sources, so the
+characterisation of the trim ends can read the crossing at the ends of the swing too. On the same
+netlist the search and ``trim_sweep`` place the crossing within 0.05 codes of each other, which
+``tests/test_bench_cases.py`` holds for the crossing moved near and past the top end, for M6 four
+times weaker and for one mismatch sample.
 
 Cross-checks
 ------------

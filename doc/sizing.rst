@@ -86,8 +86,15 @@ The steps, in the order the tool takes them:
 7. **Trim.** IADJ = LSB x (base + TRIM[6:0]). The LSB is IBIAS over a whole number of reference
    units, so the DAC unit is a mirror of IBIAS and never a replica of go1 + go2. The tool takes the
    finest LSB whose 128 codes hold the lowest and the highest crossing, each moved outward by its
-   own allowance, and puts the base in the middle of the bases that do. When nothing fits, the
-   report says so and the sizing goes on, so that sign-off judges the result.
+   own allowance and ``end_margin_codes`` (4, the margin that ``trim_range`` and ``mc_trim_margin``
+   want), and puts the base in the middle of the bases that do. When nothing fits, the report says
+   so and the sizing goes on, so that sign-off judges the result. The ends come from one of two
+   passes, and the report says which. The first takes the predicted crossings of every corner and
+   the spec's ``allowance_low_ua`` and ``allowance_high_ua``. The second, used whenever the spec
+   has a ``[trim.measured]`` table, takes the crossings measured on the schematic at the two end
+   corners with three sigma of each end's own spread, and an LSB no finer than
+   ``level_spread_ua`` over ``candidate_codes`` - 1, so that the candidate codes of ``loop_gain``
+   span the crossing's movement over the swing (see "The second pass of the trim ends").
 8. **The IADJ/2 copy.** A PMOS copy of IADJ/2 beside each M2 keeps the current of M3 off the code.
    Its fingers carry 2\ :sup:`from_bit` LSBs / 2 each and follow TRIM[6:3]; the three low bits and
    the base are left out, because a finger of half an LSB would be narrower than the tables'

@@ -33,11 +33,15 @@ ROW_FORMATS = {"margin_codes": ".1f", "overshoot_pct": ".2f", "settled": ".0f",
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 RECORD_FIELDS = {"read": ("code", "level", "t_dm", "t_cm", "icm_off"),
+                 "search": ("code", "t_dm", "inv_dm", "t_cm", "icm_off"),
                  "point": ("code", "gain", "pole_hz", "t_cm", "icm_off_mv"),
                  "step": ("code", "overshoot", "settled", "cm_ramp_mv", "cm_step_mv")}
 RECORDS = {kind: re.compile("^" + kind + "".join(rf" {name} = (\S+)" for name in names) + "$")
            for kind, names in RECORD_FIELDS.items()}
 SAMPLE = re.compile(r"^tt sample (\d+)$")
+CORNER_SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
+SEARCH = "trim_search"
+MAX_READS = 9
 SEED = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 LEVEL = re.compile(r"^\s*let levels\[(\d+)\]\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -379,6 +383,10 @@ def section(config):
         lines += trim_and_step(run, corners, limits, values, csv_path, predictions, logs)
     for spec in sampled:
         lines += monte_carlo(run, spec, values, csv_path, sizing)
+    own = [spec for spec in load_toml(ROOT / config).get("spec", [])
+           if spec.get("figure", "").startswith(SEARCH + ".") and "samples" in spec]
+    for spec in own:
+        lines += trim_margin(run, spec, values, csv_path, sizing)
     return lines
 
 
@@ -391,6 +399,16 @@ def sweep_log(path):
     if len(found["point"]) != points:
         raise ReportError(f"{shown(path)} has {len(found['point'])} point lines but "
                           f"points = {points:g}")
+    return figures
+
+
+def search_log(path):
+    """trim_search's figures, with its search lines counted against its own count."""
+    figures, found = records(path)
+    reads = figure(figures, "reads", shown(path))
+    if len(found["search"]) != reads:
+        raise ReportError(f"{shown(path)} has {len(found['search'])} search lines but "
+                          f"reads = {reads:g}")
     return figures
 
 
@@ -504,6 +522,29 @@ def trim_and_step(run, corners, limits, values, csv_path, predictions, logs):
 
 # Monte Carlo
 
+def trim_allowances(sizing, run):
+    """The allowances of the sizing pass that placed the trim ends, with the DAC's LSB and base."""
+    trim = sizing.get("design", {}).get("trim") or {}
+    sizing_spec = load_toml(ROOT / sizing["spec"])
+    try:
+        lsb, base = float(trim["lsb_ua"]), float(trim["base_units"])
+        if trim.get("pass") == "second":
+            measured = sizing_spec["trim"]["measured"]
+            return {"pass": "second", "lsb": lsb, "base": base,
+                    "low": float(measured["low_allowance_ua"]),
+                    "high": float(measured["high_allowance_ua"]),
+                    "low_where": f" (3 sigma at {measured['low_corner']})",
+                    "high_where": f" (3 sigma at {measured['high_corner']})",
+                    "measured": measured}
+        return {"pass": "first", "lsb": lsb, "base": base,
+                "low": float(sizing_spec["trim"]["allowance_low_ua"]),
+                "high": float(sizing_spec["trim"]["allowance_high_ua"]),
+                "low_where": "", "high_where": "", "measured": None}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"{sizing['spec']} or {shown(run['sizing'])}: no trim allowance or LSB "
+                          f"({error})") from None
+
+
 def monte_carlo(run, spec, values, csv_path, sizing):
     trim = sizing.get("design", {}).get("trim")
     if trim is None or "spec" not in sizing:
@@ -515,15 +556,8 @@ def monte_carlo(run, spec, values, csv_path, sizing):
         raise ReportError(f"{shown(csv_path)} has {len(numbers)} samples of {spec['name']}, "
                           f"the specification asks for {spec['samples']}")
     bench_levels = levels(run["deck"])
-    sizing_spec = load_toml(ROOT / sizing["spec"])
-    try:
-        allowance_low = float(sizing_spec["trim"]["allowance_low_ua"])
-        allowance_high = float(sizing_spec["trim"]["allowance_high_ua"])
-        lsb = float(trim["lsb_ua"])
-        base = float(trim["base_units"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise ReportError(f"{sizing['spec']} or {shown(run['sizing'])}: no trim allowance or LSB "
-                          f"({error})") from None
+    allowances = trim_allowances(sizing, run)
+    lsb, base = allowances["lsb"], allowances["base"]
 
     samples = []
     for sample in numbers:
@@ -572,13 +606,25 @@ def monte_carlo(run, spec, values, csv_path, sizing):
              f"{lsb * (base + stats['mean']):.2f}"],
             ["sigma", f"{stats['sigma']:.2f}", f"{lsb * stats['sigma']:.3f}"],
             ["3 sigma", f"{stats['three_sigma']:.2f}", f"{lsb * stats['three_sigma']:.3f}"],
-            ["first-pass allowance below the crossing", f"{allowance_low / lsb:.1f}",
-             f"{allowance_low:g}"],
-            ["first-pass allowance above the crossing", f"{allowance_high / lsb:.1f}",
-             f"{allowance_high:g}"]])
-        share = stats["three_sigma"] * lsb / allowance_low
-        lines += [f"3 sigma of the kept code is {share:.0%} of the low allowance that the first "
-                  f"pass of the sizing used.", ""]
+            ["least and greatest kept code (not the measure of spread)",
+             f"{min(entry['code'] for entry in kept)} and "
+             f"{max(entry['code'] for entry in kept)}", ""],
+            [f"{allowances['pass']}-pass allowance at the low end{allowances['low_where']}",
+             f"{allowances['low'] / lsb:.1f}", f"{allowances['low']:g}"],
+            [f"{allowances['pass']}-pass allowance at the high end{allowances['high_where']}",
+             f"{allowances['high'] / lsb:.1f}", f"{allowances['high']:g}"],
+            ["room under the mean code, to code 0", f"{stats['mean']:.1f}",
+             f"{lsb * stats['mean']:.2f}"],
+            ["room over the mean code, to code 127", f"{127 - stats['mean']:.1f}",
+             f"{lsb * (127 - stats['mean']):.2f}"]])
+        three = stats["three_sigma"] * lsb
+        lines += [f"Three sigma of the kept code at tt, {three:.3f} uA, is "
+                  f"{three / allowances['low']:.0%} of the low-end allowance and "
+                  f"{three / allowances['high']:.0%} of the high-end allowance of the "
+                  f"{allowances['pass']} pass of the sizing. At tt the range leaves "
+                  f"{stats['mean'] - stats['three_sigma']:.1f} codes under the mean less three "
+                  f"sigma and {127 - stats['mean'] - stats['three_sigma']:.1f} codes over the "
+                  f"mean plus three sigma.", ""]
 
     # gain
     lines += ["### Gain over the swing", ""]
@@ -620,6 +666,74 @@ def monte_carlo(run, spec, values, csv_path, sizing):
                      f"{min(column):.1f}", f"{max(column):.1f}", beyond])
     lines += table(["Output level", "mean (mV)", "sigma (mV)", "least (mV)", "greatest (mV)",
                     f"samples beyond {ICM_LIMIT_MV} mV"], body)
+    return lines
+
+
+def trim_margin(run, spec, values, csv_path, sizing):
+    """The project's row of trim margin over mismatch, per corner, beside the second pass."""
+    allowances = trim_allowances(sizing, run)
+    lsb, base = allowances["lsb"], allowances["base"]
+    samples = {}
+    for (row, where), value in values.items():
+        match = CORNER_SAMPLE.match(where)
+        if row == spec["name"] and match:
+            samples.setdefault(match.group(1), {})[int(match.group(2))] = value
+    corners = spec.get("corners") or []
+    if sorted(samples) != sorted(corners):
+        raise ReportError(f"{shown(csv_path)} has samples of {spec['name']} at "
+                          f"{sorted(samples)}, the row names {sorted(corners)}")
+    lines = [f"## {run['cell']}, trim margin over mismatch at the end corners", "",
+             f"From the project row `{spec['name']}` in `signoff run {run['config']}`: "
+             f"{spec['samples']} mismatch samples at each corner (sign-off's seeds 1 to "
+             f"{spec['samples']}), each running `trim_search`, a bisection of at most "
+             f"{MAX_READS} reads. The row wants every margin at least {spec['min']:g} codes. "
+             f"A code is worth {lsb:.4f} uA here.", ""]
+    body, failing = [], []
+    for corner in corners:
+        found = samples[corner]
+        if sorted(found) != list(range(1, spec["samples"] + 1)):
+            raise ReportError(f"{shown(csv_path)} has samples {sorted(found)} of "
+                              f"{spec['name']} at {corner}, not 1 to {spec['samples']}")
+        logs = {}
+        for number_ in found:
+            folder = run["folder"] / SEARCH / f"{corner}_sample_{number_}"
+            logs[number_] = search_log(folder / "run.log")
+            logs[number_]["seed"] = seed(folder / "run.sp")
+        valid = [n for n in found if logs[n]["search_valid"] == 1 and
+                 logs[n]["margin_codes"] > -128]
+        least = worst(found, "min")
+        crossings = [logs[n]["crossing_code"] for n in valid]
+        stats = spread(crossings) if len(crossings) >= 2 else None
+        nominal = sweep_log(run["folder"] / SWEEP / corner / "run.log")["crossing_code"]
+        body.append([corner, len(found), f"{least[1]:.2f} (sample {least[0]}, seed "
+                     f"{logs[least[0]]['seed']})",
+                     f"{nominal:.2f}",
+                     "" if stats is None else f"{stats['mean']:.2f}",
+                     "" if stats is None else f"{stats['sigma']:.2f}",
+                     "" if stats is None else f"{stats['three_sigma']:.2f}",
+                     "" if stats is None else f"{stats['three_sigma'] * lsb:.3f}",
+                     f"{max(logs[n]['reads'] for n in found):.0f}",
+                     len(found) - len(valid)])
+        failing += [(corner, n, logs[n]["seed"], found[n]) for n in sorted(found)
+                    if found[n] < spec["min"]]
+    lines += table(["Corner", "samples", "least margin (codes)", "nominal crossing, trim_sweep "
+                    "(code)", "mean crossing (code)", "sigma (codes)", "3 sigma (codes)",
+                    "3 sigma (uA)", "most reads", "invalid searches"], body)
+    measured = allowances["measured"]
+    if measured is not None:
+        lines += [f"The second pass of the sizing took the low end at {measured['low_corner']} "
+                  f"({measured['low_crossing_ua']:g} uA, allowance "
+                  f"{measured['low_allowance_ua']:g} uA) and the high end at "
+                  f"{measured['high_corner']} ({measured['high_crossing_ua']:g} uA, allowance "
+                  f"{measured['high_allowance_ua']:g} uA), from {measured['run']}. Those "
+                  f"allowances are {measured['low_allowance_ua'] / lsb:.1f} and "
+                  f"{measured['high_allowance_ua'] / lsb:.1f} codes of this DAC.", ""]
+    if failing:
+        lines += [f"{len(failing)} samples miss the row:", ""]
+        lines += table(["Corner", "Sample", "Seed", "margin_codes"],
+                       [[corner, n, seed_, f"{value:.2f}"] for corner, n, seed_, value in failing])
+    else:
+        lines += ["Every sample at every corner meets the row.", ""]
     return lines
 
 

@@ -2,11 +2,11 @@
 and how far mismatch spreads it, written to runs/trim_ends.md and runs/trim_ends.csv.
 
     python3 runs/trim_ends.py [--workers N]    run every bench, then write the report
-    python3 runs/trim_ends.py --report         write the report from runs/trim_ends.csv
+    python3 runs/trim_ends.py --resume         reuse the finished runs of an earlier start
 
 trim_sweep runs at the nominal die and at 30 mismatch samples at each corner of END_CORNERS.
-trim_search runs at tt on the same seeds at the output levels of LEVELS, for the spread of the
-crossing over the swing, which the four candidate codes of loop_gain must span. Each run has its
+trim_search runs at tt at the output levels of LEVELS on the seeds of LEVEL_SEEDS, for the spread
+of the crossing over the swing, which the candidate codes of loop_gain must span. Each run has its
 own folder under build/trim_ends/ and one ngspice thread. The netlist is the one that `make netlist`
 built, and the report names the commit and the seeds.
 """
@@ -24,7 +24,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from suction_gain import benches  # noqa: E402
+from suction_gain import benches, spice  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist" / "pfb_ota.spice"
 SIZING = ROOT / "build" / "sizing" / "pfb_ota.json"
@@ -41,10 +41,13 @@ END_CORNERS = ("ss_cold", "ff_cold", "ss_hot", "ff_hot")
 # Seeds apart from sign-off's 1 to 30, so that mc_trim_margin judges samples that the
 # allowances were not taken from.
 SEEDS = tuple(range(101, 131))
+# a read is cheap, so the spread over the swing takes 100 seeds for its tail
+LEVEL_SEEDS = tuple(range(101, 201))
 LEVEL_CORNER = "tt"
 LEVELS = (-0.5, 0.0, 0.5)
 CODES = 127
-FIELDS = ("bench", "corner", "seed", "level", "crossing_code", "margin_codes", "valid")
+FIELDS = ("bench", "corner", "seed", "level", "crossing_code", "margin_codes", "valid", "lsb_ua",
+          "base_units")
 
 
 class TrimEndsError(RuntimeError):
@@ -57,40 +60,76 @@ def jobs():
     for corner in END_CORNERS:
         found += [("trim_sweep", corner, seed, 0.0) for seed in (0,) + SEEDS]
     for level in LEVELS:
-        found += [("trim_search", LEVEL_CORNER, seed, level) for seed in (0,) + SEEDS]
+        found += [("trim_search", LEVEL_CORNER, seed, level) for seed in (0,) + LEVEL_SEEDS]
     return found
 
 
-def run_one(job):
+def place(job):
+    """The folder, deck and composed text of one run."""
     bench, corner, seed, level = job
     tag = "nominal" if seed == 0 else f"seed_{seed}"
     folder = FOLDER / bench / corner / f"{tag}_level_{level:+g}"
     deck = SWEEP if bench == "trim_sweep" else SEARCH
     params = {"level": level} if bench == "trim_search" else None
-    try:
-        figures, _ = benches.run(deck, [NETLIST], corner, folder, params=params,
-                                 seed=seed or None)
-    except benches.BenchError as error:
-        return dict(zip(FIELDS, (bench, corner, seed, level, "", "", 0)), error=str(error))
+    text = benches.compose(deck, [NETLIST], benches.corner(corner), params, seed=seed or None)
+    return folder, deck, text
+
+
+def row_of(job, figures, dac_figures):
+    bench, corner, seed, level = job
     valid = figures.get("sweep_valid" if bench == "trim_sweep" else "search_valid")
     return dict(zip(FIELDS, (bench, corner, seed, level, figures.get("crossing_code", ""),
-                             figures.get("margin_codes", ""), int(valid or 0))))
+                             figures.get("margin_codes", ""), int(valid or 0)) + dac_figures))
 
 
-def run_all(workers):
+def run_one(task):
+    job, dac_figures = task
+    folder, deck, text = place(job)
+    try:
+        log = spice.run(text, folder, name=deck.stem)
+    except spice.SpiceError as error:
+        return dict(row_of(job, {}, dac_figures), error=str(error))
+    return row_of(job, spice.figures(log), dac_figures)
+
+
+def finished(job):
+    """The log of an earlier run of this job, when its folder holds the very deck that this run
+    would write and the netlist has not been rebuilt since; else None."""
+    folder, deck, text = place(job)
+    saved, log = folder / f"{deck.stem}.sp", folder / f"{deck.stem}.log"
+    if not saved.is_file() or not log.is_file() or saved.read_text() != text:
+        return None
+    if NETLIST.stat().st_mtime > saved.stat().st_mtime:
+        return None
+    return log.read_text()
+
+
+def resume_one(task):
+    job, dac_figures = task
+    log = finished(job)
+    if log is None:
+        return dict(run_one(task), reused=False)
+    return dict(row_of(job, spice.figures(log), dac_figures), reused=True)
+
+
+def run_all(workers, lsb, base, resume=False):
+    """Every job, or with resume only those without a finished run; returns the errors and the
+    count of reused runs."""
     if not NETLIST.is_file():
         raise TrimEndsError(f"no netlist at {NETLIST}: run make netlist first")
-    rows, errors = [], []
+    rows, errors, reused = [], [], 0
+    tasks = [(job, (lsb, base)) for job in jobs()]
     with ProcessPoolExecutor(workers) as pool:
-        for row in pool.map(run_one, jobs()):
+        for row in pool.map(resume_one if resume else run_one, tasks):
             if "error" in row:
                 errors.append(row.pop("error"))
+            reused += bool(row.pop("reused", False))
             rows.append(row)
     with CSV_OUT.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, FIELDS)
         writer.writeheader()
         writer.writerows(rows)
-    return errors
+    return errors, reused
 
 
 # reading and statistics
@@ -115,7 +154,7 @@ def read_rows(path=CSV_OUT):
         if reader.fieldnames is None or tuple(reader.fieldnames) != FIELDS:
             raise TrimEndsError(f"{path}: columns {reader.fieldnames} are not {list(FIELDS)}")
         rows = list(reader)
-    found = {}
+    found, dacs = {}, set()
     for index, row in enumerate(rows, start=2):
         where = f"{path} line {index}"
         key = (row["bench"], row["corner"], int(number(row["seed"], where)),
@@ -125,11 +164,14 @@ def read_rows(path=CSV_OUT):
         if valid:
             figures["crossing_code"] = number(row["crossing_code"], where)
             figures["margin_codes"] = number(row["margin_codes"], where)
+        dacs.add((number(row["lsb_ua"], where), int(number(row["base_units"], where))))
         found[key] = figures
     missing = [job for job in jobs() if job not in found]
     if missing:
         raise TrimEndsError(f"{path} lacks {len(missing)} runs, the first {missing[0]}")
-    return found
+    if len(dacs) != 1:
+        raise TrimEndsError(f"{path} mixes runs of {len(dacs)} DACs")
+    return found, dacs.pop()
 
 
 def spread(values):
@@ -148,7 +190,7 @@ def dac(sizing=SIZING):
         raise TrimEndsError(f"no sizing at {path}: run make size first")
     try:
         trim = json.loads(path.read_text())["design"]["trim"]
-        return float(trim["lsb_ua"]), int(trim["base_units"])
+        return float(trim["lsb_ua"]), int(trim["base_units"]), trim.get("pass", "first")
     except (ValueError, KeyError, TypeError) as error:
         raise TrimEndsError(f"{path}: no trim LSB and base ({error})") from None
 
@@ -190,7 +232,7 @@ def level_spread(found, lsb):
     """Per seed at tt: how far the crossing at either end of the swing lies under the one at 0 V."""
     below = {}
     invalid = []
-    for seed in (0,) + SEEDS:
+    for seed in (0,) + LEVEL_SEEDS:
         rows = {level: found[("trim_search", LEVEL_CORNER, seed, level)] for level in LEVELS}
         if not all(row["valid"] for row in rows.values()):
             invalid.append(seed)
@@ -199,9 +241,9 @@ def level_spread(found, lsb):
         below[seed] = max(middle - rows[level]["crossing_code"] for level in LEVELS if level)
     if 0 not in below:
         raise TrimEndsError(f"the nominal trim_search at {LEVEL_CORNER} printed failing figures")
-    values = [below[seed] for seed in SEEDS if seed in below]
+    values = [below[seed] for seed in LEVEL_SEEDS if seed in below]
     mean, sigma, three = spread(values)
-    worst = max((seed for seed in SEEDS if seed in below), key=below.get)
+    worst = max((seed for seed in LEVEL_SEEDS if seed in below), key=below.get)
     return {"nominal": below[0], "mean": mean, "sigma": sigma, "three_sigma": three,
             "worst_seed": worst, "worst": below[worst], "per_seed": below, "invalid": invalid,
             "lsb": lsb}
@@ -215,18 +257,26 @@ def ends_of(ends):
     return low, high
 
 
-def report(found, lsb, base, where):
+def seed_list(seeds):
+    return ("seed " if len(seeds) == 1 else "seeds ") + ", ".join(map(str, seeds))
+
+
+def report(found, lsb, base, where, passed="first", reused=0):
     ends = summary(found, lsb, base)
     levels = level_spread(found, lsb)
     low, high = ends_of(ends)
     lines = [f"Generated by `{COMMAND}`; edit the generator, not this file.", "",
              "# Trim ends from measured crossings and spread", "",
-             f"Run: `{COMMAND}` at {where}, on the schematic netlist of `make netlist`, "
-             f"with the first-pass DAC (LSB {lsb:.4f} uA, IADJ = LSB x ({base} + TRIM[6:0])). "
-             f"Mismatch samples use seeds {SEEDS[0]} to {SEEDS[-1]} (`.option seed=N`, the "
-             "kit's mismatch models); sign-off's `mc_trim_margin` uses seeds 1 to 30, so it "
-             "judges samples that these figures were not taken from. The runs are in "
-             "runs/trim_ends.csv.", "",
+             f"Runs of `{COMMAND}` at {where}, on build/netlist/pfb_ota.spice as built from "
+             f"build/sizing, with the {passed}-pass DAC (LSB {lsb:.4f} uA, IADJ = LSB x "
+             f"({base} + TRIM[6:0])). The mismatch samples of the corners use seeds "
+             f"{SEEDS[0]} to {SEEDS[-1]} and those of the swing seeds {LEVEL_SEEDS[0]} to "
+             f"{LEVEL_SEEDS[-1]} (`.option seed=N`, the kit's mismatch models). Sign-off uses "
+             "seeds 1 to 30, so `mc_trim_margin` and `mc_trimmed_gain` judge samples that these "
+             "figures were not taken from. The runs are in runs/trim_ends.csv."
+             + (f" {reused} of the {len(jobs())} runs were made by an earlier start of the "
+                "runner and reused, each with the same deck and with the netlist not rebuilt "
+                "since." if reused else ""), "",
              "## Crossing per corner, trim_sweep at 0 V", "",
              "| Corner | nominal crossing (code) | nominal crossing (uA) | mean of samples (code) "
              "| sigma (codes) | 3 sigma (codes) | 3 sigma (uA) | least / greatest sample (code) "
@@ -241,15 +291,17 @@ def report(found, lsb, base, where):
     for corner, end in ends.items():
         if end["invalid"]:
             lines.append("")
-            lines.append(f"At {corner}, seeds {', '.join(map(str, end['invalid']))} printed "
-                         "failing figures and are left out of the spread.")
+            lines.append(f"At {corner}, {seed_list(end['invalid'])} printed failing figures "
+                         "and left out of the spread.")
     lines += ["", f"The low end is {low} (nominal crossing less three sigma is least) and the "
               f"high end {high} (nominal crossing plus three sigma is greatest).", "",
               "## Spread of the crossing over the swing, trim_search at tt", "",
               f"How far the crossing at -0.5 V or +0.5 V lies under the one at 0 V, the more of "
-              f"the two, per sample (codes of {lsb:.4f} uA). loop_gain tries the four codes under "
-              "the 0 V crossing, so a sample whose crossing at an end of the swing lies more "
-              "than four codes under it keeps no code.", "",
+              f"the two, per sample (codes of {lsb:.4f} uA). loop_gain tries the highest code "
+              "under the 0 V crossing and the three under it. The highest lies up to a code "
+              "under the crossing, so the four reach at least three codes under it, and a "
+              "sample whose crossing at an end of the swing lies further under may keep no "
+              "code.", "",
               "| Figure | codes | uA |", "|---|---|---|",
               f"| nominal die | {levels['nominal']:.2f} | {levels['nominal'] * lsb:.3f} |",
               f"| mean | {levels['mean']:.2f} | {levels['mean'] * lsb:.3f} |",
@@ -259,8 +311,8 @@ def report(found, lsb, base, where):
               f"{levels['worst'] * lsb:.3f} |"]
     if levels["invalid"]:
         lines.append("")
-        lines.append(f"Seeds {', '.join(map(str, levels['invalid']))} printed failing figures at "
-                     "some level and are left out.")
+        lines.append(f"{seed_list(levels['invalid']).capitalize()} printed failing figures at "
+                     "some level and left out.")
     lines += ["", "## Figures for the design spec", "",
               "The second pass of `make size` reads these from [trim.measured] of "
               "specs/pfb_ota.toml:", "", "```toml",
@@ -279,15 +331,17 @@ def report(found, lsb, base, where):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--report", action="store_true", help="only write the report")
+    parser.add_argument("--resume", action="store_true",
+                        help="reuse the finished runs of an earlier start")
     args = parser.parse_args(argv)
     try:
-        lsb, base = dac()
-        if not args.report:
-            errors = run_all(args.workers)
-            for error in errors:
-                print(f"trim-ends: {error}", file=sys.stderr)
-        MD_OUT.write_text(report(read_rows(), lsb, base, commit()))
+        where = commit()
+        lsb, base, passed = dac()
+        errors, reused = run_all(args.workers, lsb, base, resume=args.resume)
+        for error in errors:
+            print(f"trim-ends: {error}", file=sys.stderr)
+        found, _ = read_rows()
+        MD_OUT.write_text(report(found, lsb, base, where, passed, reused))
     except TrimEndsError as error:
         print(f"trim-ends: {error}", file=sys.stderr)
         return 1

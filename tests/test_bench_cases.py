@@ -184,26 +184,38 @@ def shifted(case, amps, folder):
     return path
 
 
+SEARCH = "benches/trim_search.sp"
+
+
 @pytest.fixture(scope="module")
 def sweeps(tmp_path_factory):
+    """trim_sweep and trim_search on the same netlists: the crossing moved near and past the top
+    end, M6 four times weaker, and one mismatch sample of the netlist as built."""
     top = tomllib.loads((CASES / "top_end.toml").read_text())
     quarter = tomllib.loads((CASES / "m6_quarter.toml").read_text())
+    sample = tomllib.loads((CASES / "mismatch_sample.toml").read_text())
     folder = tmp_path_factory.mktemp("sweeps")
-    runs = {}
-    for name in ("inside", "past"):
+    netlists = {}
+    for name in ("inside", "past", "beyond"):
         (folder / name).mkdir()
-        runs[name] = (top["bench"], shifted(top, top[f"{name}_ua"] * 1e-6, folder / name),
-                      top["corner"])
+        netlists[name] = (shifted(top, top[f"{name}_ua"] * 1e-6, folder / name), top["corner"],
+                          None)
     (folder / "quarter").mkdir()
     path, _, _ = weakened(quarter, folder / "quarter")
-    runs["quarter"] = ("benches/trim_sweep.sp", path, quarter["corner"])
+    netlists["quarter"] = (path, quarter["corner"], None)
+    netlists["sample"] = (sample["netlist"], sample["corner"], sample["seed"])
+    runs = {}
+    for name, (path, corner, seed) in netlists.items():
+        runs[name] = ("benches/trim_sweep.sp", path, corner, seed)
+        runs[f"{name}_search"] = (SEARCH, path, corner, seed)
 
     def sweep(name):
-        bench, netlist_path, corner = runs[name]
-        figures, log = benches.run(bench, [netlist_path], corner, folder / name / "run")
+        bench, netlist_path, corner, seed = runs[name]
+        figures, log = benches.run(bench, [netlist_path], corner, folder / name / "run",
+                                   seed=seed)
         return name, figures, log
 
-    with ThreadPoolExecutor(max_workers=min(3, os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as pool:
         return {name: (figures, log) for name, figures, log in pool.map(sweep, runs)}
 
 
@@ -237,3 +249,38 @@ def test_m6_quarter_sweep_has_no_crossing(sweeps):
     figures, _ = sweeps["quarter"]
     assert figures["sweep_valid"] == 1 and figures["points"] == 128
     assert figures["margin_codes"] < 0
+
+
+def test_crossing_past_the_top_end_is_extrapolated(sweeps):
+    figures, log = sweeps["beyond"]
+    gains = [float(value) for value in re.findall(r"^point code = \S+ gain = (\S+)", log, re.M)]
+    assert figures["sweep_valid"] == 1 and len(gains) == 128 and all(gain > 0 for gain in gains)
+    assert -5 < figures["margin_codes"] < 0
+    assert figures["crossing_code"] == pytest.approx(127 - figures["margin_codes"], abs=1e-3)
+
+
+# trim_search, the bisection of mc_trim_margin, against the whole sweep
+
+@pytest.mark.parametrize("name", ["inside", "past", "beyond", "quarter", "sample"])
+def test_search_finds_the_crossing_of_the_sweep(sweeps, name):
+    sweep, _ = sweeps[name]
+    search, log = sweeps[f"{name}_search"]
+    assert search["search_valid"] == 1 and sweep["sweep_valid"] == 1
+    assert search["reads"] <= 9
+    assert len(re.findall(r"^search code = ", log, re.M)) == search["reads"]
+    assert search["crossing_code"] == pytest.approx(sweep["crossing_code"], abs=0.05)
+    assert search["margin_codes"] == pytest.approx(sweep["margin_codes"], abs=0.05)
+
+
+def test_search_margins_either_side_of_the_row(sweeps):
+    assert 4 < sweeps["inside_search"][0]["margin_codes"] < 5
+    assert 3 < sweeps["past_search"][0]["margin_codes"] < 4
+    assert sweeps["beyond_search"][0]["margin_codes"] < 0
+
+
+def test_mismatch_sample_moves_the_crossing(sweeps):
+    # a sample whose crossing lies well away from the nominal one, so that a bench that mixed
+    # the common-mode loop into the differential one would part from the search
+    case = tomllib.loads((CASES / "mismatch_sample.toml").read_text())
+    figures, _ = sweeps["sample"]
+    assert abs(figures["crossing_code"] - case["nominal_code"]) > 1

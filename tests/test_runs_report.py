@@ -232,3 +232,91 @@ def test_check_fails_when_the_crossings_part(tmp_path, monkeypatch, misses, fail
     else:
         schematic.main(["--check"])
         assert (tmp_path / "schematic.md").read_text() == "report\n"
+
+
+# the project's trim-margin row
+
+SEARCH_LOG = """search code = 0 t_dm = 1391.22 inv_dm = 0.000718796 t_cm = 5173.61 icm_off = 0.00038
+search code = 127 t_dm = -987.327 inv_dm = -0.00101284 t_cm = 5145.96 icm_off = 0.00038
+crossing_code = {code}
+margin_codes = {margin}
+reads = 2
+search_valid = 1
+"""
+ROW = {"name": "mc_trim_margin", "figure": "trim_search.margin_codes", "min": 4, "samples": 2,
+       "corners": ["ss_hot", "ff_cold"]}
+
+
+def margin_run(tmp_path, margins, measured=True):
+    """A sign-off folder with trim_search samples and trim_sweep nominal logs, and the sizing."""
+    folder = tmp_path / "spec"
+    values = {}
+    for corner, per_sample in margins.items():
+        sweep = folder / "trim_sweep" / corner
+        sweep.mkdir(parents=True)
+        write(sweep, SWEEP_LOG)
+        for number, margin in per_sample.items():
+            sample = folder / "trim_search" / f"{corner}_sample_{number}"
+            sample.mkdir(parents=True)
+            write(sample, SEARCH_LOG.format(code=margin, margin=margin))
+            write(sample, f"* run\n.option seed={number} \n", "run.sp")
+            values["mc_trim_margin", f"{corner} sample {number}"] = margin
+    spec = tmp_path / "spec.toml"
+    spec.write_text("[trim]\nallowance_low_ua = 12\nallowance_high_ua = 12\n" + (
+        '[trim.measured]\nrun = "a test case"\nlow_corner = "ss_cold"\nlow_crossing_ua = 3.8\n'
+        'low_allowance_ua = 2.5\nhigh_corner = "ff_hot"\nhigh_crossing_ua = 9.1\n'
+        'high_allowance_ua = 3.0\nlevel_spread_ua = 0.7\n' if measured else ""))
+    sizing = {"spec": str(spec), "design": {"trim": {"lsb_ua": 0.25, "base_units": 1,
+                                                     "pass": "second" if measured else "first"}}}
+    run = {"config": "signoff/ota.toml", "cell": "pfb_ota", "folder": folder,
+           "sizing": tmp_path / "pfb_ota.json"}
+    return run, values, folder / "values.csv", sizing
+
+
+def test_search_log_counts_its_reads(tmp_path):
+    figures = schematic.search_log(write(tmp_path, SEARCH_LOG.format(code=26.3, margin=26.3)))
+    assert figures["reads"] == 2 and figures["margin_codes"] == pytest.approx(26.3)
+    text = SEARCH_LOG.format(code=26.3, margin=26.3).replace("search code = 127", "# 127")
+    with pytest.raises(schematic.ReportError, match="1 search lines but reads = 2"):
+        schematic.search_log(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_trim_margin_takes_the_least_sample_in_either_order(tmp_path, order):
+    given = {1: 20.5, 2: 4.01}
+    margins = {"ss_hot": {number: given[number] for number in order},
+               "ff_cold": {1: 30.0, 2: 31.0}}
+    run, values, csv_path, sizing = margin_run(tmp_path, margins)
+    text = "\n".join(schematic.trim_margin(run, ROW, values, csv_path, sizing))
+    assert "| ss_hot | 2 | 4.01 (sample 2, seed 2) |" in text
+    assert "Every sample at every corner meets the row." in text
+    assert "low end at ss_cold (3.8 uA, allowance 2.5 uA)" in text
+
+
+def test_trim_margin_lists_a_sample_just_under_the_row(tmp_path):
+    margins = {"ss_hot": {1: 20.5, 2: 3.99}, "ff_cold": {1: 30.0, 2: 31.0}}
+    run, values, csv_path, sizing = margin_run(tmp_path, margins, measured=False)
+    text = "\n".join(schematic.trim_margin(run, ROW, values, csv_path, sizing))
+    assert "1 samples miss the row" in text and "| ss_hot | 2 | 2 | 3.99 |" in text
+    assert "second pass" not in text
+
+
+def test_trim_margin_without_a_corner_fails(tmp_path):
+    run, values, csv_path, sizing = margin_run(tmp_path, {"ss_hot": {1: 20.5, 2: 19.0}})
+    with pytest.raises(schematic.ReportError, match="the row names \\['ff_cold', 'ss_hot'\\]"):
+        schematic.trim_margin(run, ROW, values, csv_path, sizing)
+
+
+def test_trim_margin_with_a_missing_sample_fails(tmp_path):
+    margins = {"ss_hot": {1: 20.5}, "ff_cold": {1: 30.0, 2: 31.0}}
+    run, values, csv_path, sizing = margin_run(tmp_path, margins)
+    with pytest.raises(schematic.ReportError, match="samples \\[1\\] of mc_trim_margin at ss_hot"):
+        schematic.trim_margin(run, ROW, values, csv_path, sizing)
+
+
+def test_second_pass_without_its_figures_fails(tmp_path):
+    margins = {"ss_hot": {1: 20.5, 2: 19.0}, "ff_cold": {1: 30.0, 2: 31.0}}
+    run, values, csv_path, sizing = margin_run(tmp_path, margins, measured=False)
+    sizing["design"]["trim"]["pass"] = "second"
+    with pytest.raises(schematic.ReportError, match="no trim allowance or LSB"):
+        schematic.trim_margin(run, ROW, values, csv_path, sizing)

@@ -92,6 +92,104 @@ def test_trim_with_garbled_crossings_fails(crossings):
         sizing.trim_ends(crossings, 12.0, 12.0, 7, 0.75, 10)
 
 
+# second pass of the trim ends, from measured crossings
+
+MEASURED = {"run": "a test case", "low_corner": "ss_cold", "low_crossing_ua": 40.0,
+            "low_allowance_ua": 30.0, "high_corner": "ff_hot", "high_crossing_ua": 60.0,
+            "high_allowance_ua": 34.9, "level_spread_ua": 1.0}
+
+
+def spec_with_measured(folder, **changes):
+    """The default spec with a [trim.measured] of our own; None drops a key."""
+    text = SPEC.read_text()
+    if "[trim.measured]" in text:
+        head, tail = text.split("[trim.measured]", 1)
+        rest = tail.split("\n[", 1)
+        text = head + ("[" + rest[1] if len(rest) > 1 else "")
+    values = dict(MEASURED, **changes)
+    lines = ["", "[trim.measured]"]
+    for key, value in values.items():
+        if value is not None:
+            lines.append(f"{key} = " + (f'"{value}"' if isinstance(value, str) else f"{value!r}"))
+    return write_spec(folder, text + "\n".join(lines) + "\n")
+
+
+def second_pass(folder, **changes):
+    spec = sizing.load_spec(spec_with_measured(folder, **changes))
+    ends = sizing.place_trim(spec, {"tt": 5e-6})
+    return spec, ends, "\n".join(sizing.trim_lines(spec, ends))
+
+
+def test_second_pass_just_inside_fits(tmp_path):
+    # LSB 10/14 uA: the base may lie at 10 units at most, and 60 + 34.9 uA needs 9.9 and 4 codes
+    spec, ends, text = second_pass(tmp_path)
+    assert ends["pass"] == "second" and ends["fits"], ends["problems"]
+    assert ends["lsb_ua"] == pytest.approx(10 / 14) and ends["base_units"] == 10
+    assert "second pass, from the crossings measured at ss_cold (40 uA) and ff_hot (60 uA)" in text
+    assert "Measured by a test case" in text and "fit in the 128 codes" in text
+    assert "do NOT fit" not in text
+
+
+def test_second_pass_just_too_wide_says_so_and_goes_on(tmp_path):
+    spec, ends, text = second_pass(tmp_path, high_allowance_ua=35.1)
+    assert not ends["fits"]
+    assert "do NOT fit in the 128 codes" in text
+    assert "against an allowance of 35.1 uA and 4 codes" in text
+    assert ends["lsb_ua"] <= 0.75 and ends["base_units"] >= 1
+
+
+@pytest.mark.parametrize("low, high", [(2.0, 6.0), (6.0, 2.0)])
+def test_second_pass_gives_each_end_its_own_allowance(tmp_path, low, high):
+    spec, ends, _ = second_pass(tmp_path, low_crossing_ua=8.0, high_crossing_ua=12.0,
+                                low_allowance_ua=low, high_allowance_ua=high,
+                                level_spread_ua=0.4)
+    lsb = ends["lsb_ua"]
+    assert ends["fits"], ends["problems"]
+    assert ends["room_low_codes"] >= low / lsb + 4 - 1e-9
+    assert ends["room_high_codes"] >= high / lsb + 4 - 1e-9
+    # the end with the wider spread keeps the more room
+    assert (ends["room_low_codes"] > ends["room_high_codes"]) == (low > high)
+
+
+def test_second_pass_lsb_spans_the_spread_over_the_swing(tmp_path):
+    spec, ends, text = second_pass(tmp_path, low_crossing_ua=8.0, high_crossing_ua=12.0,
+                                   low_allowance_ua=2.0, high_allowance_ua=2.0,
+                                   level_spread_ua=2.0)
+    # the highest candidate lies up to a code under the crossing, so 4 candidates span 3 codes
+    assert ends["fits"] and ends["lsb_ua"] >= 2.0 / 3
+    assert "at least 2 uA / 3, so that loop_gain's 4 candidate codes" in text
+    _, finer, _ = second_pass(tmp_path, low_crossing_ua=8.0, high_crossing_ua=12.0,
+                              low_allowance_ua=2.0, high_allowance_ua=2.0, level_spread_ua=0.2)
+    assert finer["lsb_ua"] < ends["lsb_ua"]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"low_allowance_ua": None}, "low_allowance_ua must be a number, not None"),
+    ({"high_crossing_ua": "sixty"}, "high_crossing_ua must be a number, not 'sixty'"),
+    ({"level_spread_ua": 0.0}, "level_spread_ua must be positive"),
+    ({"low_allowance_ua": -1.0}, "low_allowance_ua must not be negative"),
+    ({"low_crossing_ua": 70.0}, "the low crossing, 70 uA, lies above the high one"),
+    ({"run": ""}, "run must be a name"),
+    ({"high_corner": None}, "high_corner must be a name, not None"),
+    ({"spread_ua": 1.0}, "unknown key spread_ua"),
+])
+def test_missing_or_garbled_measured_figure_fails(tmp_path, change, message):
+    with pytest.raises(SizingError, match=r"\[trim.measured\]: " + message.replace("(", r"\(")):
+        sizing.load_spec(spec_with_measured(tmp_path, **change))
+
+
+def test_spec_without_measured_ends_takes_the_first_pass(tmp_path):
+    text = SPEC.read_text()
+    if "[trim.measured]" in text:
+        head, tail = text.split("[trim.measured]", 1)
+        rest = tail.split("\n[", 1)
+        text = head + ("[" + rest[1] if len(rest) > 1 else "")
+    spec = sizing.load_spec(write_spec(tmp_path, text))
+    ends = sizing.place_trim(spec, {"ss_cold": 40e-6, "ss_hot": 60e-6})
+    assert spec["measured"] is None and ends["pass"] == "first"
+    assert "first pass, from the predicted crossings" in "\n".join(sizing.trim_lines(spec, ends))
+
+
 # VCM window and headroom
 
 def test_vcm_window_picks_the_most_headroom():

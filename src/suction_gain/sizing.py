@@ -100,6 +100,9 @@ def load_spec(path):
     for key in ("lsb_max_ua", "first_iadj_ua"):
         spec[key] = _number(trim, key, f"{path} [trim]")
     spec["candidate_codes"] = int(_number(trim, "candidate_codes", f"{path} [trim]"))
+    spec["end_margin_codes"] = _number(trim, "end_margin_codes", f"{path} [trim]",
+                                       positive=False)
+    spec["measured"] = measured_ends(trim.get("measured"), f"{path} [trim.measured]")
     for key in ("tail_ua", "resistor_kohm", "mirror_ratio", "fixed_share", "diode_min_ua"):
         spec[key] = _number(cmfb, key, f"{path} [cmfb]")
     if not 0 < spec["fixed_share"] < 1:
@@ -129,6 +132,42 @@ def load_spec(path):
         raise SizingError(f"{path}: [devices.copy] needs from_bit")
     spec["roles"] = roles
     return spec
+
+
+MEASURED_KEYS = ("run", "low_corner", "low_crossing_ua", "low_allowance_ua", "high_corner",
+                 "high_crossing_ua", "high_allowance_ua", "level_spread_ua")
+
+
+def measured_ends(table, where):
+    """The second pass's figures, measured on the schematic: None when the spec has none yet.
+
+    Each end has its corner, its nominal crossing and its allowance (three sigma of its own
+    spread), all in uA of IADJ; level_spread_ua is how far the crossing moves under the 0 V one
+    over the swing. A missing, unknown or garbled figure is an error, never a first pass.
+    """
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise SizingError(f"{where} must be a table")
+    unknown = sorted(set(table) - set(MEASURED_KEYS))
+    if unknown:
+        raise SizingError(f"{where}: unknown key {unknown[0]}")
+    found = {}
+    for key in ("run", "low_corner", "high_corner"):
+        value = table.get(key)
+        if not isinstance(value, str) or not value.strip():
+            raise SizingError(f"{where}: {key} must be a name, not {value!r}")
+        found[key] = value.strip()
+    for key in ("low_crossing_ua", "high_crossing_ua", "level_spread_ua"):
+        found[key] = _number(table, key, where)
+    for key in ("low_allowance_ua", "high_allowance_ua"):
+        found[key] = _number(table, key, where, positive=False)
+        if found[key] < 0:
+            raise SizingError(f"{where}: {key} must not be negative, not {table[key]!r}")
+    if found["low_crossing_ua"] > found["high_crossing_ua"]:
+        raise SizingError(f"{where}: the low crossing, {found['low_crossing_ua']:g} uA, lies "
+                          f"above the high one, {found['high_crossing_ua']:g} uA")
+    return found
 
 
 def _list(table, key, where):
@@ -175,58 +214,137 @@ def drawn(role, device, l, width):
 
 # checks of the sizing bounds
 
-def trim_ends(crossings, allowance_low, allowance_high, bits, lsb_max, ibias):
+def trim_ends(crossings, allowance_low, allowance_high, bits, lsb_max, ibias, lsb_min=0.0,
+              margin_codes=0.0):
     """Base units and LSB of the DAC from the lowest and highest crossings (all in uA).
 
     The LSB is IBIAS over a whole number of reference units, and the base a whole number of
-    LSBs, at least one. The finest LSB whose range holds both crossings with their allowances is
-    kept, with the base in the middle of the bases that do. When none does, the ends do not fit:
-    the base goes to one unit if the low end is short, the LSB to its largest if the span is too
-    wide, and the problems say why.
+    LSBs, at least one. Each end keeps its allowance and margin_codes more beyond its crossing.
+    The finest LSB of at least lsb_min whose range holds both is kept, with the base in the
+    middle of the bases that do. When none does, the ends do not fit: the base goes to one unit
+    if the low end is short, the LSB to its largest if the span is too wide, and the problems say
+    why.
     """
     if not crossings:
         raise SizingError("no crossings to place the trim range on")
     for name, value in crossings.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise SizingError(f"crossing at {name} is {value!r}, not a positive current")
+    if not 0 <= lsb_min <= lsb_max:
+        raise SizingError(f"the least LSB, {lsb_min:g} uA, must lie between 0 and the largest, "
+                          f"{lsb_max:g} uA")
     low, high = min(crossings.values()), max(crossings.values())
     codes = 2 ** bits - 1
-    bottom, top = low - allowance_low, high + allowance_high
     coarsest = math.ceil(ibias / lsb_max)
-    finest = max(coarsest, math.floor(ibias * codes / max(top - bottom, 1e-12)))
+    # the margin in codes moves with the LSB, so the span is solved for it
+    bottom, top = low - allowance_low, high + allowance_high
+    needed = max(top - bottom, 1e-12)
+    finest = max(coarsest, math.floor(ibias * (codes - 2 * margin_codes) / needed)
+                 if codes > 2 * margin_codes else coarsest)
+    if lsb_min > 0:
+        finest = max(coarsest, min(finest, math.floor(ibias / lsb_min + 1e-9)))
     for units in range(finest, coarsest - 1, -1):
         lsb = ibias / units
-        least = max(1, math.ceil(top / lsb - codes - 1e-9))
-        most = math.floor(bottom / lsb + 1e-9)
+        least = max(1, math.ceil((top / lsb + margin_codes) - codes - 1e-9))
+        most = math.floor(bottom / lsb - margin_codes + 1e-9)
         if least <= most:
             base = (least + most) // 2
             break
     else:
-        if (top - bottom) / codes > ibias / coarsest:
-            lsb = ibias / coarsest
+        lsb = ibias / coarsest
+        if needed / (codes - 2 * margin_codes or 1) > lsb or codes <= 2 * margin_codes:
             base = max(1, round((bottom + top) / (2 * lsb) - codes / 2))
         else:
-            lsb = ibias / max(coarsest, math.floor(ibias * (codes + 1) / top))
+            units = max(coarsest, math.floor(ibias * (codes + 1 - margin_codes) / top))
+            if lsb_min > 0:
+                units = max(coarsest, min(units, math.floor(ibias / lsb_min + 1e-9)))
+            lsb = ibias / units
             base = 1
         units = round(ibias / lsb)
     problems = []
-    if (top - bottom) / codes > ibias / coarsest:
+    if codes <= 2 * margin_codes or needed / (codes - 2 * margin_codes) > ibias / coarsest:
         problems.append(f"the crossings from {low:.2f} to {high:.2f} uA with allowances of "
-                        f"{allowance_low:g} and {allowance_high:g} uA need an LSB of "
-                        f"{(top - bottom) / codes:.3f} uA, coarser than the largest of "
-                        f"{lsb_max:g} uA")
+                        f"{allowance_low:g} and {allowance_high:g} uA and {margin_codes:g} codes "
+                        f"at each end need an LSB coarser than the largest of {lsb_max:g} uA")
     room_low = low / lsb - base
     room_high = base + codes - high / lsb
-    if room_low * lsb < allowance_low - 1e-9:
-        problems.append(f"the low end leaves {room_low * lsb:.2f} uA below the lowest crossing "
-                        f"against an allowance of {allowance_low:g} uA")
-    if room_high * lsb < allowance_high - 1e-9:
-        problems.append(f"the high end leaves {room_high * lsb:.2f} uA above the highest "
-                        f"crossing against an allowance of {allowance_high:g} uA")
+    if room_low < allowance_low / lsb + margin_codes - 1e-9:
+        problems.append(f"the low end leaves {room_low * lsb:.2f} uA ({room_low:.1f} codes) "
+                        f"below the lowest crossing against an allowance of {allowance_low:g} uA "
+                        f"and {margin_codes:g} codes")
+    if room_high < allowance_high / lsb + margin_codes - 1e-9:
+        problems.append(f"the high end leaves {room_high * lsb:.2f} uA ({room_high:.1f} codes) "
+                        f"above the highest crossing against an allowance of "
+                        f"{allowance_high:g} uA and {margin_codes:g} codes")
     return {"bits": bits, "lsb_ua": lsb, "reference_units": units, "base_units": base,
             "iadj_min_ua": base * lsb, "iadj_max_ua": (base + codes) * lsb,
             "room_low_codes": room_low, "room_high_codes": room_high,
             "fits": not problems, "problems": problems}
+
+
+def level_lsb(spec):
+    """The least LSB whose candidate codes span the crossing's spread over the swing.
+
+    loop_gain tries the highest code under the 0 V crossing and the codes under it. The highest
+    lies up to one code under the crossing, so the candidates reach at least candidate_codes - 1
+    codes under it, and that must cover how far the crossing moves at an end of the swing.
+    """
+    spans = spec["candidate_codes"] - 1
+    if spans < 1:
+        raise SizingError(f"{spec['path']} [trim]: candidate_codes must be 2 or more to span "
+                          "the crossing's spread over the swing")
+    return spec["measured"]["level_spread_ua"] / spans
+
+
+def place_trim(spec, crossings):
+    """The DAC's ends: the second pass from the measured ends when the spec has them, else the
+    first pass from the predicted crossings (in A) with the spec's allowances."""
+    measured = spec["measured"]
+    if measured is None:
+        ends = trim_ends({name: value * 1e6 for name, value in crossings.items()},
+                         spec["allowance_low_ua"], spec["allowance_high_ua"], spec["bits"],
+                         spec["lsb_max_ua"], spec["ibias_ua"],
+                         margin_codes=spec["end_margin_codes"])
+        ends["pass"] = "first"
+        return ends
+    ends = trim_ends({measured["low_corner"]: measured["low_crossing_ua"],
+                      measured["high_corner"]: measured["high_crossing_ua"]},
+                     measured["low_allowance_ua"], measured["high_allowance_ua"], spec["bits"],
+                     spec["lsb_max_ua"], spec["ibias_ua"],
+                     lsb_min=min(spec["lsb_max_ua"], level_lsb(spec)),
+                     margin_codes=spec["end_margin_codes"])
+    ends["pass"] = "second"
+    return ends
+
+
+def trim_lines(spec, trim):
+    """The report's lines on where the trim ends come from and whether they fit."""
+    lines = []
+    measured = spec["measured"]
+    if trim.get("pass") == "second":
+        lines.append(f"  Trim ends: second pass, from the crossings measured at "
+                     f"{measured['low_corner']} ({measured['low_crossing_ua']:g} uA) and "
+                     f"{measured['high_corner']} ({measured['high_crossing_ua']:g} uA)")
+        lines.append(f"  with allowances of {measured['low_allowance_ua']:g} uA (low) and "
+                     f"{measured['high_allowance_ua']:g} uA (high), three sigma of each end's "
+                     f"spread, and {spec['end_margin_codes']:g} codes more at each end")
+        lines.append(f"  The LSB is at least {measured['level_spread_ua']:g} uA / "
+                     f"{spec['candidate_codes'] - 1}, so that loop_gain's {spec['candidate_codes']} "
+                     "candidate codes span the crossing's spread over the swing")
+        lines.append(f"  Measured by {measured['run']}")
+    else:
+        lines.append(f"  Trim ends: first pass, from the predicted crossings with allowances of "
+                     f"{spec['allowance_low_ua']:g} uA (low) and {spec['allowance_high_ua']:g} "
+                     f"uA (high) and {spec['end_margin_codes']:g} codes more at each end")
+    which = "measured" if trim.get("pass") == "second" else "predicted"
+    lines.append(f"  Room beyond the {which} ends: {trim['room_low_codes']:.1f} codes under the "
+                 f"lowest, {trim['room_high_codes']:.1f} codes over the highest")
+    if trim["fits"]:
+        lines.append("  The crossings and both allowances fit in the 128 codes.")
+    else:
+        lines.append("  The crossings and the allowances do NOT fit in the 128 codes:")
+        lines.extend(f"    {problem}" for problem in trim["problems"])
+    return lines
 
 
 def vcm_window(rows, vcm_min, vcm_max):
@@ -790,9 +908,7 @@ def size_pfb(spec, found, corner_list):
                 m6 = design["devices"]["m6"]
                 design["devices"]["m6"] = drawn("m6", m6.device, m6.l, 1.5 * m6.w)
         design["iadj_hot"] = crossings[SLOW]
-        ends = trim_ends({name: value * 1e6 for name, value in crossings.items()},
-                         spec["allowance_low_ua"], spec["allowance_high_ua"], spec["bits"],
-                         spec["lsb_max_ua"], spec["ibias_ua"])
+        ends = place_trim(spec, crossings)
         design["lsb"] = ends["lsb_ua"] * 1e-6
         design["trim"] = ends
         copy = roles["copy"]
@@ -1141,16 +1257,7 @@ def report(spec, pfb, fc):
                  f"{pfb['copy_base_units']} for the base; the rest, at most "
                  f"{1e6 * (2 ** pfb['copy_from_bit'] - 1) * pfb['lsb'] / 2:.2f} uA, "
                  "comes out of M3")
-    lines.append(f"  Trim ends: first pass, from the predicted crossings with allowances of "
-                 f"{spec['allowance_low_ua']:g} uA (low) and {spec['allowance_high_ua']:g} uA "
-                 f"(high)")
-    lines.append(f"  Room beyond the crossings: {trim['room_low_codes']:.1f} codes under the "
-                 f"lowest, {trim['room_high_codes']:.1f} codes over the highest")
-    if trim["fits"]:
-        lines.append("  The crossings and both allowances fit in the 128 codes.")
-    else:
-        lines.append("  The crossings and the allowances do NOT fit in the 128 codes:")
-        lines.extend(f"    {problem}" for problem in trim["problems"])
+    lines.extend(trim_lines(spec, trim))
     lines.append("")
 
     lines.append(f"{'':<46}" + "".join(f"{name:>9}" for name in names))

@@ -7,3 +7,4 @@ corner = "tt"
 node = "t"
 inside_ua = 16.38
 past_ua = 16.50
+beyond_ua = 17.50
