@@ -322,9 +322,14 @@ def report(found, lsb, base, where, passed="first", reused=0):
               f'high_corner = "{high}"',
               f"high_crossing_ua = {ends[high]['nominal_ua']:.3f}",
               f"high_allowance_ua = {ends[high]['three_sigma_ua']:.3f}",
-              f"level_spread_ua = {(levels['mean'] + levels['three_sigma']) * lsb:.3f}",
+              f"level_spread_ua = {levels['worst'] * lsb:.3f}",
               "```", "",
-              "level_spread_ua is the mean plus three sigma of the spread over the swing."]
+              f"level_spread_ua is the greatest spread over the swing of the {len(LEVEL_SEEDS)} "
+              f"samples, not the mean plus three sigma. The spread has a long tail: its "
+              f"greatest lies {(levels['worst'] - levels['mean']) / levels['sigma']:.1f} sigma "
+              f"over the mean, so the mean plus three sigma "
+              f"({(levels['mean'] + levels['three_sigma']) * lsb:.3f} uA) would leave the "
+              "tail's samples without a code."]
     return "\n".join(lines) + "\n"
 
 

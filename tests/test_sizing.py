@@ -151,6 +151,25 @@ def test_second_pass_gives_each_end_its_own_allowance(tmp_path, low, high):
     assert (ends["room_low_codes"] > ends["room_high_codes"]) == (low > high)
 
 
+@pytest.mark.parametrize("low, high", [(2.0, 6.0), (6.0, 2.0)])
+def test_spare_codes_are_shared_between_the_ends(low, high):
+    # a coarse least LSB leaves far more range than the ends need
+    ends = sizing.trim_ends({"cold": 20.0, "hot": 30.0}, low, high, 7, 0.75, 10, lsb_min=0.3,
+                            margin_codes=4)
+    lsb = ends["lsb_ua"]
+    spare_low = ends["room_low_codes"] - low / lsb - 4
+    spare_high = ends["room_high_codes"] - high / lsb - 4
+    assert ends["fits"] and spare_low > 0 and spare_high > 0
+    assert abs(spare_low - spare_high) <= 1.5
+
+
+def test_base_stays_at_one_unit_when_the_low_end_is_nearest():
+    ends = sizing.trim_ends({"cold": 4.0, "hot": 9.0}, 1.0, 4.0, 7, 0.75, 10, lsb_min=0.2,
+                            margin_codes=4)
+    assert ends["fits"] and ends["base_units"] == 1
+    assert ends["room_high_codes"] > ends["room_low_codes"]
+
+
 def test_second_pass_lsb_spans_the_spread_over_the_swing(tmp_path):
     spec, ends, text = second_pass(tmp_path, low_crossing_ua=8.0, high_crossing_ua=12.0,
                                    low_allowance_ua=2.0, high_allowance_ua=2.0,

@@ -48,6 +48,8 @@ def test_report_gives_each_corner_and_the_spec_figures(tmp_path):
     assert 'low_corner = "ss_cold"' in text and 'high_corner = "ff_hot"' in text
     assert "low_crossing_ua = 4.000" in text and "high_crossing_ua = 9.400" in text
     assert "seeds 101 to 130" in text and "commit 0000000" in text
+    # the greatest spread over the swing: odd seeds lose 0.3 x 0.5 codes at either end
+    assert "level_spread_ua = 0.030" in text
 
 
 def test_spread_matches_a_hand_count():

@@ -220,8 +220,8 @@ def trim_ends(crossings, allowance_low, allowance_high, bits, lsb_max, ibias, ls
 
     The LSB is IBIAS over a whole number of reference units, and the base a whole number of
     LSBs, at least one. Each end keeps its allowance and margin_codes more beyond its crossing.
-    The finest LSB of at least lsb_min whose range holds both is kept, with the base in the
-    middle of the bases that do. When none does, the ends do not fit: the base goes to one unit
+    The finest LSB of at least lsb_min whose range holds both is kept, with the base where both
+    ends have the same spare codes, or at one unit when that is lower. When none does, the ends do not fit: the base goes to one unit
     if the low end is short, the LSB to its largest if the span is too wide, and the problems say
     why.
     """
@@ -245,10 +245,12 @@ def trim_ends(crossings, allowance_low, allowance_high, bits, lsb_max, ibias, ls
         finest = max(coarsest, min(finest, math.floor(ibias / lsb_min + 1e-9)))
     for units in range(finest, coarsest - 1, -1):
         lsb = ibias / units
-        least = max(1, math.ceil((top / lsb + margin_codes) - codes - 1e-9))
+        # the middle of the bases that fit leaves the same spare codes at both ends, unless
+        # that falls under one unit
+        lowest = math.ceil((top / lsb + margin_codes) - codes - 1e-9)
         most = math.floor(bottom / lsb - margin_codes + 1e-9)
-        if least <= most:
-            base = (least + most) // 2
+        if max(1, lowest) <= most:
+            base = max(1, (lowest + most) // 2)
             break
     else:
         lsb = ibias / coarsest
