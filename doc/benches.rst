@@ -474,7 +474,7 @@ each ``pfb_ota`` row from it, with the sizing's prediction for that corner. The 
 the crossing code but not the steps, so the margin of ``trim_range`` is predicted from the crossing.
 
 .. list-table:: Worst corner of each row of ``pfb_ota`` on the schematic, from ``signoff run
-   signoff/ota.toml`` on the tree of commit e96c1a3, collected by ``python3 runs/schematic.py``
+   signoff/ota.toml`` at commit 3f8ea21, collected by ``python3 runs/schematic.py``
    :header-rows: 1
 
    * - row
@@ -484,24 +484,24 @@ the crossing code but not the steps, so the margin of ``trim_range`` is predicte
      - predicted there
    * - ``supply_current``
      - at most 1000 uA
-     - 377.8 uA
+     - 377.9 uA
      - ff_hot
-     - 335.4 uA
+     - 335.9 uA
    * - ``dc_gain``
      - at least 70 dB
-     - 95.8 dB
-     - ss_cold
-     - 93.3 dB
+     - 95.0 dB
+     - fs
+     - 100.3 dB
    * - ``gain_over_swing``
      - at least 70 dB (stretch 90 dB)
-     - 91.2 dB
-     - sf
-     - 99.9 dB
+     - 90.3 dB
+     - fs
+     - 96.0 dB
    * - ``ugf``
      - at least 100 MHz
      - 143.5 MHz
      - ss_hot
-     - 129.9 MHz
+     - 129.8 MHz
    * - ``phase_margin``
      - at least 60 deg
      - 67.5 deg
@@ -509,17 +509,17 @@ the crossing code but not the steps, so the margin of ``trim_range`` is predicte
      - 74.3 deg
    * - ``cm_phase_margin``
      - at least 45 deg
-     - 63.0 deg
+     - 63.3 deg
      - ff_hot
      - not predicted
    * - ``trim_range``
      - at least 4 codes
-     - 18.9 codes
+     - 14.6 codes
      - ss_cold
-     - 22.2 codes
+     - 17.4 codes
    * - ``unity_overshoot``
      - at most 10 %
-     - 1.71 %
+     - 1.72 %
      - ss_cold
      - not predicted
    * - ``unity_settles``
@@ -534,15 +534,23 @@ the crossing code but not the steps, so the margin of ``trim_range`` is predicte
      - not predicted
    * - ``mc_trimmed_gain``
      - at least 70 dB
-     - 0 dB (sample 14 keeps no code); 81.0 dB is the least of the other 29
+     - 77.8 dB (sample 14)
      - tt, 30 samples
      - not predicted
+   * - ``mc_trim_margin`` (the project's row)
+     - at least 4 codes
+     - 11.50 codes (seed 30)
+     - ss_cold, of 30 samples at each of four corners
+     - not predicted
 
-The crossing of ``trim_sweep`` lies between code 18.9 (ss_cold) and 46.2 (ff_hot), and
+The crossing of ``trim_sweep`` lies between code 14.6 (ss_cold) and 36.2 (ff_hot), and
 ``unity_step`` finds the same crossing to the printed digits at every corner, with ``code_below``
 equal to the kept code of ``loop_gain``. Every step past the crossing reads ``sign_above = -1`` and
 settles, and the output common mode stays within 0.4 mV of VCM after every ramp and step. The
-sizing's crossing is furthest off at ss_hot, where it predicts 64.6 against 27.5.
+sizing's crossing is furthest off at ss_hot, where it predicts 51.1 against 21.3. These figures are
+those of the second pass of the trim ends (LSB IBIAS / 41). At the first pass (LSB IBIAS / 52, in the
+sign-off run of the clean-clone CI at commit de0bee3) the crossings lay between code 18.9 and 46.2, the least gain over the
+swing was 91.2 dB (sf), and sample 14 of ``mc_trimmed_gain`` kept no code.
 
 The two plots below come from ``PYTHONPATH=src python3 doc/plot_benches.py``, which runs
 ``loop_gain`` at tt and ss_hot through ``suction_gain.benches.run`` into ``build/bench-plots/``

@@ -22,7 +22,7 @@ Plan review
      - The CMFB loop lies wholly inside the cell, so a bench cannot cut it and ``cm_pm_deg`` has no crossing.
      - high
      - CMFB senses its own pins SENSEP and SENSEN, and the CM probe sits between each output and its sense pin.
-     - Partly. ``loop_gain`` breaks the CM loop only at the sense pins with Tian probes and prints ``cm_pm_deg`` and ``cm_gain_db``, and every read needs a CM loop gain of 20 dB at 1 Hz. In ``signoff run signoff/ota.toml`` at commit a4dd510 the schematic's CM margin is 63.0 deg at ff_hot and 67.5 to 79.6 deg elsewhere, and its CM loop gain at 1 Hz 72.9 to 75.8 dB. ``make check-loops`` compares the margin with a step at the sense pins. The extracted netlist waits for the layout.
+     - Partly. ``loop_gain`` breaks the CM loop only at the sense pins with Tian probes and prints ``cm_pm_deg`` and ``cm_gain_db``, and every read needs a CM loop gain of 20 dB at 1 Hz. In ``signoff run signoff/ota.toml`` at commit 3f8ea21 the schematic's CM margin is 63.3 deg at ff_hot and 67.4 to 79.6 deg elsewhere, and its CM loop gain at 1 Hz 72.9 to 75.7 dB. ``make check-loops`` compares the margin with a step at the sense pins. The extracted netlist waits for the layout.
    * - R2
      - A netlist that writes the finger width as ``w`` simulates a device nf times too narrow and fails LVS on size.
      - high
@@ -32,12 +32,12 @@ Plan review
      - The crossing placed at go1 + go2 + go6 sits 4 to 18 codes early, so ``settled_rhp`` can pass without a right-half-plane case.
      - high
      - The core places the crossing at the zero of the full denominator, and ``unity_step`` runs its own bisection.
-     - Partly. ``tests/test_core.py`` holds the crossing at the zero of the full denominator. ``unity_step`` runs its own bisection and prints ``sign_above``, and ``settled_rhp`` is 0 unless it shows a right-half-plane pole; in ``signoff run signoff/ota.toml`` on the tree of commit e96c1a3 ``sign_above`` is -1 at every corner. ``make test`` runs ``python3 runs/schematic.py --check`` after sign-off, which fails when the crossings of ``unity_step`` and ``trim_sweep`` part by more than 1 code at tt or ss_hot (they agree to the printed digits, because both interpolate 1/T between the same two codes). The sizing's prediction misses the simulated crossing by +3.5 to -37.1 codes, most at the corners with high or low resistors, where the bias moves VSD of M2 (``runs/schematic.md``); the equation test holds it within 1.15 codes at tt with ideal bias.
+     - Partly. ``tests/test_core.py`` holds the crossing at the zero of the full denominator. ``unity_step`` runs its own bisection and prints ``sign_above``, and ``settled_rhp`` is 0 unless it shows a right-half-plane pole; in ``signoff run signoff/ota.toml`` at commit 3f8ea21 ``sign_above`` is -1 at every corner. ``make test`` runs ``python3 runs/schematic.py --check`` after sign-off, which fails when the crossings of ``unity_step`` and ``trim_sweep`` part by more than 1 code at tt or ss_hot (they agree to the printed digits, because both interpolate 1/T between the same two codes). The sizing's prediction misses the simulated crossing by +2.7 to -29.8 codes of the second-pass DAC, most at the corners with high or low resistors, where the bias moves VSD of M2 (``runs/schematic.md``), which is why the trim ends now come from measured crossings (U2); the equation test holds it within 1.15 codes at tt with ideal bias.
    * - R4
      - One level source in one feedback path drags the input common mode to 0.75 V and collapses the tail at ss_cold.
      - medium
      - Two sources of +V/2 and -V/2, and failing figures when the input common mode is 10 mV off VCM.
-     - Partly. ``loop_gain`` sets the level with +V/2 and -V/2 in the two feedback paths, prints the input common mode and the tail voltage at every level (``input_cm_off_mv_K``, ``tail_vds_mv_K``) and fails every figure past 10 mV at any read. In ``signoff run signoff/ota.toml`` at commit a4dd510 every corner's search is valid, ss_cold at +-0.5 V included, and the 30 Monte Carlo samples stay within 7.0 mV. The extracted netlist waits for the layout.
+     - Partly. ``loop_gain`` sets the level with +V/2 and -V/2 in the two feedback paths, prints the input common mode and the tail voltage at every level (``input_cm_off_mv_K``, ``tail_vds_mv_K``) and fails every figure past 10 mV at any read. In ``signoff run signoff/ota.toml`` at commit 3f8ea21 every corner's search is valid, ss_cold at +-0.5 V included, and the 30 Monte Carlo samples stay within 7.0 mV. The extracted netlist waits for the layout.
    * - R5
      - Without gmbs in the cascodes the equation test misses by 1.8 dB on a clean copy.
      - medium
@@ -57,7 +57,7 @@ Plan review
      - The oversize fault is repaired by the DAC sizing or crashes the build, and the searches can wrap.
      - medium
      - Widen M6 after the DAC is sized, report instead of abort, never wrap codes.
-     - Partly. The ``[[fault]]`` ``gm6_oversized`` raises the base and widens M6 after the LSB is sized, the rebuild completes, and sign-off reports it caught by ``spec:trim_range/schematic`` with -44.0 to -27.4 codes at all seven corners (``signoff run signoff/ota.toml`` on the tree of commit e96c1a3). ``trim_sweep`` prints a negative ``margin_codes`` when nothing changes sign, ``loop_gain`` prints ``trim_code = -1`` and never reads a code outside 0 to 127. The bench cases with the crossing just inside and just past 4 codes from the top end pass (4.31 and 3.35 codes). The case with M6 four times weaker is a listed miss: the DAC still reaches its crossing.
+     - Partly. The ``[[fault]]`` ``gm6_oversized`` raises the base and widens M6 after the LSB is sized, the rebuild completes, and sign-off reports it caught by ``spec:trim_range/schematic`` with -34.1 to -21.3 codes at all seven corners (``signoff run signoff/ota.toml`` at commit 3f8ea21). ``trim_sweep`` prints a negative ``margin_codes`` when nothing changes sign, ``loop_gain`` prints ``trim_code = -1`` and never reads a code outside 0 to 127. The bench cases with the crossing just inside and just past 4 codes from the top end pass in ``trim_sweep`` and ``trim_search`` alike, and a third case past the top end gives a negative margin in both. The case with M6 four times weaker is a listed miss: the DAC still reaches its crossing.
    * - R9
      - Cx without M3's own Cgs leaves the phase margin under 60 degrees.
      - medium
@@ -85,7 +85,7 @@ Second review
      - After a supply ramp at ff_cold the outputs can settle together near 1.3 V. The differential loop still works, so ``overshoot_pct``, ``settled`` and ``settled_rhp`` pass while the chip's output common mode sits 0.3 V off VCM.
      - high
      - ``unity_step`` prints ``settled`` and ``settled_rhp`` as 0 unless the output common mode is within 10 mV of VCM after the ramp and after the step, at each code it tests.
-     - ``unity_step`` ramps the supply from 0 V before each step and prints ``settled`` and ``settled_rhp`` as 0 unless the output common mode is within 10 mV of VCM after the ramp and after the step at each code. In ``signoff run signoff/ota.toml`` on the tree of commit e96c1a3 it is within 0.4 mV at every corner and both codes. The ramp at corners outside CI is not run.
+     - ``unity_step`` ramps the supply from 0 V before each step and prints ``settled`` and ``settled_rhp`` as 0 unless the output common mode is within 10 mV of VCM after the ramp and after the step at each code. In ``signoff run signoff/ota.toml`` at commit 3f8ea21 it is within 0.4 mV at every corner and both codes. The ramp at corners outside CI is not run.
 
 Third round: trim, replica and phase margin
 -------------------------------------------
@@ -103,32 +103,32 @@ Third round: trim, replica and phase margin
      - Putting tt at mid-code leaves ss_hot under 4 codes from the top of the range.
      - high
      - Base and LSB from the lowest and highest corner crossings; tt falls where it falls.
-     - Partly. The sizing places the ends from the lowest and highest predicted crossings, and ``trim_sweep`` measures ``margin_codes`` at every corner: in ``signoff run signoff/ota.toml`` on the tree of commit e96c1a3 the least is 18.9 codes, at ss_cold, and ss_hot keeps 99.5 codes to the top end. The measured spreads at ff_cold and ss_hot are not run yet.
+     - The second pass of the sizing places the ends from the lowest and highest measured crossings (U2), and ``trim_sweep`` measures ``margin_codes`` at every corner: in ``signoff run signoff/ota.toml`` at commit 3f8ea21 the least is 14.6 codes, at ss_cold, and ss_hot keeps 105.7 codes to the top end. The spreads at the end corners are measured and held by ``mc_trim_margin`` (U2 to U4).
    * - T2
      - A replica of go1 + go2 follows the wrong term and multiplies the mismatch of M2.
      - high
      - Base and LSB mirrored from IBIAS.
-     - Partly. The report's line ``LSB = IBIAS / N``; no replica of the folding branch is sized. ``mc_trimmed_gain`` is not built yet.
+     - The report's line ``LSB = IBIAS / N``, and no replica of the folding branch is sized. In ``signoff run signoff/ota.toml`` at commit 3f8ea21 every one of the 30 samples of ``mc_trimmed_gain`` keeps a code, the least gain over the swing 77.8 dB (sample 14).
    * - T3
      - At ss_hot, 1.62 V and the top output, M2 and M3 sit in triode at VCM = 1.0 V.
      - high
      - VCM keeps M2, the copy and M3 above VDSAT at the top output at ss_cold and ss_hot.
-     - Partly. The VCM choice uses those rows at both corners, and the report's headroom table gives them per corner (M3 at the top output 78 mV at ss_hot, M2 52 mV, in ``make size`` at commit a99c526). ``loop_gain`` at ss_hot is not built yet.
+     - Partly. The VCM choice uses those rows at both corners, and the report's headroom table gives them per corner (M3 at the top output 78 mV at ss_hot, M2 52 mV, in ``make size`` at commit a99c526). In ``signoff run signoff/ota.toml`` at commit 3f8ea21 ``loop_gain`` at ss_hot keeps 99.4 dB over the swing with a valid search at every level.
    * - T4
      - Without a copy of IADJ/2 the CMFB has to absorb the whole trim range and saturates.
      - high
      - A switched PMOS copy of IADJ/2 beside each M2; failing figures when the CM loop is weak.
-     - Partly. The netlist copies IADJ/2 on TRIM[6:2], so at most 0.4 uA per side comes out of M3, and a slow servo nulls the CMFB's offset. ``loop_gain`` fails every figure when a visited code has an input common mode 10 mV off VCM or a CM loop gain under 20 dB at 1 Hz. In ``signoff run signoff/ota.toml`` at commit a4dd510 every visited code at every corner passes (input common mode within 1.3 mV at the corners). ``trim_sweep`` is not built yet.
+     - Partly. The netlist copies IADJ/2 on TRIM[6:2], so at most 0.4 uA per side comes out of M3, and a slow servo nulls the CMFB's offset. ``loop_gain`` fails every figure when a visited code has an input common mode 10 mV off VCM or a CM loop gain under 20 dB at 1 Hz. In ``signoff run signoff/ota.toml`` at commit 3f8ea21 every visited code at every corner passes (input common mode within 1.6 mV at the corners), and so does every code of ``trim_sweep`` (within 0.4 mV).
    * - T5
      - Widening M6 alone cannot move the ss_hot crossing below code 0.
      - medium
      - The oversize fault raises the base current and widens M6, by factors worked out at tt.
-     - The ``[[fault]]`` ``gm6_oversized`` (``tests/faults/gm6_oversized.patch``) grows the base and M6 by one factor worked out from the tables' tt crossing, so that the base alone carries 1.5 times the crossing current; sign-off catches it by ``spec:trim_range/schematic`` at every corner, the least -44.0 codes at ss_cold (``signoff run signoff/ota.toml`` on the tree of commit e96c1a3).
+     - The ``[[fault]]`` ``gm6_oversized`` (``tests/faults/gm6_oversized.patch``) grows the base and M6 by one factor worked out from the tables' tt crossing, so that the base alone carries 1.5 times the crossing current; sign-off catches it by ``spec:trim_range/schematic`` at every corner, the least -34.1 codes at ss_cold (``signoff run signoff/ota.toml`` at commit 3f8ea21).
    * - T6
      - Mismatch moves the crossing past an end of the range on some dies.
      - high
      - A mismatch allowance at each end of the range, 7 bits.
-     - Partly. The 30-sample row runs ``loop_gain`` at tt with its own search per sample. In ``signoff run signoff/ota.toml`` at commit a4dd510, 3 sigma of the kept code is 13.6 codes (2.6 uA), 22 % of the first-pass allowance of 12 uA, in ``runs/schematic.md``. Sample 14 keeps no code and stays in ``signoff/pending``. The measured spreads at ss_hot and ff_cold are not run yet.
+     - The 30-sample row runs ``loop_gain`` at tt with its own search per sample. In ``signoff run signoff/ota.toml`` at commit 3f8ea21, three sigma of the kept code is 10.2 codes (2.49 uA), against the second pass's allowances of 1.117 uA (ss_cold) and 3.892 uA (ff_hot), and the range leaves 10.0 codes under the mean less three sigma (``runs/schematic.md``). Every sample keeps a code. The spreads at the end corners are held by ``mc_trim_margin`` (U4).
 
 Fourth round: the 7-bit DAC and its allowance
 ---------------------------------------------
@@ -146,24 +146,24 @@ Fourth round: the 7-bit DAC and its allowance
      - Eight bisection reads are one short for 7 bits.
      - high
      - At most 9 reads in ``loop_gain`` and ``unity_step``.
-     - ``loop_gain`` and ``unity_step`` print ``bisection_reads`` (at most 9: codes 0 and 127 and seven halvings), ``loop_gain`` also ``candidate_codes`` and ``reads``, and ``trim_sweep`` ``points`` (128). In ``signoff run signoff/ota.toml`` on the tree of commit e96c1a3 every corner took 9 bisection reads in both benches and 29 reads in ``loop_gain``, and no code outside 0 to 127 was read (also the bench case of M6 four times weaker).
+     - ``loop_gain`` and ``unity_step`` print ``bisection_reads`` (at most 9: codes 0 and 127 and seven halvings), ``loop_gain`` also ``candidate_codes`` and ``reads``, and ``trim_sweep`` ``points`` (128). ``trim_search`` prints ``reads`` (at most 9). In ``signoff run signoff/ota.toml`` at commit 3f8ea21 every corner took 9 bisection reads in ``loop_gain`` and ``unity_step`` and 29 reads in ``loop_gain``, every sample of ``mc_trim_margin`` 9 reads, and no code outside 0 to 127 was read (also the bench case of M6 four times weaker).
    * - U2
      - Ends placed from predicted crossings leave no room for the tables' error.
      - high
      - Measured crossings and spreads go back into the design spec.
-     - not built yet
+     - ``python3 runs/trim_ends.py`` at commit b502f1c (``runs/trim_ends.md``) ran ``trim_sweep`` on the first-pass schematic at ss_cold, ff_cold, ss_hot and ff_hot, nominal and seeds 101 to 130. The crossing lies lowest at ss_cold (3.822 uA) and highest at ff_hot (9.068 uA), not at ff_cold and ss_hot as the plan's study had it, and the sizing had predicted ss_hot 37 codes too high. Those figures stand in ``[trim.measured]`` of ``specs/pfb_ota.toml`` with the run named, and ``make size`` takes the second pass from them (``tests/test_sizing.py`` for just inside, just past and garbled figures). The project row ``mc_trim_margin`` holds the result in CI.
    * - U3
      - One allowance in microamps buys unequal conductance at the two ends.
      - medium
      - Each end takes its own allowance.
-     - not built yet. The sizing already takes the two allowances separately (``tests/test_sizing.py``, both orders).
+     - The same run measured three sigma of the crossing at each corner: 1.117 uA at ss_cold and 3.892 uA at ff_hot (1.913 and 1.558 uA at ff_cold and ss_hot). Each end takes its own as its allowance, with 4 codes more, and ``tests/test_sizing.py`` holds unequal allowances in both orders. ``mc_trim_margin`` runs at all four corners.
    * - U4
      - Nothing in CI holds the mismatch room at the ends.
      - high
      - The project row ``mc_trim_margin``.
-     - not built yet
+     - ``mc_trim_margin`` in ``signoff/ota.toml`` runs ``benches/trim_search.sp`` (at most 9 reads) on sign-off's seeds 1 to 30 at ss_cold, ff_cold, ss_hot and ff_hot on every landing and wants every margin at 4 codes or more. In ``signoff run signoff/ota.toml`` at commit 3f8ea21 the least margin of the 120 samples was 11.50 codes (ss_cold, seed 30). ``runs/schematic.md`` compares three sigma of the tt ``trim_code`` with both allowances.
    * - U5
      - The IADJ/2 copy is missing from the capacitance on X.
      - medium
      - The copy and its switches count in Cx.
-     - Partly. The report's Cx list has the copy drains (13 to 16 fF) and its switches (0 fF, because they switch the copy's gates), in ``make size`` at commit a99c526. ``loop_gain.pm_deg`` is not built yet.
+     - Partly. The report's Cx list has the copy drains (13 to 16 fF) and its switches (0 fF, because they switch the copy's gates), in ``make size`` at commit a99c526. On the schematic ``loop_gain.pm_deg`` is 67.5 to 68.5 deg (``signoff run signoff/ota.toml`` at commit 3f8ea21). The copy's wiring waits for the layout.

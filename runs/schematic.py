@@ -688,7 +688,7 @@ def trim_margin(run, spec, values, csv_path, sizing):
              f"{spec['samples']}), each running `trim_search`, a bisection of at most "
              f"{MAX_READS} reads. The row wants every margin at least {spec['min']:g} codes. "
              f"A code is worth {lsb:.4f} uA here.", ""]
-    body, failing = [], []
+    body, failing, sigmas = [], [], {}
     for corner in corners:
         found = samples[corner]
         if sorted(found) != list(range(1, spec["samples"] + 1)):
@@ -704,6 +704,8 @@ def trim_margin(run, spec, values, csv_path, sizing):
         least = worst(found, "min")
         crossings = [logs[n]["crossing_code"] for n in valid]
         stats = spread(crossings) if len(crossings) >= 2 else None
+        if stats is not None:
+            sigmas[corner] = stats["three_sigma"] * lsb
         nominal = sweep_log(run["folder"] / SWEEP / corner / "run.log")["crossing_code"]
         body.append([corner, len(found), f"{least[1]:.2f} (sample {least[0]}, seed "
                      f"{logs[least[0]]['seed']})",
@@ -727,7 +729,15 @@ def trim_margin(run, spec, values, csv_path, sizing):
                   f"{measured['high_corner']} ({measured['high_crossing_ua']:g} uA, allowance "
                   f"{measured['high_allowance_ua']:g} uA), from {measured['run']}. Those "
                   f"allowances are {measured['low_allowance_ua'] / lsb:.1f} and "
-                  f"{measured['high_allowance_ua'] / lsb:.1f} codes of this DAC.", ""]
+                  f"{measured['high_allowance_ua'] / lsb:.1f} codes of this DAC."]
+        for end in ("low", "high"):
+            corner = measured[f"{end}_corner"]
+            if corner in sigmas:
+                allowance = measured[f"{end}_allowance_ua"]
+                lines[-1] += (f" At {corner} three sigma of these samples is "
+                              f"{sigmas[corner]:.3f} uA, {sigmas[corner] / allowance:.2f} times "
+                              f"the {end}-end allowance.")
+        lines += [""]
     if failing:
         lines += [f"{len(failing)} samples miss the row:", ""]
         lines += table(["Corner", "Sample", "Seed", "margin_codes"],

@@ -1,7 +1,7 @@
 # One mismatch sample of pfb_ota at tt (the kit's mismatch models, .option seed), read by
 # trim_sweep and trim_search. nominal_code is the crossing of the same netlist without mismatch,
-# from a trim_sweep run of it; the sample's crossing lies more than a code from it.
+# from a trim_search run of it; the sample's crossing lies more than a code from it.
 netlist = "build/netlist/pfb_ota.spice"
 corner = "tt"
 seed = 14
-nominal_code = 26.31
+nominal_code = 20.50
