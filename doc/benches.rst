@@ -461,7 +461,8 @@ once at tt, on the built netlist, at code 20 and 0 V.
   of the tails and the VCM-side drains of the pairs sit on the fast fold, so it is printed but not
   compared.
 
-In ``make check-loops`` at commit 26798ae both methods gave a gain of 9557.9 (79.6 dB) at code 20.
+In ``make check-loops`` at commit ec3191f both methods gave a gain of 95235.9 (99.6 dB) at code 20,
+half a code under the tt crossing of the second pass.
 The CM margin was 69.9 deg, and the sense step overshot 0.9 % against a band of 0 to 18.7 %
 (1.5 % for the margin itself). The VCM step overshot 16.5 % and settled.
 
