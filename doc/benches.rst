@@ -219,8 +219,15 @@ printed figures and the log:
 ``benches.run`` loads the kit's model files as sign-off does, with the corner's resistors and
 capacitors (high at ss_cold and ss_hot, low at ff_cold and ff_hot), so our own run at a corner
 keeps the code and prints the figures of sign-off's run there. The resistor corner matters here:
-the cascode gate generators hang on poly resistors, and at ss_hot the kept code is 27 with high
-resistors against 44 with nominal ones.
+the cascode gate generators hang on poly resistors, and at ss_hot ``trim_search`` puts the
+crossing at code 21.3 with high resistors against 34.1 with nominal ones (our runs through
+``suction_gain.benches.compose`` at commit b89d359).
+
+With ``seed=N`` the run is one mismatch sample: the kit's mismatch models are switched on and the
+deck fixes its draw with ``.option seed=N``. The same seed gives the die of sign-off's sample N. On
+the first-pass netlist, ``loop_gain`` with seed 14 printed ``trim_code = -1`` as sign-off's sample
+14 did, and ``trim_search`` with seed 1 found the crossing at 23.66 both in our run and with the
+header of sign-off's deck.
 
 A run takes about a minute. To see why a corner kept its code, read the ``read`` lines of its log
 in order. The bisection reads are all at level 0, and each group of five that follows is one
@@ -253,8 +260,8 @@ while the pole falls through 0 Hz and is negative in the right half-plane.
 The bench looks for the first code with a positive gain whose next code is negative. T runs off to
 infinity between the two, but 1/T passes smoothly through zero, so the crossing is placed where the
 straight line through 1/T at the two codes crosses zero. At tt in the sign-off run of the results
-below, for example, code 26 reads T = 196035 and code 27 reads T = -87771, which puts the crossing
-at 26.31. ``margin_codes`` is the
+below, for example, code 20 reads T = 95236 and code 21 reads T = -94818, which puts the crossing
+at 20.50. ``margin_codes`` is the
 distance from the crossing to the nearer end of the range, the lesser of ``crossing_code`` and
 127 - ``crossing_code``.
 
@@ -296,7 +303,7 @@ Sign-off takes ``margin_codes`` for ``trim_range``.
    Signed 1 Hz differential gain in dB (negative in the right half-plane) and the dominant pole of
    ``pfb_ota`` against the trim code at 0 V, at tt, ss_hot and ff_cold, with the crossing of each
    corner dotted. Drawn by ``PYTHONPATH=src python3 doc/plot_benches.py``
-   (``benches/trim_sweep.sp`` at tt, ss_hot and ff_cold) at commit 537a2c7.
+   (``benches/trim_sweep.sp`` at tt, ss_hot and ff_cold) at commit b89d359.
 
 Near the crossing the gain in dB jumps from a large positive to a large negative value within one
 code, so read the crossing from the dotted line and not from the peak of the curve. The pole axis is
@@ -561,11 +568,11 @@ The two plots below come from ``PYTHONPATH=src python3 doc/plot_benches.py``, wh
 
    Magnitude and phase of the differential loop gain of ``pfb_ota`` at tt, at the kept code and
    0 V, with the UGF and the phase margin marked. Drawn by ``PYTHONPATH=src python3
-   doc/plot_benches.py`` (``benches/loop_gain.sp`` at tt) at commit 537a2c7.
+   doc/plot_benches.py`` (``benches/loop_gain.sp`` at tt) at commit b89d359.
 
 .. figure:: img/gain_levels.png
 
    Differential loop gain at 1 Hz against the output level at the kept code, at tt and ss_hot, with
    the limit of ``gain_over_swing``. Drawn by ``PYTHONPATH=src python3 doc/plot_benches.py``
-   (``benches/loop_gain.sp`` at tt and ss_hot) at commit 537a2c7. Both runs keep the codes of the
-   sign-off run (26 and 27).
+   (``benches/loop_gain.sp`` at tt and ss_hot) at commit b89d359. Both runs keep the codes of the
+   sign-off run (20 and 21).
