@@ -32,7 +32,7 @@ Plan review
      - The crossing placed at go1 + go2 + go6 sits 4 to 18 codes early, so ``settled_rhp`` can pass without a right-half-plane case.
      - high
      - The core places the crossing at the zero of the full denominator, and ``unity_step`` runs its own bisection.
-     - Partly. ``tests/test_core.py`` holds the crossing at the zero of the full denominator. ``unity_step`` runs its own bisection and prints ``sign_above``, and ``settled_rhp`` is 0 unless it shows a right-half-plane pole; in ``signoff run signoff/ota.toml`` at commit 3f8ea21 ``sign_above`` is -1 at every corner. ``make test`` runs ``python3 runs/schematic.py --check`` after sign-off, which fails when the crossings of ``unity_step`` and ``trim_sweep`` part by more than 1 code at tt or ss_hot (they agree to the printed digits, because both interpolate 1/T between the same two codes). The sizing's prediction misses the simulated crossing by +2.7 to -29.8 codes of the second-pass DAC, most at the corners with high or low resistors, where the bias moves VSD of M2 (``runs/schematic.md``), which is why the trim ends now come from measured crossings (U2); the equation test holds it within 1.15 codes at tt with ideal bias.
+     - Partly. ``tests/test_core.py`` holds the crossing at the zero of the full denominator. ``unity_step`` runs its own bisection and prints ``sign_above``, and ``settled_rhp`` is 0 unless it shows a right-half-plane pole; in ``signoff run signoff/ota.toml`` at commit 3f8ea21 ``sign_above`` is -1 at every corner. ``make test`` runs ``python3 runs/schematic.py --check`` after sign-off, which fails when the crossings of ``unity_step`` and ``trim_sweep`` part by more than 1 code at tt or ss_hot (they agree to the printed digits, because both interpolate 1/T between the same two codes). The sizing's prediction misses the simulated crossing by +2.7 to -29.8 codes of the second-pass DAC, most at the corners with high or low resistors, where the bias moves VSD of M2 (``runs/schematic.md``), which is why the trim ends now come from measured crossings (U2); the equation test holds it within 0.76 codes at tt with ideal bias (``make check-equations`` at commit a69b57d).
    * - R4
      - One level source in one feedback path drags the input common mode to 0.75 V and collapses the tail at ss_cold.
      - medium

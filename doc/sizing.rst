@@ -149,12 +149,12 @@ the sizing: the lowest code where a wrong sign of gm6 moves the predicted gain b
 while a 5 % error in go2 moves it by 0.75 dB or less. The same run sweeps the codes around the
 predicted crossing and finds where the 1 Hz gain changes sign.
 
-In ``make check-equations`` at commit a4dd510 the code was 12. The simulation gave 69.595 dB and
-the core 69.578 dB; a flipped gm6 would give 59.909 dB, 9.7 dB lower. The crossing was at code
-31.23 in the simulation and 32.38 in the sizing's prediction from the tables, 1.15 codes apart.
+In ``make check-equations`` at commit a69b57d the code was 9. The simulation gave 69.430 dB and
+the core 69.413 dB, and a flipped gm6 would give 59.969 dB, 9.5 dB lower. The crossing was at code
+24.68 in the simulation and 25.44 in the sizing's prediction from the tables, 0.76 codes apart.
 The bench's M5 is the fixed part beside the CMFB share, as in the block. The ``[[fault]]`` entry
 ``gm6_sign_flip`` flips the sign in ``core.cross_conductance`` and runs the same test, which then
-misses by about 9.7 dB.
+misses by about 9.5 dB.
 
 ``make bench-sizing`` times one whole sizing beside one ngspice operating point of the same core.
 At commit a99c526 on this 8-core machine the sizing took 39.0 s and the operating point 5.9 s (most
