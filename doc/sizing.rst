@@ -341,7 +341,7 @@ The second pass of the trim ends
 
 The first pass places the DAC from crossings that the tables predict, and the tables miss the
 crossing by tens of codes at some corners (37 codes at ss_hot on the first-pass schematic, in
-``runs/schematic.md`` of that time). The second pass takes the ends from the schematic instead.
+``runs/schematic.md`` at commit de0bee3). The second pass takes the ends from the schematic instead.
 ``python3 runs/trim_ends.py`` (``make trim-ends``, about 45 minutes on 6 workers, outside CI) runs
 ``trim_sweep`` on the nominal die and 30 mismatch samples (seeds 101 to 130) at ss_cold, ff_cold,
 ss_hot and ff_hot, and ``trim_search`` at tt at -0.5, 0 and +0.5 V on 100 samples (seeds 101 to

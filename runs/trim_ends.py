@@ -13,6 +13,7 @@ built, and the report names the commit and the seeds.
 
 import argparse
 import csv
+import json
 import math
 import os
 import statistics
@@ -45,7 +46,6 @@ SEEDS = tuple(range(101, 131))
 LEVEL_SEEDS = tuple(range(101, 201))
 LEVEL_CORNER = "tt"
 LEVELS = (-0.5, 0.0, 0.5)
-CODES = 127
 FIELDS = ("bench", "corner", "seed", "level", "crossing_code", "margin_codes", "valid", "lsb_ua",
           "base_units")
 
@@ -184,7 +184,6 @@ def spread(values):
 
 def dac(sizing=SIZING):
     """LSB and base units of the DAC that the runs were made with."""
-    import json
     path = Path(sizing)
     if not path.is_file():
         raise TrimEndsError(f"no sizing at {path}: run make size first")

@@ -221,9 +221,9 @@ def trim_ends(crossings, allowance_low, allowance_high, bits, lsb_max, ibias, ls
     The LSB is IBIAS over a whole number of reference units, and the base a whole number of
     LSBs, at least one. Each end keeps its allowance and margin_codes more beyond its crossing.
     The finest LSB of at least lsb_min whose range holds both is kept, with the base where both
-    ends have the same spare codes, or at one unit when that is lower. When none does, the ends do not fit: the base goes to one unit
-    if the low end is short, the LSB to its largest if the span is too wide, and the problems say
-    why.
+    ends have the same spare codes, or at one unit when that is lower. When none does, the ends
+    do not fit: the base goes to one unit if the low end is short, the LSB to its largest if the
+    span is too wide, and the problems say why.
     """
     if not crossings:
         raise SizingError("no crossings to place the trim range on")
@@ -331,8 +331,9 @@ def trim_lines(spec, trim):
                      f"{measured['high_allowance_ua']:g} uA (high), three sigma of each end's "
                      f"spread, and {spec['end_margin_codes']:g} codes more at each end")
         lines.append(f"  The LSB is at least {measured['level_spread_ua']:g} uA / "
-                     f"{spec['candidate_codes'] - 1}, so that loop_gain's {spec['candidate_codes']} "
-                     "candidate codes span the crossing's spread over the swing")
+                     f"{spec['candidate_codes'] - 1}, so that loop_gain's "
+                     f"{spec['candidate_codes']} candidate codes span the crossing's spread over "
+                     "the swing")
         lines.append(f"  Measured by {measured['run']}")
     else:
         lines.append(f"  Trim ends: first pass, from the predicted crossings with allowances of "
