@@ -392,24 +392,22 @@ def section(config):
 
 # trim sweep and unity step
 
-def sweep_log(path):
-    """trim_sweep's figures, with the point lines counted against its own count."""
+def counted_log(path, kind, count):
+    """A bench's figures, with its lines of one kind counted against the count it printed."""
     figures, found = records(path)
-    points = figure(figures, "points", shown(path))
-    if len(found["point"]) != points:
-        raise ReportError(f"{shown(path)} has {len(found['point'])} point lines but "
-                          f"points = {points:g}")
+    expected = figure(figures, count, shown(path))
+    if len(found[kind]) != expected:
+        raise ReportError(f"{shown(path)} has {len(found[kind])} {kind} lines but "
+                          f"{count} = {expected:g}")
     return figures
+
+
+def sweep_log(path):
+    return counted_log(path, "point", "points")
 
 
 def search_log(path):
-    """trim_search's figures, with its search lines counted against its own count."""
-    figures, found = records(path)
-    reads = figure(figures, "reads", shown(path))
-    if len(found["search"]) != reads:
-        raise ReportError(f"{shown(path)} has {len(found['search'])} search lines but "
-                          f"reads = {reads:g}")
-    return figures
+    return counted_log(path, "search", "reads")
 
 
 def step_log(path):
