@@ -4,7 +4,7 @@ PAIR_CELLS = input_pair cross_pair input_pair_min cross_pair_max fold_pair
 
 SPEC = specs/pfb_ota.toml
 
-.PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report trim-ends bench-plots layout \
+.PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report trim-ends crossings bench-plots layout \
 	check-rings pictures plots test signoff pending clean
 
 all: install tables size netlist layout check-rings
@@ -46,6 +46,10 @@ runs-report:
 # characterisation outside CI, for the second pass of the trim ends
 trim-ends: netlist
 	$(PYTHON) runs/trim_ends.py
+
+# characterisation outside CI: the corner crossings, after a sign-off run of signoff/ota.toml
+crossings: netlist
+	$(PYTHON) runs/crossings.py
 
 bench-plots:
 	PYTHONPATH=src $(PYTHON) doc/plot_benches.py

@@ -1,0 +1,647 @@
+"""Corner crossings of pfb_ota and fc_ota on the schematic, outside CI: runs/crossings.md and .csv.
+
+    python3 runs/crossings.py [--workers N]    run every bench, then write the report
+    python3 runs/crossings.py --resume         reuse the finished runs of an earlier start
+"""
+
+import argparse
+import csv
+import itertools
+import math
+import os
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "runs"))
+
+from suction_gain import benches, spice  # noqa: E402
+from suction_gain.lookup import Corner  # noqa: E402
+
+import trim_ends  # noqa: E402
+
+COMMAND = "python3 runs/crossings.py"
+FOLDER = ROOT / "build" / "crossings"
+CSV_OUT = ROOT / "runs" / "crossings.csv"
+MD_OUT = ROOT / "runs" / "crossings.md"
+SPEC = ROOT / "specs" / "pfb_ota.toml"
+SIGNOFF_VALUES = ROOT / "build" / "signoff" / "ota" / "spec" / "values.csv"
+LIMITS = {"ota": ("signoff/ota.limits.toml", "signoff/ota.toml"),
+          "baseline": ("signoff/baseline.limits.toml", "signoff/baseline.toml")}
+
+# the four benches, each on its own cell's netlist
+BENCHES = {
+    "loop_gain": ("benches/loop_gain.sp", "build/netlist/pfb_ota.spice",
+                  ("trim_code", "gain_db", "gain_min_db", "ugf_mhz", "pm_deg", "cm_pm_deg",
+                   "idd_ua", "search_valid")),
+    "trim_search": ("benches/trim_search.sp", "build/netlist/pfb_ota.spice",
+                    ("crossing_code", "margin_codes", "reads", "search_valid")),
+    "unity_step": ("benches/unity_step.sp", "build/netlist/pfb_ota.spice",
+                   ("crossing_code", "overshoot_pct", "settled", "settled_rhp", "search_valid")),
+    "loop_gain_fc": ("benches/loop_gain_fc.sp", "build/netlist/fc_ota.spice",
+                     ("gain_db", "gain_min_db", "ugf_mhz", "pm_deg", "cm_pm_deg", "idd_ua",
+                      "search_valid")),
+}
+FIGURES = tuple(dict.fromkeys(name for _, _, names in BENCHES.values() for name in names))
+FIELDS = ("bench", "corner", "seed", "error") + FIGURES
+
+# the bench that stands for each of the specification's benches here; trim_search reads the
+# same crossing as trim_sweep (held within 0.05 codes by a test), in a seventh of the time
+STANDS_FOR = {"ota": {"loop_gain": "loop_gain", "unity_step": "unity_step",
+                      "trim_sweep": "trim_search", "trim_search": "trim_search"},
+              "baseline": {"loop_gain": "loop_gain_fc"}}
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SUPPLIES = (1.62, 1.98)
+TEMPERATURES = (-40.0, 125.0)
+# resistors and capacitors move together; None is the kit's typical pair
+PASSIVES = ("low", None, "high")
+NOMINAL_SUPPLY = 1.80
+
+# a row's misses are named up to this many, and counted past it
+LISTED = 6
+# a nominal trim margin under this many codes gets mismatch samples of trim_search
+SAMPLED_BELOW = 15.0
+# apart from sign-off's 1 to 30, as runs/trim_ends.py
+SEEDS = tuple(range(101, 131))
+
+
+class CrossingsError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    config: str
+    name: str
+    bench: str
+    figure: str
+    low: float = None
+    high: float = None
+    stretch: bool = False
+    samples: int = 0
+    unit: str = ""
+
+    def met(self, value):
+        return ((self.low is None or value >= self.low)
+                and (self.high is None or value <= self.high))
+
+    def slack(self, value):
+        """How far a value lies inside the limit, in the row's unit; negative when missed."""
+        return value - self.low if self.low is not None else self.high - value
+
+    @property
+    def limit(self):
+        return (f"min {self.low:g}" if self.low is not None else f"max {self.high:g}") + (
+            f" {self.unit}" if self.unit else "")
+
+
+# the crossings
+
+def label(process, vdd, temp, passives):
+    """A crossing's name, such as ss_1v98_m40_rchigh."""
+    volts = f"{vdd:.2f}".replace(".", "v")
+    degrees = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+    return f"{process}_{volts}_{degrees}_rc{passives or 'nom'}"
+
+
+def same(first, second):
+    return (first.process, first.vdd, first.temp, first.res, first.cap) == (
+        second.process, second.vdd, second.temp, second.res, second.cap)
+
+
+def crossings(spec_corners):
+    """Every process at both supply ends, both temperature ends and the three passive corners,
+    and tt at its nominal supply with low and high passives at both ends; the specification's
+    own corners are left out, because sign-off runs them."""
+    found = []
+    grid = itertools.product(PROCESSES, SUPPLIES, TEMPERATURES, PASSIVES)
+    extra = itertools.product(("tt",), (NOMINAL_SUPPLY,), TEMPERATURES, ("low", "high"))
+    for process, vdd, temp, passives in itertools.chain(grid, extra):
+        where = Corner(label(process, vdd, temp, passives), process, temp, vdd, passives,
+                       passives)
+        if not any(same(where, corner) for corner in spec_corners):
+            found.append(where)
+    return found
+
+
+def spec_corners():
+    return [benches.corner(corner.name) for corner in benches.read_corners(benches.LIMITS)]
+
+
+def points():
+    """The specification's corners first, for reference, then the crossings."""
+    own = spec_corners()
+    return own + crossings(own)
+
+
+# the runs
+
+def nominal_jobs(where):
+    return [(bench, corner.name, 0) for corner in where for bench in BENCHES]
+
+
+def sampled_jobs(names):
+    return [("trim_search", name, seed) for name in names for seed in SEEDS]
+
+
+def place(job, by_name):
+    bench, name, seed = job
+    deck, netlist, _ = BENCHES[bench]
+    folder = FOLDER / bench / name / ("nominal" if seed == 0 else f"seed_{seed}")
+    text = benches.compose(ROOT / deck, [ROOT / netlist], by_name[name], seed=seed or None)
+    return folder, Path(deck).stem, text
+
+
+def row_of(job, figures, error=""):
+    bench, name, seed = job
+    row = dict.fromkeys(FIELDS, "")
+    row.update(bench=bench, corner=name, seed=seed, error=error)
+    missing = [key for key in BENCHES[bench][2] if key not in figures]
+    if missing and not error:
+        row["error"] = f"printed no {', '.join(missing)}"
+    for key in BENCHES[bench][2]:
+        if key in figures:
+            row[key] = figures[key]
+    return row
+
+
+def finished(folder, stem, text):
+    """The log of an earlier run with the very deck that this run would write, when neither
+    netlist was rebuilt since; else None."""
+    saved, log = folder / f"{stem}.sp", folder / f"{stem}.log"
+    if not saved.is_file() or not log.is_file() or saved.read_text() != text:
+        return None
+    if any((ROOT / netlist).stat().st_mtime > saved.stat().st_mtime
+           for _, netlist, _ in BENCHES.values()):
+        return None
+    return log.read_text()
+
+
+def run_one(task):
+    job, by_name, resume = task
+    folder, stem, text = place(job, by_name)
+    if resume:
+        log = finished(folder, stem, text)
+        if log is not None:
+            return row_of(job, spice.figures(log)), True
+    try:
+        log = spice.run(text, folder, name=stem)
+    except spice.SpiceError as error:
+        return row_of(job, {}, str(error)), False
+    return row_of(job, spice.figures(log)), False
+
+
+def run_jobs(jobs, by_name, workers, resume):
+    for _, netlist, _ in BENCHES.values():
+        if not (ROOT / netlist).is_file():
+            raise CrossingsError(f"no netlist at {netlist}: run make netlist first")
+    with ProcessPoolExecutor(workers) as pool:
+        done = list(pool.map(run_one, [(job, by_name, resume) for job in jobs]))
+    return [row for row, _ in done], sum(reused for _, reused in done)
+
+
+def write_rows(rows, path=CSV_OUT):
+    with Path(path).open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+# reading
+
+def number(text, where):
+    try:
+        return trim_ends.number(text, where)
+    except trim_ends.TrimEndsError as error:
+        raise CrossingsError(str(error)) from None
+
+
+def read_rows(path=CSV_OUT, names=None):
+    """Figures per (bench, corner, seed); a run that failed keeps its error and no figures.
+
+    A missing file or column, a run of an unknown bench or crossing, a run listed twice, a
+    garbled figure, or a nominal run missing for any crossing is an error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingsError(f"no runs at {path}: run {COMMAND} first")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or tuple(reader.fieldnames) != FIELDS:
+            raise CrossingsError(f"{path}: columns {reader.fieldnames} are not {list(FIELDS)}")
+        rows = list(reader)
+    names = names if names is not None else [corner.name for corner in points()]
+    found = {}
+    for index, row in enumerate(rows, start=2):
+        where = f"{path} line {index}"
+        bench = row["bench"]
+        if bench not in BENCHES:
+            raise CrossingsError(f"{where}: unknown bench {bench!r}")
+        if row["corner"] not in names:
+            raise CrossingsError(f"{where}: unknown crossing {row['corner']!r}")
+        key = (bench, row["corner"], int(number(row["seed"], where)))
+        if key in found:
+            raise CrossingsError(f"{where}: {key} is listed twice")
+        entry = {"error": row["error"].strip()}
+        if not entry["error"]:
+            for name in BENCHES[bench][2]:
+                entry[name] = number(row[name], f"{where}, {name}")
+        found[key] = entry
+    missing = [(bench, name, 0) for name in names for bench in BENCHES
+               if (bench, name, 0) not in found]
+    if missing:
+        raise CrossingsError(f"{path} lacks {len(missing)} nominal runs, the first {missing[0]}")
+    return found
+
+
+def read_limits(config, paths):
+    """The rows of one configuration that a bench of ours stands for."""
+    rows = []
+    for path in paths:
+        try:
+            data = tomllib.loads((ROOT / path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CrossingsError(f"no rows read from {path}: {error}") from None
+        for spec in data.get("spec", []):
+            try:
+                bench, figure = spec["figure"].split(".")
+                low, high = spec.get("min"), spec.get("max")
+            except (KeyError, ValueError, AttributeError) as error:
+                raise CrossingsError(f"{path}: row {spec.get('name')!r} is garbled ({error})") \
+                    from None
+            if low is None and high is None:
+                raise CrossingsError(f"{path}: row {spec['name']} has no limit")
+            ours = STANDS_FOR[config].get(bench)
+            if ours is None:
+                continue
+            rows.append(Row(config, spec["name"], ours, figure,
+                            None if low is None else float(low),
+                            None if high is None else float(high),
+                            bool(spec.get("stretch", False)), int(spec.get("samples", 0)),
+                            spec.get("unit", "")))
+    if not rows:
+        raise CrossingsError(f"no rows of {config} for these benches")
+    return rows
+
+
+def all_limits():
+    return [row for config, paths in LIMITS.items() for row in read_limits(config, paths)]
+
+
+# judging
+
+def judge(found, rows, names):
+    """Per row of the nominal die: the value at each crossing, the crossings that miss it, and
+    the worst one. A run that failed misses every row of its bench."""
+    verdicts = []
+    for row in rows:
+        if row.samples:
+            continue
+        values, failed = {}, []
+        for name in names:
+            entry = found[(row.bench, name, 0)]
+            if entry["error"]:
+                failed.append(name)
+            else:
+                values[name] = entry[row.figure]
+        missed = [name for name, value in values.items() if not row.met(value)] + failed
+        worst = min(values, key=lambda name: row.slack(values[name])) if values else None
+        verdicts.append({"row": row, "values": values, "failed": failed, "missed": missed,
+                         "worst": worst})
+    return verdicts
+
+
+def sampled(found, lsb):
+    """Per crossing with mismatch samples: the least margin and the spread of the crossing."""
+    result = {}
+    for name in dict.fromkeys(key[1] for key in found if key[0] == "trim_search" and key[2]):
+        samples = {seed: found.get(("trim_search", name, seed)) for seed in SEEDS}
+        absent = [seed for seed, entry in samples.items() if entry is None]
+        if absent:
+            raise CrossingsError(f"{name} lacks {trim_ends.seed_list(absent)} of trim_search")
+        bad = sorted(seed for seed, entry in samples.items()
+                     if entry["error"] or not entry["search_valid"])
+        good = {seed: entry for seed, entry in samples.items() if seed not in bad}
+        try:
+            mean, sigma, three = trim_ends.spread([entry["crossing_code"]
+                                                   for entry in good.values()])
+        except trim_ends.TrimEndsError as error:
+            raise CrossingsError(f"{name}: {error}") from None
+        least = min(good, key=lambda seed: good[seed]["margin_codes"])
+        result[name] = {"mean_code": mean, "sigma_code": sigma, "three_sigma_code": three,
+                        "three_sigma_ua": three * lsb, "least_seed": least,
+                        "least_margin": good[least]["margin_codes"], "invalid": bad,
+                        "valid": len(good)}
+    return result
+
+
+def to_sample(found, names, lsb, base, ends):
+    """Crossings whose nominal trim margin is under SAMPLED_BELOW codes, whose crossing lies
+    outside the design spec's measured ends (whose allowances were taken elsewhere), the lowest
+    and the highest crossing, and every one whose search failed."""
+    chosen, codes = [], {}
+    low, high = ends["low"][1], ends["high"][1]
+    for name in names:
+        entry = found[("trim_search", name, 0)]
+        if entry["error"] or not entry["search_valid"]:
+            chosen.append(name)
+            continue
+        codes[name] = entry["crossing_code"]
+        current = lsb * (base + entry["crossing_code"])
+        if entry["margin_codes"] < SAMPLED_BELOW or not low <= current <= high:
+            chosen.append(name)
+    if codes:
+        chosen += [min(codes, key=codes.get), max(codes, key=codes.get)]
+    return list(dict.fromkeys(name for name in names if name in chosen))
+
+
+def design_ends(path=SPEC):
+    """The low and high ends of the design spec's second pass, in uA with their allowances."""
+    try:
+        measured = tomllib.loads(Path(path).read_text())["trim"]["measured"]
+        return {"low": (measured["low_corner"], float(measured["low_crossing_ua"]),
+                        float(measured["low_allowance_ua"])),
+                "high": (measured["high_corner"], float(measured["high_crossing_ua"]),
+                         float(measured["high_allowance_ua"]))}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CrossingsError(f"no measured trim ends in {path}: {error}") from None
+
+
+def trim_extremes(found, names, spreads, lsb, base):
+    """The crossing reaching lowest (nominal less three sigma, where sampled) and highest."""
+    reach = {}
+    for name in names:
+        entry = found[("trim_search", name, 0)]
+        if entry["error"] or not entry["search_valid"]:
+            continue
+        current = lsb * (base + entry["crossing_code"])
+        three = spreads[name]["three_sigma_ua"] if name in spreads else 0.0
+        reach[name] = (current, three)
+    if not reach:
+        raise CrossingsError("no crossing gave a valid trim_search")
+    low = min(reach, key=lambda name: reach[name][0] - reach[name][1])
+    high = max(reach, key=lambda name: reach[name][0] + reach[name][1])
+    return {"low": (low,) + reach[low], "high": (high,) + reach[high]}
+
+
+def against_signoff(found, path=SIGNOFF_VALUES):
+    """Our loop_gain at the specification's corners beside sign-off's own run of the same rows:
+    (row, corner, ours, sign-off's)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingsError(f"no sign-off values at {path}: run signoff run signoff/ota.toml "
+                             "first")
+    compared = []
+    with path.open(newline="") as handle:
+        for line in csv.DictReader(handle):
+            if line.get("netlist") != "schematic" or line.get("row") not in AGAINST:
+                continue
+            key = ("loop_gain", line["where"], 0)
+            if key not in found or found[key]["error"]:
+                continue
+            ours = found[key][AGAINST[line["row"]]]
+            compared.append((line["row"], line["where"], ours,
+                             number(line["value"], f"{path}, {line['row']}")))
+    if not compared:
+        raise CrossingsError(f"{path} holds no loop_gain row at a corner that was run here")
+    return compared
+
+
+AGAINST = {"supply_current": "idd_ua", "dc_gain": "gain_db", "gain_over_swing": "gain_min_db",
+           "ugf": "ugf_mhz", "phase_margin": "pm_deg", "cm_phase_margin": "cm_pm_deg"}
+
+
+# the report
+
+def describe(where):
+    passives = where.res or "typical"
+    return f"{where.process}, {where.vdd:.2f} V, {where.temp:g} C, R and C {passives}"
+
+
+def value_text(value, digits=1):
+    return "failed" if value is None else f"{value:.{digits}f}"
+
+
+def crossing_table(found, points_list, spec_names):
+    header = ("| Point | process, supply, temperature, passives | least gain over swing (dB) | "
+              "gain at 0 V (dB) | UGF (MHz) | PM (deg) | CM PM (deg) | current (uA) | "
+              "kept code | crossing (code) | trim margin (codes) | unity overshoot (%) | "
+              "settles | settles past crossing |")
+    lines = [header, "|" + "---|" * (header.count("|") - 1)]
+    for where in points_list:
+        gain = found[("loop_gain", where.name, 0)]
+        search = found[("trim_search", where.name, 0)]
+        step = found[("unity_step", where.name, 0)]
+        name = where.name + (" (corner)" if where.name in spec_names else "")
+
+        def get(entry, key, digits=1):
+            return "failed" if entry["error"] else f"{entry[key]:.{digits}f}"
+        lines.append(
+            f"| {name} | {describe(where)} | {get(gain, 'gain_min_db')} | {get(gain, 'gain_db')} "
+            f"| {get(gain, 'ugf_mhz')} | {get(gain, 'pm_deg')} | {get(gain, 'cm_pm_deg')} | "
+            f"{get(gain, 'idd_ua')} | {get(gain, 'trim_code', 0)} | "
+            f"{get(search, 'crossing_code', 2)} | {get(search, 'margin_codes', 2)} | "
+            f"{get(step, 'overshoot_pct', 2)} | {get(step, 'settled', 0)} | "
+            f"{get(step, 'settled_rhp', 0)} |")
+    return lines
+
+
+def fc_table(found, points_list, spec_names):
+    lines = ["| Point | least gain over swing (dB) | gain at 0 V (dB) | UGF (MHz) | PM (deg) | "
+             "CM PM (deg) | current (uA) |", "|---|---|---|---|---|---|---|"]
+    for where in points_list:
+        entry = found[("loop_gain_fc", where.name, 0)]
+        name = where.name + (" (corner)" if where.name in spec_names else "")
+        if entry["error"]:
+            lines.append(f"| {name} | failed | | | | | |")
+            continue
+        lines.append(f"| {name} | {entry['gain_min_db']:.1f} | {entry['gain_db']:.1f} | "
+                     f"{entry['ugf_mhz']:.1f} | {entry['pm_deg']:.1f} | "
+                     f"{entry['cm_pm_deg']:.1f} | {entry['idd_ua']:.1f} |")
+    return lines
+
+
+def verdict_lines(verdicts, scope):
+    lines = ["| Row | bench here | limit | worst point | figure there | inside the limit by | "
+             "points missing it |", "|---|---|---|---|---|---|---|"]
+    for verdict in verdicts:
+        row = verdict["row"]
+        worst = verdict["worst"]
+        value = verdict["values"].get(worst)
+        kind = " (stretch)" if row.stretch else ""
+        missed = verdict["missed"]
+        count = len(verdict["values"]) + len(verdict["failed"])
+        missed = (", ".join(missed) if len(missed) <= LISTED else
+                  f"{len(missed)} of {count}") if missed else "none"
+        lines.append(f"| {row.config}:{row.name}{kind} | {row.bench} | {row.limit} | "
+                     f"{worst or 'none ran'} | {value_text(value, 2)} | "
+                     f"{value_text(None if value is None else row.slack(value), 2)} | "
+                     f"{missed} |")
+    lines.append("")
+    lines.append(f"The table judges {scope}.")
+    return lines
+
+
+def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
+    points_list = points()
+    names = [corner.name for corner in points_list]
+    spec_names = {corner.name for corner in spec_corners()}
+    rows = all_limits()
+    verdicts = judge(found, rows, names)
+    spreads = sampled(found, lsb)
+    ends = ends or design_ends()
+    reach = trim_extremes(found, names, spreads, lsb, base)
+    crossing_count = len(points_list) - len(spec_names)
+    runs = len(found)
+    lines = [f"Generated by `{COMMAND}`; edit the generator, not this file.", "",
+             "# Corner crossings on the schematic", "",
+             f"Runs of `{COMMAND}` at {where}, on build/netlist/pfb_ota.spice and fc_ota.spice "
+             f"as built from build/sizing, with the {passed}-pass DAC (LSB {lsb:.4f} uA, "
+             f"IADJ = LSB x ({base} + TRIM[6:0])). The {crossing_count} crossings are every "
+             "process at 1.62 V and 1.98 V, at -40 C and 125 C, with low, typical and high "
+             "resistors and capacitors, and tt at 1.80 V with low and high passives at both "
+             "temperature ends. The specification's seven corners were run again beside them "
+             "for reference. At each point `loop_gain`, `trim_search` and `unity_step` ran on "
+             "pfb_ota and `loop_gain_fc` on fc_ota, each in its own folder under build/crossings "
+             f"with one ngspice thread. At the lowest and the highest nominal crossing, where "
+             f"the nominal trim margin was under {SAMPLED_BELOW:g} codes, and where the nominal "
+             "crossing lay outside the design spec's measured ends, `trim_search` ran on the "
+             "mismatch seeds "
+             f"{SEEDS[0]} to {SEEDS[-1]} too. There were {runs} runs in all, listed in runs/crossings.csv."
+             + (f" {reused} of them were made by an earlier start of the runner and reused, each "
+                "with the same deck and with neither netlist rebuilt since." if reused else ""),
+             "", "The trim margin is read by `trim_search`, which stands in here for the "
+             "specification's `trim_sweep` (the two agree within 0.05 codes in a test). The "
+             "Monte Carlo row `mc_trimmed_gain` is not run at the crossings.", "",
+             "## pfb_ota per point", ""]
+    lines += crossing_table(found, points_list, spec_names)
+    failed = [(key, entry["error"]) for key, entry in found.items() if entry["error"]]
+    invalid = [key for key, entry in found.items()
+               if not entry["error"] and not entry["search_valid"] and key[2] == 0]
+    if failed or invalid:
+        lines.append("")
+        for (bench, name, seed), error in failed:
+            lines.append(f"- {bench} at {name}" + (f", seed {seed}" if seed else "")
+                         + f" failed: {error}")
+        for bench, name, _ in invalid:
+            lines.append(f"- {bench} at {name} printed search_valid = 0")
+    lines += ["", "## pfb_ota against its rows", ""]
+    lines += verdict_lines([v for v in verdicts if v["row"].config == "ota"],
+                           "every point, corners and crossings, at the code that loop_gain "
+                           "keeps on the nominal die")
+    lines += ["", "## fc_ota per point", ""]
+    lines += fc_table(found, points_list, spec_names)
+    lines += ["", "## fc_ota against its rows", ""]
+    lines += verdict_lines([v for v in verdicts if v["row"].config == "baseline"],
+                           "every point on the nominal die")
+    lines += ["", "## Mismatch at the points near or past the trim ends", ""]
+    if spreads:
+        lines += ["| Point | nominal margin (codes) | mean crossing (code) | sigma (codes) | "
+                  "3 sigma (codes) | 3 sigma (uA) | least margin (codes) | at seed | "
+                  "valid samples |", "|---|---|---|---|---|---|---|---|---|"]
+        for name, spread in spreads.items():
+            nominal = found[("trim_search", name, 0)]
+            lines.append(f"| {name} | {value_text(None if nominal['error'] else nominal['margin_codes'], 2)} | "
+                         f"{spread['mean_code']:.2f} | {spread['sigma_code']:.2f} | "
+                         f"{spread['three_sigma_code']:.2f} | {spread['three_sigma_ua']:.3f} | "
+                         f"{spread['least_margin']:.2f} | {spread['least_seed']} | "
+                         f"{spread['valid']} of {len(SEEDS)} |")
+        for name, spread in spreads.items():
+            if spread["invalid"]:
+                lines.append("")
+                lines.append(f"At {name}, {trim_ends.seed_list(spread['invalid'])} failed or "
+                             "printed search_valid = 0 and are left out of the spread.")
+        margin_rows = [row for row in rows if row.samples and row.bench == "trim_search"]
+        for row in margin_rows:
+            least = min(spreads, key=lambda name: spreads[name]["least_margin"])
+            value = spreads[least]["least_margin"]
+            lines.append("")
+            lines.append(f"Against the project's row `{row.name}` ({row.limit}), the least "
+                         f"sample margin is {value:.2f} codes at {least}, seed "
+                         f"{spreads[least]['least_seed']}, so the row is "
+                         f"{'met' if row.met(value) else 'MISSED'} at these points.")
+    else:
+        lines.append(f"No point had a nominal trim margin under {SAMPLED_BELOW:g} codes.")
+    low_name, low_ua, low_three = reach["low"]
+    high_name, high_ua, high_three = reach["high"]
+    spec_low, spec_high = ends["low"], ends["high"]
+    lines += ["", "## Trim ends", "",
+              "The design spec's second pass places the DAC from its measured ends: low "
+              f"{spec_low[1]:.3f} uA less {spec_low[2]:.3f} uA at {spec_low[0]}, high "
+              f"{spec_high[1]:.3f} uA plus {spec_high[2]:.3f} uA at {spec_high[0]}. Over every "
+              f"point here, the lowest reach is {low_ua:.3f} uA less {low_three:.3f} uA at "
+              f"{low_name} and the highest {high_ua:.3f} uA plus {high_three:.3f} uA at "
+              f"{high_name} (the nominal crossing less or plus three sigma where sampled, the "
+              "nominal alone elsewhere).", ""]
+    below = (spec_low[1] - spec_low[2]) - (low_ua - low_three)
+    above = (high_ua + high_three) - (spec_high[1] + spec_high[2])
+    lines.append(f"The low reach lies {below:.3f} uA "
+                 f"{'under' if below > 0 else 'inside'} the spec's low end, and the high reach "
+                 f"{above:.3f} uA {'over' if above > 0 else 'inside'} its high end, counted as "
+                 "positive outside.")
+    if below > 0 or above > 0:
+        lines += ["", "Where a reach lies outside, the second pass of `make size` can take it from "
+                  "[trim.measured] of specs/pfb_ota.toml in place of that end:", "", "```toml"]
+        if below > 0:
+            lines += [f'low_corner = "{low_name}"', f"low_crossing_ua = {low_ua:.3f}",
+                      f"low_allowance_ua = {low_three:.3f}"]
+        if above > 0:
+            lines += [f'high_corner = "{high_name}"', f"high_crossing_ua = {high_ua:.3f}",
+                      f"high_allowance_ua = {high_three:.3f}"]
+        lines.append("```")
+    if compared:
+        lines += ["", "## Against sign-off", "",
+                  "Our loop_gain at the specification's corners beside sign-off's schematic run "
+                  "of the same rows (build/signoff/ota/spec/values.csv), as a check that the "
+                  "runner loads the same models, supply and temperature:", "",
+                  "| Row | corners compared | largest difference | at |", "|---|---|---|---|"]
+        for name in dict.fromkeys(item[0] for item in compared):
+            pairs = [item for item in compared if item[0] == name]
+            largest = max(pairs, key=lambda item: abs(item[2] - item[3]))
+            lines.append(f"| {name} | {len(pairs)} | {abs(largest[2] - largest[3]):.3g} | "
+                         f"{largest[1]} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--resume", action="store_true",
+                        help="reuse the finished runs of an earlier start")
+    args = parser.parse_args(argv)
+    try:
+        where = trim_ends.commit()
+        lsb, base, passed = trim_ends.dac()
+        points_list = points()
+        by_name = {corner.name: corner for corner in points_list}
+        names = list(by_name)
+        rows, reused = run_jobs(nominal_jobs(points_list), by_name, args.workers, args.resume)
+        write_rows(rows)
+        found = read_rows(names=names)
+        chosen = to_sample(found, names, lsb, base, design_ends())
+        more, again = run_jobs(sampled_jobs(chosen), by_name, args.workers, args.resume)
+        write_rows(rows + more)
+        found = read_rows(names=names)
+        compared = against_signoff(found)
+        MD_OUT.write_text(report(found, where, lsb, base, passed, reused + again, compared))
+        failed = [key for key, entry in found.items() if entry["error"]]
+        missed = [verdict["row"] for verdict in judge(found, all_limits(), names)
+                  if verdict["missed"] and not verdict["row"].stretch]
+    except (CrossingsError, trim_ends.TrimEndsError, benches.BenchError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    print(f"crossings: wrote {MD_OUT.relative_to(ROOT)}")
+    if failed or missed:
+        print(f"crossings: {len(failed)} runs failed and {len(missed)} rows are missed at some "
+              "point; see the report", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

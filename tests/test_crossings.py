@@ -1,0 +1,385 @@
+"""The corner-crossings runner: its points, decks, reading, judging and report, on runs written here."""
+
+import csv
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "runs"))
+loader = importlib.util.spec_from_file_location("runs_crossings", ROOT / "runs" / "crossings.py")
+crossings = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(crossings)
+
+POINTS = crossings.points()
+NAMES = [corner.name for corner in POINTS]
+LSB, BASE = 0.25, 1
+
+GOOD = {"loop_gain": {"trim_code": 20, "gain_db": 100.0, "gain_min_db": 92.0, "ugf_mhz": 170.0,
+                      "pm_deg": 68.0, "cm_pm_deg": 70.0, "idd_ua": 370.0, "search_valid": 1},
+        "trim_search": {"crossing_code": 20.5, "margin_codes": 20.5, "reads": 9,
+                        "search_valid": 1},
+        "unity_step": {"crossing_code": 20.5, "overshoot_pct": 1.5, "settled": 1,
+                       "settled_rhp": 1, "search_valid": 1},
+        "loop_gain_fc": {"gain_db": 64.0, "gain_min_db": 63.0, "ugf_mhz": 180.0, "pm_deg": 72.0,
+                         "cm_pm_deg": 64.0, "idd_ua": 370.0, "search_valid": 1}}
+
+
+def found_of(change=None):
+    """Every nominal run at its good figures; change(found) may edit them."""
+    found = {}
+    for bench, name, seed in crossings.nominal_jobs(POINTS):
+        found[(bench, name, seed)] = dict(GOOD[bench], error="")
+    if change:
+        change(found)
+    return found
+
+
+def write_csv(path, found):
+    rows = []
+    for (bench, name, seed), entry in found.items():
+        row = dict.fromkeys(crossings.FIELDS, "")
+        row.update(bench=bench, corner=name, seed=seed, error=entry.get("error", ""))
+        row.update({key: value for key, value in entry.items() if key != "error"})
+        rows.append(row)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, crossings.FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+def row(name):
+    return next(item for item in crossings.all_limits()
+                if item.config == "ota" and item.name == name)
+
+
+# the points and their decks
+
+def test_crossings_leave_out_the_specification_corners():
+    spec = crossings.spec_corners()
+    names = [corner.name for corner in crossings.crossings(spec)]
+    # 5 processes x 2 supplies x 2 temperatures x 3 passive corners, less the four end corners
+    # of the specification, and tt at 1.80 V with low and high passives at both ends
+    assert len(names) == 60 - 4 + 4
+    assert len(set(names)) == len(names)
+    assert "ss_1v62_m40_rchigh" not in names and "ff_1v98_125_rclow" not in names
+    for name in ("ss_1v98_m40_rchigh", "ff_1v62_125_rclow", "ss_1v62_m40_rclow",
+                 "ff_1v98_125_rchigh", "tt_1v80_m40_rclow", "tt_1v80_125_rchigh",
+                 "sf_1v62_m40_rcnom", "fs_1v98_125_rcnom"):
+        assert name in names
+
+
+def test_a_crossing_deck_loads_its_own_models(tmp_path):
+    by_name = {corner.name: corner for corner in POINTS}
+    _, stem, text = crossings.place(("trim_search", "ss_1v98_m40_rclow", 0), by_name)
+    assert stem == "trim_search"
+    assert "parameters_fet_ss.spice" in text and "corners/ss.spice" in text
+    assert "rescap/res_low__cap_low.spice" in text and "parameters_res_low.spice" in text
+    assert ".temp -40" in text and "vdd=1.98" in text
+    assert ".option seed" not in text
+
+
+def test_a_sample_deck_fixes_its_seed():
+    by_name = {corner.name: corner for corner in POINTS}
+    folder, _, text = crossings.place(("trim_search", "ff_1v62_125_rcnom", 107), by_name)
+    assert ".option seed=107" in text and "MC_MM_SWITCH=1" in text
+    assert "rescap/res_typical__cap_typical.spice" in text and ".temp 125" in text
+    assert folder.name == "seed_107"
+
+
+# reading
+
+def test_rows_read_back(tmp_path):
+    path = write_csv(tmp_path / "runs.csv", found_of())
+    found = crossings.read_rows(path, NAMES)
+    assert found[("loop_gain", "tt", 0)]["gain_min_db"] == 92.0
+    assert found[("trim_search", "fs_1v98_125_rcnom", 0)]["margin_codes"] == 20.5
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(crossings.CrossingsError, match="no runs"):
+        crossings.read_rows(tmp_path / "runs.csv", NAMES)
+
+
+def test_missing_nominal_run_fails(tmp_path):
+    path = write_csv(tmp_path / "runs.csv",
+                     found_of(lambda found: found.pop(("unity_step", "sf_1v62_m40_rclow", 0))))
+    with pytest.raises(crossings.CrossingsError, match="lacks 1 nominal runs"):
+        crossings.read_rows(path, NAMES)
+
+
+@pytest.mark.parametrize("value", ["9O.5", "", "nan"])
+def test_garbled_figure_fails(tmp_path, value):
+    def garble(found):
+        found[("loop_gain", "ss_hot", 0)]["ugf_mhz"] = value
+    path = write_csv(tmp_path / "runs.csv", found_of(garble))
+    with pytest.raises(crossings.CrossingsError, match="ugf_mhz"):
+        crossings.read_rows(path, NAMES)
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "runs.csv"
+    path.write_text("bench,corner,seed\nloop_gain,tt,0\n")
+    with pytest.raises(crossings.CrossingsError, match="columns"):
+        crossings.read_rows(path, NAMES)
+
+
+def test_unknown_crossing_fails(tmp_path):
+    def extra(found):
+        found[("loop_gain", "nokit_corner", 0)] = dict(GOOD["loop_gain"], error="")
+    path = write_csv(tmp_path / "runs.csv", found_of(extra))
+    with pytest.raises(crossings.CrossingsError, match="unknown crossing"):
+        crossings.read_rows(path, NAMES)
+
+
+def test_a_failed_run_keeps_its_error(tmp_path):
+    def fail(found):
+        found[("loop_gain", "tt", 0)] = {"error": "ngspice failed: timestep too small"}
+    found = crossings.read_rows(write_csv(tmp_path / "runs.csv", found_of(fail)), NAMES)
+    assert found[("loop_gain", "tt", 0)] == {"error": "ngspice failed: timestep too small"}
+
+
+def test_a_run_without_a_figure_is_a_failure():
+    entry = crossings.row_of(("trim_search", "tt", 0), {"crossing_code": 20.0, "reads": 9,
+                                                        "search_valid": 1})
+    assert entry["error"] == "printed no margin_codes"
+
+
+# judging
+
+def verdict(found, name):
+    rows = [row(name)]
+    return crossings.judge(found, rows, NAMES)[0]
+
+
+@pytest.mark.parametrize("value, met", [(69.99, False), (70.0, True)])
+def test_gain_just_past_its_limit(value, met):
+    def set_gain(found):
+        found[("loop_gain", "sf_1v98_125_rcnom", 0)]["gain_min_db"] = value
+    result = verdict(found_of(set_gain), "gain_over_swing")
+    assert (result["missed"] == []) is met
+    assert result["worst"] == "sf_1v98_125_rcnom"
+
+
+@pytest.mark.parametrize("value, met", [(1000.01, False), (1000.0, True)])
+def test_current_just_past_its_limit(value, met):
+    def set_current(found):
+        found[("loop_gain", "ff_1v98_m40_rchigh", 0)]["idd_ua"] = value
+    result = verdict(found_of(set_current), "supply_current")
+    assert (result["missed"] == []) is met
+    assert result["worst"] == "ff_1v98_m40_rchigh"
+
+
+@pytest.mark.parametrize("value, met", [(3.99, False), (4.0, True)])
+def test_trim_margin_just_past_its_limit(value, met):
+    def set_margin(found):
+        found[("trim_search", "ss_1v98_m40_rchigh", 0)]["margin_codes"] = value
+    assert (verdict(found_of(set_margin), "trim_range")["missed"] == []) is met
+
+
+@pytest.mark.parametrize("first, second", [("ss_1v62_m40_rclow", "ff_1v62_125_rclow"),
+                                           ("ff_1v62_125_rclow", "ss_1v62_m40_rclow")])
+def test_worst_is_the_least_in_either_order(first, second):
+    def set_margins(found):
+        found[("loop_gain", first, 0)]["pm_deg"] = 61.0
+        found[("loop_gain", second, 0)]["pm_deg"] = 62.0
+    assert verdict(found_of(set_margins), "phase_margin")["worst"] == first
+
+
+@pytest.mark.parametrize("first, second", [("ff_1v98_125_rchigh", "tt_1v80_125_rclow"),
+                                           ("tt_1v80_125_rclow", "ff_1v98_125_rchigh")])
+def test_worst_current_is_the_greatest_in_either_order(first, second):
+    def set_currents(found):
+        found[("loop_gain", first, 0)]["idd_ua"] = 390.0
+        found[("loop_gain", second, 0)]["idd_ua"] = 380.0
+    assert verdict(found_of(set_currents), "supply_current")["worst"] == first
+
+
+def test_a_failed_run_misses_its_rows():
+    def fail(found):
+        found[("unity_step", "fs_1v62_m40_rchigh", 0)] = {"error": "ngspice failed"}
+    result = verdict(found_of(fail), "unity_settles")
+    assert result["missed"] == ["fs_1v62_m40_rchigh"]
+    assert result["failed"] == ["fs_1v62_m40_rchigh"]
+
+
+# mismatch samples
+
+def with_samples(margins):
+    """Nominal runs and seeds of trim_search at ss_cold with the given margins by seed."""
+    def add(found):
+        for seed in crossings.SEEDS:
+            margin = margins.get(seed, 12.0)
+            found[("trim_search", "ss_cold", seed)] = {
+                "error": "", "crossing_code": margin, "margin_codes": margin, "reads": 9,
+                "search_valid": 1}
+    return found_of(add)
+
+
+@pytest.mark.parametrize("low, high", [(101, 130), (130, 101)])
+def test_least_sample_in_either_order(low, high):
+    spreads = crossings.sampled(with_samples({low: 5.0, high: 6.0}), LSB)
+    assert spreads["ss_cold"]["least_seed"] == low
+    assert spreads["ss_cold"]["least_margin"] == 5.0
+
+
+def test_sample_spread_matches_a_hand_count():
+    # 28 samples at 12 codes and two at 9 and 15: the sample sigma is sqrt(18 / 29)
+    spreads = crossings.sampled(with_samples({101: 9.0, 102: 15.0}), LSB)
+    sigma = (18 / 29) ** 0.5
+    assert spreads["ss_cold"]["mean_code"] == pytest.approx(12.0)
+    assert spreads["ss_cold"]["three_sigma_code"] == pytest.approx(3 * sigma)
+    assert spreads["ss_cold"]["three_sigma_ua"] == pytest.approx(3 * sigma * LSB)
+
+
+def test_missing_sample_fails():
+    found = with_samples({})
+    del found[("trim_search", "ss_cold", 117)]
+    with pytest.raises(crossings.CrossingsError, match="seed 117"):
+        crossings.sampled(found, LSB)
+
+
+def test_invalid_sample_is_left_out_and_named():
+    found = with_samples({103: 1.0})
+    found[("trim_search", "ss_cold", 103)]["search_valid"] = 0
+    spreads = crossings.sampled(found, LSB)
+    assert spreads["ss_cold"]["invalid"] == [103]
+    assert spreads["ss_cold"]["valid"] == 29
+    assert spreads["ss_cold"]["least_margin"] == 12.0
+
+
+ENDS = {"low": ("ss_cold", 3.0, 1.0), "high": ("ff_hot", 9.0, 4.0)}
+
+
+@pytest.mark.parametrize("margin, chosen", [(14.99, True), (15.0, False)])
+def test_samples_go_where_the_margin_is_short(margin, chosen):
+    def set_margin(found):
+        found[("trim_search", "tt_1v62_m40_rchigh", 0)]["margin_codes"] = margin
+    picked = crossings.to_sample(found_of(set_margin), NAMES, LSB, BASE, ENDS)
+    assert ("tt_1v62_m40_rchigh" in picked) is chosen
+
+
+# with LSB 0.25 and one base unit, code 11 is 3.0 uA and code 35 is 9.0 uA
+@pytest.mark.parametrize("code, chosen", [(10.96, True), (11.0, False), (35.0, False),
+                                          (35.04, True)])
+def test_samples_go_where_the_crossing_lies_past_an_end(code, chosen):
+    def set_code(found):
+        found[("trim_search", "ss_1v62_125_rclow", 0)]["crossing_code"] = code
+        # others reach further both ways, so that this one is neither extreme
+        found[("trim_search", "tt", 0)]["crossing_code"] = 5.0
+        found[("trim_search", "ff_hot", 0)]["crossing_code"] = 50.0
+    picked = crossings.to_sample(found_of(set_code), NAMES, LSB, BASE, ENDS)
+    assert ("ss_1v62_125_rclow" in picked) is chosen
+
+
+@pytest.mark.parametrize("low, high", [("tt_1v80_m40_rclow", "fs_1v62_125_rchigh"),
+                                       ("fs_1v62_125_rchigh", "tt_1v80_m40_rclow")])
+def test_the_lowest_and_highest_crossings_are_sampled(low, high):
+    def set_codes(found):
+        found[("trim_search", low, 0)]["crossing_code"] = 20.0
+        found[("trim_search", high, 0)]["crossing_code"] = 21.0
+    picked = crossings.to_sample(found_of(set_codes), NAMES, LSB, BASE, ENDS)
+    assert picked == sorted({low, high}, key=NAMES.index)
+
+
+def test_a_failed_search_is_sampled():
+    def fail(found):
+        found[("trim_search", "sf_1v98_m40_rcnom", 0)] = {"error": "ngspice failed"}
+    assert "sf_1v98_m40_rcnom" in crossings.to_sample(found_of(fail), NAMES, LSB, BASE, ENDS)
+
+
+@pytest.mark.parametrize("low, high", [("ss_1v98_m40_rchigh", "ff_1v62_125_rclow"),
+                                       ("ff_1v62_125_rclow", "ss_1v98_m40_rchigh")])
+def test_trim_extremes_in_either_order(low, high):
+    def set_codes(found):
+        found[("trim_search", low, 0)]["crossing_code"] = 10.0
+        found[("trim_search", high, 0)]["crossing_code"] = 60.0
+    reach = crossings.trim_extremes(found_of(set_codes), NAMES, {}, LSB, BASE)
+    assert reach["low"][0] == low and reach["high"][0] == high
+    assert reach["low"][1] == pytest.approx(LSB * (BASE + 10.0))
+    assert reach["high"][1] == pytest.approx(LSB * (BASE + 60.0))
+
+
+def test_a_wide_spread_sets_the_low_reach():
+    def set_codes(found):
+        found[("trim_search", "ss_cold", 0)]["crossing_code"] = 14.0
+        found[("trim_search", "ss_1v98_m40_rchigh", 0)]["crossing_code"] = 13.0
+    spreads = {"ss_cold": {"three_sigma_ua": 1.0}}
+    reach = crossings.trim_extremes(found_of(set_codes), NAMES, spreads, LSB, BASE)
+    assert reach["low"][0] == "ss_cold"
+
+
+# against sign-off
+
+def test_signoff_values_missing_fails(tmp_path):
+    with pytest.raises(crossings.CrossingsError, match="no sign-off values"):
+        crossings.against_signoff(found_of(), tmp_path / "values.csv")
+
+
+def test_signoff_values_compared(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nugf,tt,171.5,MHz,schematic\n"
+                    "ugf,tt,150.0,MHz,extracted\ntrim_range,tt,20.5,codes,schematic\n")
+    assert crossings.against_signoff(found_of(), path) == [("ugf", "tt", 170.0, 171.5)]
+
+
+def test_signoff_value_garbled_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nugf,tt,17l.5,MHz,schematic\n")
+    with pytest.raises(crossings.CrossingsError, match="ugf"):
+        crossings.against_signoff(found_of(), path)
+
+
+# the report
+
+def test_report_names_misses_and_worst_points():
+    def change(found):
+        found[("loop_gain", "ff_1v62_125_rclow", 0)]["cm_pm_deg"] = 44.0
+        found[("trim_search", "ss_1v98_m40_rchigh", 0)]["crossing_code"] = 11.0
+        found[("trim_search", "ss_1v98_m40_rchigh", 0)]["margin_codes"] = 11.0
+        found[("unity_step", "tt", 0)] = {"error": "ngspice failed: no convergence"}
+    found = found_of(change)
+    text = crossings.report(found, "commit 0000000", LSB, BASE, "second", ends=ENDS)
+    assert "commit 0000000" in text and "60 crossings" in text
+    assert "| ota:cm_phase_margin | loop_gain | min 45 deg | ff_1v62_125_rclow | 44.00 | -1.00 " \
+           "| ff_1v62_125_rclow |" in text
+    assert "- unity_step at tt failed: ngspice failed: no convergence" in text
+    assert "| ota:unity_settles | unity_step | min 1 |" in text
+    assert "lowest reach is 3.000 uA less 0.000 uA at ss_1v98_m40_rchigh" in text
+
+
+def test_report_gives_an_end_past_the_design_spec():
+    # the ends of ENDS reach 3.0 - 1.0 = 2.0 uA and 9.0 + 4.0 = 13.0 uA
+    def change(found):
+        found[("trim_search", "sf_1v98_m40_rchigh", 0)]["crossing_code"] = 3.0
+        found[("trim_search", "ss_1v62_125_rclow", 0)]["crossing_code"] = 60.0
+    text = crossings.report(found_of(change), "commit 0000000", LSB, BASE, "second", ends=ENDS)
+    assert 'low_corner = "sf_1v98_m40_rchigh"' in text and "low_crossing_ua = 1.000" in text
+    assert 'high_corner = "ss_1v62_125_rclow"' in text and "high_crossing_ua = 15.250" in text
+    assert "The low reach lies 1.000 uA under" in text
+    assert "high reach 2.250 uA over" in text
+
+
+def test_report_gives_no_end_inside_the_design_spec():
+    text = crossings.report(found_of(), "commit 0000000", LSB, BASE, "second", ends=ENDS)
+    assert "low_corner" not in text and "high_corner" not in text
+    assert "inside the spec's low end" in text
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_report_names_the_largest_difference_from_signoff(first, second):
+    compared = [("ugf", first, 170.0, 170.5), ("ugf", second, 150.0, 150.1)]
+    text = crossings.report(found_of(), "commit 0000000", LSB, BASE, "second", compared=compared,
+                            ends=ENDS)
+    assert f"| ugf | 2 | 0.5 | {first} |" in text
+
+
+def test_report_counts_a_long_list_of_misses():
+    def lower(found):
+        for name in NAMES[:7]:
+            found[("loop_gain", name, 0)]["gain_min_db"] = 85.0
+    text = crossings.report(found_of(lower), "commit 0000000", LSB, BASE, "second", ends=ENDS)
+    assert "| 7 of 67 |" in text
