@@ -195,3 +195,36 @@ def test_plan_refuses_ratio_out_of_reach(ratio):
     data = amplifier.load(f"{SIZING}/pfb_ota.json")
     with pytest.raises(amplifier.AmplifierError, match="no split of M5"):
         amplifier.plan(data, dict(cmfb, mirror_ratio=ratio))
+
+
+@pytest.mark.parametrize("density", [1.0, 5.0])
+def test_m3_gate_diode_runs_at_the_spec_density(density):
+    """The diode's current per finger over M3's, from the plan's whole fingers, lies within a
+    finger's rounding of the spec's density."""
+    spec = sizing.load_spec(SPEC)
+    cmfb = {key: spec[key] for key in ("ibias_ua", "trim_bias_ua", "mirror_ratio", "fixed_share",
+                                       "diode_min_ua")}
+    data = amplifier.load(f"{SIZING}/pfb_ota.json")
+    data["design"]["devices"]["cmfb"] = amplifier.share_unit(data["design"])
+    found = amplifier.plan(data, dict(cmfb, cascode_diode_density=density))
+    design = data["design"]
+    m3 = design["i3"] / design["devices"]["m3"]["nf"]
+    diode = found["vbc_sink"] * found["unit_n"] / found["vbc_diode"]
+    assert diode / m3 == pytest.approx(density, rel=0.5)
+    assert found["vbc_sink"] >= 2 and found["vbc_diode"] >= 1
+    assert found["vbc_ohm"] > 0
+
+
+def test_denser_m3_gate_diode_puts_less_on_the_resistor():
+    spec = sizing.load_spec(SPEC)
+    cmfb = {key: spec[key] for key in ("ibias_ua", "trim_bias_ua", "mirror_ratio", "fixed_share",
+                                       "diode_min_ua")}
+    data = amplifier.load(f"{SIZING}/pfb_ota.json")
+    data["design"]["devices"]["cmfb"] = amplifier.share_unit(data["design"])
+    drops = []
+    for density in (1.0, 5.0):
+        found = amplifier.plan(data, dict(cmfb, cascode_diode_density=density))
+        drops.append(found["vbc_ohm"] * found["vbc_sink"] * found["unit_n"])
+    # at density 1 the resistor carries nearly all of VSD of M2; at 5 about a third
+    assert drops[0] > 0.8 * data["design"]["vsd2"]
+    assert drops[1] < 0.5 * data["design"]["vsd2"]

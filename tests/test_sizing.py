@@ -318,6 +318,20 @@ def test_spec_with_an_unknown_device_fails(tmp_path):
         sizing.load_spec(write_spec(tmp_path, text))
 
 
+@pytest.mark.parametrize("value, message", [
+    ("0.99", "cascode_diode_density must be 1 or more"),
+    ('"five"', "cascode_diode_density must be a number"),
+    (None, "cascode_diode_density"),
+])
+def test_spec_with_a_bad_cascode_diode_density_fails(tmp_path, value, message):
+    line = "cascode_diode_density = 5\n"
+    text = SPEC.read_text()
+    assert line in text
+    text = text.replace(line, "" if value is None else f"cascode_diode_density = {value}\n")
+    with pytest.raises(SizingError, match=message):
+        sizing.load_spec(write_spec(tmp_path, text))
+
+
 def test_default_spec_reads():
     spec = sizing.load_spec(SPEC)
     assert spec["bits"] == 7 and spec["cload"] == pytest.approx(0.5e-12)

@@ -130,11 +130,14 @@ def plan(data, cmfb, tables=None):
     if found["servo_cascode"] < 0.15 * it:
         raise AmplifierError("the servo folds leave their cascodes no current")
 
-    # cascode gate generators: a device like M3 (M4) at its density over a resistor
-    found["vbc_sink"] = 2
+    # Cascode gate generators: a device like M3 (M4) over a poly resistor. The M3 diode runs
+    # several times denser than M3, so most of the drain headroom of M2 comes from the PMOS
+    # overdrive and follows it over corners; a resistor alone moves it with its own corner,
+    # which sent the crossing past the top code at ss, 1.62 V, 125 C with low resistors.
+    diode_density = cmfb["cascode_diode_density"] * per_finger(design, "m3", design["i3"])
+    found["vbc_sink"] = max(2, math.ceil(diode_density / unit_n - 1e-9))
+    found["vbc_diode"] = max(1, round(found["vbc_sink"] * unit_n / diode_density))
     found["vbn_source"] = max(1, round(per_finger(design, "m4", design["i3"]) / unit_p))
-    found["vbc_diode"] = max(1, round(found["vbc_sink"] * unit_n /
-                                      per_finger(design, "m3", design["i3"])))
     found["vbn_diode"] = max(1, round(found["vbn_source"] * unit_p /
                                       per_finger(design, "m4", design["i3"])))
     found.update(resistors(data, found, tables))
@@ -173,13 +176,17 @@ def resistors(data, found, tables):
                             design["vy"]).vgs
         current_c = found["vbc_sink"] * found["unit_n"]
         current_n = found["vbn_source"] * found["unit_p"]
-        diode_c = pfet.at_id_w(current_c / (found["vbc_diode"] * devices["m3"]["finger_width"]),
-                               devices["m3"]["l"], vsg3 + 0.05, design["vsd2"]).vgs
+        # the diode's VSD is its VSG and its source sits the resistor's drop under VDD
+        diode_c, drop_c = vsg3 + 0.05, design["vsd2"]
+        for _ in range(3):
+            diode_c = pfet.at_id_w(current_c / (found["vbc_diode"] *
+                                                devices["m3"]["finger_width"]),
+                                   devices["m3"]["l"], diode_c, max(drop_c, 0.0)).vgs
+            drop_c = design["vsd2"] - (diode_c - vsg3)
         diode_n = nfet.at_id_w(current_n / (found["vbn_diode"] * devices["m4"]["finger_width"]),
                                devices["m4"]["l"], vgs4, design["vy"]).vgs
     except TableError as error:
         raise AmplifierError(f"bias resistors: {error}") from None
-    drop_c = design["vsd2"] - (diode_c - vsg3)
     drop_n = design["vy"] - (diode_n - vgs4)
     if drop_c <= 0 or drop_n <= 0:
         raise AmplifierError("a cascode gate generator needs a negative resistor")
@@ -373,7 +380,7 @@ def share_unit(design):
 def build(spec, sizing_folder="build/sizing", out="build/netlist", tables=None):
     """Both netlists and their plans; returns the paths written."""
     cmfb = {key: spec[key] for key in ("ibias_ua", "trim_bias_ua", "mirror_ratio",
-                                       "fixed_share", "diode_min_ua")}
+                                       "fixed_share", "diode_min_ua", "cascode_diode_density")}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []

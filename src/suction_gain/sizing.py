@@ -85,6 +85,10 @@ def load_spec(path):
                                               f"{path} [targets]", positive=False)
     for key in ("ibias_ua", "bias_ua", "trim_bias_ua"):
         spec[key] = _number(bias, key, f"{path} [bias]", positive=False)
+    spec["cascode_diode_density"] = _number(bias, "cascode_diode_density", f"{path} [bias]")
+    if spec["cascode_diode_density"] < 1:
+        raise SizingError(f"{path} [bias]: cascode_diode_density must be 1 or more, so that the "
+                          "resistor never has to raise the gate")
     for key in ("differential_v", "vcm_min", "vcm_max", "vcm_step", "drain_margin_v",
                 "y_margin_v"):
         spec[key] = _number(swing, key, f"{path} [swing]")
