@@ -197,8 +197,9 @@ and the spread of the input common-mode offset.
 
 The specification samples only tt, where the crossing lies far from either end. The project's own
 row ``mc_trim_margin`` in ``signoff/ota.toml`` samples the corners where the crossing lies lowest
-and highest, ss_cold, ff_cold, ss_hot and ff_hot, with 30 seeds each, and wants every sample's
-``trim_search.margin_codes`` at 4 codes or more. The schematic report gives its least margin and
+and highest, ss_cold, ff_cold, ss_hot and ff_hot, and two crossings of our own (see the corner
+crossings below), with 30 seeds each, and wants every sample's ``trim_search.margin_codes`` at 4
+codes or more. The schematic report gives its least margin and
 three sigma of the crossing per corner.
 
 Runs of our own
@@ -218,10 +219,12 @@ printed figures and the log:
 
 ``benches.run`` loads the kit's model files as sign-off does, with the corner's resistors and
 capacitors (high at ss_cold and ss_hot, low at ff_cold and ff_hot), so our own run at a corner
-keeps the code and prints the figures of sign-off's run there. The resistor corner matters here:
-the cascode gate generators hang on poly resistors, and at ss_hot ``trim_search`` puts the
-crossing at code 21.3 with high resistors against 34.1 with nominal ones (our runs through
-``suction_gain.benches.compose`` at commit b89d359).
+keeps the code and prints the figures of sign-off's run there. The resistor corner matters here,
+because the cascode gate generators hang on poly resistors. At ss, 1.62 V, 125 C ``trim_search``
+put the crossing at code 21.3 with high resistors, 34.1 with typical and 89.8 with low ones when
+the resistor carried all of VSD of M2 (``runs/crossings.md`` at commit b55b0b9), and at 22.2, 25.6
+and 30.6 since the M3 gate diode runs five times denser than M3 (``runs/crossings.md`` at commit
+facab9d).
 
 With ``seed=N`` the run is one mismatch sample: the kit's mismatch models are switched on and the
 deck fixes its draw with ``.option seed=N``. The same seed gives the die of sign-off's sample N. On
@@ -232,6 +235,37 @@ header of sign-off's deck.
 A run takes about a minute. To see why a corner kept its code, read the ``read`` lines of its log
 in order. The bisection reads are all at level 0, and each group of five that follows is one
 candidate, from -0.5 to +0.5 V.
+
+Corner crossings
+----------------
+
+The specification ties each process corner to one supply, one temperature and one resistor and
+capacitor corner, but a die can see any combination within its ranges. ``python3 runs/crossings.py``
+(``make crossings``, outside CI) runs ``loop_gain``, ``trim_search`` and ``unity_step`` on
+``pfb_ota`` and ``loop_gain_fc`` on ``fc_ota`` at 60 crossings: every process at 1.62 V and
+1.98 V, at -40 C and 125 C, with low, typical and high passives, less the four end corners of the
+specification, and tt at 1.80 V with low and high passives at both temperature ends. The
+specification's seven corners run beside them, and the report compares our ``loop_gain`` there
+with the values of the last ``signoff run signoff/ota.toml``, which must be on the same netlist.
+Each run has its own folder under ``build/crossings`` and one ngspice thread. ``trim_search``
+then runs on seeds 101 to 130 at the lowest and the highest crossing, wherever the nominal trim
+margin is under 15 codes, and wherever the crossing lies outside the design spec's measured ends.
+``--resume`` reuses every run whose deck is unchanged and whose netlist was not rebuilt.
+
+The report, ``runs/crossings.md``, gives every figure per point, the worst point of each row of
+both configurations, the sampled spreads and where the crossings reach against the design spec's
+trim ends. The CSV beside it holds every run. ``trim_search`` stands in for ``trim_sweep`` there,
+because it reads the same crossing in a seventh of the time.
+
+The first run (commit b55b0b9) met every row on the nominal die but found the crossing at code
+89.8 at ss, 1.62 V, 125 C with low resistors, four times the current of ss_hot, and mismatch
+samples there lay up to 10 codes past the top code. The cause was M2's drain headroom, which hung
+on the poly resistor of the M3 gate generator and lost 27 mV at the low resistor corner, so go2
+rose steeply and with it the crossing and its spread. The netlist notes describe the mend. After
+it (commit facab9d) the crossings lie between code 16.6 (sf, 1.98 V, -40 C, high resistors) and
+33.6 (fs, 1.62 V, -40 C, low resistors), every row is met at every point, and the least sampled
+margin is 12.0 codes. Two of the crossings stand as corners of our own in ``signoff/ota.toml``,
+with ``mc_trim_margin`` sampled there in CI.
 
 Trim sweep
 ----------

@@ -3,8 +3,10 @@ Design review table
 
 The plan was reviewed before design work, and a second reading of the plan and the specification
 added one more case. This table keeps each finding with its failing case, the fix in the plan, and
-what in the project now covers it. Two later rounds read the plan's trim section again. A row whose part is not built yet says so, and stays listed
-under ``release:review:design_review`` in ``signoff/pending`` until a test or run covers it.
+what in the project now covers it. Two later rounds read the plan's trim section again, and the
+corner crossings on the schematic added the last group. A row whose part is not built yet says so,
+and stays listed under ``release:review:design_review`` in ``signoff/pending`` until a test or run
+covers it.
 
 Plan review
 -----------
@@ -167,3 +169,35 @@ Fourth round: the 7-bit DAC and its allowance
      - medium
      - The copy and its switches count in Cx.
      - Partly. The report's Cx list has the copy drains (13 to 16 fF) and its switches (0 fF, because they switch the copy's gates), in ``make size`` at commit a99c526. On the schematic ``loop_gain.pm_deg`` is 67.5 to 68.5 deg (``signoff run signoff/ota.toml`` at commit 3f8ea21). The copy's wiring waits for the layout.
+
+Corner crossings on the schematic
+---------------------------------
+
+These cases were found by ``python3 runs/crossings.py``, which runs the benches at the
+combinations of process, supply, temperature and passives that the specification's ranges allow
+(``runs/crossings.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - At ss, 1.62 V, 125 C with low resistors, M2's drain headroom falls to 169 mV against 221 mV at ss_hot, because the M3 gate generator hung all of it on a poly resistor. go2 rises steeply, the nominal crossing moves to code 89.8 (21.3 at ss_hot), three sigma of the crossing grows to 72.5 codes, and mismatch samples lie up to 10.05 codes past the top code (seed 105), so such a die cannot be trimmed (``runs/crossings.md`` at commit b55b0b9).
+     - high
+     - The M3 gate diode runs five times denser than M3 (``cascode_diode_density`` in the design spec), so about two thirds of VSD of M2 is PMOS overdrive, which follows M2's VDSAT, and about 65 mV hangs on the resistor.
+     - Partly. After the mend (``runs/crossings.md`` at commit facab9d) the crossing there is at code 30.6 (22.2 at ss_hot), and every row is met at every one of the 67 points. The mend costs gain at ss_hot, where the least gain over the swing fell from 99.4 to 86.3 dB, so the stretch row is missed there. ``ss_1v62_125_rclow`` is a corner of ``signoff/ota.toml``, so CI runs every row there and ``mc_trim_margin`` samples it. ``tests/test_amplifier.py`` holds the diode to its density and the resistor's share of the drop. The crossings after extraction are not run.
+   * - W2
+     - The lowest crossing lies at a cold corner with high resistors and the high supply, outside the four end corners where the trim ends were measured: code 11.6 at sf, 1.98 V, -40 C before the mend (14.6 at ss_cold) and 16.6 after it (20.8 at ss_cold).
+     - medium
+     - The trim ends take the lowest and highest reach over the corners and the crossings, each with three sigma of its own samples, and the lowest crossing stays in CI.
+     - Partly. The crossings report samples the lowest and highest crossing and prints the figures for ``[trim.measured]``, which the sizing's second pass reads. ``sf_1v98_m40_rchigh`` is a corner of ``signoff/ota.toml`` with ``mc_trim_margin`` sampled there. The crossings after extraction are not run.
+   * - W3
+     - The CM loops keep the least margin at fast NMOS, slow PMOS, 1.98 V, 125 C with low resistors: 59.5 deg for ``pfb_ota`` and 53.2 deg for ``fc_ota``, against 61.8 and 55.5 deg at ff_hot (``runs/crossings.md`` at commit facab9d).
+     - low
+     - None needed on the schematic, against the limit of 45 deg. The early look at the CM loop after the CMFB block is drawn should run this point beside ff_hot.
+     - Partly. The crossings report prints the CM margin of both amplifiers at every point. The extracted CMFB is not built yet.

@@ -58,10 +58,22 @@ Bias
 
 IBIAS flows into a low-voltage cascode reference of M5's device, whose gate line biases every NMOS
 sink. A PMOS reference of M2's device, fed by a cascoded sink, gives the gate line of M2 and of every
-PMOS source. The cascode gates come from a device at the density of M3 (of M4) over a poly resistor
-whose drop puts X (Y) where the sizing placed it at tt; the resistor values are worked out from the
-tables. These two generators run on plain mirrors, so IBIAS alone starts every branch and no
-start-up circuit is needed.
+PMOS source. The cascode gates come from a diode-connected device like M3 (like M4) over a poly
+resistor, and together they put X (Y) where the sizing placed it at tt. The resistor values are
+worked out from the tables. These two generators run on plain mirrors, so IBIAS alone starts every
+branch and no start-up circuit is needed.
+
+The M3 diode runs at ``cascode_diode_density`` times M3's current per finger (5 in the design
+spec), one finger on four IBIAS units. Its VSG then lies about 120 mV above M3's, so VSD of M2 is
+mostly the PMOS overdrive difference and follows M2's own VDSAT over process and temperature. Only
+about 65 mV hangs on the resistor, whose corners move it by -15 and +14 %. We first had the diode
+at M3's density, so the resistor carried the whole 200 mV. At ss, 1.62 V, 125 C with low resistors
+that left M2 169 mV, its conductance rose steeply, and the crossing moved from code 21.3 (high
+resistors) to 89.8, with mismatch samples past the top code (``runs/crossings.md`` at commit
+b55b0b9). The M4 generator keeps its diode at M4's density, because M5's conductance enters the
+crossing only through the cascode. In an exploratory ``trim_search`` at that point, not kept in the
+project, setting the M3 resistor back to its typical value moved the crossing by 55 codes and the
+M4 resistor by 5.
 
 The tail of the input pair is biased from a replica of M1 over M0 whose gate sits at VCM, so M0 sees
 the drain voltage it has in the amplifier. The CMFB tails have the same kind of replica.

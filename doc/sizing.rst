@@ -167,9 +167,11 @@ The predictions are for the schematic with ideal bias voltages at their designed
 leave out the bias network, wiring, the CMFB's own poles and mismatch. The DM gain at a code is as
 good as the tables near the crossing, where a 5 % error in go2 moves the crossing by about a code;
 the equation test measures that distance at tt. The netlist's bias puts X and Y where the sizing
-placed them only at tt: its cascode gate generators hang on poly resistors, so at the corners with
-high or low resistors VSD of M2 moves by tens of millivolts and go2 with it. The schematic report
-of the runs folder gives the prediction error of every row at every corner.
+placed them only at tt. Its M2 generator takes about a third of VSD of M2 from a poly resistor, so
+at the corners with high or low resistors VSD of M2 still moves by about 10 mV and go2 with it, and
+the diode's share follows the PMOS overdrive over process and temperature, which the predictions
+hold fixed. The schematic report of the runs folder gives the prediction error of every row at
+every corner.
 
 The report of the default spec
 ------------------------------

@@ -7,7 +7,6 @@
 import argparse
 import csv
 import itertools
-import math
 import os
 import sys
 import tomllib

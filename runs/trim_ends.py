@@ -4,8 +4,8 @@ and how far mismatch spreads it, written to runs/trim_ends.md and runs/trim_ends
     python3 runs/trim_ends.py [--workers N]    run every bench, then write the report
     python3 runs/trim_ends.py --resume         reuse the finished runs of an earlier start
 
-trim_sweep runs at the nominal die and at 30 mismatch samples at each corner of END_CORNERS.
-trim_search runs at tt at the output levels of LEVELS on the seeds of LEVEL_SEEDS, for the spread
+trim_search runs at 0 V on the nominal die and on 30 mismatch samples at each corner of
+END_CORNERS, and at tt at the output levels of LEVELS on the seeds of LEVEL_SEEDS, for the spread
 of the crossing over the swing, which the candidate codes of loop_gain must span. Each run has its
 own folder under build/trim_ends/ and one ngspice thread. The netlist is the one that `make netlist`
 built, and the report names the commit and the seeds.
@@ -32,10 +32,12 @@ SIZING = ROOT / "build" / "sizing" / "pfb_ota.json"
 FOLDER = ROOT / "build" / "trim_ends"
 CSV_OUT = ROOT / "runs" / "trim_ends.csv"
 MD_OUT = ROOT / "runs" / "trim_ends.md"
-SWEEP = ROOT / "benches" / "trim_sweep.sp"
 SEARCH = ROOT / "benches" / "trim_search.sp"
 COMMAND = "python3 runs/trim_ends.py"
 
+# trim_search reads the crossing of trim_sweep within 0.05 codes (a bench case holds the two
+# together) in a thirtieth of the time, so it serves the end corners too
+END_BENCH = "trim_search"
 # The plan names ff_cold and ss_hot as the ends; the schematic sign-off of the first pass put the
 # lowest crossing at ss_cold and the highest at ff_hot, so all four are measured.
 END_CORNERS = ("ss_cold", "ff_cold", "ss_hot", "ff_hot")
@@ -58,7 +60,7 @@ def jobs():
     """Every run, nominal first: (bench, corner, seed or 0 for the nominal die, level)."""
     found = []
     for corner in END_CORNERS:
-        found += [("trim_sweep", corner, seed, 0.0) for seed in (0,) + SEEDS]
+        found += [(END_BENCH, corner, seed, 0.0) for seed in (0,) + SEEDS]
     for level in LEVELS:
         found += [("trim_search", LEVEL_CORNER, seed, level) for seed in (0,) + LEVEL_SEEDS]
     return found
@@ -69,15 +71,14 @@ def place(job):
     bench, corner, seed, level = job
     tag = "nominal" if seed == 0 else f"seed_{seed}"
     folder = FOLDER / bench / corner / f"{tag}_level_{level:+g}"
-    deck = SWEEP if bench == "trim_sweep" else SEARCH
-    params = {"level": level} if bench == "trim_search" else None
-    text = benches.compose(deck, [NETLIST], benches.corner(corner), params, seed=seed or None)
-    return folder, deck, text
+    text = benches.compose(SEARCH, [NETLIST], benches.corner(corner), {"level": level},
+                           seed=seed or None)
+    return folder, SEARCH, text
 
 
 def row_of(job, figures, dac_figures):
     bench, corner, seed, level = job
-    valid = figures.get("sweep_valid" if bench == "trim_sweep" else "search_valid")
+    valid = figures.get("search_valid")
     return dict(zip(FIELDS, (bench, corner, seed, level, figures.get("crossing_code", ""),
                              figures.get("margin_codes", ""), int(valid or 0)) + dac_figures))
 
@@ -209,10 +210,10 @@ def summary(found, lsb, base):
     """Per corner: nominal crossing, spread of the samples and the invalid seeds."""
     ends = {}
     for corner in END_CORNERS:
-        nominal = found[("trim_sweep", corner, 0, 0.0)]
+        nominal = found[(END_BENCH, corner, 0, 0.0)]
         if not nominal["valid"]:
-            raise TrimEndsError(f"the nominal trim_sweep at {corner} printed failing figures")
-        samples = {seed: found[("trim_sweep", corner, seed, 0.0)] for seed in SEEDS}
+            raise TrimEndsError(f"the nominal {END_BENCH} at {corner} printed failing figures")
+        samples = {seed: found[(END_BENCH, corner, seed, 0.0)] for seed in SEEDS}
         codes = {seed: row["crossing_code"] for seed, row in samples.items() if row["valid"]}
         mean, sigma, three = spread(list(codes.values()))
         ends[corner] = {
@@ -276,7 +277,7 @@ def report(found, lsb, base, where, passed="first", reused=0):
              + (f" {reused} of the {len(jobs())} runs were made by an earlier start of the "
                 "runner and reused, each with the same deck and with the netlist not rebuilt "
                 "since." if reused else ""), "",
-             "## Crossing per corner, trim_sweep at 0 V", "",
+             "## Crossing per corner, trim_search at 0 V", "",
              "| Corner | nominal crossing (code) | nominal crossing (uA) | mean of samples (code) "
              "| sigma (codes) | 3 sigma (codes) | 3 sigma (uA) | least / greatest sample (code) "
              "| least margin (codes) | valid samples |",

@@ -105,11 +105,11 @@ def test_invalid_sample_is_left_out_and_named(tmp_path):
 
 def test_invalid_nominal_fails(tmp_path):
     def change(row):
-        if row["bench"] == "trim_sweep" and row["corner"] == "ff_hot" and row["seed"] == 0:
+        if row["corner"] == "ff_hot" and row["seed"] == 0:
             row.update(valid=0, crossing_code="", margin_codes="")
         return row
     found, _ = trim_ends.read_rows(write_runs(tmp_path / "runs.csv", change))
-    with pytest.raises(trim_ends.TrimEndsError, match="nominal trim_sweep at ff_hot"):
+    with pytest.raises(trim_ends.TrimEndsError, match="nominal trim_search at ff_hot"):
         trim_ends.summary(found, LSB, BASE)
 
 
@@ -136,7 +136,7 @@ def test_garbled_figure_fails(tmp_path):
 
 def test_wrong_columns_fail(tmp_path):
     path = tmp_path / "runs.csv"
-    path.write_text("bench,corner,seed\ntrim_sweep,tt,1\n")
+    path.write_text("bench,corner,seed\ntrim_search,tt,1\n")
     with pytest.raises(trim_ends.TrimEndsError, match="columns"):
         trim_ends.read_rows(path)
 
