@@ -63,8 +63,6 @@ NOMINAL_SUPPLY = 1.80
 
 # a row's misses are named up to this many, and counted past it
 LISTED = 6
-# a nominal trim margin under this many codes gets mismatch samples of trim_search
-SAMPLED_BELOW = 15.0
 # apart from sign-off's 1 to 30, as runs/trim_ends.py
 SEEDS = tuple(range(101, 131))
 
@@ -339,26 +337,6 @@ def sampled(found, lsb):
     return result
 
 
-def to_sample(found, names, lsb, base, ends):
-    """Crossings whose nominal trim margin is under SAMPLED_BELOW codes, whose crossing lies
-    outside the design spec's measured ends (whose allowances were taken elsewhere), the lowest
-    and the highest crossing, and every one whose search failed."""
-    chosen, codes = [], {}
-    low, high = ends["low"][1], ends["high"][1]
-    for name in names:
-        entry = found[("trim_search", name, 0)]
-        if entry["error"] or not entry["search_valid"]:
-            chosen.append(name)
-            continue
-        codes[name] = entry["crossing_code"]
-        current = lsb * (base + entry["crossing_code"])
-        if entry["margin_codes"] < SAMPLED_BELOW or not low <= current <= high:
-            chosen.append(name)
-    if codes:
-        chosen += [min(codes, key=codes.get), max(codes, key=codes.get)]
-    return list(dict.fromkeys(name for name in names if name in chosen))
-
-
 def design_ends(path=SPEC):
     """The low and high ends of the design spec's second pass, in uA with their allowances."""
     try:
@@ -507,11 +485,9 @@ def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
              "temperature ends. The specification's seven corners were run again beside them "
              "for reference. At each point `loop_gain`, `trim_search` and `unity_step` ran on "
              "pfb_ota and `loop_gain_fc` on fc_ota, each in its own folder under build/crossings "
-             f"with one ngspice thread. At the lowest and the highest nominal crossing, where "
-             f"the nominal trim margin was under {SAMPLED_BELOW:g} codes, and where the nominal "
-             "crossing lay outside the design spec's measured ends, `trim_search` ran on the "
-             "mismatch seeds "
-             f"{SEEDS[0]} to {SEEDS[-1]} too. There were {runs} runs in all, listed in runs/crossings.csv."
+             "with one ngspice thread. At every point `trim_search` also ran on the mismatch "
+             f"seeds {SEEDS[0]} to {SEEDS[-1]}. There were {runs} runs in all, listed in "
+             "runs/crossings.csv."
              + (f" {reused} of them were made by an earlier start of the runner and reused, each "
                 "with the same deck and with neither netlist rebuilt since." if reused else ""),
              "", "The trim margin is read by `trim_search`, which stands in here for the "
@@ -538,7 +514,7 @@ def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
     lines += ["", "## fc_ota against its rows", ""]
     lines += verdict_lines([v for v in verdicts if v["row"].config == "baseline"],
                            "every point on the nominal die")
-    lines += ["", "## Mismatch at the points near or past the trim ends", ""]
+    lines += ["", "## Trim margin over mismatch", ""]
     if spreads:
         lines += ["| Point | nominal margin (codes) | mean crossing (code) | sigma (codes) | "
                   "3 sigma (codes) | 3 sigma (uA) | least margin (codes) | at seed | "
@@ -565,7 +541,7 @@ def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
                          f"{spreads[least]['least_seed']}, so the row is "
                          f"{'met' if row.met(value) else 'MISSED'} at these points.")
     else:
-        lines.append(f"No point had a nominal trim margin under {SAMPLED_BELOW:g} codes.")
+        lines.append("No point was sampled.")
     low_name, low_ua, low_three = reach["low"]
     high_name, high_ua, high_three = reach["high"]
     spec_low, spec_high = ends["low"], ends["high"]
@@ -575,8 +551,7 @@ def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
               f"{spec_high[1]:.3f} uA plus {spec_high[2]:.3f} uA at {spec_high[0]}. Over every "
               f"point here, the lowest reach is {low_ua:.3f} uA less {low_three:.3f} uA at "
               f"{low_name} and the highest {high_ua:.3f} uA plus {high_three:.3f} uA at "
-              f"{high_name} (the nominal crossing less or plus three sigma where sampled, the "
-              "nominal alone elsewhere).", ""]
+              f"{high_name} (the nominal crossing less or plus three sigma of its samples).", ""]
     below = (spec_low[1] - spec_low[2]) - (low_ua - low_three)
     above = (high_ua + high_three) - (spec_high[1] + spec_high[2])
     lines.append(f"The low reach lies {below:.3f} uA "
@@ -622,8 +597,7 @@ def main(argv=None):
         rows, reused = run_jobs(nominal_jobs(points_list), by_name, args.workers, args.resume)
         write_rows(rows)
         found = read_rows(names=names)
-        chosen = to_sample(found, names, lsb, base, design_ends())
-        more, again = run_jobs(sampled_jobs(chosen), by_name, args.workers, args.resume)
+        more, again = run_jobs(sampled_jobs(names), by_name, args.workers, args.resume)
         write_rows(rows + more)
         found = read_rows(names=names)
         compared = against_signoff(found)

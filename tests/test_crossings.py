@@ -254,43 +254,6 @@ def test_invalid_sample_is_left_out_and_named():
 ENDS = {"low": ("ss_cold", 3.0, 1.0), "high": ("ff_hot", 9.0, 4.0)}
 
 
-@pytest.mark.parametrize("margin, chosen", [(14.99, True), (15.0, False)])
-def test_samples_go_where_the_margin_is_short(margin, chosen):
-    def set_margin(found):
-        found[("trim_search", "tt_1v62_m40_rchigh", 0)]["margin_codes"] = margin
-    picked = crossings.to_sample(found_of(set_margin), NAMES, LSB, BASE, ENDS)
-    assert ("tt_1v62_m40_rchigh" in picked) is chosen
-
-
-# with LSB 0.25 and one base unit, code 11 is 3.0 uA and code 35 is 9.0 uA
-@pytest.mark.parametrize("code, chosen", [(10.96, True), (11.0, False), (35.0, False),
-                                          (35.04, True)])
-def test_samples_go_where_the_crossing_lies_past_an_end(code, chosen):
-    def set_code(found):
-        found[("trim_search", "ss_1v62_125_rclow", 0)]["crossing_code"] = code
-        # others reach further both ways, so that this one is neither extreme
-        found[("trim_search", "tt", 0)]["crossing_code"] = 5.0
-        found[("trim_search", "ff_hot", 0)]["crossing_code"] = 50.0
-    picked = crossings.to_sample(found_of(set_code), NAMES, LSB, BASE, ENDS)
-    assert ("ss_1v62_125_rclow" in picked) is chosen
-
-
-@pytest.mark.parametrize("low, high", [("tt_1v80_m40_rclow", "fs_1v62_125_rchigh"),
-                                       ("fs_1v62_125_rchigh", "tt_1v80_m40_rclow")])
-def test_the_lowest_and_highest_crossings_are_sampled(low, high):
-    def set_codes(found):
-        found[("trim_search", low, 0)]["crossing_code"] = 20.0
-        found[("trim_search", high, 0)]["crossing_code"] = 21.0
-    picked = crossings.to_sample(found_of(set_codes), NAMES, LSB, BASE, ENDS)
-    assert picked == sorted({low, high}, key=NAMES.index)
-
-
-def test_a_failed_search_is_sampled():
-    def fail(found):
-        found[("trim_search", "sf_1v98_m40_rcnom", 0)] = {"error": "ngspice failed"}
-    assert "sf_1v98_m40_rcnom" in crossings.to_sample(found_of(fail), NAMES, LSB, BASE, ENDS)
-
-
 @pytest.mark.parametrize("low, high", [("ss_1v98_m40_rchigh", "ff_1v62_125_rclow"),
                                        ("ff_1v62_125_rclow", "ss_1v98_m40_rchigh")])
 def test_trim_extremes_in_either_order(low, high):
@@ -383,3 +346,11 @@ def test_report_counts_a_long_list_of_misses():
             found[("loop_gain", name, 0)]["gain_min_db"] = 85.0
     text = crossings.report(found_of(lower), "commit 0000000", LSB, BASE, "second", ends=ENDS)
     assert "| 7 of 67 |" in text
+
+
+def test_every_point_gets_its_samples():
+    jobs = crossings.sampled_jobs(NAMES)
+    assert len(jobs) == len(NAMES) * 30
+    assert ("trim_search", "sf_1v98_m40_rchigh", 101) in jobs
+    assert ("trim_search", "tt", 130) in jobs
+    assert {bench for bench, _, _ in jobs} == {"trim_search"}
