@@ -248,9 +248,10 @@ specification, and tt at 1.80 V with low and high passives at both temperature e
 specification's seven corners run beside them, and the report compares our ``loop_gain`` there
 with the values of the last ``signoff run signoff/ota.toml``, which must be on the same netlist.
 Each run has its own folder under ``build/crossings`` and one ngspice thread. ``trim_search``
-then runs on seeds 101 to 130 at the lowest and the highest crossing, wherever the nominal trim
-margin is under 15 codes, and wherever the crossing lies outside the design spec's measured ends.
-``--resume`` reuses every run whose deck is unchanged and whose netlist was not rebuilt.
+then runs on seeds 101 to 130 at every point, about 2,000 reads of 7 s each, so that the least
+margin over mismatch and three sigma of the crossing are known everywhere, not only at the
+extremes. ``--resume`` reuses every run whose deck is unchanged and whose netlist was not
+rebuilt.
 
 The report, ``runs/crossings.md``, gives every figure per point, the worst point of each row of
 both configurations, the sampled spreads and where the crossings reach against the design spec's

@@ -15,8 +15,8 @@ by our own gdstk generator; no kit cell or PCell is used.
 | `make check-equations` | runs the equation test: the core against an ngspice operating point and 1 Hz gain of the sized core at tt |
 | `make check-loops` | compares the Tian loop gain with a DC-servo gain, and the CM phase margin with the overshoot of a step at the sense pins, on the built netlist at tt |
 | `make runs-report` | after both sign-off runs, writes `runs/schematic.md`: every row per corner beside the sizing's prediction, and the Monte Carlo spread |
-| `make trim-ends` | the characterisation of the trim ends, outside CI: `trim_sweep` at ss_cold, ff_cold, ss_hot and ff_hot on the nominal die and 30 mismatch samples each, and `trim_search` at tt over the swing, into `runs/trim_ends.md` and `runs/trim_ends.csv` (about 45 minutes on 6 workers) |
-| `make crossings` | the corner crossings on the schematic, outside CI: `loop_gain`, `trim_search` and `unity_step` on `pfb_ota` and `loop_gain_fc` on `fc_ota` at every process with both supply ends, both temperature ends and low, typical and high passives, 30 mismatch samples of `trim_search` where the trim margin is under 15 codes, into `runs/crossings.md` and `runs/crossings.csv` (needs a finished `signoff run signoff/ota.toml`; about 15 minutes on 8 workers) |
+| `make trim-ends` | the characterisation of the trim ends, outside CI: `trim_search` at 0 V at ss_cold, ff_cold, ss_hot and ff_hot on the nominal die and 30 mismatch samples each, and at tt over the swing on 100 samples, into `runs/trim_ends.md` and `runs/trim_ends.csv` (about 14 minutes on 8 workers) |
+| `make crossings` | the corner crossings on the schematic, outside CI: `loop_gain`, `trim_search` and `unity_step` on `pfb_ota` and `loop_gain_fc` on `fc_ota` at every process with both supply ends, both temperature ends and low, typical and high passives, and 30 mismatch samples of `trim_search` at every point, into `runs/crossings.md` and `runs/crossings.csv` (needs a finished `signoff run signoff/ota.toml` on the same netlist) |
 | `make bench-plots` | runs `loop_gain` at tt and ss_hot and `trim_sweep` at tt, ss_hot and ff_cold, and draws the three plots of the bench notes (needs the `doc` extra) |
 | `make bench-sizing` | times one whole sizing beside one ngspice operating point of the same core |
 | `make test` | runs the unit tests, the guard-ring check, `signoff run` on `signoff/ota.toml` and `signoff/baseline.toml`, and prints `signoff/pending` |
