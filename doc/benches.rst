@@ -224,7 +224,7 @@ because the cascode gate generators hang on poly resistors. At ss, 1.62 V, 125 C
 put the crossing at code 21.3 with high resistors, 34.1 with typical and 89.8 with low ones when
 the resistor carried all of VSD of M2 (``runs/crossings.md`` at commit b55b0b9), and at 22.2, 25.6
 and 30.6 since the M3 gate diode runs five times denser than M3 (``runs/crossings.md`` at commit
-facab9d).
+facab9d). On the DAC of IBIAS / 36 the three lie at 19.2, 22.1 and 26.5 (commit e54cf8f).
 
 With ``seed=N`` the run is one mismatch sample: the kit's mismatch models are switched on and the
 deck fixes its draw with ``.option seed=N``. The same seed gives the die of sign-off's sample N. On
@@ -248,7 +248,7 @@ specification, and tt at 1.80 V with low and high passives at both temperature e
 specification's seven corners run beside them, and the report compares our ``loop_gain`` there
 with the values of the last ``signoff run signoff/ota.toml``, which must be on the same netlist.
 Each run has its own folder under ``build/crossings`` and one ngspice thread. ``trim_search``
-then runs on seeds 101 to 130 at every point, about 2,000 reads of 7 s each, so that the least
+then runs on seeds 101 to 130 at every point, about 2,000 runs of 9 s each, so that the least
 margin over mismatch and three sigma of the crossing are known everywhere, not only at the
 extremes. ``--resume`` reuses every run whose deck is unchanged and whose netlist was not
 rebuilt.
@@ -256,17 +256,21 @@ rebuilt.
 The report, ``runs/crossings.md``, gives every figure per point, the worst point of each row of
 both configurations, the sampled spreads and where the crossings reach against the design spec's
 trim ends. The CSV beside it holds every run. ``trim_search`` stands in for ``trim_sweep`` there,
-because it reads the same crossing in a seventh of the time.
+because it reads the same crossing in about a fifteenth of the time (9 s against 135 s for
+``trim_sweep`` at ff_cold, one ngspice thread each, at commit e54cf8f).
 
 The first run (commit b55b0b9) met every row on the nominal die but found the crossing at code
 89.8 at ss, 1.62 V, 125 C with low resistors, four times the current of ss_hot, and mismatch
 samples there lay up to 10 codes past the top code. The cause was M2's drain headroom, which hung
 on the poly resistor of the M3 gate generator and lost 27 mV at the low resistor corner, so go2
 rose steeply and with it the crossing and its spread. The netlist notes describe the mend. After
-it (commit facab9d) the crossings lie between code 16.6 (sf, 1.98 V, -40 C, high resistors) and
-33.6 (fs, 1.62 V, -40 C, low resistors), every row is met at every point, and the least sampled
-margin is 12.0 codes. Two of the crossings stand as corners of our own in ``signoff/ota.toml``,
-with ``mc_trim_margin`` sampled there in CI.
+it, and with the trim ends placed again from the crossings (commit e54cf8f, LSB IBIAS / 36), the
+nominal crossings lie between code 14.1 (sf, 1.98 V, -40 C, high resistors) and 29.6 (fs, 1.62 V,
+-40 C, low resistors), every row is met at every point, and the least sampled margin is 10.4 codes
+(sf, 1.98 V, -40 C, high resistors, seed 119). Seed 119 gives the lowest crossing at all 67
+points. The stretch row of 90 dB is missed at 19 of the 67 points, least 85.6 dB at ss_hot. Two of
+the crossings stand as corners of our own in ``signoff/ota.toml``, with ``mc_trim_margin`` sampled
+there in CI.
 
 Trim sweep
 ----------
@@ -517,7 +521,7 @@ each ``pfb_ota`` row from it, with the sizing's prediction for that corner. The 
 the crossing code but not the steps, so the margin of ``trim_range`` is predicted from the crossing.
 
 .. list-table:: Worst corner of each row of ``pfb_ota`` on the schematic, from ``signoff run
-   signoff/ota.toml`` at commit 3f8ea21, collected by ``python3 runs/schematic.py``
+   signoff/ota.toml`` at commit e54cf8f, collected by ``python3 runs/schematic.py``
    :header-rows: 1
 
    * - row
@@ -527,42 +531,42 @@ the crossing code but not the steps, so the margin of ``trim_range`` is predicte
      - predicted there
    * - ``supply_current``
      - at most 1000 uA
-     - 377.9 uA
+     - 380.2 uA
      - ff_hot
-     - 335.9 uA
+     - 336.4 uA
    * - ``dc_gain``
      - at least 70 dB
-     - 95.0 dB
-     - fs
-     - 100.3 dB
+     - 89.8 dB
+     - ss_hot
+     - 90.1 dB
    * - ``gain_over_swing``
      - at least 70 dB (stretch 90 dB)
-     - 90.3 dB
-     - fs
-     - 96.0 dB
+     - 85.6 dB
+     - ss_hot
+     - 90.0 dB
    * - ``ugf``
      - at least 100 MHz
-     - 143.5 MHz
-     - ss_hot
-     - 129.8 MHz
+     - 143.0 MHz
+     - ss_1v62_125_rclow
+     - not predicted (143.2 MHz at ss_hot, predicted 129.8 MHz)
    * - ``phase_margin``
      - at least 60 deg
-     - 67.5 deg
+     - 66.9 deg
      - ss_cold
      - 74.3 deg
    * - ``cm_phase_margin``
      - at least 45 deg
-     - 63.3 deg
-     - ff_hot
+     - 61.2 deg
+     - ss_1v62_125_rclow
      - not predicted
    * - ``trim_range``
      - at least 4 codes
-     - 14.6 codes
-     - ss_cold
-     - 17.4 codes
+     - 14.1 codes
+     - sf_1v98_m40_rchigh
+     - not predicted (17.9 codes at ss_cold, predicted 15.1)
    * - ``unity_overshoot``
      - at most 10 %
-     - 1.72 %
+     - 2.00 %
      - ss_cold
      - not predicted
    * - ``unity_settles``
@@ -577,23 +581,27 @@ the crossing code but not the steps, so the margin of ``trim_range`` is predicte
      - not predicted
    * - ``mc_trimmed_gain``
      - at least 70 dB
-     - 77.8 dB (sample 14)
+     - 76.8 dB (sample 14)
      - tt, 30 samples
      - not predicted
    * - ``mc_trim_margin`` (the project's row)
      - at least 4 codes
-     - 11.50 codes (seed 30)
-     - ss_cold, of 30 samples at each of four corners
+     - 10.74 codes (seed 30)
+     - sf_1v98_m40_rchigh, of 30 samples at each of six corners
      - not predicted
 
-The crossing of ``trim_sweep`` lies between code 14.6 (ss_cold) and 36.2 (ff_hot), and
-``unity_step`` finds the same crossing to the printed digits at every corner, with ``code_below``
-equal to the kept code of ``loop_gain``. Every step past the crossing reads ``sign_above = -1`` and
-settles, and the output common mode stays within 0.4 mV of VCM after every ramp and step. The
-sizing's crossing is furthest off at ss_hot, where it predicts 51.1 against 21.3. These figures are
-those of the second pass of the trim ends (LSB IBIAS / 41). At the first pass (LSB IBIAS / 52, in the
-sign-off run of the clean-clone CI at commit de0bee3) the crossings lay between code 18.9 and 46.2, the least gain over the
-swing was 91.2 dB (sf), and sample 14 of ``mc_trimmed_gain`` kept no code.
+The sizing predicts the seven corners of the specification only, so the two crossings that stand
+as corners of ``signoff/ota.toml`` have no prediction. The crossing of ``trim_sweep`` lies between
+code 14.1 (sf_1v98_m40_rchigh) and 26.5 (ss_1v62_125_rclow), 17.9 (ss_cold) to 23.0 (ff_hot) over
+the seven corners, and ``unity_step`` finds the same crossing to the printed digits at every corner,
+with ``code_below`` equal to the kept code of ``loop_gain``. Every step past the crossing reads
+``sign_above = -1`` and settles, and the output common mode stays within 0.4 mV of VCM after every
+ramp and step. The sizing's crossing is furthest off at ss_hot, where it predicts 45.2 against
+19.2. These figures are those of the mended bias and the trim ends from the crossings (LSB
+IBIAS / 36). Before the mend (LSB IBIAS / 41, commit 3f8ea21) the crossings lay between code 14.6
+and 36.2 and the least gain over the swing was 90.3 dB (fs). At the first pass (LSB IBIAS / 52, in
+the sign-off run of the clean-clone CI at commit de0bee3) they lay between code 18.9 and 46.2, the
+least gain over the swing was 91.2 dB (sf), and sample 14 of ``mc_trimmed_gain`` kept no code.
 
 The two plots below come from ``PYTHONPATH=src python3 doc/plot_benches.py``, which runs
 ``loop_gain`` at tt and ss_hot through ``suction_gain.benches.run`` into ``build/bench-plots/``

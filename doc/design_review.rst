@@ -190,14 +190,14 @@ combinations of process, supply, temperature and passives that the specification
      - At ss, 1.62 V, 125 C with low resistors, M2's drain headroom falls to 169 mV against 221 mV at ss_hot, because the M3 gate generator hung all of it on a poly resistor. go2 rises steeply, the nominal crossing moves to code 89.8 (21.3 at ss_hot), three sigma of the crossing grows to 72.5 codes, and mismatch samples lie up to 10.05 codes past the top code (seed 105), so such a die cannot be trimmed (``runs/crossings.md`` at commit b55b0b9).
      - high
      - The M3 gate diode runs five times denser than M3 (``cascode_diode_density`` in the design spec), so about two thirds of VSD of M2 is PMOS overdrive, which follows M2's VDSAT, and about 65 mV hangs on the resistor.
-     - Partly. After the mend (``runs/crossings.md`` at commit facab9d) the crossing there is at code 30.6 (22.2 at ss_hot), and every row is met at every one of the 67 points. The mend costs gain at ss_hot, where the least gain over the swing fell from 99.4 to 86.3 dB, so the stretch row is missed there. ``ss_1v62_125_rclow`` is a corner of ``signoff/ota.toml``, so CI runs every row there and ``mc_trim_margin`` samples it. ``tests/test_amplifier.py`` holds the diode to its density and the resistor's share of the drop. The crossings after extraction are not run.
+     - Partly. After the mend and the new trim ends (``runs/crossings.md`` at commit e54cf8f, codes of IBIAS / 36) the crossing there is at code 26.5 (19.2 at ss_hot), its least sampled margin is 18.9 codes, and every row is met at every one of the 67 points. The mend costs gain at ss_hot, where the least gain over the swing fell from 99.4 to 85.6 dB, so the stretch row is missed there and at 18 more of the 67 points. ``ss_1v62_125_rclow`` is a corner of ``signoff/ota.toml``, so CI runs every row there and ``mc_trim_margin`` samples it. ``tests/test_amplifier.py`` holds the diode to its density and the resistor's share of the drop. The crossings after extraction are not run.
    * - W2
-     - The lowest crossing lies at a cold corner with high resistors and the high supply, outside the four end corners where the trim ends were measured: code 11.6 at sf, 1.98 V, -40 C before the mend (14.6 at ss_cold) and 16.6 after it (20.8 at ss_cold).
+     - The lowest crossing lies at a cold corner with high resistors and the high supply, outside the four end corners where the trim ends were measured: code 11.6 at sf, 1.98 V, -40 C before the mend (14.6 at ss_cold), 16.6 after it (20.8 at ss_cold), both in codes of IBIAS / 41, and 14.1 on the DAC of IBIAS / 36 (17.9 at ss_cold, ``runs/crossings.md`` at commit e54cf8f).
      - medium
      - The trim ends take the lowest and highest reach over the corners and the crossings, each with three sigma of its own samples, and the lowest crossing stays in CI.
-     - Partly. The crossings report samples the lowest and highest crossing and prints the figures for ``[trim.measured]``, which the sizing's second pass reads. ``sf_1v98_m40_rchigh`` is a corner of ``signoff/ota.toml`` with ``mc_trim_margin`` sampled there. The crossings after extraction are not run.
+     - Partly. The crossings report samples every point and prints the figures for ``[trim.measured]``, which the sizing's second pass reads. At commit e54cf8f the least sampled margin over the 67 points is 10.4 codes, at ``sf_1v98_m40_rchigh``, which is a corner of ``signoff/ota.toml`` with ``mc_trim_margin`` sampled there (least 10.74 codes over seeds 1 to 30 in ``signoff run signoff/ota.toml`` at commit e54cf8f). The crossings after extraction are not run.
    * - W3
-     - The CM loops keep the least margin at fast NMOS, slow PMOS, 1.98 V, 125 C with low resistors: 59.5 deg for ``pfb_ota`` and 53.2 deg for ``fc_ota``, against 61.8 and 55.5 deg at ff_hot (``runs/crossings.md`` at commit facab9d).
+     - The CM loops keep the least margin at fast NMOS, slow PMOS, 1.98 V, 125 C with low resistors: 59.5 deg for ``pfb_ota`` and 53.2 deg for ``fc_ota``, against 61.8 and 55.5 deg at ff_hot (``runs/crossings.md`` at commits facab9d and e54cf8f alike).
      - low
      - None needed on the schematic, against the limit of 45 deg. The early look at the CM loop after the CMFB block is drawn should run this point beside ff_hot.
      - Partly. The crossings report prints the CM margin of both amplifiers at every point. The extracted CMFB is not built yet.

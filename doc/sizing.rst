@@ -176,7 +176,7 @@ every corner.
 The report of the default spec
 ------------------------------
 
-``make size`` at commit 3f8ea21 printed:
+``make size`` at commit 69d8ab2 printed:
 
 .. code-block:: text
 
@@ -185,17 +185,17 @@ The report of the default spec
     Devices (W and current per device; fc_ota where it differs)
       role       device           L um       fingers     W um     I uA   fc W um  fc I uA
       sense_tail nfet_01v8           4        42 x 2    84.00    16.00     84.00    16.00
-      m0         nfet_01v8           2        69 x 2   138.00    87.80    160.00   101.76
+      m0         nfet_01v8           2        69 x 2   138.00    87.79    160.00   101.76
       m1         nfet_01v8         0.5        15 x 2    30.00    43.90     34.00    50.88
-      m2         pfet_01v8         0.5        62 x 2   124.00    82.87    144.00    96.04
-      m3         pfet_01v8        0.35        20 x 2    40.00    38.97     46.00    45.16
-      m4         nfet_01v8           1        10 x 2    20.00    38.97     24.00    45.16
-      m5         nfet_01v8           2        15 x 2    30.00    38.97     34.00    45.16
-      m6         nfet_01v8           1         1 x 2     2.00     3.17         -        -
-      share      nfet_01v8         0.5         4 x 2     8.00    17.54     10.00    20.32
+      m2         pfet_01v8         0.5        62 x 2   124.00    82.98    144.00    96.17
+      m3         pfet_01v8        0.35        20 x 2    40.00    39.08     46.00    45.29
+      m4         nfet_01v8           1        10 x 2    20.00    39.08     24.00    45.29
+      m5         nfet_01v8           2        15 x 2    30.00    39.08     34.00    45.29
+      m6         nfet_01v8           1         1 x 2     2.00     3.19         -        -
+      share      nfet_01v8         0.5         4 x 2     8.00    17.59     10.00    20.38
       sense      nfet_01v8_lvt       1        16 x 2    32.00    16.00     32.00    16.00
-      copy       pfet_01v8         0.5         1 x 2     2.00     0.49         -        -
-      dac        nfet_01v8           2         1 x 2     2.00     0.24         -        -
+      copy       pfet_01v8         0.5         1 x 2     2.00     0.56         -        -
+      dac        nfet_01v8           2         1 x 2     2.00     0.28         -        -
       M2 at gm/ID 14: the least whose VDSAT at ss_hot stays under 140 mV
       M3 at L = 0.35 um and gm/ID 14: the fastest that keeps gm/gds 20 at the top output at ss_hot
       CMFB sense at gm/ID 20: the most tail headroom with an output at 0.75 V
@@ -205,89 +205,89 @@ The report of the default spec
     Bias, VCM and trim
       VCM = 0.970 V, chosen in 0.95 to 1.1 V at ss_cold and ss_hot
       X sits 181 mV under VDD and Y 263 mV over VSS, held by the wide-swing bias
-      IADJ = LSB x (1 + TRIM[6:0]), LSB = IBIAS / 41 = 0.2439 uA, 0.24 to 31.22 uA
-      The IADJ/2 copy beside each M2 follows TRIM[6:2] in fingers of 0.488 uA, with 0 for the base; the rest, at most 0.37 uA, comes out of M3
-      Trim ends: second pass, from the crossings measured at ss_cold (3.822 uA) and ff_hot (9.068 uA)
-      with allowances of 1.117 uA (low) and 3.892 uA (high), three sigma of each end's spread, and 4 codes more at each end
-      The LSB is at least 0.718 uA / 3, so that loop_gain's 4 candidate codes span the crossing's spread over the swing
-      Measured by python3 runs/trim_ends.py at commit b502f1c
-      Room beyond the measured ends: 14.7 codes under the lowest, 90.8 codes over the highest
+      IADJ = LSB x (1 + TRIM[6:0]), LSB = IBIAS / 36 = 0.2778 uA, 0.28 to 35.56 uA
+      The IADJ/2 copy beside each M2 follows TRIM[6:2] in fingers of 0.556 uA, with 0 for the base; the rest, at most 0.42 uA, comes out of M3
+      Trim ends: second pass, from the crossings measured at sf_1v98_m40_rchigh (4.195 uA) and fs_1v62_m40_rclow (8.439 uA)
+      with allowances of 1.57 uA (low) and 5.508 uA (high), three sigma of each end's spread, and 4 codes more at each end
+      The LSB is at least 0.823 uA / 3, so that loop_gain's 4 candidate codes span the crossing's spread over the swing
+      Measured by python3 runs/crossings.py at commits e54cf8f (low end) and facab9d (high end), python3 runs/trim_ends.py at commit d23a3b1
+      Room beyond the measured ends: 14.1 codes under the lowest, 97.6 codes over the highest
       The crossings and both allowances fit in the 128 codes.
 
                                                          tt  ss_cold   ss_hot  ff_cold   ff_hot       sf       fs
     pfb_ota
-      crossing IADJ (uA)                               6.45     4.48    12.71     4.53    11.62     6.43     6.47
-      crossing code                                    25.4     17.4     51.1     17.6     46.6     25.4     25.5
-      trim code                                          25       17       49       17       46       25       25
-      IADJ at the code (uA)                            6.34     4.39    12.20     4.39    11.46     6.34     6.34
-      gain at 0 V (dB)                                101.9    101.4     90.4     98.5    101.3    103.1    100.3
-      gain at +-0.25 V (dB)                           100.6    101.6     90.2     97.8     98.5    101.7     99.2
-      gain at +-0.5 V (dB)                             97.0    109.6    100.2     95.5     92.1     97.8     96.0
-      least gain over the swing (dB)                   97.0    101.4     90.2     95.5     92.1     97.8     96.0
-      gain, short form (dB)                            83.7     84.1     76.6     85.7     81.2     83.8     83.5
-      UGF at 0.5 pF (MHz)                             157.3    177.3    129.8    182.5    134.0    157.3    157.3
+      crossing IADJ (uA)                               6.46     4.48    12.83     4.53    11.71     6.45     6.49
+      crossing code                                    22.3     15.1     45.2     15.3     41.2     22.2     22.3
+      trim code                                          22       14       43       15       41       22       22
+      IADJ at the code (uA)                            6.39     4.17    12.22     4.44    11.67     6.39     6.39
+      gain at 0 V (dB)                                105.1     90.5     90.1    102.9    112.1    107.1    102.9
+      gain at +-0.25 V (dB)                           103.4     90.4     90.0    101.7    104.8    105.0    101.5
+      gain at +-0.5 V (dB)                             98.8     90.6     99.3     98.5     94.6     99.8     97.6
+      least gain over the swing (dB)                   98.8     90.4     90.0     98.5     94.6     99.8     97.6
+      gain, short form (dB)                            84.0     81.5     76.5     86.5     81.8     84.1     83.8
+      UGF at 0.5 pF (MHz)                             157.3    177.0    129.8    182.6    134.1    157.3    157.4
       phase margin at 0.5 pF (deg)                     74.3     74.3     73.7     75.3     74.6     73.9     74.8
-      folding pole (MHz)                                556      622      439      690      484      542      572
+      folding pole (MHz)                                556      622      439      690      484      542      573
       gm1 (uS)                                          782      889      647      906      659      783      781
-      go2 at its bias (uS)                            36.60    31.83    48.14    32.66    46.52    36.62    36.61
-      go of the copy at the code (uS)                  0.92     0.59     2.04     0.63     1.92     0.92     0.92
-      IADJ/2 not copied (uA)                           0.24     0.24     0.24     0.24     0.37     0.24     0.24
+      go2 at its bias (uS)                            36.68    31.89    48.26    32.72    46.63    36.70    36.69
+      go of the copy at the code (uS)                  0.90     0.51     2.02     0.55     2.06     0.90     0.90
+      IADJ/2 not copied (uA)                           0.42     0.42     0.56     0.56     0.28     0.42     0.42
       Cx: M1 drain (fF)                                14.1     15.1     15.3     12.9     13.1     12.5     15.5
-      Cx: M2 drain (fF)                                63.9     64.0     70.8     58.5     64.6     67.5     59.9
-      Cx: M3 gate-source (fF)                          60.7     66.4     56.3     64.7     54.5     60.7     60.8
+      Cx: M2 drain (fF)                                63.9     64.1     70.9     58.5     64.6     67.5     60.0
+      Cx: M3 gate-source (fF)                          60.8     66.4     56.4     64.7     54.6     60.7     60.8
       Cx: M3 source junction (fF)                      12.9     13.4     14.1     11.8     12.3     14.1     11.7
-      Cx: IADJ/2 copy drains (fF)                      28.2     28.7     30.6     26.2     27.8     30.0     26.2
+      Cx: IADJ/2 copy drains (fF)                      28.5     29.0     31.0     26.5     28.2     30.3     26.5
       Cx: IADJ/2 copy switches (fF)                     0.0      0.0      0.0      0.0      0.0      0.0      0.0
       Cx: M6 drain and gate (fF)                       12.6     12.9     12.8     12.8     12.6     12.5     12.7
       Cx: wiring (fF)                                   0.0      0.0      0.0      0.0      0.0      0.0      0.0
-      Cx in all (fF)                                  192.4    200.7    199.9    186.9    184.9    197.4    186.9
+      Cx in all (fF)                                  192.8    201.0    200.4    187.2    185.3    197.7    187.3
       output in all (fF)                              764.0    768.7    763.1    765.6    759.8    763.6    764.3
       M0 input tail (mV)                                140      108      137      141      174      165      114
       M1 input pair (mV)                               1291     1178     1056     1509     1387     1265     1316
       M2 folding source (mV)                             69       82       48       85       52       69       69
       M3 at the top output (mV)                         283      114       79      481      447      283      283
       M4 at the bottom output (mV)                      330      354      293      357      297      330      330
-      M5 lower sink (mV)                                123      149       84      152       89      123      123
-      CMFB share of M5 (mV)                             165      184      134      187      138      165      165
-      IADJ/2 copy (mV)                                  102      113       86      115       88      102      102
-      DAC unit under T (mV)                             673      504      469      847      816      698      649
+      M5 lower sink (mV)                                123      148       84      152       89      123      123
+      CMFB share of M5 (mV)                             165      184      134      186      138      165      165
+      IADJ/2 copy (mV)                                   99      110       82      112       85       99       99
+      DAC unit under T (mV)                             671      504      467      844      812      695      646
       sense tail, output at 0.720 V (mV)                124       80      128      124      174      150       98
       sense tail on VCM, output at 0.720 V (mV)         293      253      290      298      337      320      267
       sense tail, output at 1.220 V (mV)                510      470      507      515      554      537      483
       sense tail on VCM, output at 1.220 V (mV)         339      294      343      339      389      366      312
       VCM (V)                                         0.970    0.970    0.970    0.970    0.970    0.970    0.970
-      total current (uA)                              330.8    328.9    336.7    328.9    335.9    330.8    330.8
+      total current (uA)                              331.1    328.9    336.9    329.2    336.4    331.1    331.1
     fc_ota
       gain at 0 V (dB)                                 63.3     65.3     58.0     66.2     59.7     63.3     63.3
-      gain at +-0.25 V (dB)                            63.2     65.1     57.7     66.2     59.6     63.2     63.2
-      gain at +-0.5 V (dB)                             62.8     63.6     55.0     65.9     59.3     62.8     62.8
-      least gain over the swing (dB)                   62.8     63.6     55.0     65.9     59.3     62.8     62.8
-      gain, short form (dB)                            62.5     64.4     57.2     65.5     59.0     62.5     62.6
-      UGF at 0.5 pF (MHz)                             168.9    192.8    135.7    198.4    140.1    169.0    168.8
-      phase margin at 0.5 pF (deg)                     77.5     77.1     77.8     78.0     78.5     77.3     77.8
-      folding pole (MHz)                                708      787      562      874      622      693      726
+      gain at +-0.25 V (dB)                            63.2     65.0     57.7     66.2     59.6     63.2     63.2
+      gain at +-0.5 V (dB)                             62.8     63.6     54.9     65.9     59.3     62.8     62.8
+      least gain over the swing (dB)                   62.8     63.6     54.9     65.9     59.3     62.8     62.8
+      gain, short form (dB)                            62.5     64.4     57.1     65.4     59.0     62.5     62.5
+      UGF at 0.5 pF (MHz)                             168.9    192.8    135.8    198.4    140.1    169.0    168.8
+      phase margin at 0.5 pF (deg)                     77.6     77.1     77.9     78.0     78.6     77.3     77.9
+      folding pole (MHz)                                709      789      563      876      623      694      727
       gm1 (uS)                                          902     1025      746     1046      761      903      901
-      go2 at its bias (uS)                            42.37    36.85    55.71    37.82    53.84    42.39    42.38
+      go2 at its bias (uS)                            42.47    36.92    55.84    37.89    53.97    42.48    42.47
       Cx: M1 drain (fF)                                16.0     17.1     17.3     14.7     14.8     14.2     17.6
-      Cx: M2 drain (fF)                                74.1     74.4     82.2     67.9     74.9     78.4     69.6
-      Cx: M3 gate-source (fF)                          69.9     76.4     64.9     74.4     62.8     69.9     70.0
+      Cx: M2 drain (fF)                                74.2     74.4     82.2     67.9     75.0     78.4     69.6
+      Cx: M3 gate-source (fF)                          70.0     76.5     64.9     74.5     62.8     69.9     70.0
       Cx: M3 source junction (fF)                      14.9     15.4     16.2     13.5     14.2     16.2     13.4
       Cx: wiring (fF)                                   0.0      0.0      0.0      0.0      0.0      0.0      0.0
-      Cx in all (fF)                                  174.9    183.4    180.6    170.5    166.7    178.7    170.6
+      Cx in all (fF)                                  174.9    183.4    180.7    170.6    166.8    178.7    170.6
       output in all (fF)                              779.8    785.1    778.9    781.6    775.0    779.3    780.2
       M0 input tail (mV)                                138      107      136      140      172      164      113
       M1 input pair (mV)                               1291     1178     1057     1510     1387     1266     1317
       M2 folding source (mV)                             69       82       48       85       53       69       69
-      M3 at the top output (mV)                         283      114       79      481      446      283      282
-      M4 at the bottom output (mV)                      332      355      295      358      300      332      332
-      M5 lower sink (mV)                                122      147       83      151       88      122      122
-      CMFB share of M5 (mV)                             168      186      137      189      141      168      168
+      M3 at the top output (mV)                         282      114       79      481      446      283      282
+      M4 at the bottom output (mV)                      332      355      295      358      299      332      332
+      M5 lower sink (mV)                                122      147       83      151       87      122      122
+      CMFB share of M5 (mV)                             168      186      137      189      141      167      168
       sense tail, output at 0.720 V (mV)                124       80      128      124      174      150       98
       sense tail on VCM, output at 0.720 V (mV)         293      253      290      298      337      320      267
       sense tail, output at 1.220 V (mV)                510      470      507      515      554      537      483
       sense tail on VCM, output at 1.220 V (mV)         339      294      343      339      389      366      312
       VCM (V)                                         0.970    0.970    0.970    0.970    0.970    0.970    0.970
-      total current (uA)                              331.6    331.6    331.6    331.6    331.6    331.6    331.6
+      total current (uA)                              331.9    331.9    331.9    331.9    331.9    331.9    331.9
 
     Headroom is VDS - VDSAT with the outputs at VCM +- 0.25 V (the swing ends).
     CMFB sense tails at ss_cold and ss_hot, VDS - VDSAT (mV):
@@ -309,32 +309,37 @@ The report of the default spec
       sense tail on VCM, output at 1.250 V (ss_hot)                 348
 
     pfb_ota against the specification (signoff/ota.limits.toml), at the worst corner:
-      supply_current    max 1000 uA: 336.7 at ss_hot, met
-      dc_gain           min 70 dB: 90.4 at ss_hot, met
-      gain_over_swing   min 70 dB: 90.2 at ss_hot, met
-      dc_gain_stretch   min 90 dB: 90.2 at ss_hot, met (stretch)
+      supply_current    max 1000 uA: 336.9 at ss_hot, met
+      dc_gain           min 70 dB: 90.1 at ss_hot, met
+      gain_over_swing   min 70 dB: 90.0 at ss_hot, met
+      dc_gain_stretch   min 90 dB: 90.0 at ss_hot, MISSED (stretch)
       ugf               min 100 MHz: 129.8 at ss_hot, met
       phase_margin      min 60 deg: 73.7 at ss_hot, met
-      trim_range        min 4 codes: 17.4 at ss_cold, met
+      trim_range        min 4 codes: 15.1 at ss_cold, met
 
     fc_ota against the specification (signoff/baseline.limits.toml), at the worst corner:
-      supply_current    max 1000 uA: 331.6 at tt, met
-      ugf               min 100 MHz: 135.7 at ss_hot, met
+      supply_current    max 1000 uA: 331.9 at tt, met
+      ugf               min 100 MHz: 135.8 at ss_hot, met
       phase_margin      min 60 deg: 77.1 at ss_cold, met
       dc_gain           min 70 dB: 58.0 at ss_hot, MISSED (stretch)
-      gain_over_swing   min 70 dB: 55.0 at ss_hot, MISSED (stretch)
+      gain_over_swing   min 70 dB: 54.9 at ss_hot, MISSED (stretch)
 
     fc_ota draws +0.23 % of the current of pfb_ota at tt.
 
-The trim ends come from the second pass (see below). With an LSB of IBIAS / 41 and the base at one
-unit, the predicted crossings lie 17.4 codes (ss_cold) to 51.1 codes (ss_hot) into the range. The
+The trim ends come from the second pass (see below). With an LSB of IBIAS / 36 and the base at one
+unit, the predicted crossings lie 15.1 codes (ss_cold) to 45.2 codes (ss_hot) into the range. The
 first pass, from the predicted crossings and the spec's 12 uA allowances, could not hold the low
-allowance: our crossings (4.5 uA at ss_cold to 12.7 uA at ss_hot) are far lower than the plan's
+allowance: our crossings (4.5 uA at ss_cold to 12.8 uA at ss_hot) are far lower than the plan's
 study (20 to 58 uA), because M2 runs with real drain headroom and go2 is 32 to 48 uS rather than
 116 to 148 uS.
 
 Against the specification, the predictions meet every row that the sizing can predict at its worst
-corner, the stretch row included (90.2 dB at ss_hot). For ``fc_ota`` the two gain rows, which are
+corner but the stretch row, which they put at 90.0 dB at ss_hot, a few hundredths under its 90 dB.
+The prediction holds the kept code up to one LSB under the crossing, and the LSB grew from
+IBIAS / 41 to IBIAS / 36 in the second pass. On the schematic, sign-off measures
+85.6 dB at ss_hot, with ss_cold (89.1 dB) and ff_hot (87.1 dB) under 90 dB too (``signoff run
+signoff/ota.toml`` at commit e54cf8f). The bias mend of the design review's row W1 cost that gain,
+and the stretch row is noted as missed, not gated. For ``fc_ota`` the two gain rows, which are
 stretch rows of the baseline, miss at 55 to 58 dB, as a folded cascode without the pair is
 expected to. The Monte Carlo rows and the unity-step and CM rows are not predicted here.
 
@@ -344,13 +349,15 @@ The second pass of the trim ends
 The first pass places the DAC from crossings that the tables predict, and the tables miss the
 crossing by tens of codes at some corners (37 codes at ss_hot on the first-pass schematic, in
 ``runs/schematic.md`` at commit de0bee3). The second pass takes the ends from the schematic instead.
-``python3 runs/trim_ends.py`` (``make trim-ends``, about 45 minutes on 6 workers, outside CI) runs
-``trim_sweep`` on the nominal die and 30 mismatch samples (seeds 101 to 130) at ss_cold, ff_cold,
-ss_hot and ff_hot, and ``trim_search`` at tt at -0.5, 0 and +0.5 V on 100 samples (seeds 101 to
-200). Its report, ``runs/trim_ends.md``, gives each corner's nominal crossing and three sigma of the
-samples, picks the low and the high end, and prints the figures for ``[trim.measured]`` of the
-spec. The sign-off seeds are 1 to 30, so the rows that judge the result see samples that the
-figures were not taken from.
+``python3 runs/trim_ends.py`` (``make trim-ends``, outside CI) runs ``trim_search`` at 0 V on the
+nominal die and on 30 mismatch samples (seeds 101 to 130) at ss_cold, ff_cold, ss_hot and ff_hot,
+and at tt at -0.5, 0 and +0.5 V on 100 samples (seeds 101 to 200). Its report,
+``runs/trim_ends.md``, gives each corner's nominal crossing and three sigma of the samples, picks
+the low and the high end, and prints the figures for ``[trim.measured]`` of the spec. The sign-off
+seeds are 1 to 30, so the rows that judge the result see samples that the figures were not taken
+from. Up to commit b502f1c the corners ran ``trim_sweep``, which reads the same crossing within
+0.05 codes in about fifteen times the time (135 s against 9 s at ff_cold, one ngspice
+thread each, at commit e54cf8f).
 
 At commit b502f1c, on the first-pass schematic (LSB IBIAS / 52), it found:
 
@@ -379,23 +386,73 @@ near 0.09 uA, but the LSB also has to serve ``loop_gain``. Its candidates are th
 the 0 V crossing and the three under it, and a die whose crossing at an end of the swing lies more
 than about three codes under the 0 V one keeps no code. That is what sample 14 of the
 specification's Monte Carlo did on the first pass. Over the 100 samples at tt the crossing at -0.5
-or +0.5 V lay up to 0.718 uA (seed 157) under the 0 V one. The spread has a long tail, 3.8 sigma
-from the mean to its greatest, so the spec takes the greatest sample as ``level_spread_ua``, and the
-LSB is at least 0.718 / 3 = 0.239 uA. The finest LSB of IBIAS over a whole number of units that is
-no finer is IBIAS / 41 = 0.2439 uA. With the base at one unit the range runs from 0.24 to
-31.22 uA, 14.7 codes under the ss_cold crossing (5.6 codes of three sigma and 4 of margin needed) and
-90.8 codes over the ff_hot one.
+or +0.5 V lay up to 0.718 uA (seed 157) under the 0 V one, and the spread has a long tail, so the
+spec takes the greatest sample as ``level_spread_ua``. The LSB is at least a third of it. That gave
+IBIAS / 41 = 0.2439 uA, a range of 0.24 to 31.22 uA with the base at one unit.
 
-In ``signoff run signoff/ota.toml`` at commit 3f8ea21 the second pass gave these figures on the
+The ends over the crossings
+---------------------------
+
+The specification's corners tie each process corner to one supply, one temperature and one
+resistor corner. ``python3 runs/crossings.py`` runs the 67 combinations that its ranges allow (see
+the bench notes), and at commit facab9d it found both ends outside the four end corners. The two
+crossings are corners of ``signoff/ota.toml`` now, so ``mc_trim_margin`` judges them in every CI
+run. Before that run the M2 cascode bias was mended (commit facab9d, design review W1), which moved
+the end corners as well, and ``runs/trim_ends.py`` at commit d23a3b1 measured them again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figures
+     - low end
+     - low reach
+     - high end
+     - high reach
+   * - b502f1c, end corners
+     - ss_cold, 3.822 - 1.117 uA
+     - 2.705 uA
+     - ff_hot, 9.068 + 3.892 uA
+     - 12.960 uA
+   * - d23a3b1, end corners after the mend
+     - ss_cold, 5.310 - 2.347 uA
+     - 2.963 uA
+     - ff_hot, 6.729 + 2.665 uA
+     - 9.394 uA
+   * - facab9d, crossings
+     - sf_1v98_m40_rchigh, 4.298 - 1.627 uA
+     - 2.671 uA
+     - fs_1v62_m40_rclow, 8.439 + 5.508 uA
+     - 13.947 uA
+   * - e54cf8f, crossings at IBIAS / 36
+     - sf_1v98_m40_rchigh, 4.195 - 1.570 uA
+     - 2.625 uA
+     - fs_1v62_m40_rclow, 8.501 + 5.394 uA
+     - 13.895 uA
+
+The reach is the nominal crossing less (low) or plus (high) three sigma of its 30 samples. The
+facab9d crossings widened the span that the end corners alone gave by 0.292 uA at the bottom and
+4.553 uA at the top. The spread over the swing, measured again at tt after the mend, grew from
+0.718 to 0.823 uA (seed 157), so the LSB is at least 0.274 uA. The finest LSB of IBIAS over a whole
+number of units that is no finer is IBIAS / 36 = 0.2778 uA, a range of 0.28 to 35.56 uA with the
+base at one unit.
+
+The crossings were run again on that DAC (``runs/crossings.md``, commit e54cf8f). The low reach
+came out 0.046 uA under the one the DAC was placed from, and the high reach 0.052 uA inside. The
+spec therefore takes its low end from the later run and keeps the high end of facab9d, the wider of
+the two. The sizing writes the same netlists with these figures (compared file by file), so the
+runs of e54cf8f stand. Against the end corners after the mend the low end moved down by 0.338 uA
+and the high end up by 4.553 uA. Against the figures that the spec held before the crossings
+(b502f1c) the low end moved down by 0.080 uA and the high end up by 0.987 uA. The range keeps
+14.1 codes under the lowest nominal crossing, for 5.7 codes of three sigma and 4 of margin, and
+97.6 codes over the highest.
+
+In ``signoff run signoff/ota.toml`` at commit e54cf8f the trim rows gave these figures on the
 schematic:
 
-* ``trim_range``: least 14.6 codes, at ss_cold (18.9 codes at the first pass, in codes of
-  IBIAS / 52).
+* ``trim_range``: least 14.1 codes, at sf_1v98_m40_rchigh, and 17.9 codes at ss_cold (14.6 codes of
+  IBIAS / 41 at commit 3f8ea21, before the mend).
 * ``mc_trimmed_gain``: every one of the 30 samples keeps a code, and the least gain over the swing
-  is 77.8 dB (sample 14), where the first pass lost sample 14.
-* ``mc_trim_margin``: least 11.50 codes over the 120 samples, at ss_cold with seed 30. The same
-  bench on the first-pass netlist (``signoff sim signoff/ota.toml trim_search``) gave 14.89 codes
-  at the same sample, the same current of 3.05 uA in the coarser codes.
-* ``gain_over_swing``: least 90.3 dB at fs, against 91.2 dB (sf) at the first pass, because the
-  kept code can now lie up to 0.24 uA under the crossing.
-
+  is 76.8 dB (sample 14), against 77.8 dB at commit 3f8ea21.
+* ``mc_trim_margin``: least 10.74 codes over the 180 samples of its six corners, at
+  sf_1v98_m40_rchigh with seed 30 (11.50 codes at ss_cold over four corners at commit 3f8ea21).
+* ``gain_over_swing``: least 85.6 dB at ss_hot, against 90.3 dB (fs) at commit 3f8ea21.

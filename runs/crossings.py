@@ -49,7 +49,7 @@ FIGURES = tuple(dict.fromkeys(name for _, _, names in BENCHES.values() for name 
 FIELDS = ("bench", "corner", "seed", "error") + FIGURES
 
 # the bench that stands for each of the specification's benches here; trim_search reads the
-# same crossing as trim_sweep (held within 0.05 codes by a test), in a seventh of the time
+# same crossing as trim_sweep (held within 0.05 codes by a test), in about a fifteenth of the time
 STANDS_FOR = {"ota": {"loop_gain": "loop_gain", "unity_step": "unity_step",
                       "trim_sweep": "trim_search", "trim_search": "trim_search"},
               "baseline": {"loop_gain": "loop_gain_fc"}}

@@ -36,7 +36,7 @@ SEARCH = ROOT / "benches" / "trim_search.sp"
 COMMAND = "python3 runs/trim_ends.py"
 
 # trim_search reads the crossing of trim_sweep within 0.05 codes (a bench case holds the two
-# together) in a thirtieth of the time, so it serves the end corners too
+# together) in about a fifteenth of the time, so it serves the end corners too
 END_BENCH = "trim_search"
 # The plan names ff_cold and ss_hot as the ends; the schematic sign-off of the first pass put the
 # lowest crossing at ss_cold and the highest at ff_hot, so all four are measured.
