@@ -554,10 +554,9 @@ def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
               f"{high_name} (the nominal crossing less or plus three sigma of its samples).", ""]
     below = (spec_low[1] - spec_low[2]) - (low_ua - low_three)
     above = (high_ua + high_three) - (spec_high[1] + spec_high[2])
-    lines.append(f"The low reach lies {below:.3f} uA "
+    lines.append(f"The low reach lies {abs(below):.3f} uA "
                  f"{'under' if below > 0 else 'inside'} the spec's low end, and the high reach "
-                 f"{above:.3f} uA {'over' if above > 0 else 'inside'} its high end, counted as "
-                 "positive outside.")
+                 f"{abs(above):.3f} uA {'over' if above > 0 else 'inside'} its high end.")
     if below > 0 or above > 0:
         lines += ["", "Where a reach lies outside, the second pass of `make size` can take it from "
                   "[trim.measured] of specs/pfb_ota.toml in place of that end:", "", "```toml"]

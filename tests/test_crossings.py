@@ -2,6 +2,7 @@
 
 import csv
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -330,6 +331,7 @@ def test_report_gives_no_end_inside_the_design_spec():
     text = crossings.report(found_of(), "commit 0000000", LSB, BASE, "second", ends=ENDS)
     assert "low_corner" not in text and "high_corner" not in text
     assert "inside the spec's low end" in text
+    assert not re.search(r"lies -|reach -", text)
 
 
 @pytest.mark.parametrize("first, second", [("tt", "ss_hot"), ("ss_hot", "tt")])
