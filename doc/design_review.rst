@@ -201,3 +201,8 @@ combinations of process, supply, temperature and passives that the specification
      - low
      - None needed on the schematic, against the limit of 45 deg. The early look at the CM loop after the CMFB block is drawn should run this point beside ff_hot.
      - Partly. The crossings report prints the CM margin of both amplifiers at every point. The extracted CMFB is not built yet.
+   * - W4
+     - At ``sf_1v98_m40_rchigh`` three sigma of the crossing over the sign-off seeds 1 to 30 is 1.999 uA, 1.27 times the low-end allowance of 1.570 uA that seeds 101 to 130 gave at the same point (``runs/crossings.md`` and ``runs/schematic.md`` at commit e54cf8f). Thirty samples give three sigma to about 13 % (one sigma of the estimate), so the two lie about two of those apart.
+     - low
+     - None needed on the schematic. The range keeps 14.1 codes under the nominal crossing there, and 1.999 uA with the 4 codes of margin takes 11.2 codes. The allowance is to be measured again on the extracted block, with the seeds of both runs.
+     - Partly. ``mc_trim_margin`` samples the point in CI (least 10.74 codes in ``signoff run signoff/ota.toml`` at commit e54cf8f). The allowance after extraction is not measured.
