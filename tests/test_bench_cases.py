@@ -243,8 +243,8 @@ def test_crossing_just_past_the_top_margin(sweeps):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "M6 at L = 4 um still crosses inside the range at tt, so trim_sweep finds a change of sign "
-    "and a positive margin_codes (28.5 codes from the top end in a run of this case), not the "
-    "negative margin of a crossing past the range"))
+    "and a positive margin_codes (44.2 codes from the top end in a trim_search run of this case "
+    "at commit 9eff941), not the negative margin of a crossing past the range"))
 def test_m6_quarter_sweep_has_no_crossing(sweeps):
     figures, _ = sweeps["quarter"]
     assert figures["sweep_valid"] == 1 and figures["points"] == 128

@@ -4,4 +4,4 @@
 netlist = "build/netlist/pfb_ota.spice"
 corner = "tt"
 seed = 14
-nominal_code = 20.50
+nominal_code = 20.25
