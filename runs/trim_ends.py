@@ -35,9 +35,6 @@ MD_OUT = ROOT / "runs" / "trim_ends.md"
 SEARCH = ROOT / "benches" / "trim_search.sp"
 COMMAND = "python3 runs/trim_ends.py"
 
-# trim_search reads the crossing of trim_sweep within 0.05 codes (a bench case holds the two
-# together) in about a fifteenth of the time, so it serves the end corners too
-END_BENCH = "trim_search"
 # The plan names ff_cold and ss_hot as the ends; the schematic sign-off of the first pass put the
 # lowest crossing at ss_cold and the highest at ff_hot, so all four are measured.
 END_CORNERS = ("ss_cold", "ff_cold", "ss_hot", "ff_hot")
@@ -59,8 +56,10 @@ class TrimEndsError(RuntimeError):
 def jobs():
     """Every run, nominal first: (bench, corner, seed or 0 for the nominal die, level)."""
     found = []
+    # trim_search serves the end corners as well: it reads the crossing of trim_sweep within
+    # 0.05 codes (a bench case holds the two together) in about a fifteenth of the time
     for corner in END_CORNERS:
-        found += [(END_BENCH, corner, seed, 0.0) for seed in (0,) + SEEDS]
+        found += [("trim_search", corner, seed, 0.0) for seed in (0,) + SEEDS]
     for level in LEVELS:
         found += [("trim_search", LEVEL_CORNER, seed, level) for seed in (0,) + LEVEL_SEEDS]
     return found
@@ -210,10 +209,10 @@ def summary(found, lsb, base):
     """Per corner: nominal crossing, spread of the samples and the invalid seeds."""
     ends = {}
     for corner in END_CORNERS:
-        nominal = found[(END_BENCH, corner, 0, 0.0)]
+        nominal = found[("trim_search", corner, 0, 0.0)]
         if not nominal["valid"]:
-            raise TrimEndsError(f"the nominal {END_BENCH} at {corner} printed failing figures")
-        samples = {seed: found[(END_BENCH, corner, seed, 0.0)] for seed in SEEDS}
+            raise TrimEndsError(f"the nominal trim_search at {corner} printed failing figures")
+        samples = {seed: found[("trim_search", corner, seed, 0.0)] for seed in SEEDS}
         codes = {seed: row["crossing_code"] for seed, row in samples.items() if row["valid"]}
         mean, sigma, three = spread(list(codes.values()))
         ends[corner] = {
