@@ -29,7 +29,7 @@ def drawn_gates(gds):
 
 @pytest.mark.parametrize("spec", cells.PAIR_CELLS, ids=lambda s: s.cell)
 def test_w_over_nf_is_drawn_finger_width(spec, tmp_path):
-    drawing, _ = matched.draw_pair(spec)
+    drawing = matched.draw_pair(spec).drawing
     drawing.write(tmp_path / "cell.gds")
     gates = drawn_gates(tmp_path / "cell.gds")
     assert len(gates) == 2 * spec.fingers + 4          # both devices and four dummies

@@ -109,8 +109,11 @@ def main(argv=None):
     write.add_argument("--sizing", default="build/sizing")
     write.add_argument("--out", default="build/netlist")
 
-    layout = steps.add_parser("layout", help="draw the pair cells and write their schematics")
+    layout = steps.add_parser("layout", help="draw the pair cells with their schematics, and the "
+                                             "core of pfb_ota from its sizing and plan")
     layout.add_argument("--out", default="build")
+    layout.add_argument("--sizing", default="build/sizing/pfb_ota.json")
+    layout.add_argument("--plan", default="build/netlist/pfb_ota.json")
     bench_size = steps.add_parser("bench-sizing",
                                   help="time one sizing beside one ngspice operating point")
     bench_size.add_argument("spec", nargs="?", default="specs/pfb_ota.toml")
@@ -155,9 +158,15 @@ def main(argv=None):
             print(f"suction-gain netlist: {error}", file=sys.stderr)
             return 1
     if args.step == "layout":
-        from .layout import cells
+        from .layout import blocks, cells
         for name in cells.build(args.out):
             print(f"layout: {args.out}/gds/{name}.gds")
+        try:
+            path = blocks.build_core(args.sizing, args.plan, args.out)
+        except (blocks.BlockError, ValueError) as error:
+            print(f"suction-gain layout: {error}", file=sys.stderr)
+            return 1
+        print(f"layout: {path}")
         return 0
     if args.step == "check-equations":
         from .checks import equation

@@ -48,10 +48,10 @@ def build(out="build"):
     net_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for spec in PAIR_CELLS:
-        drawing, group = draw_pair(spec)
-        drawing.write(gds_dir / f"{spec.cell}.gds")
+        drawn = draw_pair(spec)
+        drawn.drawing.write(gds_dir / f"{spec.cell}.gds")
         (gds_dir / f"{spec.cell}.groups.json").write_text(
-            json.dumps({"cell": spec.cell, "groups": [group]}, indent=2) + "\n")
+            json.dumps({"cell": spec.cell, "groups": [drawn.group]}, indent=2) + "\n")
         (net_dir / f"{spec.cell}.spice").write_text(netlist.pair_subckt(spec))
         written.append(spec.cell)
     return written

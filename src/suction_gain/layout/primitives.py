@@ -12,6 +12,7 @@ class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.boxes = []
+        self.labels = []
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -31,6 +32,17 @@ class Drawing:
         self.rect(R.PIN[layer], x0, y0, x1, y1)
         self.cell.add(gdstk.Label(text, ((x0 + x1) / 2000, (y0 + y1) / 2000),
                                   layer=R.LABEL[layer][0], texttype=R.LABEL[layer][1]))
+        self.labels.append((layer, text, box))
+
+    def place(self, other, dx, dy, labels=True):
+        """Copies every rectangle of `other`, moved by (dx, dy), and its labels unless told not to."""
+        pins = set(R.PIN.values())
+        for layer, (x0, y0, x1, y1) in other.boxes:
+            if layer not in pins:
+                self.rect(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        if labels:
+            for layer, text, (x0, y0, x1, y1) in other.labels:
+                self.label(layer, text, (x0 + dx, y0 + dy, x1 + dx, y1 + dy))
 
     def bbox(self):
         chosen = [b for _, b in self.boxes]

@@ -1,0 +1,106 @@
+import copy
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from suction_gain.layout import blocks, rules
+
+CASE = json.loads((Path(__file__).parent / "cases" / "core_sizing.json").read_text())
+
+
+def core(tmp_path, change=None):
+    design, plan = copy.deepcopy(CASE["design"]), copy.deepcopy(CASE["plan"])
+    if change:
+        change(design, plan)
+    drawing, records = blocks.draw_core(design, plan, "pfb_core")
+    drawing.write(tmp_path / "pfb_core.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "pfb_core.gds"))
+    return layout, records, design, plan
+
+
+def region(layout, layer):
+    index = layout.find_layer(*layer)
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def test_core_holds_every_finger_of_the_plan(tmp_path):
+    layout, _, design, plan = core(tmp_path)
+    devices = design["devices"]
+    fingers = (plan["m0"] + 2 * devices["m1"]["nf"] + 2 * devices["m6"]["nf"]
+               + 2 * (2 ** 5 - 1) + 2 * plan["m2"] + 2 * devices["m3"]["nf"]
+               + 2 * devices["m4"]["nf"] + 2 * plan["m5_fixed"] + 2 * plan["share_units"])
+    gates = region(layout, rules.POLY) & region(layout, rules.DIFF)
+    # a dummy at each end of every row: two rows of each pair, two islands of each mirror row
+    rows = 2 + 2 + 2 * (4 + 2 + 2 + 1 + 1 + 2)
+    assert gates.count() == fingers + 2 * rows
+
+
+def test_core_diffusion_is_mirror_symmetric(tmp_path):
+    layout, _, _, _ = core(tmp_path)
+    diff = region(layout, rules.DIFF)
+    assert (diff ^ diff.transformed(db.Trans(db.Trans.M90))).is_empty()
+
+
+def test_core_labels_exactly_its_pins(tmp_path):
+    layout, _, design, _ = core(tmp_path)
+    texts = set()
+    for layer in rules.LABEL.values():
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        for shape in layout.top_cell().shapes(index).each():
+            texts.add(shape.text_string)
+    assert texts == set(blocks.core_pins(design))
+
+
+def test_every_group_is_recorded_inside_the_core(tmp_path):
+    layout, records, _, _ = core(tmp_path)
+    names = [record["name"] for record in records]
+    assert names == ["M0", "M1", "M6", "Q", "M2", "M3", "M4", "M5"]
+    outline = layout.top_cell().dbbox()
+    for record in records:
+        x0, y0, x1, y1 = record["box_um"]
+        assert outline.contains(db.DPoint(x0, y0)) and outline.contains(db.DPoint(x1, y1))
+
+
+def test_grown_cross_pair_is_drawn(tmp_path):
+    def grow(design, plan):
+        design["devices"]["m6"]["nf"] = 35
+
+    layout, _, _, _ = core(tmp_path, grow)
+    assert not region(layout, rules.DIFF).is_empty()
+
+
+def test_odd_tail_is_refused(tmp_path):
+    def odd(design, plan):
+        plan["m0"] += 1
+
+    with pytest.raises(blocks.BlockError, match="do not split"):
+        core(tmp_path, odd)
+
+
+def test_mixed_finger_widths_are_refused(tmp_path):
+    def narrow(design, plan):
+        design["devices"]["m3"]["finger_width"] = 1.0
+
+    with pytest.raises(blocks.BlockError, match="fingers"):
+        core(tmp_path, narrow)
+
+
+def test_missing_plan_fails(tmp_path):
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text(json.dumps({"design": CASE["design"]}))
+    with pytest.raises(blocks.BlockError, match="no sizing"):
+        blocks.load(sizing, tmp_path / "absent.json")
+
+
+def test_garbled_sizing_fails(tmp_path):
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text("{not json")
+    plan = tmp_path / "plan.json"
+    plan.write_text(json.dumps({"plan": CASE["plan"]}))
+    with pytest.raises(blocks.BlockError):
+        blocks.load(sizing, plan)
