@@ -170,6 +170,47 @@ Fourth round: the 7-bit DAC and its allowance
      - The copy and its switches count in Cx.
      - Partly. The report's Cx list has the copy drains (13 to 16 fF) and its switches (0 fF, because they switch the copy's gates), in ``make size`` at commit a99c526. On the schematic ``loop_gain.pm_deg`` is 67.5 to 68.5 deg (``signoff run signoff/ota.toml`` at commit 3f8ea21). The copy's wiring waits for the layout.
 
+Layout review
+-------------
+
+A fifth round read the plan's split of the layout into blocks, the issues that carry it out, and
+an extraction of ``fold_pair``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - M2's row alone adds about 100 fF of DM load on X (0.68 fF per finger to VDD and 0.42 fF of XP to XN coupling in the extracted ``fold_pair``), which moves the margin from 67.9 to about 59.6 degrees at tt.
+     - high
+     - The wiring report counts the XP to XN coupling twice, the core's wiring per finger goes back into the design spec, and ``loop_gain`` runs with the extracted core before the other blocks are drawn.
+     - Not yet. ``pfb_core`` is drawn and extracted by sign-off, and the core-extraction issue measures it.
+   * - V2
+     - Magic extracts every finger as a device, so the block grows from about 150 devices to about 1,800 and a read takes about twelve times longer, past the 60-minute CI budget.
+     - high
+     - Time one ``loop_gain`` on the extracted core first, and merge each device's fingers back with Magic's capacitances kept where the budget needs it.
+     - Not yet. The core-extraction issue times it.
+   * - V3
+     - The oversize fault grew M6 only in the netlist writer, so a rebuilt layout would keep one finger of M6 and fail LVS, and the patch would stop applying after the split.
+     - medium
+     - Plant the oversize in the sizing output that both writers read, and rebuild the netlist and the layout.
+     - Partly. ``[[fault]] gm6_oversized`` now patches the sizing, and its build (``make layout``) writes the netlist and draws ``pfb_core`` with M6 at 35 fingers a device. Sign-off catches it on ``spec:trim_range/schematic``. The generator draws the grown pair clean in DRC and LVS (a run by hand on the grown core, and ``tests/test_blocks.py``). The DAC base is drawn with the trim block, which is not drawn yet.
+   * - V4
+     - The early look at the CM loop with only the extracted CMFB leaves out the routes between blocks on ``cmfb``, ``servo`` and the sense pins.
+     - medium
+     - Add the floorplan's route capacitance on those nets, or place ``md`` and its cascode beside M5's share.
+     - Not yet. The CMFB block is not drawn.
+   * - V5
+     - A strap from XP to OUTP joins one half's folding node to the other half's output, which is not the shorted cascode that the specification names.
+     - medium
+     - Strap XP to OUTN, across M3a.
+     - ``[[fault]] shorted_cascode`` (``tests/faults/shorted_cascode.patch``) straps XP to OUTN on met1 over M3a's outer strips in ``pfb_core``, and sign-off reports it caught by ``lvs:pfb_core``.
+
 Corner crossings on the schematic
 ---------------------------------
 

@@ -1,4 +1,5 @@
-"""Pictures of the pair cells for the layout notes, drawn with `klayout -zz -r doc/pictures.py`.
+"""Pictures of the pair cells and of pfb_core for the layout notes, drawn with
+`klayout -zz -r doc/pictures.py`.
 
 Reads build/gds/{cell}.gds and writes doc/img/{cell}.png, coloured with the kit's layer properties.
 """
@@ -8,11 +9,11 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["input_pair", "cross_pair"]
+CELLS = {"input_pair": (900, 700), "cross_pair": (900, 700), "pfb_core": (900, 1400)}
 LAYERS = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def render(name):
+def render(name, size):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -20,8 +21,8 @@ def render(name):
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], LAYERS))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(f"doc/img/{name}.png", 900, 700)
+    view.save_image(f"doc/img/{name}.png", *size)
 
 
-for cell in CELLS:
-    render(cell)
+for cell, size in CELLS.items():
+    render(cell, size)
