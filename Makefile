@@ -58,7 +58,7 @@ layout: netlist
 	$(SG) layout
 
 check-rings:
-	$(SG) check-rings $(PAIR_CELLS:%=build/gds/%.gds)
+	$(SG) check-rings --netlist build/netlist $(PAIR_CELLS:%=build/gds/%.gds)
 
 pictures: layout
 	klayout -zz -r doc/pictures.py

@@ -129,8 +129,12 @@ def main(argv=None):
                                    help="loop figures of pfb_ota against a second method at tt")
     loop_checks.add_argument("netlist", nargs="?", default="build/netlist/pfb_ota.spice")
     loop_checks.add_argument("--run", default="build/loops")
-    rings = steps.add_parser("check-rings", help="guard-ring check on drawn layouts")
+    rings = steps.add_parser("check-rings",
+                             help="guard rings of the schematic's matched groups on drawn layouts")
     rings.add_argument("gds", nargs="+")
+    rings.add_argument("--netlist", default=None,
+                       help="folder of the CELL.spice schematics (default: netlist/ beside the "
+                            "GDS folder)")
     args = parser.parse_args(argv)
 
     if args.step in ("tables", "bench-tables", "lookup"):
@@ -175,7 +179,7 @@ def main(argv=None):
         from .checks import loops
         return loops.main([args.netlist, args.run])
     from .checks import guard_rings
-    return guard_rings.main(args.gds)
+    return guard_rings.run(args.gds, args.netlist)
 
 
 if __name__ == "__main__":
