@@ -68,6 +68,7 @@ def read_layout(path):
     if len(tops) != 1:
         raise CheckError(f"{path}: {len(tops)} top cells, expected one")
     top = tops[0]
+    # flat, so that pair cells placed by reference in a block extract as one circuit
     layout.flatten(top.cell_index(), -1, True)
     return layout, top
 
@@ -172,6 +173,8 @@ def matched_groups(devices):
 
 def extract(layout, top):
     """Flat MOS4 extraction with nets named from the labels."""
+    # The substrate is drawn as one box with the n-wells cut out, so that the nfet bodies and the
+    # p-taps share a net as they do in silicon.
     substrate_layer = layout.layer()
     top.shapes(substrate_layer).insert(top.bbox().enlarged(1000, 1000))
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -300,6 +303,7 @@ def locate(l2n, cell, devices):
                 + db.EqualDeviceParameters.ignore(device_class.parameter_id("L")))
         netlist.combine_devices()
 
+    # labelled nets seed the comparer
     comparer = db.NetlistComparer()
     layout_nets = {}
     for net in layout_circuit.each_net():
