@@ -1,0 +1,7 @@
+* two nfet pairs drawn by hand in the guard-ring tests
+.subckt cell D1A D1B G1A G1B S1 D6A D6B G6A G6B S6 VSS
+XM1a D1A G1A S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1
+XM1b D1B G1B S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1
+XM6a D6A G6A S6 VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1
+XM6b D6B G6B S6 VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1
+.ends
