@@ -20,6 +20,7 @@ CASES = ROOT / "tests" / "cases"
 
 DEVICE = (0, 0, 4000, 2000)
 RING = (-1500, -1500, 5500, 3500)
+OUTER = (-3500, -3500, 7500, 5500)
 FAR = (40000, 0, 44000, 2000)
 LENGTH = 1500
 
@@ -204,6 +205,33 @@ def test_contacts_just_past_the_spacing_fail(tmp_path, capsys):
     code, text = run(capsys, save(tmp_path, contact_gap(gap)))
     assert code == 1
     assert "no contact near" in text
+
+
+def nested(inner_contacts, outer_contacts, inner_first):
+    drawing = P.Drawing("cell")
+    devices(drawing)
+    rings = [(RING, inner_contacts), (OUTER, outer_contacts)]
+    for box, contacts in rings if inner_first else rings[::-1]:
+        P.ring(drawing, box, "p", contacts=contacts)
+    return drawing
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+@pytest.mark.parametrize("inner_contacts", [True, False])
+def test_one_contacted_ring_of_two_nested_is_enough(tmp_path, capsys, inner_first, inner_contacts):
+    drawing = nested(inner_contacts, not inner_contacts, inner_first)
+    code, text = run(capsys, save(tmp_path, drawing))
+    assert code == 0, text
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_nested_rings_without_contacts_report_the_inner_one(tmp_path, capsys, inner_first):
+    drawing = nested(False, False, inner_first)
+    y = OUTER[3] - R.RING_TAP // 2
+    drawing.rect(R.LICON, 0, y - R.CONTACT // 2, R.CONTACT, y + R.CONTACT // 2)
+    code, text = run(capsys, save(tmp_path, drawing))
+    assert code == 1
+    assert "cell: M1: guard ring has no contacts" in text
 
 
 # groups from the schematic

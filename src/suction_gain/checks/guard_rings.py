@@ -353,21 +353,28 @@ def judge(layout, top, box, ring):
     closing = round(ALLOWED_OPENING_NM * 1e-3 / dbu / 2)
     closed = tap.sized(closing).merged()
     target = db.Region(box)
-    enclosing = None
+    rings = []
     for polygon in closed.each():
         for hole in range(polygon.holes()):
             inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
             if (target - inside).is_empty():
-                enclosing = polygon
-                break
-        if enclosing is not None:
-            break
-    if enclosing is None:
+                rings.append(polygon)
+    if not rings:
         return "guard ring open"
 
-    drawn = tap & db.Region(enclosing)
+    # Nested rings are judged each, innermost first, and one well-contacted ring is enough. The
+    # innermost ring's fault is reported, so that the answer does not hang on the order of shapes.
+    licon = region(layout, top, R.LICON)
+    rings.sort(key=lambda ring: ring.bbox().area())
+    faults = [contact_fault(tap & db.Region(ring), licon, dbu) for ring in rings]
+    if None in faults:
+        return None
+    return faults[0]
+
+
+def contact_fault(drawn, licon, dbu):
     reach = round(MAX_CONTACT_GAP_NM * 1e-3 / dbu / 2)
-    contacts = region(layout, top, R.LICON) & drawn
+    contacts = licon & drawn
     if contacts.is_empty():
         return "guard ring has no contacts"
     bare = drawn - contacts.sized(reach)
