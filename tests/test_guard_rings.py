@@ -54,7 +54,7 @@ def ringed(kind="p", contacts=True):
 
 
 def redraw(drawing, keep):
-    """A copy of `drawing` holding its labels and only the rectangles for which keep(layer, box) is true."""
+    """A copy of `drawing` with its labels and the rectangles for which keep(layer, box) is true."""
     copy = P.Drawing(drawing.cell.name)
     for layer, box in drawing.boxes:
         if keep(layer, box):
@@ -516,7 +516,8 @@ def test_empty_group_list_is_an_error(tmp_path, capsys):
 
 def test_group_list_of_another_cell_is_an_error(tmp_path, capsys):
     path = save(tmp_path, ringed())
-    path.with_suffix(".groups.json").write_text(json.dumps({"cell": "other", "groups": [{"name": "M1"}]}))
+    listing = {"cell": "other", "groups": [{"name": "M1"}]}
+    path.with_suffix(".groups.json").write_text(json.dumps(listing))
     code, text = run(capsys, path)
     assert code == 2
     assert "the list is for other" in text

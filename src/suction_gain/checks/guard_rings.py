@@ -1,4 +1,4 @@
-"""Guard-ring check: every matched group of a cell's schematic sits inside a closed, contacted tap ring."""
+"""Guard-ring check: every matched group of the schematic sits in a closed, contacted tap ring."""
 
 import argparse
 import json
@@ -323,9 +323,8 @@ def locate(l2n, cell, devices):
             if drawn is None or named is None:
                 continue
             boxes = finger_boxes.get(net_key(drawn), [])
-            named_key = (named.device_class().name,
-                         frozenset((named.net_for_terminal("D").name, named.net_for_terminal("S").name)),
-                         named.net_for_terminal("G").name, named.net_for_terminal("B").name)
+            drain, gate, source, bulk = (named.net_for_terminal(terminal).name for terminal in "DGSB")
+            named_key = (named.device_class().name, frozenset((drain, source)), gate, bulk)
             for name in names_by_key.get(named_key, []):
                 found.setdefault(name, []).extend(boxes)
     return found
@@ -419,7 +418,8 @@ def check(gds_path, netlist_dir=None):
         kinds = {MODELS[device.model][0] for device in members if device.model in MODELS}
         missing = [device.name for device in members if not found.get(device.name)]
         if missing:
-            failures.append(f"{cell}: {name}: devices not found in the layout ({', '.join(missing)})")
+            missing = ", ".join(missing)
+            failures.append(f"{cell}: {name}: devices not found in the layout ({missing})")
             continue
         if len(kinds) != 1:
             failures.append(f"{cell}: {name}: the group mixes n and p devices")
