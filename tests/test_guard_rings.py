@@ -10,7 +10,7 @@ import pytest
 
 from suction_gain import cli
 from suction_gain.checks import guard_rings
-from suction_gain.layout import cells
+from suction_gain.layout import blocks, cells
 from suction_gain.layout import primitives as P
 from suction_gain.layout import rules as R
 from suction_gain.layout.matched import Device, PairSpec, draw_pair
@@ -313,13 +313,15 @@ def pair(group, model, fingers, nets, body, length=500):
                     b=Device(group + "b", drain_b, gate_b, source), body=body)
 
 
-def block(specs, unlabelled=()):
+def block(specs, unlabelled=(), unringed=()):
     """The pair cells of `specs` placed in a row by reference in one top cell "block"."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = gdstk.Cell("block")
     x = 0.0
     for spec in specs:
-        drawing, _ = draw_pair(spec)
+        drawing = draw_pair(spec).drawing
+        if spec.group in unringed:
+            drawing = redraw(drawing, lambda layer, box: layer != R.TAP)
         for label in list(drawing.cell.labels):
             if label.text in unlabelled:
                 drawing.cell.remove(label)
@@ -356,6 +358,17 @@ def test_block_names_the_group_left_off_its_list(tmp_path, capsys, forgotten):
     assert text.count("missing from the generator's group list") == 1
 
 
+@pytest.mark.parametrize("unringed", ["M1", "M6"])
+def test_block_names_the_group_without_a_ring(tmp_path, capsys, unringed):
+    schematic = (CASES / "rings_block.spice").read_text()
+    library = block(block_pairs(), unringed={unringed})
+    path = save(tmp_path, library, ("M1", "M6"), schematic, cell="block")
+    code, text = run(capsys, path)
+    assert code == 1
+    assert f"block: {unringed}: guard ring missing" in text
+    assert text.count("closed contacted ring") == 1
+
+
 def test_block_without_one_pair_names_it(tmp_path, capsys):
     schematic = (CASES / "rings_block.spice").read_text()
     path = save(tmp_path, block(block_pairs()[:1]), ("M1", "M6"), schematic, cell="block")
@@ -384,6 +397,32 @@ def test_large_block_with_unlabelled_inner_nets_passes(tmp_path, capsys):
     path = save(tmp_path, library, groups, "\n".join(lines) + "\n", cell="block")
     code, text = run(capsys, path)
     assert code == 0, text
+    assert text.count("closed contacted ring") == 6
+
+
+def core(tmp_path, listed):
+    case = json.loads((CASES / "core_sizing.json").read_text())
+    drawing, _ = blocks.draw_core(case["design"], case["plan"], "pfb_core")
+    schematic = (CASES / "rings_core.spice").read_text()
+    return save(tmp_path, drawing, listed, schematic, cell="pfb_core")
+
+
+CORE_GROUPS = ("M1", "M6", "M2", "M3", "M4", "M5")
+
+
+def test_core_from_the_generator_passes(tmp_path, capsys):
+    code, text = run(capsys, core(tmp_path, CORE_GROUPS))
+    assert code == 0, text
+    for name in CORE_GROUPS:
+        assert f"pfb_core: {name}: closed contacted ring" in text
+
+
+@pytest.mark.parametrize("forgotten", ["M1", "M5"])
+def test_core_names_the_group_left_off_its_list(tmp_path, capsys, forgotten):
+    listed = [name for name in CORE_GROUPS if name != forgotten]
+    code, text = run(capsys, core(tmp_path, listed))
+    assert code == 1
+    assert f"pfb_core: {forgotten}: missing from the generator's group list" in text
     assert text.count("closed contacted ring") == 6
 
 

@@ -359,7 +359,10 @@ def judge(layout, top, box, ring):
             if (target - inside).is_empty():
                 rings.append(polygon)
     if not rings:
-        return "guard ring open"
+        # in a block the next group's ring lies within reach, so only tap that spans the box counts
+        if any(box.inside(polygon.bbox()) for polygon in closed.each()):
+            return "guard ring open"
+        return "guard ring missing"
 
     # Nested rings are judged each, innermost first, and one well-contacted ring is enough. The
     # innermost ring's fault is reported, so that the answer does not hang on the order of shapes.
