@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SG = PYTHONPATH=src $(PYTHON) -m suction_gain.cli
 PAIR_CELLS = input_pair cross_pair input_pair_min cross_pair_max fold_pair
+RING_CELLS = $(PAIR_CELLS) pfb_core
 
 SPEC = specs/pfb_ota.toml
 
@@ -58,7 +59,7 @@ layout: netlist
 	$(SG) layout
 
 check-rings:
-	$(SG) check-rings --netlist build/netlist $(PAIR_CELLS:%=build/gds/%.gds)
+	$(SG) check-rings --netlist build/netlist $(RING_CELLS:%=build/gds/%.gds)
 
 pictures: layout
 	klayout -zz -r doc/pictures.py

@@ -59,7 +59,7 @@ def test_core_labels_exactly_its_pins(tmp_path):
 def test_every_group_is_recorded_inside_the_core(tmp_path):
     layout, records, _, _ = core(tmp_path)
     names = [record["name"] for record in records]
-    assert names == ["M0", "M1", "M6", "Q", "M2", "M3", "M4", "M5"]
+    assert names == ["M1", "M6", "M2", "M3", "M4", "M5"]
     outline = layout.top_cell().dbbox()
     for record in records:
         x0, y0, x1, y1 = record["box_um"]

@@ -440,9 +440,12 @@ def test_missing_guard_ring_fault_is_caught(tmp_path):
     subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(patch)], check=True)
     command = [sys.executable, "-m", "suction_gain.cli"]
     environment = {"PYTHONPATH": str(copy / "src"), "PATH": "/usr/bin:/bin"}
-    subprocess.run(command + ["layout", "--out", "build"], cwd=copy, env=environment,
-                   check=True, capture_output=True)
-    gds = sorted(str(path) for path in (copy / "build" / "gds").glob("*.gds"))
+    # the core is drawn from the committed case, and only the pair cells have schematics here
+    case = str(ROOT / "tests" / "cases" / "core_sizing.json")
+    subprocess.run(command + ["layout", "--out", "build", "--sizing", case, "--plan", case],
+                   cwd=copy, env=environment, check=True, capture_output=True)
+    gds = sorted(str(path) for path in (copy / "build" / "gds").glob("*.gds")
+                 if path.stem != "pfb_core")
     result = subprocess.run(command + ["check-rings", "--netlist", "build/netlist"] + gds,
                             cwd=copy, env=environment, capture_output=True, text=True)
     assert result.returncode == 1, result.stdout + result.stderr

@@ -22,6 +22,8 @@ CHANNEL_MARGIN = 1500     # from the widest group to the first channel line
 LINE = R.MET1_VIA_WIDTH
 RAIL = 1000
 CHANNEL_NETS = ("x", "OUT", "y", "tail", "VDD", "VSS")
+# the groups that the guard-ring check finds in the schematic; M0 and Q are ringed, not matched
+MATCHED = ("M1", "M6", "M2", "M3", "M4", "M5")
 
 
 class BlockError(RuntimeError):
@@ -185,7 +187,8 @@ def draw_core(design, plan, cell):
         box = record["box_um"]
         record["box_um"] = [round(box[0] + item.dx / 1000, 3), round(box[1] + item.dy / 1000, 3),
                             round(box[2] + item.dx / 1000, 3), round(box[3] + item.dy / 1000, 3)]
-        records.append(record)
+        if record["name"] in MATCHED:
+            records.append(record)
 
     # channel lines, the a side's on the left and the b side's mirrored on the right
     extent = drawing.bbox()
