@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from suction_gain import cli, spice, tables
+from suction_gain.junctions import STRIP, junctions
 from suction_gain.lookup import Tables
 from suction_gain.tables import TableError
 
@@ -75,7 +76,8 @@ def test_exchanged_bias_misses_the_table(built, tmp_path):
 def test_capacitances_against_ac_admittance(built, tmp_path):
     """Gate and drain capacitance from the imaginary part of each terminal's admittance."""
     point = built.device("nfet_01v8", "tt", 27).at_gm_id(12.0, 0.5, 1.125, 0.1)
-    drain_area, source_area, drain_edge, source_edge = tables.junctions()
+    drain_area, source_area, drain_edge, source_edge = junctions(tables.FINGERS,
+                                                                 tables.FINGER_WIDTH)
     device = (f"sky130_fd_pr__nfet_01v8 w={tables.FINGERS * tables.FINGER_WIDTH} l={point.l} "
               f"nf={tables.FINGERS} ad={drain_area} as={source_area} pd={drain_edge} "
               f"ps={source_edge}")
@@ -219,7 +221,7 @@ def test_command_line_lookup(capsys):
 
 @pytest.mark.parametrize("fingers, drains, sources", [(1, 1, 1), (3, 2, 2), (4, 2, 3)])
 def test_junction_strips_of_odd_and_even_rows(fingers, drains, sources):
-    strip = 2.0 * tables.STRIP
-    drain_area, source_area, _, _ = tables.junctions(fingers, 2.0)
+    strip = 2.0 * STRIP
+    drain_area, source_area, _, _ = junctions(fingers, 2.0)
     assert drain_area == pytest.approx(drains * strip)
     assert source_area == pytest.approx(sources * strip)

@@ -2,6 +2,8 @@
 
 import math
 
+from .junctions import junctions
+
 KIT_PREFIX = "sky130_fd_pr__"
 MODELS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
 
@@ -59,7 +61,6 @@ def resistor_length(ohms):
 
 def kit_line(name, drain, gate, source, body, device):
     """A kit transistor with the junctions of a row of its fingers."""
-    from .tables import junctions
     fingers, finger = int(device["nf"]), float(device["finger_width"])
     drain_area, source_area, drain_edge, source_edge = junctions(fingers, finger)
     line = mos_line(name, drain, gate, source, body, device["device"], fingers,

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .layout import rules
+from .junctions import STRIP, junctions
 
 DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -36,7 +36,6 @@ FORMAT = 4
 # table device has several fingers, as the blocks' devices do
 FINGERS = 4
 FINGER_WIDTH = 2.0
-STRIP = rules.SD_WIDTH / 1000
 
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "capbd",
          "cgso", "cgdo", "cgbo")
@@ -48,18 +47,6 @@ POSITIVE = ("id", "gm", "gds", "cgg", "cdd", "cjd")
 
 class TableError(RuntimeError):
     pass
-
-
-def junctions(fingers=FINGERS, finger_width=FINGER_WIDTH):
-    """Drain and source areas and perimeters of a row of fingers, a source strip at the first end.
-
-    An even row has sources at both ends; an odd row ends on a drain, so a single finger has one
-    strip of each.
-    """
-    drains = (fingers + 1) // 2
-    sources = fingers + 1 - drains
-    area, edge = finger_width * STRIP, 2 * (finger_width + STRIP)
-    return drains * area, sources * area, drains * edge, sources * edge
 
 
 def vgs_grid():
@@ -136,7 +123,7 @@ def probe(device, length, vsb_index, quantity):
 def deck(device, process, temp, library):
     """One sweep of VGS and VDS for every length and body bias, with the device's own polarity."""
     pmos = device.startswith("pfet")
-    drain_area, source_area, drain_edge, source_edge = junctions()
+    drain_area, source_area, drain_edge, source_edge = junctions(FINGERS, FINGER_WIDTH)
     lines = [f"* gm/ID table: {device} {process} {temp} C",
              f'.lib "{library}" {process}',
              f".temp {temp}"]

@@ -11,7 +11,8 @@ import json
 import sys
 from pathlib import Path
 
-from .. import core, netlist, spice, tables
+from .. import core, netlist, spice
+from ..junctions import junctions
 from ..sizing import flipped
 
 LIMIT_DB = 1.5
@@ -46,9 +47,9 @@ def load(path):
 
 
 def device_line(name, drain, gate, source, body, device):
-    """The netlist writer's line, with the junctions of the tables' finger row."""
+    """The netlist writer's line, with the junctions of its finger row."""
     fingers, finger = device["nf"], device["finger_width"]
-    drain_area, source_area, drain_edge, source_edge = tables.junctions(fingers, finger)
+    drain_area, source_area, drain_edge, source_edge = junctions(fingers, finger)
     line = netlist.mos_line(name, drain, gate, source, body, device["device"], fingers,
                             round(finger * 1000), round(device["l"] * 1000))
     return (f"{line} ad={drain_area:.4f} as={source_area:.4f} pd={drain_edge:.4f} "
