@@ -88,7 +88,7 @@ while phase lt 3
 
   op
   let icm_off = abs((v(inp) + v(inn)) / 2 - vref)
-  let vds_tail = v(xdut.tail)
+  let vds_tail = v(xdut.xcore.tail)
   let idd = -i(vdd)
 
   * differential loop: voltage then current injection
@@ -248,7 +248,7 @@ while level_index lt 5
   alter vln dc = -levels[level_index] / 2
   op
   let icm_mv = 1000 * ((v(inp) + v(inn)) / 2 - vref)
-  let tail_mv = 1000 * v(xdut.tail)
+  let tail_mv = 1000 * v(xdut.xcore.tail)
   if abs(icm_mv) gt 10
     let ok = 0
   end

@@ -57,7 +57,7 @@ while level_index lt 5
   alter vln dc = -levels[level_index] / 2
   op
   let icm_mv = 1000 * ((v(inp) + v(inn)) / 2 - vref)
-  let tail_mv = 1000 * v(xdut.tail)
+  let tail_mv = 1000 * v(xdut.xcore.tail)
 
   alter vdp ac = 1
   alter vdn ac = -1

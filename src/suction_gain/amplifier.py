@@ -213,159 +213,289 @@ def currents(found, design):
     return {label: value * 1e6 for label, value in rows.items()}
 
 
-# the subcircuit
+# the blocks and the top
 
-def subckt(data, found):
-    """The block; every mirror output is made of whole copies of its reference device.
+BIAS_PINS = ("VDD", "VSS", "VCM", "IBIAS", "vbp", "vbc", "vbn", "vb0", "vbt")
+CORE_PINS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "vbp", "vbc", "vbn", "vb0", "servo",
+             "cmfb")
+CMFB_PINS = ("VDD", "VSS", "SENSEP", "SENSEN", "VCM", "IBIAS", "vbp", "vbc", "vbn", "vbt", "servo",
+             "cmfb")
+TRIM_PINS = ("VDD", "VSS", "vbp", "vbc", "vbn", "t")
+INSTANCES = {"bias": "xbias", "core": "xcore", "cmfb": "xcmfb", "trim": "xtrim"}
+
+
+def prefix(design):
+    return design["cell"].rsplit("_", 1)[0]
+
+
+def copy_gates(design):
+    bits = int(design["trim"]["bits"])
+    return tuple(f"gq{bit}" for bit in range(int(design["copy_from_bit"]), bits))
+
+
+def terminals(line):
+    """Nets of one device line: every field between the name and the kit model."""
+    fields = line.split()
+    model = next(index for index, field in enumerate(fields)
+                 if field.startswith(netlist.KIT_PREFIX))
+    return fields[1:model]
+
+
+def parse(text):
+    """Name, pins and the nets that the devices use, of one subcircuit's text."""
+    lines = text.splitlines()
+    header = lines[0].split()
+    used = {net for line in lines if line.startswith("X") for net in terminals(line)}
+    return header[1], header[2:], used
+
+
+class Block:
+    """Lines of one block; every mirror output is made of whole copies of its reference device.
 
     The kit's sf, fs, ss and ff models move the current per finger with nf (0.9 % between
     8 and 64 fingers of a pfet at L = 0.5 um, 7 % between 1 and 8), so a ratio drawn as one
     device of each size would move between corners. Only a remainder of fewer fingers than
     the reference is drawn as a device of its own.
     """
-    design = data["design"]
-    devices = design["devices"]
-    cross = design["cross"]
-    bits = int(design["trim"]["bits"]) if cross else 0
-    name = design["cell"]
-    pins = netlist.PINS + (netlist.trim_pins(bits) if cross else ())
-    lines = [f".subckt {name} {' '.join(pins)}"]
 
-    def add(label, drain, gate, source, body, device):
-        lines.append(netlist.kit_line(label, drain, gate, source, body, device))
+    def __init__(self, data, found, name, pins, heading):
+        design = data["design"]
+        self.name, self.pins, self.found = name, tuple(pins), found
+        self.devices = design["devices"]
+        self.density = {role: per_finger(design, role, design["i3"]) for role in ("m3", "m4")}
+        self.lines = [f"* {heading}"]
 
-    def units(label, drain, gate, source, body, device, count, size):
+    def add(self, label, drain, gate, source, body, device):
+        self.lines.append(netlist.kit_line(label, drain, gate, source, body, device))
+
+    def resistor(self, label, a, b, body, ohms):
+        self.lines.append(netlist.resistor_line(label, a, b, body, ohms))
+
+    def units(self, label, drain, gate, source, body, device, count, size):
         whole, rest = divmod(int(count), int(size))
         pieces = [size] * whole + ([rest] if rest else [])
         for index, fingers in enumerate(pieces):
-            add(f"{label}_{index}", drain, gate, source, body, unit(device, fingers))
+            self.add(f"{label}_{index}", drain, gate, source, body, unit(device, fingers))
 
+    def cascode(self, current, role):
+        """A cascode like M3 or M4 at that device's current per finger."""
+        return unit(self.devices[role], max(1, round(current / self.density[role])))
+
+    def sink(self, label, top, fingers, current):
+        self.units(f"{label}_sink", f"{label}_s", "IBIAS", "VSS", "VSS", self.devices["m5"],
+                   fingers, self.found["n_ref"])
+        self.add(f"{label}_casc", top, "vbn", f"{label}_s", "VSS", self.cascode(current, "m4"))
+
+    def source(self, label, bottom, fingers, current):
+        self.units(f"{label}_src", f"{label}_s", "vbp", "VDD", "VDD", self.devices["m2"],
+                   fingers, self.found["p_ref"])
+        self.add(f"{label}_casc", bottom, "vbc", f"{label}_s", "VDD", self.cascode(current, "m3"))
+
+    def text(self):
+        return subckt_text(self.name, self.pins, self.lines)
+
+
+def subckt_text(name, pins, lines):
+    """One subcircuit; a pin that no device uses is refused."""
+    text = "\n".join([f".subckt {name} {' '.join(pins)}", *lines, f".ends {name}"]) + "\n"
+    _, _, used = parse(text)
+    unused = [pin for pin in pins if pin not in used]
+    if unused:
+        raise AmplifierError(f"{name}: no device uses the pin {', '.join(unused)}")
+    return text
+
+
+def bias_block(data, found):
+    """IBIAS references and mirrors, the cascode gate generators and the tail replicas."""
+    block = Block(data, found, f"{prefix(data['design'])}_bias", BIAS_PINS, "bias from IBIAS")
+    devices = block.devices
     n5, n4, p2, p3 = (devices["m5"], devices["m4"], devices["m2"], devices["m3"])
-    # a mirror's output is made of whole copies of its reference device
     size_n, size_p = found["n_ref"], found["p_ref"]
-    size_0, size_d = found["m0_replica"], found["diode_units"]
-    density3 = per_finger(design, "m3", design["i3"])
-    density4 = per_finger(design, "m4", design["i3"])
 
-    def cascode(current, device, density):
-        return unit(device, max(1, round(current / density)))
-
-    def sink(label, top, fingers, current):
-        units(f"{label}_sink", f"{label}_s", "IBIAS", "VSS", "VSS", n5, fingers, size_n)
-        add(f"{label}_casc", top, "vbn", f"{label}_s", "VSS", cascode(current, n4, density4))
-
-    def source(label, bottom, fingers, current):
-        units(f"{label}_src", f"{label}_s", "vbp", "VDD", "VDD", p2, fingers, size_p)
-        add(f"{label}_casc", bottom, "vbc", f"{label}_s", "VDD", cascode(current, p3, density3))
-
-    lines.append("* bias from IBIAS")
-    add("mr_casc", "IBIAS", "vbn", "r_s", "VSS", cascode(found["ibias"], n4, density4))
-    units("mr", "r_s", "IBIAS", "VSS", "VSS", n5, found["n_ref"], size_n)
-    sink("pr", "vbp", found["n_ref"], found["ibias"])
-    add("mp_casc", "vbp", "vbc", "p_s", "VDD", cascode(found["ibias"], p3, density3))
-    units("mp", "p_s", "vbp", "VDD", "VDD", p2, found["p_ref"], size_p)
+    block.add("mr_casc", "IBIAS", "vbn", "r_s", "VSS", block.cascode(found["ibias"], "m4"))
+    block.units("mr", "r_s", "IBIAS", "VSS", "VSS", n5, found["n_ref"], size_n)
+    block.sink("pr", "vbp", found["n_ref"], found["ibias"])
+    block.add("mp_casc", "vbp", "vbc", "p_s", "VDD", block.cascode(found["ibias"], "m3"))
+    block.units("mp", "p_s", "vbp", "VDD", "VDD", p2, found["p_ref"], size_p)
 
     # The cascode gate generators run on plain mirrors, so IBIAS alone starts every branch
-    units("gc_sink", "vbc", "IBIAS", "VSS", "VSS", n5, found["vbc_sink"], size_n)
-    add("dc", "vbc", "vbc", "c_s", "VDD", unit(p3, found["vbc_diode"]))
-    lines.append(netlist.resistor_line("rc", "VDD", "c_s", "VSS", found["vbc_ohm"]))
-    units("pu_sink", "vbpu", "IBIAS", "VSS", "VSS", n5, found["n_ref"], size_n)
-    units("pu", "vbpu", "vbpu", "VDD", "VDD", p2, found["p_ref"], size_p)
-    units("gn_src", "vbn", "vbpu", "VDD", "VDD", p2, found["vbn_source"], size_p)
-    add("dn", "vbn", "vbn", "n_s", "VSS", unit(n4, found["vbn_diode"]))
-    lines.append(netlist.resistor_line("rn", "n_s", "VSS", "VSS", found["vbn_ohm"]))
-    source("g0", "vb0", found["p_ref"], found["ibias"])
-    add("m1_rep", "vb0", "VCM", "r0_s", "VSS", unit(devices["m1"], found["m1_replica"]))
-    units("m0_rep", "r0_s", "vb0", "VSS", "VSS", devices["m0"], found["m0_replica"], size_0)
-    source("gt", "vbt", found["tail_source"], found["it"])
-    add("ms_rep", "vbt", "VCM", "rt_s", "VSS", devices["sense"])
-    add("mt_rep", "rt_s", "vbt", "VSS", "VSS", devices["sense_tail"])
+    block.units("gc_sink", "vbc", "IBIAS", "VSS", "VSS", n5, found["vbc_sink"], size_n)
+    block.add("dc", "vbc", "vbc", "c_s", "VDD", unit(p3, found["vbc_diode"]))
+    block.resistor("rc", "VDD", "c_s", "VSS", found["vbc_ohm"])
+    block.units("pu_sink", "vbpu", "IBIAS", "VSS", "VSS", n5, found["n_ref"], size_n)
+    block.units("pu", "vbpu", "vbpu", "VDD", "VDD", p2, found["p_ref"], size_p)
+    block.units("gn_src", "vbn", "vbpu", "VDD", "VDD", p2, found["vbn_source"], size_p)
+    block.add("dn", "vbn", "vbn", "n_s", "VSS", unit(n4, found["vbn_diode"]))
+    block.resistor("rn", "n_s", "VSS", "VSS", found["vbn_ohm"])
 
-    lines.append("* input pair, folding, cascodes")
-    units("m0", "tail", "vb0", "VSS", "VSS", devices["m0"], found["m0"], size_0)
+    # tail replicas
+    block.source("g0", "vb0", found["p_ref"], found["ibias"])
+    block.add("m1_rep", "vb0", "VCM", "r0_s", "VSS", unit(devices["m1"], found["m1_replica"]))
+    block.units("m0_rep", "r0_s", "vb0", "VSS", "VSS", devices["m0"], found["m0_replica"],
+                found["m0_replica"])
+    block.source("gt", "vbt", found["tail_source"], found["it"])
+    block.add("ms_rep", "vbt", "VCM", "rt_s", "VSS", devices["sense"])
+    block.add("mt_rep", "rt_s", "vbt", "VSS", "VSS", devices["sense_tail"])
+    return block.text()
+
+
+def core_block(data, found):
+    """M0 to M5 with the CMFB share of M5, and on pfb_ota M6 and the IADJ/2 copy on X."""
+    design = data["design"]
+    cross = design["cross"]
+    pins = CORE_PINS
+    if cross:
+        pins += ("t",) + copy_gates(design) + (("vbq",) if design["copy_base_units"] else ())
+    block = Block(data, found, f"{prefix(design)}_core", pins, "input pair, folding, cascodes")
+    devices = block.devices
+    n5, n4, p2, p3 = (devices["m5"], devices["m4"], devices["m2"], devices["m3"])
+
+    block.units("m0", "tail", "vb0", "VSS", "VSS", devices["m0"], found["m0"],
+                found["m0_replica"])
     for side, gate, out, other in (("a", "INP", "OUTN", "b"), ("b", "INN", "OUTP", "a")):
-        add(f"m1{side}", f"x{side}", gate, "tail", "VSS", devices["m1"])
-        units(f"m2{side}", f"x{side}", "vbp", "VDD", "VDD", p2, found["m2"], size_p)
-        add(f"m3{side}", out, "vbc", f"x{side}", "VDD", p3)
-        add(f"m4{side}", out, "vbn", f"y{side}", "VSS", n4)
-        units(f"m5{side}", f"y{side}", "servo", "VSS", "VSS", n5, found["m5_fixed"], size_n)
-        units(f"m5c{side}", f"y{side}", "cmfb", "VSS", "VSS", devices["cmfb"],
-              found["share_units"], size_d)
+        block.add(f"m1{side}", f"x{side}", gate, "tail", "VSS", devices["m1"])
+        block.units(f"m2{side}", f"x{side}", "vbp", "VDD", "VDD", p2, found["m2"], found["p_ref"])
+        block.add(f"m3{side}", out, "vbc", f"x{side}", "VDD", p3)
+        block.add(f"m4{side}", out, "vbn", f"y{side}", "VSS", n4)
+        block.units(f"m5{side}", f"y{side}", "servo", "VSS", "VSS", n5, found["m5_fixed"],
+                    found["n_ref"])
+        block.units(f"m5c{side}", f"y{side}", "cmfb", "VSS", "VSS", devices["cmfb"],
+                    found["share_units"], found["diode_units"])
         if cross:
-            add(f"m6{side}", f"x{side}", f"x{other}", "t", "VSS", devices["m6"])
+            block.add(f"m6{side}", f"x{side}", f"x{other}", "t", "VSS", devices["m6"])
             first = int(design["copy_from_bit"])
             if design["copy_base_units"]:
-                add(f"q{side}_base", f"x{side}", "vbq", "VDD", "VDD",
-                    unit(devices["copy"], design["copy_base_units"]))
-            for bit in range(first, bits):
-                add(f"q{side}{bit}", f"x{side}", f"gq{bit}", "VDD", "VDD",
-                    unit(devices["copy"], 2 ** (bit - first)))
+                block.add(f"q{side}_base", f"x{side}", "vbq", "VDD", "VDD",
+                          unit(devices["copy"], design["copy_base_units"]))
+            for bit in range(first, int(design["trim"]["bits"])):
+                block.add(f"q{side}{bit}", f"x{side}", f"gq{bit}", "VDD", "VDD",
+                          unit(devices["copy"], 2 ** (bit - first)))
+    return block.text()
 
-    # The fast pairs fold into the diode of the M5 share. The slow pairs, at half the size
-    # and current, feed two matched folds whose difference is integrated on the servo
-    # node, which sets the fixed part of M5, so the offset that the fast path leaves is nulled.
-    lines.append("* CMFB: split-tail sense pairs, fast fold into the M5 share, slow servo")
+
+def cmfb_block(data, found):
+    """The split-tail sense pairs with their fold and diode, and the servo with its capacitor.
+
+    The fast pairs fold into the diode of the M5 share. The slow pairs, at half the size and
+    current, feed two matched folds whose difference is integrated on the servo node, which
+    sets the fixed part of M5, so the offset that the fast path leaves is nulled.
+    """
+    design = data["design"]
+    block = Block(data, found, f"{prefix(design)}_cmfb", CMFB_PINS,
+                  "CMFB: split-tail sense pairs, fast fold into the M5 share, slow servo")
+    devices = block.devices
+
     for pair, sense in (("a", "SENSEP"), ("b", "SENSEN")):
-        add(f"ms{pair}1", "VDD", sense, f"s{pair}1", "VSS", devices["sense"])
-        add(f"ms{pair}2", "fold", "VCM", f"s{pair}2", "VSS", devices["sense"])
-        add(f"mt{pair}1", f"s{pair}1", "vbt", "VSS", "VSS", devices["sense_tail"])
-        add(f"mt{pair}2", f"s{pair}2", "vbt", "VSS", "VSS", devices["sense_tail"])
-        lines.append(netlist.resistor_line(f"rs{pair}", f"s{pair}1", f"s{pair}2", "VSS",
-                                           design["resistor"]))
-    units("mf", "fold", "vbp", "VDD", "VDD", p2, found["fold_source"], size_p)
-    add("mf_casc", "cmfb", "vbc", "fold", "VDD", cascode(found["diode"], p3, density3))
-    add("md_casc", "cmfb", "vbn", "d_s", "VSS", cascode(found["diode"], n4, density4))
-    units("md", "d_s", "cmfb", "VSS", "VSS", devices["cmfb"], found["diode_units"], size_d)
+        block.add(f"ms{pair}1", "VDD", sense, f"s{pair}1", "VSS", devices["sense"])
+        block.add(f"ms{pair}2", "fold", "VCM", f"s{pair}2", "VSS", devices["sense"])
+        block.add(f"mt{pair}1", f"s{pair}1", "vbt", "VSS", "VSS", devices["sense_tail"])
+        block.add(f"mt{pair}2", f"s{pair}2", "vbt", "VSS", "VSS", devices["sense_tail"])
+        block.resistor(f"rs{pair}", f"s{pair}1", f"s{pair}2", "VSS", design["resistor"])
+    block.units("mf", "fold", "vbp", "VDD", "VDD", devices["m2"], found["fold_source"],
+                found["p_ref"])
+    block.add("mf_casc", "cmfb", "vbc", "fold", "VDD", block.cascode(found["diode"], "m3"))
+    block.add("md_casc", "cmfb", "vbn", "d_s", "VSS", block.cascode(found["diode"], "m4"))
+    block.units("md", "d_s", "cmfb", "VSS", "VSS", devices["cmfb"], found["diode_units"],
+                found["diode_units"])
 
+    # servo
     small = unit(devices["sense"], devices["sense"]["nf"] // 2)
     small_tail = unit(devices["sense_tail"], devices["sense_tail"]["nf"] // 2)
     for pair, sense in (("a", "SENSEP"), ("b", "SENSEN")):
-        add(f"mv{pair}1", "servo_o", sense, f"v{pair}1", "VSS", small)
-        add(f"mv{pair}2", "servo_v", "VCM", f"v{pair}2", "VSS", small)
-        add(f"mu{pair}1", f"v{pair}1", "vbt", "VSS", "VSS", small_tail)
-        add(f"mu{pair}2", f"v{pair}2", "vbt", "VSS", "VSS", small_tail)
-        lines.append(netlist.resistor_line(f"rv{pair}", f"v{pair}1", f"v{pair}2", "VSS",
-                                           2 * design["resistor"]))
-    units("ml_sink", "vbl", "IBIAS", "VSS", "VSS", n5, found["servo_sink"], size_n)
-    add("ml", "vbl", "vbl", "VDD", "VDD", unit(SERVO_PFET, found["servo_reference"]))
+        block.add(f"mv{pair}1", "servo_o", sense, f"v{pair}1", "VSS", small)
+        block.add(f"mv{pair}2", "servo_v", "VCM", f"v{pair}2", "VSS", small)
+        block.add(f"mu{pair}1", f"v{pair}1", "vbt", "VSS", "VSS", small_tail)
+        block.add(f"mu{pair}2", f"v{pair}2", "vbt", "VSS", "VSS", small_tail)
+        block.resistor(f"rv{pair}", f"v{pair}1", f"v{pair}2", "VSS", 2 * design["resistor"])
+    block.units("ml_sink", "vbl", "IBIAS", "VSS", "VSS", devices["m5"], found["servo_sink"],
+                found["n_ref"])
     reference = unit(SERVO_PFET, found["servo_reference"])
-    units("mso", "servo_o", "vbl", "VDD", "VDD", reference, SERVO_FOLD_FINGERS,
-          found["servo_reference"])
-    units("msv", "servo_v", "vbl", "VDD", "VDD", reference, SERVO_FOLD_FINGERS,
-          found["servo_reference"])
-    add("mso_casc", "servo_d", "vbc", "servo_o", "VDD",
-        cascode(found["servo_cascode"], p3, density3))
-    add("msv_casc", "servo", "vbc", "servo_v", "VDD",
-        cascode(found["servo_cascode"], p3, density3))
-    add("mnd", "servo_d", "servo_d", "VSS", "VSS", SERVO_MIRROR)
-    add("mns", "servo", "servo_d", "VSS", "VSS", SERVO_MIRROR)
+    block.add("ml", "vbl", "vbl", "VDD", "VDD", reference)
+    for fold, node in (("mso", "servo_o"), ("msv", "servo_v")):
+        block.units(fold, node, "vbl", "VDD", "VDD", reference, SERVO_FOLD_FINGERS,
+                    found["servo_reference"])
+    block.add("mso_casc", "servo_d", "vbc", "servo_o", "VDD",
+              block.cascode(found["servo_cascode"], "m3"))
+    block.add("msv_casc", "servo", "vbc", "servo_v", "VDD",
+              block.cascode(found["servo_cascode"], "m3"))
+    block.add("mnd", "servo_d", "servo_d", "VSS", "VSS", SERVO_MIRROR)
+    block.add("mns", "servo", "servo_d", "VSS", "VSS", SERVO_MIRROR)
+    block.add("mcs", "VSS", "servo", "VSS", "VSS", SERVO_CAP)
+    return block.text()
 
-    add("mcs", "VSS", "servo", "VSS", "VSS", SERVO_CAP)
 
-    if cross:
-        lines.append("* trim: DAC under the cross-coupled pair, switched copy of IADJ/2")
-        dac = devices["dac"]
-        # the DAC, its reference and the copy's sink all sit under cascodes on vbn, so the
-        # units see the same VDS whatever the code and the source voltage of the pair
-        source("gd", "vdac", found["dac_source"], found["ibias"])
-        add("mdr_casc", "vdac", "vbn", "dr_s", "VSS", cascode(found["ibias"], n4, density4))
-        add("md_ref", "dr_s", "vdac", "VSS", "VSS", unit(dac, found["dac_reference"]))
-        add("mdac_casc", "t", "vbn", "tc", "VSS",
-            cascode(found["dac_cascode_ua"] * 1e-6, n4, density4))
-        base = int(design["trim"]["base_units"])
-        add("sw_base", "tc", "VDD", "t_base", "VSS", SWITCH)
-        add("mdac_base", "t_base", "vdac", "VSS", "VSS", unit(dac, base))
-        for bit in range(bits):
-            add(f"sw{bit}", "tc", f"TRIM[{bit}]", f"t{bit}", "VSS", SWITCH)
-            add(f"mdac{bit}", f"t{bit}", "vdac", "VSS", "VSS", unit(dac, 2 ** bit))
-        copy_current = found["copy_reference"] * found["copy_unit"]
-        add("mq_casc_n", "vbq", "vbn", "qs_s", "VSS", cascode(copy_current, n4, density4))
-        add("mq_sink", "qs_s", "vdac", "VSS", "VSS", unit(dac, found["copy_sink"]))
-        add("mq_casc", "vbq", "vbc", "q_s", "VDD", cascode(copy_current, p3, density3))
-        add("mq", "q_s", "vbq", "VDD", "VDD", unit(devices["copy"], found["copy_reference"]))
-        for bit in range(int(design["copy_from_bit"]), bits):
-            add(f"sq{bit}", f"gq{bit}", f"TRIM[{bit}]", "vbq", "VSS", SWITCH)
-            add(f"pq{bit}", f"gq{bit}", f"TRIM[{bit}]", "VDD", "VDD", PULL_UP)
+def trim_block(data, found):
+    """The DAC of IADJ with its switches, and the reference and sink of the IADJ/2 copy."""
+    design = data["design"]
+    bits = int(design["trim"]["bits"])
+    gates = copy_gates(design)
+    pins = (TRIM_PINS[:2] + netlist.trim_pins(bits) + TRIM_PINS[2:] + gates
+            + (("vbq",) if design["copy_base_units"] else ()))
+    block = Block(data, found, f"{prefix(design)}_trim", pins,
+                  "trim: DAC under the cross-coupled pair, switched copy of IADJ/2")
+    devices = block.devices
+    dac = devices["dac"]
+
+    # the DAC, its reference and the copy's sink all sit under cascodes on vbn, so the
+    # units see the same VDS whatever the code and the source voltage of the pair
+    block.source("gd", "vdac", found["dac_source"], found["ibias"])
+    block.add("mdr_casc", "vdac", "vbn", "dr_s", "VSS", block.cascode(found["ibias"], "m4"))
+    block.add("md_ref", "dr_s", "vdac", "VSS", "VSS", unit(dac, found["dac_reference"]))
+    block.add("mdac_casc", "t", "vbn", "tc", "VSS",
+              block.cascode(found["dac_cascode_ua"] * 1e-6, "m4"))
+    block.add("sw_base", "tc", "VDD", "t_base", "VSS", SWITCH)
+    block.add("mdac_base", "t_base", "vdac", "VSS", "VSS",
+              unit(dac, int(design["trim"]["base_units"])))
+    for bit in range(bits):
+        block.add(f"sw{bit}", "tc", f"TRIM[{bit}]", f"t{bit}", "VSS", SWITCH)
+        block.add(f"mdac{bit}", f"t{bit}", "vdac", "VSS", "VSS", unit(dac, 2 ** bit))
+
+    # copy of IADJ/2
+    copy_current = found["copy_reference"] * found["copy_unit"]
+    block.add("mq_casc_n", "vbq", "vbn", "qs_s", "VSS", block.cascode(copy_current, "m4"))
+    block.add("mq_sink", "qs_s", "vdac", "VSS", "VSS", unit(dac, found["copy_sink"]))
+    block.add("mq_casc", "vbq", "vbc", "q_s", "VDD", block.cascode(copy_current, "m3"))
+    block.add("mq", "q_s", "vbq", "VDD", "VDD", unit(devices["copy"], found["copy_reference"]))
+    for bit in range(int(design["copy_from_bit"]), bits):
+        block.add(f"sq{bit}", f"gq{bit}", f"TRIM[{bit}]", "vbq", "VSS", SWITCH)
+        block.add(f"pq{bit}", f"gq{bit}", f"TRIM[{bit}]", "VDD", "VDD", PULL_UP)
+    return block.text()
+
+
+def blocks(data, found):
+    """The block subcircuits by kind, in the order the top places them."""
+    written = {"bias": bias_block(data, found), "core": core_block(data, found),
+               "cmfb": cmfb_block(data, found)}
+    if data["design"]["cross"]:
+        written["trim"] = trim_block(data, found)
+    return written
+
+
+def top(data, written):
+    """The amplifier as instances of its blocks, each pin joined to the net of its own name.
+
+    The instances follow the order of the flat netlist that came before the blocks, because
+    the kit's mismatch models draw their samples in the order ngspice expands the devices.
+    """
+    design = data["design"]
+    name = design["cell"]
+    bits = int(design["trim"]["bits"]) if design["cross"] else 0
+    pins = netlist.PINS + netlist.trim_pins(bits)
+    lines = [f".subckt {name} {' '.join(pins)}"]
+    inner = {}
+    for kind, text in written.items():
+        block, block_pins, used = parse(text)
+        lines.append(f"{INSTANCES[kind]} {' '.join(block_pins)} {block}")
+        for net in used - set(block_pins):
+            inner.setdefault(net, []).append(block)
+    seen = {net for text in written.values() for net in parse(text)[1]}
+    shared = sorted(net for net, owners in inner.items() if len(owners) > 1 or net in seen)
+    if shared:
+        raise AmplifierError(f"{name}: {', '.join(shared)} must be a pin of every block "
+                             "that uses it")
+    missing = [pin for pin in pins if pin not in seen]
+    if missing:
+        raise AmplifierError(f"{name}: no block takes the pin {', '.join(missing)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -378,7 +508,7 @@ def share_unit(design):
 
 
 def build(spec, sizing_folder="build/sizing", out="build/netlist", tables=None):
-    """Both netlists and their plans; returns the paths written."""
+    """Both netlists with their blocks, and their plans; returns the paths of the tops."""
     cmfb = {key: spec[key] for key in ("ibias_ua", "trim_bias_ua", "mirror_ratio",
                                        "fixed_share", "diode_min_ua", "cascode_diode_density")}
     out = Path(out)
@@ -390,9 +520,13 @@ def build(spec, sizing_folder="build/sizing", out="build/netlist", tables=None):
             raise AmplifierError(f"the sizing of {cell} has no CMFB share of M5")
         data["design"]["devices"]["cmfb"] = share_unit(data["design"])
         found = plan(data, cmfb, tables)
-        text = (f"* {cell}: written by suction-gain netlist from {sizing_folder}/{cell}.json\n"
-                + subckt(data, found))
-        (out / f"{cell}.spice").write_text(text)
+        header = f"written by suction-gain netlist from {sizing_folder}/{cell}.json"
+        parts = blocks(data, found)
+        for text in parts.values():
+            name = parse(text)[0]
+            (out / f"{name}.spice").write_text(f"* {name}: {header}\n" + text)
+        (out / f"{cell}.spice").write_text(f"* {cell}: {header}\n" + "".join(parts.values())
+                                           + top(data, parts))
         (out / f"{cell}.json").write_text(json.dumps(
             {"generated_by": "suction-gain netlist", "cell": cell, "plan": found},
             indent=1) + "\n")

@@ -23,22 +23,22 @@ while side lt 2
     alter von dc = 1.25
   end
   op
-  let mta1_vds = @m.xdut.xmta1.msky130_fd_pr__nfet_01v8[vds]
-  let mta1_vdsat = @m.xdut.xmta1.msky130_fd_pr__nfet_01v8[vdsat]
-  let mta2_vds = @m.xdut.xmta2.msky130_fd_pr__nfet_01v8[vds]
-  let mta2_vdsat = @m.xdut.xmta2.msky130_fd_pr__nfet_01v8[vdsat]
-  let mtb1_vds = @m.xdut.xmtb1.msky130_fd_pr__nfet_01v8[vds]
-  let mtb1_vdsat = @m.xdut.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
-  let mtb2_vds = @m.xdut.xmtb2.msky130_fd_pr__nfet_01v8[vds]
-  let mtb2_vdsat = @m.xdut.xmtb2.msky130_fd_pr__nfet_01v8[vdsat]
-  let mua1_vds = @m.xdut.xmua1.msky130_fd_pr__nfet_01v8[vds]
-  let mua1_vdsat = @m.xdut.xmua1.msky130_fd_pr__nfet_01v8[vdsat]
-  let mua2_vds = @m.xdut.xmua2.msky130_fd_pr__nfet_01v8[vds]
-  let mua2_vdsat = @m.xdut.xmua2.msky130_fd_pr__nfet_01v8[vdsat]
-  let mub1_vds = @m.xdut.xmub1.msky130_fd_pr__nfet_01v8[vds]
-  let mub1_vdsat = @m.xdut.xmub1.msky130_fd_pr__nfet_01v8[vdsat]
-  let mub2_vds = @m.xdut.xmub2.msky130_fd_pr__nfet_01v8[vds]
-  let mub2_vdsat = @m.xdut.xmub2.msky130_fd_pr__nfet_01v8[vdsat]
+  let mta1_vds = @m.xdut.xcmfb.xmta1.msky130_fd_pr__nfet_01v8[vds]
+  let mta1_vdsat = @m.xdut.xcmfb.xmta1.msky130_fd_pr__nfet_01v8[vdsat]
+  let mta2_vds = @m.xdut.xcmfb.xmta2.msky130_fd_pr__nfet_01v8[vds]
+  let mta2_vdsat = @m.xdut.xcmfb.xmta2.msky130_fd_pr__nfet_01v8[vdsat]
+  let mtb1_vds = @m.xdut.xcmfb.xmtb1.msky130_fd_pr__nfet_01v8[vds]
+  let mtb1_vdsat = @m.xdut.xcmfb.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
+  let mtb2_vds = @m.xdut.xcmfb.xmtb2.msky130_fd_pr__nfet_01v8[vds]
+  let mtb2_vdsat = @m.xdut.xcmfb.xmtb2.msky130_fd_pr__nfet_01v8[vdsat]
+  let mua1_vds = @m.xdut.xcmfb.xmua1.msky130_fd_pr__nfet_01v8[vds]
+  let mua1_vdsat = @m.xdut.xcmfb.xmua1.msky130_fd_pr__nfet_01v8[vdsat]
+  let mua2_vds = @m.xdut.xcmfb.xmua2.msky130_fd_pr__nfet_01v8[vds]
+  let mua2_vdsat = @m.xdut.xcmfb.xmua2.msky130_fd_pr__nfet_01v8[vdsat]
+  let mub1_vds = @m.xdut.xcmfb.xmub1.msky130_fd_pr__nfet_01v8[vds]
+  let mub1_vdsat = @m.xdut.xcmfb.xmub1.msky130_fd_pr__nfet_01v8[vdsat]
+  let mub2_vds = @m.xdut.xcmfb.xmub2.msky130_fd_pr__nfet_01v8[vds]
+  let mub2_vdsat = @m.xdut.xcmfb.xmub2.msky130_fd_pr__nfet_01v8[vdsat]
   echo "mta1_vds_$&side = $&mta1_vds"
   echo "mta1_vdsat_$&side = $&mta1_vdsat"
   echo "mta2_vds_$&side = $&mta2_vds"
