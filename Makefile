@@ -54,7 +54,7 @@ crossings: netlist
 bench-plots:
 	PYTHONPATH=src $(PYTHON) doc/plot_benches.py
 
-layout:
+layout: netlist
 	$(SG) layout
 
 check-rings:
