@@ -34,9 +34,14 @@ MIRROR_CASES = [pytest.param(cell, *mirror, id=f"{cell}-{mirror[0]}")
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory):
+def folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
     amplifier.build(sizing.load_spec(SPEC), SIZING, folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def written(folder):
     cells = {}
     for cell in ("pfb_ota", "fc_ota"):
         plan = json.loads((folder / f"{cell}.json").read_text())["plan"]
@@ -58,6 +63,28 @@ def instances(text):
 def transistors(text):
     return {name: device for name, device in instances(text).items()
             if device["model"] != RESISTOR}
+
+
+def subckts(text):
+    """Every subcircuit of a netlist: pins, device lines and instance lines, by name."""
+    found, current = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith(".subckt"):
+            current = found[fields[1]] = {"pins": fields[2:], "devices": {}, "instances": []}
+        elif line.startswith(".ends"):
+            current = None
+        elif current is not None and line.startswith("X"):
+            current["devices"][fields[0]] = line
+        elif current is not None and line.startswith("x"):
+            current["instances"].append(fields)
+    return found
+
+
+def terminals(line):
+    fields = line.split()
+    model = next(index for index, field in enumerate(fields) if field.startswith("sky130"))
+    return fields[1:model]
 
 
 def sized_lengths():
@@ -101,9 +128,7 @@ def test_no_multiplier(written, cell):
 
 def test_pin_order(written):
     for cell, pins in (("pfb_ota", PINS), ("fc_ota", PINS[:10])):
-        header = next(line for line in written[cell][0].splitlines()
-                      if line.startswith(".subckt"))
-        assert header.split() == [".subckt", cell, *pins]
+        assert subckts(written[cell][0])[cell]["pins"] == list(pins)
 
 
 @pytest.mark.parametrize("cell, prefix, output, reference", MIRROR_CASES)
@@ -133,6 +158,119 @@ def test_servo_folds_are_copies_of_their_reference(written, cell):
                    if re.fullmatch(rf"X{fold}(_\d+)?", name)]
         remainders = [count for count in fingers if count != size]
         assert len(remainders) <= 1 and all(count < size for count in remainders), fold
+
+
+# blocks
+
+BLOCK_DEVICES = {
+    "core": r"m0_\d+|m1[ab]|m2[ab]_\d+|m3[ab]|m4[ab]|m5c?[ab]_\d+|m6[ab]|q[ab](\d+|_base)",
+    "cmfb": r"m[st][ab][12]|rs[ab]|mf_(\d+|casc)|md_(\d+|casc)|m[vu][ab][12]|rv[ab]|ml_sink_\d+"
+            r"|ml|ms[ov]_(\d+|casc)|mn[ds]|mcs",
+    "bias": r"mr_(\d+|casc)|pr_(sink_\d+|casc)|mp_(\d+|casc)|gc_sink_\d+|dc|rc|pu_(sink_)?\d+"
+            r"|gn_src_\d+|dn|rn|g[0t]_(src_\d+|casc)|m1_rep|m0_rep_\d+|ms_rep|mt_rep",
+    "trim": r"gd_(src_\d+|casc)|mdr_casc|md_ref|mdac_(casc|base)|sw_base|sw\d+|mdac\d+"
+            r"|mq_casc_n|mq_sink|mq_casc|mq|[sp]q\d+",
+}
+BLOCK_CASES = [("pfb_ota", "pfb", ("bias", "core", "cmfb", "trim")),
+               ("fc_ota", "fc", ("bias", "core", "cmfb"))]
+
+
+def flatten(text, cell):
+    """Device lines of a top seen from its pins, inner nets of a block named instance/net."""
+    found = subckts(text)
+    lines = {}
+    for fields in found[cell]["instances"]:
+        instance, nets, block = fields[0], fields[1:-1], fields[-1]
+        pins = dict(zip(found[block]["pins"], nets))
+        for name, line in found[block]["devices"].items():
+            seen = [pins.get(net, f"{instance}/{net}") for net in terminals(line)]
+            assert name not in lines, name
+            lines[name] = seen
+    return lines
+
+
+@pytest.mark.parametrize("cell, prefix, kinds", BLOCK_CASES)
+def test_top_is_its_blocks_in_the_order_of_the_flat_netlist(written, cell, prefix, kinds):
+    # the kit's mismatch models draw their samples in the order the devices are expanded
+    top = subckts(written[cell][0])[cell]
+    assert not top["devices"]
+    assert [fields[0] for fields in top["instances"]] == [f"x{kind}" for kind in kinds]
+    assert [fields[-1] for fields in top["instances"]] == [f"{prefix}_{kind}" for kind in kinds]
+
+
+@pytest.mark.parametrize("cell, prefix, kinds", BLOCK_CASES)
+def test_every_device_is_in_exactly_one_block_with_its_flat_line(written, cell, prefix, kinds):
+    found = subckts(written[cell][0])
+    blocks = {kind: found[f"{prefix}_{kind}"] for kind in kinds}
+    owners = {}
+    for kind, block in blocks.items():
+        for name in block["devices"]:
+            owners.setdefault(name, []).append(kind)
+            assert re.fullmatch(BLOCK_DEVICES[kind], name[1:]), (kind, name)
+    assert all(len(kinds_of) == 1 for kinds_of in owners.values())
+
+    # each block pin joins the top net of its own name, and no inner net name is used twice,
+    # so the flattened top joins exactly the nets that the lines of the blocks name alike
+    for fields in found[cell]["instances"]:
+        assert fields[1:-1] == found[fields[-1]]["pins"]
+    flat = flatten(written[cell][0], cell)
+    assert set(flat) == set(owners)
+    bare = {}
+    for nets in flat.values():
+        for net in nets:
+            bare.setdefault(net.split("/")[-1], set()).add(net)
+    assert all(len(names) == 1 for names in bare.values()), \
+        {name: names for name, names in bare.items() if len(names) > 1}
+    for kind, block in blocks.items():
+        for name, line in block["devices"].items():
+            seen = [net.split("/")[-1] for net in flat[name]]
+            assert seen == terminals(line), name
+
+
+@pytest.mark.parametrize("cell, prefix, kinds", BLOCK_CASES)
+def test_each_block_file_holds_one_subckt_as_in_the_top(folder, written, cell, prefix, kinds):
+    for kind in kinds:
+        block = f"{prefix}_{kind}"
+        text = (folder / f"{block}.spice").read_text()
+        assert list(subckts(text)) == [block]
+        assert len(re.findall(r"^\.subckt ", text, re.M)) == 1
+        assert len(re.findall(r"^\.ends", text, re.M)) == 1
+        body = text.split("\n", 1)[1]
+        assert body.startswith(f".subckt {block} ") and body in written[cell][0]
+
+
+def test_core_pins(written):
+    design = amplifier.load(f"{SIZING}/pfb_ota.json")["design"]
+    gates = [f"gq{bit}" for bit in range(design["copy_from_bit"], design["trim"]["bits"])]
+    base = ["vbq"] if design["copy_base_units"] else []
+    assert subckts(written["pfb_ota"][0])["pfb_core"]["pins"] == [
+        "VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "vbp", "vbc", "vbn", "vb0", "servo", "cmfb",
+        "t", *gates, *base]
+    assert subckts(written["fc_ota"][0])["fc_core"]["pins"] == [
+        "VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "vbp", "vbc", "vbn", "vb0", "servo", "cmfb"]
+
+
+@pytest.fixture
+def planned():
+    spec = sizing.load_spec(SPEC)
+    data = amplifier.load(f"{SIZING}/pfb_ota.json")
+    data["design"]["devices"]["cmfb"] = amplifier.share_unit(data["design"])
+    cmfb = {key: spec[key] for key in ("ibias_ua", "trim_bias_ua", "mirror_ratio", "fixed_share",
+                                       "diode_min_ua", "cascode_diode_density")}
+    return data, amplifier.plan(data, cmfb)
+
+
+def test_block_pin_that_no_device_uses_is_refused(planned, monkeypatch):
+    monkeypatch.setattr(amplifier, "BIAS_PINS", amplifier.BIAS_PINS + ("vbq",))
+    with pytest.raises(amplifier.AmplifierError, match="pfb_bias: no device uses the pin vbq"):
+        amplifier.bias_block(*planned)
+
+
+def test_inner_net_used_by_two_blocks_is_refused(planned, monkeypatch):
+    monkeypatch.setattr(amplifier, "CMFB_PINS",
+                        tuple(pin for pin in amplifier.CMFB_PINS if pin != "vbt"))
+    with pytest.raises(amplifier.AmplifierError, match="vbt must be a pin of every block"):
+        amplifier.top(planned[0], amplifier.blocks(*planned))
 
 
 # resistor length

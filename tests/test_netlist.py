@@ -1,9 +1,13 @@
+import os
 import re
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
 
 from suction_gain import netlist
+from suction_gain.junctions import STRIP, junctions
 from suction_gain.layout import cells, matched
 
 
@@ -64,3 +68,30 @@ def test_cross_pair_gates_are_crossed():
     assert "XM6a XP XN T VSS" in text
     assert "XM6b XN XP T VSS" in text
     assert " m=" not in text
+
+
+# junctions
+
+@pytest.mark.parametrize("fingers, drains, sources", [(1, 1, 1), (3, 2, 2), (4, 2, 3)])
+def test_junction_strips_of_odd_and_even_rows(fingers, drains, sources):
+    strip = 2.0 * STRIP
+    drain_area, source_area, _, _ = junctions(fingers, 2.0)
+    assert drain_area == pytest.approx(drains * strip)
+    assert source_area == pytest.approx(sources * strip)
+
+
+def test_kit_line_carries_the_junctions_of_its_row():
+    device = {"device": "nfet_01v8", "nf": 4, "finger_width": 2.0, "l": 0.5}
+    line = netlist.kit_line("m1", "d", "g", "s", "b", device)
+    assert line.endswith("nf=4 ad=1.1200 as=1.6800 pd=9.1200 ps=13.6800")
+
+
+def test_netlist_writer_does_not_load_the_tables():
+    code = ("import sys\nfrom suction_gain import netlist\n"
+            "netlist.kit_line('m1', 'd', 'g', 's', 'b', {'device': 'nfet_01v8', 'nf': 2, "
+            "'finger_width': 2.0, 'l': 0.5})\n"
+            "print('suction_gain.tables' in sys.modules)")
+    source = os.path.join(os.path.dirname(__file__), "..", "src")
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=source), check=True)
+    assert result.stdout.strip() == "False"

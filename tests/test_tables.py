@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from suction_gain import cli, spice, tables
-from suction_gain.junctions import STRIP, junctions
+from suction_gain.junctions import junctions
 from suction_gain.lookup import Tables
 from suction_gain.tables import TableError
 
@@ -217,11 +217,3 @@ def test_command_line_lookup(capsys):
                      "--vds", "0.175", "--gm-id", "10"]) == 0
     printed = spice.figures(capsys.readouterr().out)
     assert printed["gm_id"] == 10 and printed["l"] == 1 and printed["id_w"] > 0
-
-
-@pytest.mark.parametrize("fingers, drains, sources", [(1, 1, 1), (3, 2, 2), (4, 2, 3)])
-def test_junction_strips_of_odd_and_even_rows(fingers, drains, sources):
-    strip = 2.0 * STRIP
-    drain_area, source_area, _, _ = junctions(fingers, 2.0)
-    assert drain_area == pytest.approx(drains * strip)
-    assert source_area == pytest.approx(sources * strip)
