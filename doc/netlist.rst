@@ -2,10 +2,11 @@ Netlists
 ========
 
 ``suction-gain netlist specs/pfb_ota.toml`` (run by ``make``) reads the sizing in
-``build/sizing/`` and writes ``build/netlist/pfb_ota.spice`` and ``fc_ota.spice``, each one flat
-subcircuit of kit devices, with a plan beside it (``pfb_ota.json``) that lists every finger count
-and branch current. Nothing in the block is ideal: the bias, the CMFB, the trim DAC and the copy of
-IADJ/2 are all transistors and poly resistors, and the only inputs are IBIAS and VCM.
+``build/sizing/`` and writes ``build/netlist/pfb_ota.spice`` and ``fc_ota.spice``, with a plan
+beside each (``pfb_ota.json``) that lists every finger count and branch current. Each netlist holds
+the block subcircuits of kit devices and then the top, which only places the blocks. Nothing in the
+amplifier is ideal: the bias, the CMFB, the trim DAC and the copy of IADJ/2 are all transistors and
+poly resistors, and the only inputs are IBIAS and VCM.
 
 Pins
 ----
@@ -38,6 +39,49 @@ Pins
    * - TRIM[6:0]
      - input
      - static trim code; pfb_ota only
+
+Blocks
+------
+
+The top instantiates four blocks, named after the cell (``pfb_core`` in ``pfb_ota``, ``fc_core``
+in ``fc_ota``, which has no trim block). Every block is also written alone to
+``build/netlist/<block>.spice``, because sign-off takes a block's schematic from its own file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - block
+     - instance
+     - devices
+   * - ``pfb_bias``
+     - ``xbias``
+     - IBIAS references and mirrors, the cascode gate generators with their resistors, the
+       replicas that bias the input tail and the sense tails
+   * - ``pfb_core``
+     - ``xcore``
+     - M0 to M4, M5 with its CMFB share, M6 and the IADJ/2 copy devices on X
+   * - ``pfb_cmfb``
+     - ``xcmfb``
+     - sense pairs with split tails and resistors, their fold and diode, the servo and its MOS
+       capacitor
+   * - ``pfb_trim``
+     - ``xtrim``
+     - the DAC with its reference, cascode and switches, and the copy's reference and sink
+
+A net that runs between blocks is a pin of each block that uses it, under the same name in the top,
+and every other net stays inside its block. The writer refuses a block pin that no device uses, and
+a net that two blocks use without both having it as a pin. The pins of ``pfb_core`` are, in order,
+VDD, VSS, INP, INN, OUTP, OUTN, vbp, vbc, vbn, vb0, servo, cmfb, t, and the copy gates gq2 to gq6
+(vbq follows them when the sizing has copy base units). The layout labels the same pins.
+
+The instances are placed in the order bias, core, CMFB, trim, which is the order of the flat netlist
+that came before the blocks. The kit's mismatch models draw their samples in the order ngspice
+expands the devices, so another order gives another die for the same seed. With the core placed
+first, the ``trim_search`` crossing of seed 14 at tt moved from code 21.59 to 22.26.
+
+The benches reach inner nets through the hierarchy, for example ``v(xdut.xcore.tail)`` for the tail
+of the input pair and ``@m.xdut.xcmfb.xmta1.msky130_fd_pr__nfet_01v8[vds]`` for a sense tail.
 
 Mirrors in whole copies
 -----------------------

@@ -11,7 +11,7 @@ by our own gdstk generator; no kit cell or PCell is used.
 | --- | --- |
 | `make` | installs the Python package, builds the gm/ID tables, sizes `pfb_ota` and `fc_ota` from `specs/pfb_ota.toml` and prints the sizing report, writes both netlists, draws every cell and writes its schematic into `build/`, and runs the guard-ring check |
 | `make size` | sizes both amplifiers into `build/sizing/` (`pfb_ota.json`, `fc_ota.json`, `report.txt`) and prints the report |
-| `make netlist` | writes `build/netlist/pfb_ota.spice` and `fc_ota.spice` from the sizing, with their plans (finger counts and branch currents) beside them |
+| `make netlist` | writes `build/netlist/pfb_ota.spice` and `fc_ota.spice` from the sizing, each a top over its block subcircuits, every block also in a file of its own (`pfb_core.spice` and so on), with the plans (finger counts and branch currents) beside them |
 | `make check-equations` | runs the equation test: the core against an ngspice operating point and 1 Hz gain of the sized core at tt |
 | `make check-loops` | compares the Tian loop gain with a DC-servo gain, and the CM phase margin with the overshoot of a step at the sense pins, on the built netlist at tt |
 | `make runs-report` | after both sign-off runs, writes `runs/schematic.md`: every row per corner beside the sizing's prediction, and the Monte Carlo spread |
@@ -43,13 +43,14 @@ extraction, the specification rows and the planted faults. Its last line is the 
 | `src/suction_gain/spice.py` | ngspice runs in their own folders and the raw-file reader |
 | `src/suction_gain/core.py` | the small-signal equations: gain, crossing, UGF and phase margin |
 | `src/suction_gain/sizing.py` | the sizing procedure, its refusals and the report |
-| `src/suction_gain/amplifier.py` | the netlists of `pfb_ota` and `fc_ota`: bias, CMFB with its servo, trim DAC and copy |
+| `src/suction_gain/amplifier.py` | the netlists of `pfb_ota` and `fc_ota` as blocks: core, bias, CMFB with its servo, trim DAC and copy |
 | `src/suction_gain/benches.py` | our own runs of a bench at one corner, outside sign-off |
 | `benches/` | the sign-off benches: `loop_gain.sp`, `trim_sweep.sp`, `unity_step.sp` and `trim_search.sp` for `pfb_ota`, `loop_gain_fc.sp` for `fc_ota`, and the decks of the loop cross-checks |
 | `runs/` | short reports of sign-off runs and of the trim-ends and corner-crossings characterisations, generated with their generators |
 | `specs/` | design targets that the sizing reads (load, UGF, current, swing, trim, device roles) |
 | `src/suction_gain/layout/` | rules, primitives, common-centroid pairs and the cell list |
 | `src/suction_gain/netlist.py` | schematics written from the same parameters as the layout |
+| `src/suction_gain/junctions.py` | drain and source junctions of a row of fingers, for the netlists and the tables |
 | `src/suction_gain/checks/` | the guard-ring check, the equation test and the loop cross-checks |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds the bench cases, `tests/faults/` the planted-fault patches |
