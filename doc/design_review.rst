@@ -125,7 +125,7 @@ Third round: trim, replica and phase margin
      - Widening M6 alone cannot move the ss_hot crossing below code 0.
      - medium
      - The oversize fault raises the base current and widens M6, by factors worked out at tt.
-     - The ``[[fault]]`` ``gm6_oversized`` (``tests/faults/gm6_oversized.patch``) grows the base and M6 by one factor worked out from the tables' tt crossing, so that the base alone carries 1.5 times the crossing current; sign-off catches it by ``spec:trim_range/schematic`` at every corner, the least -34.1 codes at ss_cold (``signoff run signoff/ota.toml`` at commit 3f8ea21).
+     - The ``[[fault]]`` ``gm6_oversized`` (``tests/faults/gm6_oversized.patch``) grows the base and M6 by one factor worked out from the tables' tt crossing, so that the base alone carries 1.5 times the crossing current; sign-off catches it by ``spec:trim_range/schematic`` at every corner, the least -34.1 codes at ss_cold (``signoff run signoff/ota.toml`` at commit 3f8ea21). Since the split into blocks the patch plants the growth in the sizing output (V3), so the netlist and the layout both carry it: 35 base units and 35 fingers of M6 a side, caught by ``spec:trim_range/schematic`` at all nine corners, -26.6 to -21.2 codes (``signoff run signoff/ota.toml`` on the split netlist at commit d3a12d8).
    * - T6
      - Mismatch moves the crossing past an end of the range on some dies.
      - high

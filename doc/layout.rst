@@ -264,9 +264,10 @@ block will lie between its rows alone and the estimate at the core's overhead, a
 Cells
 -----
 
-The sizes are placeholders until the sizing step writes them. The two extreme variants bound the
-range the sizing may ask for, so that DRC and LVS in sign-off cover the generator's whole range,
-and ``fold_pair`` carries the PMOS rows through sign-off.
+These five cells carry the pair drawing through sign-off at sizes of their own, and
+``pfb_core`` (above) is the sixth cell of ``signoff/ota.toml``, drawn at the sizing's sizes. The
+two extreme variants bound the range the sizing may ask for, so that DRC and LVS in sign-off cover
+the generator's whole range, and ``fold_pair`` carries the PMOS rows through sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -319,11 +320,21 @@ to it.
 Guard-ring check
 ----------------
 
-Sign-off does not judge guard rings, so ``suction-gain check-rings`` does. The generator writes a
-group list beside each GDS (``CELL.groups.json``) with the box of each matched group and the kind
-of ring it needs. The check reads the GDS with KLayout, takes the tap under the right implant
-within 20 um of the group, closes gaps up to one contact pitch (0.34 um), and looks for a hole in
-that tap which holds the whole group. It then asks that every part of the ring lies within 0.5 um
-of a contact, so that contacts are never more than 1 um apart. It prints one line for each group,
-and exits 1 when a ring is missing, open or short of contacts, or 2 when the layout or its list
-cannot be read.
+Sign-off does not judge guard rings, so ``suction-gain check-rings`` does. The matched groups come
+from the cell's schematic (``build/netlist/CELL.spice``), not from the generator: a device named
+``m<digit>[c]<a|b>[_n]`` belongs to group ``M<digit>`` on side a or b, and a group with devices on
+both sides must be judged (M1, M6, M2, M3, M4 and M5 in ``pfb_core``, with M5's CMFB share in M5).
+The check extracts every finger from the flattened GDS with KLayout, names nets from the pin labels,
+and ties the layout's devices to the schematic's with KLayout's netlist comparer, parallel copies
+and fingers merged and sizes ignored, so the unlabelled inner nets are found by their connections.
+A group's box is the bounding box of its gates.
+
+Around each box it takes the tap under the right implant within 20 um, closes gaps up to one
+contact pitch (0.34 um), and looks for a hole in that tap which holds the whole group. Every part
+of the ring must lie within 0.5 um of a contact, so that contacts are never more than 1 um apart.
+Where rings nest, one that passes is enough. The generator still writes a list of its groups
+(``CELL.groups.json``), and a matched group of the schematic that the list leaves out fails with
+its name, though its ring is judged all the same. The check prints one line for each group and
+exits 1 when a ring is missing, open or short of contacts, a group is not found in the layout, or
+the list and the schematic disagree, and 2 when the layout, the schematic or the list cannot be
+read. It takes about a second on ``pfb_core``.

@@ -9,7 +9,7 @@ by our own gdstk generator; no kit cell or PCell is used.
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Python package, builds the gm/ID tables, sizes `pfb_ota` and `fc_ota` from `specs/pfb_ota.toml` and prints the sizing report, writes both netlists, draws every cell and writes its schematic into `build/`, and runs the guard-ring check |
+| `make` | installs the Python package, builds the gm/ID tables, sizes `pfb_ota` and `fc_ota` from `specs/pfb_ota.toml` and prints the sizing report, writes both netlists, draws the pair cells with their schematics and `pfb_core` from the sizing into `build/gds/`, and runs the guard-ring check |
 | `make size` | sizes both amplifiers into `build/sizing/` (`pfb_ota.json`, `fc_ota.json`, `report.txt`) and prints the report |
 | `make netlist` | writes `build/netlist/pfb_ota.spice` and `fc_ota.spice` from the sizing, each a top over its block subcircuits, every block also in a file of its own (`pfb_core.spice` and so on), with the plans (finger counts and branch currents) beside them |
 | `make check-equations` | runs the equation test: the core against an ngspice operating point and 1 Hz gain of the sized core at tt |
@@ -17,6 +17,8 @@ by our own gdstk generator; no kit cell or PCell is used.
 | `make runs-report` | after both sign-off runs, writes `runs/schematic.md`: every row per corner beside the sizing's prediction, and the Monte Carlo spread |
 | `make trim-ends` | the characterisation of the trim ends, outside CI: `trim_search` at 0 V at ss_cold, ff_cold, ss_hot and ff_hot on the nominal die and 30 mismatch samples each, and at tt over the swing on 100 samples, into `runs/trim_ends.md` and `runs/trim_ends.csv` (about 14 minutes on 8 workers) |
 | `make crossings` | the corner crossings on the schematic, outside CI: `loop_gain`, `trim_search` and `unity_step` on `pfb_ota` and `loop_gain_fc` on `fc_ota` at every process with both supply ends, both temperature ends and low, typical and high passives, and 30 mismatch samples of `trim_search` at every point, into `runs/crossings.md` and `runs/crossings.csv` (needs a finished `signoff run signoff/ota.toml` on the same netlist) |
+| `make pictures` | draws the layout pictures of the notes (`doc/img/input_pair.png`, `cross_pair.png`, `pfb_core.png`) |
+| `python3 doc/area.py` | after `make layout`, prints the area estimate of the layout notes: each block's devices, fingers, gate area and rows, scaled by the drawn core's overhead |
 | `make bench-plots` | runs `loop_gain` at tt and ss_hot and `trim_sweep` at tt, ss_hot and ff_cold, and draws the three plots of the bench notes (needs the `doc` extra) |
 | `make bench-sizing` | times one whole sizing beside one ngspice operating point of the same core |
 | `make test` | runs the unit tests, the guard-ring check, `signoff run` on `signoff/ota.toml` and `signoff/baseline.toml`, and prints `signoff/pending` |
@@ -48,7 +50,7 @@ extraction, the specification rows and the planted faults. Its last line is the 
 | `benches/` | the sign-off benches: `loop_gain.sp`, `trim_sweep.sp`, `unity_step.sp` and `trim_search.sp` for `pfb_ota`, `loop_gain_fc.sp` for `fc_ota`, and the decks of the loop cross-checks |
 | `runs/` | short reports of sign-off runs and of the trim-ends and corner-crossings characterisations, generated with their generators |
 | `specs/` | design targets that the sizing reads (load, UGF, current, swing, trim, device roles) |
-| `src/suction_gain/layout/` | rules, primitives, common-centroid pairs and the cell list |
+| `src/suction_gain/layout/` | rules, primitives, matched groups (common-centroid pairs and mirror groups), the pair cells and the blocks (`pfb_core` so far) |
 | `src/suction_gain/netlist.py` | schematics written from the same parameters as the layout |
 | `src/suction_gain/junctions.py` | drain and source junctions of a row of fingers, for the netlists and the tables |
 | `src/suction_gain/checks/` | the guard-ring check, the equation test and the loop cross-checks |
