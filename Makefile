@@ -5,7 +5,7 @@ RING_CELLS = $(PAIR_CELLS) pfb_core
 
 SPEC = specs/pfb_ota.toml
 
-.PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report trim-ends crossings bench-plots layout \
+.PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report trim-ends crossings bench-plots layout redraw \
 	check-rings pictures plots test signoff pending clean
 
 all: install tables size netlist layout check-rings
@@ -56,6 +56,10 @@ bench-plots:
 	PYTHONPATH=src $(PYTHON) doc/plot_benches.py
 
 layout: netlist
+	$(SG) layout
+
+# draws again from the sizing and netlist already built, for faults planted in the generator
+redraw:
 	$(SG) layout
 
 check-rings:
