@@ -176,7 +176,7 @@ centroids sit a row pitch apart. The trim takes out the offset that this adds to
    :alt: pfb_core, M5 at the top and M0 at the bottom, with the channel lines on both sides
 
 The core holds 370 fingers and 638 um2 of gate. Sign-off gives its area as 7,039 um2, and passes its
-DRC, LVS and extraction (``signoff run signoff/ota.toml`` at commit AREA_COMMIT).
+DRC, LVS and extraction (``signoff run signoff/ota.toml`` at commit ab7fd93).
 
 Floorplan of pfb_ota
 --------------------
@@ -214,7 +214,7 @@ row of fingers takes the strips and gates along it and about 2.6 um of bar, pads
 it. The drawn core takes 3.62 times its rows, in rings, dummies, gaps and channels, and the other
 blocks are scaled by the same factor, so the total is an upper estimate. The CMFB's long devices
 spend less of their area on strips and rings than the core does. The table is printed by
-``python3 doc/area.py`` at commit AREA_COMMIT.
+``python3 doc/area.py`` at commit ab7fd93.
 
 .. list-table::
    :header-rows: 1
