@@ -6,7 +6,6 @@ Reads build/gds/{cell}.gds and writes doc/img/{cell}.png, coloured with the kit'
 
 import os
 
-import klayout.db as db
 import klayout.lay as lay
 
 CELLS = {"input_pair": (900, 700), "cross_pair": (900, 700), "pfb_core": (900, 1400)}

@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from suction_gain import amplifier
 from suction_gain.layout import blocks, rules
 
 CASE = json.loads((Path(__file__).parent / "cases" / "core_sizing.json").read_text())
@@ -53,17 +54,13 @@ def test_core_labels_exactly_its_pins(tmp_path):
             continue
         for shape in layout.top_cell().shapes(index).each():
             texts.add(shape.text_string)
-    assert texts == set(blocks.core_pins(design))
+    assert texts == set(amplifier.core_pins(design))
 
 
-def test_every_group_is_recorded_inside_the_core(tmp_path):
-    layout, records, _, _ = core(tmp_path)
+def test_every_matched_group_is_listed(tmp_path):
+    _, records, _, _ = core(tmp_path)
     names = [record["name"] for record in records]
     assert names == ["M1", "M6", "M2", "M3", "M4", "M5"]
-    outline = layout.top_cell().dbbox()
-    for record in records:
-        x0, y0, x1, y1 = record["box_um"]
-        assert outline.contains(db.DPoint(x0, y0)) and outline.contains(db.DPoint(x1, y1))
 
 
 def test_grown_cross_pair_is_drawn(tmp_path):

@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -439,7 +440,7 @@ def test_missing_guard_ring_fault_is_caught(tmp_path):
     patch = ROOT / "tests" / "faults" / "missing_guard_ring.patch"
     subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(patch)], check=True)
     command = [sys.executable, "-m", "suction_gain.cli"]
-    environment = {"PYTHONPATH": str(copy / "src"), "PATH": "/usr/bin:/bin"}
+    environment = {"PYTHONPATH": str(copy / "src"), "PATH": os.environ.get("PATH", "")}
     # the core is drawn from the committed case, and only the pair cells have schematics here
     case = str(ROOT / "tests" / "cases" / "core_sizing.json")
     subprocess.run(command + ["layout", "--out", "build", "--sizing", case, "--plan", case],

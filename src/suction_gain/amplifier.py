@@ -228,6 +228,14 @@ def prefix(design):
     return design["cell"].rsplit("_", 1)[0]
 
 
+def core_pins(design):
+    """Pins of the core block, which the layout generator labels too."""
+    if not design["cross"]:
+        return CORE_PINS
+    return (CORE_PINS + ("t",) + copy_gates(design)
+            + (("vbq",) if design["copy_base_units"] else ()))
+
+
 def copy_gates(design):
     bits = int(design["trim"]["bits"])
     return tuple(f"gq{bit}" for bit in range(int(design["copy_from_bit"]), bits))
@@ -343,10 +351,8 @@ def core_block(data, found):
     """M0 to M5 with the CMFB share of M5, and on pfb_ota M6 and the IADJ/2 copy on X."""
     design = data["design"]
     cross = design["cross"]
-    pins = CORE_PINS
-    if cross:
-        pins += ("t",) + copy_gates(design) + (("vbq",) if design["copy_base_units"] else ())
-    block = Block(data, found, f"{prefix(design)}_core", pins, "input pair, folding, cascodes")
+    block = Block(data, found, f"{prefix(design)}_core", core_pins(design),
+                  "input pair, folding, cascodes")
     devices = block.devices
     n5, n4, p2, p3 = (devices["m5"], devices["m4"], devices["m2"], devices["m3"])
 

@@ -11,6 +11,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import amplifier
 from . import primitives as P
 from . import rules as R
 from .matched import Device, Half, MirrorRow, MirrorSpec, PairSpec, draw_mirror, draw_pair
@@ -58,21 +59,10 @@ def split_rows(gates, length):
     return rows
 
 
-def core_pins(design):
-    pins = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "vbp", "vbc", "vbn", "vb0", "servo",
-            "cmfb"]
-    if design["cross"]:
-        bits = int(design["trim"]["bits"])
-        pins += ["t"] + [f"gq{bit}" for bit in range(int(design["copy_from_bit"]), bits)]
-        if design["copy_base_units"]:
-            pins.append("vbq")
-    return pins
-
-
 def core_groups(design, plan, cell):
     """The core's groups from the bottom up: M0, M1, M6, copies, M2, M3, M4, M5."""
     devices = design["devices"]
-    pins = core_pins(design)
+    pins = list(amplifier.core_pins(design))
     width = nm(devices["m1"]["finger_width"])
     for role, device in devices.items():
         if nm(device["finger_width"]) != width:
@@ -155,7 +145,7 @@ def stack(groups):
     return placed
 
 
-def channel_net(net, side):
+def channel_net(net):
     """Channel line of a net: the a half's nets on the left, the b half's on the right."""
     stem = {"xa": "x", "xb": "x", "OUTN": "OUT", "OUTP": "OUT", "ya": "y", "yb": "y"}
     return stem.get(net, net)
@@ -183,12 +173,9 @@ def draw_core(design, plan, cell):
         for side, x in (("left", ring[0] + centre), ("right", ring[2] - centre)):
             P.via1(drawing, x, y)
             exits.append((body, side, y, x - half_via_m2 if side == "left" else x + half_via_m2))
-        record = dict(drawn.group)
-        box = record["box_um"]
-        record["box_um"] = [round(box[0] + item.dx / 1000, 3), round(box[1] + item.dy / 1000, 3),
-                            round(box[2] + item.dx / 1000, 3), round(box[3] + item.dy / 1000, 3)]
-        if record["name"] in MATCHED:
-            records.append(record)
+        # the ring check reads only the names and finds the groups in the layout itself
+        if drawn.group["name"] in MATCHED:
+            records.append({"name": drawn.group["name"]})
 
     # channel lines, the a side's on the left and the b side's mirrored on the right
     extent = drawing.bbox()
@@ -203,7 +190,7 @@ def draw_core(design, plan, cell):
         x += width // 2 + R.rule("m1.2") + 2 * R.rule("via.5a")
     spans = {}
     for net, side, y, edge in exits:
-        stem = channel_net(net, side)
+        stem = channel_net(net)
         if stem not in lines:
             continue
         line_x, _ = lines[stem]

@@ -90,6 +90,11 @@ def strip_nets(owners, source_first, spec):
     return nets
 
 
+def gate_centres(strips, length):
+    """x of each gate of a row, from the centres of the strips on both sides of it."""
+    return [x + (R.SD_WIDTH + length) // 2 for x in strips[:-1]]
+
+
 def unique(seq):
     return list(dict.fromkeys(seq))
 
@@ -197,9 +202,7 @@ def draw_pair_rows(drawing, spec, rows, stack):
                                 stack.lower_pad)
     centres, m1_top, diff_top = P.mos_row(drawing, 0, stack.top_y0, width, length, gates_top)
     _, m1_bottom, _ = P.mos_row(drawing, 0, stack.bottom_y0, width, length, gates_bottom)
-    pitch = R.SD_WIDTH + length
-    gate_x = [R.SD_WIDTH + i * pitch + length // 2 for i in range(len(rows.owners_top))]
-    return PairPlaced(gate_x, centres, m1_top, m1_bottom, diff_top[2])
+    return PairPlaced(gate_centres(centres, length), centres, m1_top, m1_bottom, diff_top[2])
 
 
 def draw_implant(drawing, nmos, box):
@@ -329,16 +332,23 @@ def draw_pair_trunks(drawing, spec, rows, placed, bars, buses):
     return trunks, bus_ys
 
 
-def tie_pair_dummies(drawing, stack, placed):
-    """Dummy gates onto the met1 of their outer strips."""
+def tie_dummy(drawing, gate_x, strip_x, y):
+    """Li from a dummy's gate pad at height y onto the met1 of the strip beside it."""
     half_li = R.rule("li.1") // 2
     pad_li = R.CONTACT // 2 + R.rule("li.5")
+    if gate_x > strip_x:
+        drawing.rect(R.LI, strip_x - half_li, y - half_li, gate_x + pad_li, y + half_li)
+    else:
+        drawing.rect(R.LI, gate_x - pad_li, y - half_li, strip_x + half_li, y + half_li)
+    P.mcon(drawing, strip_x, y)
+
+
+def tie_pair_dummies(drawing, stack, placed):
+    """Dummy gates onto the met1 of their outer strips."""
     centres, gates = placed.centres, placed.gate_x
     for y in (stack.upper_pad, stack.lower_pad):
-        drawing.rect(R.LI, centres[0] - half_li, y - half_li, gates[0] + pad_li, y + half_li)
-        P.mcon(drawing, centres[0], y)
-        drawing.rect(R.LI, gates[-1] - pad_li, y - half_li, centres[-1] + half_li, y + half_li)
-        P.mcon(drawing, centres[-1], y)
+        tie_dummy(drawing, gates[0], centres[0], y)
+        tie_dummy(drawing, gates[-1], centres[-1], y)
 
 
 def draw_group_ring(drawing, nmos, body, labelled, axis):
@@ -457,7 +467,8 @@ def island_strips(half, fingers):
 
 
 def draw_mirror_row(drawing, spec, row, y0):
-    """One row of both halves from y0 up; returns its top, the gate buses and the strip buses."""
+    """One row of both halves from y0 up; returns its top, its gate buses, the exits of its strip
+    buses and the two islands."""
     width, length = spec.finger_width, row.length
     check_grid(spec.cell, length, width)
     half_bar = R.POLY_BAR // 2
@@ -489,7 +500,6 @@ def draw_mirror_row(drawing, spec, row, y0):
     via_reach = R.rule("via.1a") // 2 + R.rule("via.5a")
     contact_li = R.CONTACT // 2 + R.rule("li.5")
     exits = []
-    strip_buses = {}
     islands = []
     for side, half in (("left", spec.a), ("right", spec.b)):
         # the a half runs from the axis leftwards, so its island starts at its outer end
@@ -500,15 +510,15 @@ def draw_mirror_row(drawing, spec, row, y0):
             strips = list(reversed(strips))
         centres, m1_extent, box = P.mos_row(drawing, x0, row_y0, width, length, gates)
         islands.append(box)
-        gate_x = [x0 + R.SD_WIDTH + i * pitch + length // 2 for i in range(fingers + 2)]
+        gate_x = gate_centres(centres, length)
 
         # bars, one for each run of fingers on one gate net, onto that net's bus
         for net, first, last in runs(owners):
             xs = gate_x[first + 1:last + 2]
             bar_with_contacts(drawing, bar_y, xs, length)
             middle = xs[len(xs) // 2]
-            left = min(xs) - contact_li
-            drawing.rect(R.LI, left, bar_y - half_li, max(xs) + contact_li, bar_y + half_li)
+            drawing.rect(R.LI, min(xs) - contact_li, bar_y - half_li, max(xs) + contact_li,
+                         bar_y + half_li)
             P.mcon(drawing, middle, bar_y)
             drawing.rect(R.MET1, middle - half_m1, gate_bus[net] - via_reach,
                          middle + half_m1, bar_y)
@@ -526,15 +536,11 @@ def draw_mirror_row(drawing, spec, row, y0):
                          centres[-1] + half_via_m2, y + half_m2)
             edge = centres[0] - half_via_m2 if side == "left" else centres[-1] + half_via_m2
             exits.append((net, side, y, edge))
-            strip_buses[(side, net)] = y
 
         # dummy gates onto their outer strips, through pads above the row
         for gx, cx in ((gate_x[0], centres[0]), (gate_x[-1], centres[-1])):
             P.poly_contact(drawing, gx, pad_y)
-            reach = contact_li if gx > cx else -contact_li
-            drawing.rect(R.LI, cx - (half_li if gx > cx else -half_li), pad_y - half_li,
-                         gx + reach, pad_y + half_li)
-            P.mcon(drawing, cx, pad_y)
+            tie_dummy(drawing, gx, cx, pad_y)
         npc = R.CONTACT // 2 + R.rule("licon.15")
         drawing.rect(R.NPC, gate_x[1] - npc, bar_y - npc, gate_x[-2] + npc, bar_y + npc)
         for gx in (gate_x[0], gate_x[-1]):
@@ -543,7 +549,7 @@ def draw_mirror_row(drawing, spec, row, y0):
     # gate buses run across both halves
     for net, y in gate_bus.items():
         drawing.rect(R.MET2, islands[0][0], y - half_m2, islands[1][2], y + half_m2)
-    top = max(strip_buses.values()) + via_reach
+    top = max(y for _, _, y, _ in exits) + via_reach
     return top, gate_bus, exits, islands
 
 
