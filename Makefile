@@ -2,11 +2,12 @@ PYTHON ?= python3
 SG = PYTHONPATH=src $(PYTHON) -m suction_gain.cli
 PAIR_CELLS = input_pair cross_pair input_pair_min cross_pair_max fold_pair
 RING_CELLS = $(PAIR_CELLS) pfb_core
+EXTRACTED_CELLS = pfb_core
 
 SPEC = specs/pfb_ota.toml
 
 .PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report trim-ends crossings bench-plots layout redraw \
-	check-rings pictures plots test signoff pending clean
+	check-rings extract pictures plots test signoff pending clean
 
 all: install tables size netlist layout check-rings
 
@@ -64,6 +65,10 @@ redraw:
 
 check-rings:
 	$(SG) check-rings --netlist build/netlist $(RING_CELLS:%=build/gds/%.gds)
+
+# Magic's netlist of each drawn block, through sign-off, from the layout already built
+extract:
+	signoff extract signoff/ota.toml $(EXTRACTED_CELLS)
 
 pictures: layout
 	klayout -zz -r doc/pictures.py
