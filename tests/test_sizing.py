@@ -209,6 +209,75 @@ def test_spec_without_measured_ends_takes_the_first_pass(tmp_path):
     assert "first pass, from the predicted crossings" in "\n".join(sizing.trim_lines(spec, ends))
 
 
+# wiring of the drawn core, measured per finger
+
+WIRING = {"run": "a test case", "x_ff_per_finger": 0.8, "x_coupling_ff_per_finger": 0.05,
+          "out_ff_per_finger": 0.7, "y_ff_per_finger": 1.1}
+
+
+def spec_with_wiring(folder, **changes):
+    """The default spec with a [wiring] of our own; None drops a key."""
+    text = SPEC.read_text()
+    if "\n[wiring]" in text:
+        head, tail = text.split("\n[wiring]", 1)
+        rest = tail.split("\n[", 1)
+        text = head + ("\n[" + rest[1] if len(rest) > 1 else "")
+    lines = ["", "[wiring]"]
+    for key, value in dict(WIRING, **changes).items():
+        if value is not None:
+            lines.append(f"{key} = " + (f'"{value}"' if isinstance(value, str) else f"{value!r}"))
+    return write_spec(folder, text + "\n".join(lines) + "\n")
+
+
+def small_design(cross=True):
+    devices = {"m1": sizing.Device("m1", "nfet_01v8", 0.5, 2.0, 15),
+               "m2": sizing.Device("m2", "pfet_01v8", 0.5, 2.0, 62),
+               "m3": sizing.Device("m3", "pfet_01v8", 0.35, 2.0, 20),
+               "m4": sizing.Device("m4", "nfet_01v8", 1.0, 2.0, 10),
+               "m5": sizing.Device("m5", "nfet_01v8", 2.0, 2.0, 15),
+               "m6": sizing.Device("m6", "nfet_01v8", 1.0, 2.0, 1),
+               "copy": sizing.Device("copy", "pfet_01v8", 0.5, 2.0, 1)}
+    return {"cross": cross, "devices": devices, "copy_width": 62.0,
+            "core_wiring": dict(WIRING)}
+
+
+def test_wiring_counts_the_fingers_on_each_node():
+    # X: 15 + 62 + 20, M6's drain and the other M6's gate, 31 copy fingers
+    assert sizing.fingers_on(small_design()) == {"x": 130, "out": 30, "y": 25}
+    assert sizing.fingers_on(small_design(cross=False))["x"] == 97
+
+
+def test_wiring_counts_the_coupling_twice():
+    found = sizing.wiring(small_design())
+    assert found["x"] == pytest.approx(130 * 0.8e-15)
+    assert found["x_coupling"] == pytest.approx(2 * 130 * 0.05e-15)
+    assert found["out"] == pytest.approx(30 * 0.7e-15)
+    assert found["y"] == pytest.approx(25 * 1.1e-15)
+
+
+def test_no_measured_wiring_counts_none():
+    design = small_design()
+    design["core_wiring"] = None
+    assert set(sizing.wiring(design).values()) == {0.0}
+
+
+def test_measured_wiring_is_read(tmp_path):
+    spec = sizing.load_spec(spec_with_wiring(tmp_path))
+    assert spec["core_wiring"] == WIRING
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"x_ff_per_finger": None}, "x_ff_per_finger must be a number, not None"),
+    ({"y_ff_per_finger": "one"}, "y_ff_per_finger must be a number, not 'one'"),
+    ({"out_ff_per_finger": -0.1}, "out_ff_per_finger must not be negative"),
+    ({"run": ""}, "run must name the run"),
+    ({"z_ff_per_finger": 1.0}, "unknown key z_ff_per_finger"),
+])
+def test_missing_or_garbled_wiring_fails(tmp_path, change, message):
+    with pytest.raises(SizingError, match=r"\[wiring\]: " + message):
+        sizing.load_spec(spec_with_wiring(tmp_path, **change))
+
+
 # VCM window and headroom
 
 def test_vcm_window_picks_the_most_headroom():

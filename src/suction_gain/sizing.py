@@ -107,6 +107,7 @@ def load_spec(path):
     spec["end_margin_codes"] = _number(trim, "end_margin_codes", f"{path} [trim]",
                                        positive=False)
     spec["measured"] = measured_ends(trim.get("measured"), f"{path} [trim.measured]")
+    spec["core_wiring"] = measured_wiring(data.get("wiring"), f"{path} [wiring]")
     for key in ("tail_ua", "resistor_kohm", "mirror_ratio", "fixed_share", "diode_min_ua"):
         spec[key] = _number(cmfb, key, f"{path} [cmfb]")
     if not 0 < spec["fixed_share"] < 1:
@@ -171,6 +172,34 @@ def measured_ends(table, where):
     if found["low_crossing_ua"] > found["high_crossing_ua"]:
         raise SizingError(f"{where}: the low crossing, {found['low_crossing_ua']:g} uA, lies "
                           f"above the high one, {found['high_crossing_ua']:g} uA")
+    return found
+
+
+WIRING_KEYS = ("run", "x_ff_per_finger", "x_coupling_ff_per_finger", "out_ff_per_finger",
+               "y_ff_per_finger")
+
+
+def measured_wiring(table, where):
+    """Wiring of the drawn core per finger, in fF: None before the core is drawn.
+
+    x_ff_per_finger is the wiring of one folding node to everything but the other folding node,
+    x_coupling_ff_per_finger the coupling between the two, each over the fingers on that node.
+    """
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise SizingError(f"{where} must be a table")
+    unknown = sorted(set(table) - set(WIRING_KEYS))
+    if unknown:
+        raise SizingError(f"{where}: unknown key {unknown[0]}")
+    run = table.get("run")
+    if not isinstance(run, str) or not run.strip():
+        raise SizingError(f"{where}: run must name the run, not {run!r}")
+    found = {"run": run.strip()}
+    for key in WIRING_KEYS[1:]:
+        found[key] = _number(table, key, where, positive=False)
+        if found[key] < 0:
+            raise SizingError(f"{where}: {key} must not be negative, not {table[key]!r}")
     return found
 
 
@@ -538,10 +567,37 @@ def copy_conductance(design, found, iadj):
     return copy_units(design, iadj) * design["devices"]["copy"].w * found["copy"].gds_w
 
 
+def fingers_on(design):
+    """Fingers with a terminal on X, on OUT and on Y of one half, as the core is drawn."""
+    devices = design["devices"]
+    on_x = devices["m1"].nf + devices["m2"].nf + devices["m3"].nf
+    if design["cross"]:
+        # M6 has its drain on one X and its gate on the other
+        on_x += 2 * devices["m6"].nf
+        if "copy" in devices:
+            on_x += round(design["copy_width"] / devices["copy"].w)
+    return {"x": on_x, "out": devices["m3"].nf + devices["m4"].nf,
+            "y": devices["m4"].nf + devices["m5"].nf}
+
+
+def wiring(design):
+    """The drawn core's wiring on X, OUT and Y of one half, in farads, from its measured figures
+    per finger; the XP to XN coupling apart and counted twice, because the two sides move apart."""
+    measured = design.get("core_wiring")
+    if measured is None:
+        return {"x": 0.0, "x_coupling": 0.0, "out": 0.0, "y": 0.0}
+    count = fingers_on(design)
+    return {"x": measured["x_ff_per_finger"] * count["x"] * 1e-15,
+            "x_coupling": 2 * measured["x_coupling_ff_per_finger"] * count["x"] * 1e-15,
+            "out": measured["out_ff_per_finger"] * count["out"] * 1e-15,
+            "y": measured["y_ff_per_finger"] * count["y"] * 1e-15}
+
+
 def capacitances(design, found, m6):
     """Every capacitance on X, OUT and Y of one half, by its source, in farads."""
     devices = design["devices"]
     w = {name: devices[name].w for name in devices}
+    drawn_wiring = wiring(design)
     x = {"M1 drain": found["m1"].cdd_w * w["m1"],
          "M2 drain": found["m2"].cdd_w * w["m2"],
          "M3 gate-source": found["m3"].cgs_w * w["m3"],
@@ -551,8 +607,9 @@ def capacitances(design, found, m6):
             * design["copy_width"]
         x["IADJ/2 copy switches"] = 0.0
         x["M6 drain and gate"] = (m6.cdd_w + m6.cgg_w + 2 * m6.cgd_w) * w["m6"]
-    x["wiring"] = design["wiring_x"]
-    out = {"load": design["cload"], "wiring": design["wiring"],
+    x["wiring"] = drawn_wiring["x"]
+    x["XP to XN coupling, twice"] = drawn_wiring["x_coupling"]
+    out = {"load": design["cload"], "wiring": design["wiring"], "core wiring": drawn_wiring["out"],
            "M3 drain": found["m3"].cdd_w * w["m3"], "M4 drain": found["m4"].cdd_w * w["m4"],
            "M1 gate (feedback)": found["m1"].cgg_w * w["m1"],
            "CMFB sense gate": design["sense_cgg"]}
@@ -560,7 +617,8 @@ def capacitances(design, found, m6):
     y = {"M5 drain": found["m5"].cdd_w * w["m5"] * fixed,
          "CMFB share of M5, drain": found["share"].cdd_w * w["share"],
          "M4 gate-source": found["m4"].cgs_w * w["m4"],
-         "M4 source junction": found["cjs4"] * w["m4"]}
+         "M4 source junction": found["cjs4"] * w["m4"],
+         "wiring": drawn_wiring["y"]}
     return x, out, y
 
 
@@ -851,7 +909,7 @@ def size_pfb(spec, found, corner_list):
             raise SizingError(f"the corners in {spec['corners']} lack {needed}")
     roles, tt, slow = spec["roles"], ev.corners["tt"], ev.corners[SLOW]
     design = {"cell": spec["cell"], "cross": True, "cload": spec["cload"],
-              "wiring": spec["wiring"], "wiring_x": 0.0, "swing": spec["differential_v"] / 4,
+              "wiring": spec["wiring"], "core_wiring": spec["core_wiring"], "swing": spec["differential_v"] / 4,
               "vcm": 1.0, "it": spec["tail_ua"] * 1e-6, "resistor": spec["resistor_kohm"] * 1e3,
               "iadj_hot": spec["first_iadj_ua"] * 1e-6, "dac_drop": roles["dac"].extra[
                   "switch_drop_v"], "lsb": 0.5e-6, "copy_width": 0.0, "sense_cgg": 0.0,
@@ -1244,6 +1302,16 @@ def report(spec, pfb, fc):
     lines.append(f"  CMFB sense at gm/ID {choices['gm_id_sense']:g}: the most tail headroom "
                  f"with an output at {min(spec['sense_ends']):g} V")
     lines.append("  M6 carries IADJ/2 (tt current shown) and is sized at its ss_hot crossing")
+    measured = pfb.get("core_wiring")
+    if measured is None:
+        lines.append("  No wiring of the drawn core is counted yet")
+    else:
+        count = fingers_on(pfb)
+        lines.append(f"  Wiring of the drawn core per finger: {measured['x_ff_per_finger']:g} fF "
+                     f"on X ({count['x']} fingers), {measured['x_coupling_ff_per_finger']:g} fF "
+                     f"from XP to XN, counted twice, {measured['out_ff_per_finger']:g} fF on OUT "
+                     f"({count['out']}) and {measured['y_ff_per_finger']:g} fF on Y ({count['y']})")
+        lines.append(f"  Measured by {measured['run']}")
     passes = pfb["passes"]
     lines.append(f"  {len(passes)} passes; "
                  + ("converged within 3 %." if pfb["converged"] else
@@ -1297,8 +1365,12 @@ def report(spec, pfb, fc):
         for label in results[0]["cx_ff"]:
             lines.append(row(f"Cx: {label} (fF)", [r["cx_ff"][label] for r in results], ".1f"))
         lines.append(row("Cx in all (fF)", [sum(r["cx_ff"].values()) for r in results], ".1f"))
+        lines.append(row("output: core wiring (fF)", [r["cout_ff"]["core wiring"] for r in results],
+                         ".1f"))
         lines.append(row("output in all (fF)", [sum(r["cout_ff"].values()) for r in results],
                          ".1f"))
+        lines.append(row("Y: wiring (fF)", [r["cy_ff"]["wiring"] for r in results], ".1f"))
+        lines.append(row("Y in all (fF)", [sum(r["cy_ff"].values()) for r in results], ".1f"))
         for label in results[0]["headroom_mv"]:
             lines.append(row(f"{label} (mV)", [r["headroom_mv"][label] for r in results], ".0f"))
         lines.append(row("VCM (V)", [design["vcm"]] * len(results), ".3f"))
