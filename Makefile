@@ -7,7 +7,7 @@ EXTRACTED_CELLS = pfb_core
 SPEC = specs/pfb_ota.toml
 
 .PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report trim-ends crossings bench-plots layout redraw \
-	check-rings extract pictures plots test signoff pending clean
+	check-rings extract merge-extraction pictures plots test signoff pending clean
 
 all: install tables size netlist layout check-rings
 
@@ -70,6 +70,10 @@ check-rings:
 extract:
 	signoff extract signoff/ota.toml $(EXTRACTED_CELLS)
 
+# Magic's fingers merged back into the schematic's devices, for sign-off on our own extraction
+merge-extraction:
+	$(SG) merge-extraction $(EXTRACTED_CELLS)
+
 pictures: layout
 	klayout -zz -r doc/pictures.py
 
@@ -77,6 +81,7 @@ plots: tables
 	PYTHONPATH=src $(PYTHON) doc/plot_tables.py build/tables doc/img/gm_id_tt.png
 
 test: tables size netlist layout
+	$(MAKE) --no-print-directory extract merge-extraction
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check-rings
 	signoff run signoff/ota.toml

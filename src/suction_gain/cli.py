@@ -72,6 +72,25 @@ def bench_sizing_step(args):
     return 0
 
 
+def merge_extraction_step(args):
+    from . import extraction
+    worst = 0
+    for cell in args.cells:
+        paths = [template.format(cell=cell) for template in (args.extracted, args.schematic, args.out)]
+        try:
+            rows, differing, path = extraction.run(cell, *paths)
+        except extraction.MergeError as error:
+            print(f"suction-gain merge-extraction: {error}", file=sys.stderr)
+            return 2
+        print(f"merged: {path}")
+        print(extraction.table(rows, differing))
+        if differing or any(equal is False for *_, equal in rows):
+            print(f"suction-gain merge-extraction: {cell}: the merged netlist differs from "
+                  f"Magic's", file=sys.stderr)
+            worst = 1
+    return worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="suction-gain")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -135,6 +154,13 @@ def main(argv=None):
     rings.add_argument("--netlist", default=None,
                        help="folder of the CELL.spice schematics (default: netlist/ beside the "
                             "GDS folder)")
+    merging = steps.add_parser("merge-extraction",
+                               help="Magic's netlist of drawn blocks with fingers merged into "
+                                    "the schematic's devices")
+    merging.add_argument("cells", nargs="+")
+    merging.add_argument("--extracted", default="build/extracted/{cell}.spice")
+    merging.add_argument("--schematic", default="build/netlist/{cell}.spice")
+    merging.add_argument("--out", default="build/merged/{cell}.spice")
     args = parser.parse_args(argv)
 
     if args.step in ("tables", "bench-tables", "lookup"):
@@ -175,6 +201,8 @@ def main(argv=None):
     if args.step == "check-equations":
         from .checks import equation
         return equation.main([args.sizing, args.run])
+    if args.step == "merge-extraction":
+        return merge_extraction_step(args)
     if args.step == "check-loops":
         from .checks import loops
         return loops.main([args.netlist, args.run])
