@@ -74,9 +74,10 @@ def bench_sizing_step(args):
 
 def merge_extraction_step(args):
     from . import extraction
-    worst = 0
+    status = 0
     for cell in args.cells:
-        paths = [template.format(cell=cell) for template in (args.extracted, args.schematic, args.out)]
+        templates = (args.extracted, args.schematic, args.out)
+        paths = [template.format(cell=cell) for template in templates]
         try:
             rows, differing, path = extraction.run(cell, *paths)
         except extraction.MergeError as error:
@@ -84,11 +85,11 @@ def merge_extraction_step(args):
             return 2
         print(f"merged: {path}")
         print(extraction.table(rows, differing))
-        if differing or any(equal is False for *_, equal in rows):
+        if extraction.differs(rows, differing):
             print(f"suction-gain merge-extraction: {cell}: the merged netlist differs from "
                   f"Magic's", file=sys.stderr)
-            worst = 1
-    return worst
+            status = 1
+    return status
 
 
 def main(argv=None):

@@ -83,16 +83,16 @@ class Netlist:
 
 def logical_lines(path, text):
     lines = []
-    for number_of_line, raw in enumerate(text.splitlines(), 1):
+    for line_number, raw in enumerate(text.splitlines(), 1):
         line = INLINE_COMMENT.sub("", raw).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
-                raise MergeError(f"{path}:{number_of_line}: continuation before any line")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+                raise MergeError(f"{path}:{line_number}: continuation before any line")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
-            lines.append((number_of_line, line))
+            lines.append((line_number, line))
     return lines
 
 
@@ -117,8 +117,11 @@ def parse_mos(where, words, nodes, required):
     return Mos(words[0], *nodes[:4], nodes[4], parameters)
 
 
-def read(path, cell, required=("w", "l") + AREAS, schematic=False):
-    """The MOS devices, other devices and wiring capacitors of one subcircuit."""
+def read(path, cell, source="magic"):
+    """The MOS devices, other devices and wiring capacitors of one subcircuit of Magic's
+    netlist, a schematic or a merged netlist."""
+    schematic = source == "schematic"
+    required = ("w", "l") if schematic else ("w", "l") + AREAS
     path = Path(path)
     if not path.is_file():
         raise MergeError(f"{path}: no such netlist")
@@ -135,7 +138,8 @@ def read(path, cell, required=("w", "l") + AREAS, schematic=False):
             break
     if start is None:
         raise MergeError(f"{path}: no subcircuit {cell}")
-    netlist = Netlist(path, lines[start][1].split()[1], lines[start][1])
+    header = lines[start][1].split()
+    netlist = Netlist(path, header[1], " ".join(header))
 
     for line_number, line in lines[start + 1:]:
         where = f"{path}:{line_number}"
@@ -153,7 +157,7 @@ def read(path, cell, required=("w", "l") + AREAS, schematic=False):
                 raise MergeError(f"{where}: garbled line, {words[0]} has no model")
             if KIT_MOS.match(nodes[-1]):
                 device = parse_mos(where, words, nodes, required)
-                if not schematic and device.fingers != 1:
+                if source == "magic" and device.fingers != 1:
                     raise MergeError(f"{where}: {device.name} has nf={device.fingers:g}, and "
                                      f"Magic writes one device for each finger")
                 if device.fingers != round(device.fingers):
@@ -200,9 +204,9 @@ def merge_device(device, pool):
     if len(fitting) < count:
         off = [finger for finger in candidates if all(finger is not fit for fit in fitting)]
         if off:
-            worst = off[0]
-            error = 100 * (worst.width - target) / target
-            raise MergeError(f"{device.name}: finger {worst.name} is w={worst.width:g}, "
+            finger = off[0]
+            error = 100 * (finger.width - target) / target
+            raise MergeError(f"{device.name}: finger {finger.name} is w={finger.width:g}, "
                              f"{error:+.3f} % off the schematic's {target:g} per finger")
         raise MergeError(f"{device.name}: {len(fitting)} of {count} fingers found "
                          f"({device.model} w={target:g} l={device.length:g} between "
@@ -225,14 +229,14 @@ def merge_device(device, pool):
                device.model, parameters)
 
 
-def merge_dummies(fingers, start=1):
+def merge_dummies(fingers):
     groups = {}
     for finger in fingers:
         key = (finger.drain.upper(), finger.bulk.upper(), finger.model.lower(),
                round(finger.length, 6))
         groups.setdefault(key, []).append(finger)
     merged = []
-    for index, group in enumerate(groups.values(), start):
+    for index, group in enumerate(groups.values(), 1):
         first = group[0]
         parameters = {"w": sum(finger.width for finger in group), "l": first.length,
                       "nf": len(group)}
@@ -283,47 +287,60 @@ def widths(netlist):
     return found
 
 
-def junctions(netlist, kind):
+def junctions(netlist, kind, spelling):
     """Area (kind 'a') or perimeter ('p') of the junctions on each net."""
     found = {}
     for device in netlist.devices:
         for net, key in ((device.drain, f"{kind}d"), (device.source, f"{kind}s")):
+            spelling.setdefault(net.upper(), net)
             found[net.upper()] = found.get(net.upper(), 0.0) + device.parameters[key]
     return found
 
 
+def verdict(first, second, relative=1e-9):
+    if same(first, second):
+        return "equal"
+    if same(first, second, relative):
+        return f"within {100 * relative:g} %"
+    return "DIFFERENT"
+
+
 def compare(first, second):
-    """Rows (figure, first, second, equal) and the nets whose junctions differ."""
-    rows = [("devices", len(first.devices), len(second.devices), None),
+    """Rows (figure, first, second, verdict) and the nets whose junctions differ."""
+    rows = [("devices", len(first.devices), len(second.devices), ""),
             ("wiring capacitors", len(first.wiring), len(second.wiring),
-             len(first.wiring) == len(second.wiring))]
+             verdict(len(first.wiring), len(second.wiring)))]
     first_fF = sum(value for _, value in first.wiring) * 1e15
     second_fF = sum(value for _, value in second.wiring) * 1e15
-    rows.append(("wiring capacitance (fF)", first_fF, second_fF, same(first_fF, second_fF)))
+    rows.append(("wiring capacitance (fF)", first_fF, second_fF, verdict(first_fF, second_fF)))
 
-    first_widths, second_widths = widths(first), widths(second)
     # fingers may differ from the schematic's width by the merge's own tolerance
+    first_widths, second_widths = widths(first), widths(second)
     for key in sorted(set(first_widths) | set(second_widths)):
         one, other = first_widths.get(key, 0.0), second_widths.get(key, 0.0)
-        rows.append((f"width {key} (um)", one, other, same(one, other, FINGER_TOLERANCE)))
+        rows.append((f"width {key} (um)", one, other, verdict(one, other, FINGER_TOLERANCE)))
 
     differing = []
     for kind, label in (("a", "junction area (um2)"), ("p", "junction perimeter (um)")):
-        one, other = junctions(first, kind), junctions(second, kind)
+        spelling = {}
+        one, other = junctions(first, kind, spelling), junctions(second, kind, spelling)
         nets = sorted(set(one) | set(other))
-        for net in nets:
-            if not same(one.get(net, 0.0), other.get(net, 0.0)):
-                differing.append((f"{label} on {net}", one.get(net, 0.0), other.get(net, 0.0),
-                                  False))
+        found = [(f"{label} on {spelling[net]}", one.get(net, 0.0), other.get(net, 0.0),
+                  "DIFFERENT")
+                 for net in nets if not same(one.get(net, 0.0), other.get(net, 0.0))]
         rows.append((f"{label}, {len(nets)} nets", sum(one.values()), sum(other.values()),
-                     not any(row[0].startswith(label) for row in differing)))
+                     "DIFFERENT" if found else "equal on each"))
+        differing += found
     return rows, differing
+
+
+def differs(rows, differing):
+    return bool(differing) or any(row[3] == "DIFFERENT" for row in rows)
 
 
 def table(rows, differing, first="magic", second="merged"):
     lines = [f"{'':34} {first:>12} {second:>12}"]
-    for label, one, other, equal in rows + differing:
-        mark = "" if equal is None else ("equal" if equal else "DIFFERENT")
+    for label, one, other, mark in rows + differing:
         lines.append(f"{label:34} {one:12.6g} {other:12.6g}  {mark}".rstrip())
     return "\n".join(lines)
 
@@ -331,10 +348,10 @@ def table(rows, differing, first="magic", second="merged"):
 def run(cell, extracted_path, schematic_path, out_path, command="suction-gain merge-extraction"):
     """Write the merged netlist; the comparison's rows and differing nets, and its path."""
     extracted = read(extracted_path, cell)
-    schematic = read(schematic_path, cell, required=("w", "l"), schematic=True)
+    schematic = read(schematic_path, cell, "schematic")
     merged = merge(extracted, schematic)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text(merged, command, extracted_path, schematic_path))
-    rows, differing = compare(extracted, read(out_path, cell))
+    rows, differing = compare(extracted, read(out_path, cell, "merged"))
     return rows, differing, out_path
