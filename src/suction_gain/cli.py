@@ -72,6 +72,26 @@ def bench_sizing_step(args):
     return 0
 
 
+def merge_extraction_step(args):
+    from . import extraction
+    status = 0
+    for cell in args.cells:
+        templates = (args.extracted, args.schematic, args.out)
+        paths = [template.format(cell=cell) for template in templates]
+        try:
+            rows, differing, path = extraction.run(cell, *paths)
+        except extraction.MergeError as error:
+            print(f"suction-gain merge-extraction: {error}", file=sys.stderr)
+            return 2
+        print(f"merged: {path}")
+        print(extraction.table(rows, differing))
+        if extraction.differs(rows, differing):
+            print(f"suction-gain merge-extraction: {cell}: the merged netlist differs from "
+                  f"Magic's", file=sys.stderr)
+            status = 1
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="suction-gain")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -135,6 +155,13 @@ def main(argv=None):
     rings.add_argument("--netlist", default=None,
                        help="folder of the CELL.spice schematics (default: netlist/ beside the "
                             "GDS folder)")
+    merging = steps.add_parser("merge-extraction",
+                               help="Magic's netlist of drawn blocks with fingers merged into "
+                                    "the schematic's devices")
+    merging.add_argument("cells", nargs="+")
+    merging.add_argument("--extracted", default="build/extracted/{cell}.spice")
+    merging.add_argument("--schematic", default="build/netlist/{cell}.spice")
+    merging.add_argument("--out", default="build/merged/{cell}.spice")
     args = parser.parse_args(argv)
 
     if args.step in ("tables", "bench-tables", "lookup"):
@@ -175,6 +202,8 @@ def main(argv=None):
     if args.step == "check-equations":
         from .checks import equation
         return equation.main([args.sizing, args.run])
+    if args.step == "merge-extraction":
+        return merge_extraction_step(args)
     if args.step == "check-loops":
         from .checks import loops
         return loops.main([args.netlist, args.run])
