@@ -135,6 +135,16 @@ def main(argv=None):
     rings.add_argument("--netlist", default=None,
                        help="folder of the CELL.spice schematics (default: netlist/ beside the "
                             "GDS folder)")
+    wiring = steps.add_parser("wiring-report",
+                              help="the wiring of pfb_core from Magic's extracted netlist")
+    wiring.add_argument("extracted", nargs="?", default="build/extracted/pfb_core.spice")
+    wiring.add_argument("--schematic", default="build/netlist/pfb_core.spice")
+    wiring.add_argument("--sizing", default="build/sizing/pfb_ota.json")
+    wiring.add_argument("--gds", default=None,
+                        help="the drawn core, for the hand calculation of one net")
+    wiring.add_argument("--out", default=None, help="also write the report here")
+    wiring.add_argument("--command", default="suction-gain wiring-report",
+                        help="the command named on the written report's first line")
     args = parser.parse_args(argv)
 
     if args.step in ("tables", "bench-tables", "lookup"):
@@ -178,6 +188,10 @@ def main(argv=None):
     if args.step == "check-loops":
         from .checks import loops
         return loops.main([args.netlist, args.run])
+    if args.step == "wiring-report":
+        from .checks import wiring
+        return wiring.run(args.extracted, args.schematic, args.sizing, args.gds, args.out,
+                          args.command)
     from .checks import guard_rings
     return guard_rings.run(args.gds, args.netlist)
 
