@@ -7,7 +7,7 @@ EXTRACTED_CELLS = pfb_core
 SPEC = specs/pfb_ota.toml
 
 .PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report trim-ends crossings bench-plots layout redraw \
-	check-rings extract pictures plots test signoff pending clean
+	check-rings extract check-wiring wiring-report pictures plots test signoff pending clean
 
 all: install tables size netlist layout check-rings
 
@@ -70,6 +70,16 @@ check-rings:
 extract:
 	signoff extract signoff/ota.toml $(EXTRACTED_CELLS)
 
+# the core's wiring from the extraction, schematic, sizing and layout already built
+WIRING = $(SG) wiring-report build/extracted/pfb_core.spice --schematic build/netlist/pfb_core.spice \
+	--sizing build/sizing/pfb_ota.json --gds build/gds/pfb_core.gds
+
+check-wiring:
+	$(WIRING)
+
+wiring-report:
+	$(WIRING) --out runs/core_wiring.md --command "make wiring-report"
+
 pictures: layout
 	klayout -zz -r doc/pictures.py
 
@@ -77,8 +87,10 @@ plots: tables
 	PYTHONPATH=src $(PYTHON) doc/plot_tables.py build/tables doc/img/gm_id_tt.png
 
 test: tables size netlist layout
+	$(MAKE) --no-print-directory extract
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check-rings
+	$(MAKE) --no-print-directory check-wiring
 	signoff run signoff/ota.toml
 	signoff run signoff/baseline.toml
 	$(PYTHON) runs/schematic.py --check
