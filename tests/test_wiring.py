@@ -72,16 +72,20 @@ def test_fingers_from_the_schematic():
     assert figures["XP"].fingers == 13
     assert figures["XP"].per_finger == pytest.approx(61.7 / 13)
     assert figures["YP"].per_finger == pytest.approx(22.75 / 5)
+    assert figures["XP"].apart_per_finger == pytest.approx((61.7 - 2.0) / 13)
 
 
 def test_cx_list_every_entry_and_device_part(capsys):
     _, out, _ = run(capsys, "balanced")
-    for label in ("M1 drain", "M2 drain", "M3 gate-source", "M6 drain and gate", "wiring",
-                  "wiring, M2 row"):
-        assert f"| {label} |" in out
-    # device part 14 + 64 + 61 + 13, the sum with 50 + 10 of wiring
+    for label in ("M1 drain", "M2 drain", "M3 gate-source", "M6 drain and gate"):
+        assert f"| {label} | " in out and out.count(f"| {label} | ") == 1
+    for label, value in (("wiring", "50.00"), ("wiring, M2 row", "10.00"),
+                         ("XP to XN coupling, twice", "4.00")):
+        assert f"| {label} | {value} | wiring |" in out
+    # device part 14 + 64 + 61 + 13, the sum with 50 + 10 + 4 of wiring
     assert "| device part | 152.00 |" in out
-    assert "| sum | 212.00 |" in out
+    assert "| wiring part | 64.00 |" in out
+    assert "| sum | 216.00 |" in out
     assert f"| XP | 63.70 | {63.7 / 152:.2f} |" in out
 
 

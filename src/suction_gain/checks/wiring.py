@@ -22,6 +22,9 @@ SUPPLY = "VDD"
 LIMIT_FF = 2.0
 LIMIT_PERCENT = 5.0
 
+# Cx entries that hold wiring; the rest are the devices' part
+WIRING_WORDS = ("wiring", "coupling")
+
 HAND_NET = "YP"
 HAND_TOLERANCE = 0.30       # a factor of 2 either way falls outside
 
@@ -184,7 +187,7 @@ def read_cx(path):
 
 
 def is_wiring(label):
-    return "wiring" in label.lower()
+    return any(word in label.lower() for word in WIRING_WORDS)
 
 
 # figures
@@ -207,6 +210,11 @@ class NetFigures:
     @property
     def per_finger(self):
         return self.total / self.fingers
+
+    @property
+    def apart_per_finger(self):
+        """Per finger, less the coupling to the partner."""
+        return (self.total - self.to_partner) / self.fingers
 
 
 @dataclass
@@ -604,9 +612,11 @@ def render(report, first_line):
         rows.append([name, figures.net, ff(figures.ground), ff(figures.supply),
                      f"{ff(figures.to_partner)} ({figures.partner})",
                      ff(sum(figures.others.values())), ff(figures.total), f"{figures.fingers:g}",
-                     f"{figures.per_finger:.3f}"])
+                     f"{figures.per_finger:.4f}", f"{figures.apart_per_finger:.4f}",
+                     f"{figures.to_partner / figures.fingers:.4f}"])
     lines += table(["Net", "Netlist", "To VSS", "To VDD", "To partner", "To others", "In all",
-                    "Fingers", "Per finger"], rows)
+                    "Fingers", "Per finger", "Per finger less partner",
+                    "Partner per finger"], rows)
     lines += ["", "The other nets, largest first:", ""]
     lines += table(["Net", "Other nets (fF)"],
                    [[name, others_text(figures.others)] for name, figures in nets.items()])
@@ -640,10 +650,12 @@ def render(report, first_line):
     cx = report.cx
     device = sum(value for label, value in cx.items() if not is_wiring(label))
     lines += ["", "## Wiring on X against the sizing's Cx", "",
-              "The sizing's Cx list at tt, every entry as found:", ""]
+              "The sizing's Cx list at tt, every entry as found. Entries named for wiring or a "
+              "coupling are the wiring part, and the rest are the devices' part.", ""]
     rows = [[label, ff(value), "wiring" if is_wiring(label) else "device"]
             for label, value in cx.items()]
     rows.append(["device part", ff(device), ""])
+    rows.append(["wiring part", ff(sum(cx.values()) - device), ""])
     rows.append(["sum", ff(sum(cx.values())), ""])
     lines += table(["Cx entry", "fF", "Part"], rows)
     lines += ["", "The measured DM wiring load on X beside the device part:", ""]
