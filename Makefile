@@ -7,7 +7,7 @@ EXTRACTED_CELLS = pfb_core
 SPEC = specs/pfb_ota.toml
 
 .PHONY: all install tables bench-tables tables-accuracy size netlist bench-sizing check-equations check-loops runs-report trim-ends crossings bench-plots layout redraw \
-	check-rings extract merge-extraction pictures plots test signoff pending clean
+	check-rings extract merge-extraction check-wiring wiring-report pictures plots test signoff pending clean
 
 all: install tables size netlist layout check-rings
 
@@ -74,6 +74,16 @@ extract:
 merge-extraction:
 	$(SG) merge-extraction $(EXTRACTED_CELLS)
 
+# the core's wiring from the extraction, schematic, sizing and layout already built
+WIRING = $(SG) wiring-report build/extracted/pfb_core.spice --schematic build/netlist/pfb_core.spice \
+	--sizing build/sizing/pfb_ota.json --gds build/gds/pfb_core.gds
+
+check-wiring:
+	$(WIRING)
+
+wiring-report:
+	$(WIRING) --out runs/core_wiring.md --command "make wiring-report"
+
 pictures: layout
 	klayout -zz -r doc/pictures.py
 
@@ -84,6 +94,7 @@ test: tables size netlist layout
 	$(MAKE) --no-print-directory extract merge-extraction
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check-rings
+	$(MAKE) --no-print-directory check-wiring
 	signoff run signoff/ota.toml
 	signoff run signoff/baseline.toml
 	$(PYTHON) runs/schematic.py --check
