@@ -101,3 +101,52 @@ def test_garbled_sizing_fails(tmp_path):
     plan.write_text(json.dumps({"plan": CASE["plan"]}))
     with pytest.raises(blocks.BlockError):
         blocks.load(sizing, plan)
+
+
+def test_envelope_rises_to_the_widest_ring_and_falls_after_it():
+    assert blocks.envelope([9, 4, 16, 26, 15]) == [9, 9, 16, 26, 15]
+    assert blocks.envelope([15, 26, 16, 4, 9]) == [15, 26, 16, 9, 9]
+    assert blocks.envelope([4, 9]) == [4, 9]
+    assert blocks.envelope([9, 4]) == [9, 4]
+
+
+def rings_of(*halves):
+    """Rings centred on the axis, 8 um tall and 2 um apart."""
+    return [(-half, 10000 * index, half, 10000 * index + 8000)
+            for index, half in enumerate(halves)]
+
+
+@pytest.mark.parametrize("halves", [(9000, 4000, 16000), (16000, 4000, 9000)])
+def test_hugging_line_keeps_its_margin_and_jogs_between_rings(tmp_path, halves):
+    from suction_gain.layout import primitives
+    drawing = primitives.Drawing("hug")
+    rings = rings_of(*halves)
+    exits = [("xa", 10000 * index + 4000, -halves[index], index) for index in range(3)]
+    places = blocks.hugging_line(drawing, exits, rings, "left")
+    reach = blocks.envelope(list(halves))
+    for index in range(3):
+        assert places[index] - reach[index] - blocks.LINE // 2 == blocks.HUG_MARGIN
+    drawing.write(tmp_path / "hug.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "hug.gds"))
+    line = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*rules.MET1))).merged()
+    assert line.count() == 1
+    # nothing of the line lies within the margin of a ring
+    for ring in rings:
+        keep_out = db.Box(ring[0] - blocks.HUG_MARGIN + 5, ring[1], ring[2], ring[3])
+        assert (line & db.Region(keep_out)).is_empty()
+    jogs = [p.bbox() for p in line.each()][0]
+    assert jogs.bottom == 4000 - rules.rule("via.1a") // 2 - rules.rule("via.5a")
+    assert jogs.top == 24000 + rules.rule("via.1a") // 2 + rules.rule("via.5a")
+
+
+def test_hugging_line_on_one_ring_is_straight(tmp_path):
+    from suction_gain.layout import primitives
+    drawing = primitives.Drawing("hug")
+    rings = rings_of(9000, 16000)
+    exits = [("xb", 3000, 9000, 0), ("xb", 6000, 9000, 0)]
+    places = blocks.hugging_line(drawing, exits, rings, "right")
+    assert list(places) == [0]
+    (box,) = [b for layer, b in drawing.boxes if layer == rules.MET1]
+    assert box[0] > 9000 and box[3] - box[1] == 3000 + 2 * (rules.rule("via.1a") // 2 +
+                                                             rules.rule("via.5a"))

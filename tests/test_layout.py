@@ -176,3 +176,84 @@ def test_mirror_exits_leave_on_their_own_side():
     drawn = matched.draw_mirror(mirror([matched.MirrorRow(1000, ["vbn"] * 4)]))
     sides = {(net, side) for net, side, _, _ in drawn.exits}
     assert sides == {("OUTN", "left"), ("ya", "left"), ("OUTP", "right"), ("yb", "right")}
+
+
+def test_spread_gives_a_quiet_net_the_wide_space_on_both_sides():
+    quiet_space = matched.QUIET_SPACE
+    places = matched.spread(["a", "q", "b"], 0, 260, 140, ["q"])
+    assert places == {"a": 0, "q": 260 + quiet_space, "b": 2 * (260 + quiet_space)}
+    places = matched.spread(["q", "a", "b"], 0, 260, 140, ["q"], -1)
+    assert places == {"q": 0, "a": -(260 + quiet_space), "b": -(260 + quiet_space) - 400}
+    assert matched.spread(["a", "b"], 100, 260, 140, []) == {"a": 100, "b": 500}
+
+
+@pytest.mark.parametrize("end", ["top", "bottom"])
+def test_short_strip_keeps_one_mcon_at_its_end(tmp_path, end):
+    drawing = primitives.Drawing("short")
+    gates = [(-200, 2200)] * 2
+    primitives.mos_row(drawing, 0, 0, 2000, 500, gates, {1: end})
+    layer = regions(drawing, tmp_path)
+    mcons = layer(rules.MCON)
+    per_strip = {}
+    for cut in mcons.each():
+        per_strip.setdefault(cut.bbox().center().x, []).append(cut.bbox().center().y)
+    counts = [len(ys) for _, ys in sorted(per_strip.items())]
+    assert counts[1] == 1 and counts[0] == counts[2] > 1
+    short = per_strip[sorted(per_strip)[1]][0]
+    whole = per_strip[sorted(per_strip)[0]]
+    assert short == (max(whole) if end == "top" else min(whole))
+
+
+def quiet_mirror(quiet):
+    spec = mirror([matched.MirrorRow(500, ["vbn"] * 5)])
+    spec.quiet = quiet
+    return matched.draw_mirror(spec)
+
+
+def risers_under(layer, drawn, net):
+    """Met1 under the left bus of `net` that does not rise to it through a via."""
+    ys = [y for name, side, y, _ in drawn.exits if name == net and side == "left"]
+    half = rules.MET2_VIA_WIDTH // 2
+    box = layer(rules.DIFF).bbox()
+    bus = db.Region()
+    for y in ys:
+        bus += layer(rules.MET2) & db.Region(db.Box(box.left, y - half, 0, y + half))
+    under = layer(rules.MET1).interacting(bus)
+    return under - under.interacting(layer(rules.VIA1) & bus)
+
+
+def test_quiet_mirror_bus_is_crossed_by_no_other_riser(tmp_path):
+    drawn = quiet_mirror(["ya", "yb"])
+    layer = regions(drawn.drawing, tmp_path)
+    assert risers_under(layer, drawn, "ya").is_empty()
+    # the other net's bus runs over the row
+    diff = layer(rules.DIFF).bbox()
+    ys = [y for net, _, y, _ in drawn.exits if net == "OUTN"]
+    assert ys and all(diff.bottom < y < diff.top for y in ys)
+
+
+def test_without_quiet_nets_the_outer_risers_cross_the_inner_bus(tmp_path):
+    drawn = quiet_mirror([])
+    layer = regions(drawn.drawing, tmp_path)
+    assert not risers_under(layer, drawn, "OUTN").is_empty()
+
+
+def test_quiet_mirror_halves_are_mirror_images(tmp_path):
+    drawn = quiet_mirror(["ya", "yb"])
+    layer = regions(drawn.drawing, tmp_path)
+    for name in ("LI", "MCON", "MET1", "VIA1", "MET2"):
+        shapes = layer(getattr(rules, name))
+        assert (shapes ^ mirrored(shapes)).is_empty(), name
+
+
+def test_quiet_pair_keeps_its_source_over_the_rows_and_its_drains_apart():
+    spec = pair(fingers=4)
+    spec.quiet = ["DA", "DB"]
+    drawn = matched.draw_pair(spec)
+    stack = matched.pair_stack(spec)
+    sources = sorted({y for net, _, y, _ in drawn.exits if net == "S"})
+    assert len(sources) == 2
+    assert stack.bottom_y0 < sources[0] < stack.bottom_y1
+    assert stack.top_y0 < sources[1] < stack.top_y1
+    upper = {net: y for net, _, y, _ in drawn.exits if net in ("DA", "DB") and y > 0}
+    assert abs(upper["DA"] - upper["DB"]) == rules.MET2_VIA_WIDTH + matched.QUIET_SPACE

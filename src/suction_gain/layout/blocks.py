@@ -3,7 +3,7 @@
 pfb_core stacks its groups on one vertical axis, each group in its own ring, the a half of every
 differential branch left of the axis and the b half right of it. Nets that join groups run in a met1
 channel on each side; every group reaches them on met2, which crosses the rings and the other channel
-lines freely.
+lines freely. The folding nodes run on a line of their own close beside the rings instead.
 """
 
 import json
@@ -23,8 +23,14 @@ CHANNEL_MARGIN = 1500     # from the widest group to the first channel line
 LINE = R.MET1_VIA_WIDTH
 RAIL = 1000
 CHANNEL_NETS = ("x", "OUT", "y", "tail", "VDD", "VSS")
+# The x line runs beside the rings of the groups it joins, HUG_MARGIN out, rather than out in the
+# channel, so that the folding nodes carry short exits.
+HUGGING = ("x",)
+HUG_MARGIN = 1000
 # the groups that the guard-ring check finds in the schematic; M0 and Q are ringed, not matched
 MATCHED = ("M1", "M6", "M2", "M3", "M4", "M5")
+# the folding nodes set the DM phase margin, so their buses keep a wide space
+QUIET = ["xa", "xb"]
 
 
 class BlockError(RuntimeError):
@@ -71,7 +77,7 @@ def core_groups(design, plan, cell):
 
     def mirror(group, model, rows, a, b, names):
         return draw_mirror(MirrorSpec(f"{cell}_{group}", group, model, width, rows, a, b,
-                                      names, pins))
+                                      names, pins, QUIET))
 
     def length(role):
         return nm(devices[role]["l"])
@@ -93,12 +99,12 @@ def core_groups(design, plan, cell):
         f"{cell}_M1", "M1", model("m1"), int(devices["m1"]["nf"]), width,
         length("m1"), Device("m1a", "xa", "INP", "tail"), Device("m1b", "xb", "INN", "tail"),
         "VSS", ["INP", "INN"], {"xa": "left", "xb": "right", "tail": "both", "INP": "left",
-                                "INN": "right"})))
+                                "INN": "right"}, QUIET)))
     if design["cross"]:
         groups.append(draw_pair(PairSpec(
             f"{cell}_M6", "M6", model("m6"), int(devices["m6"]["nf"]), width,
             length("m6"), Device("m6a", "xa", "xb", "t"), Device("m6b", "xb", "xa", "t"),
-            "VSS", ["t"], {"xa": "left", "xb": "right", "t": "left"})))
+            "VSS", ["t"], {"xa": "left", "xb": "right", "t": "left"}, QUIET)))
         first = int(design["copy_from_bit"])
         gates = []
         for bit in range(first, int(design["trim"]["bits"])):
@@ -151,6 +157,50 @@ def channel_net(net):
     return stem.get(net, net)
 
 
+def envelope(reaches):
+    """Reach of a line that steps out towards the widest group and never back in before it."""
+    peak = reaches.index(max(reaches))
+    return [max(reaches[:index + 1]) if index <= peak else max(reaches[index:])
+            for index in range(len(reaches))]
+
+
+def hugging_line(drawing, exits, rings, side):
+    """Draws one hugging line past the rings from its lowest exit to its highest, with a jog in the
+    gap between two rings wherever its distance from the axis changes; returns that distance for
+    each ring's index."""
+    first = min(index for _, _, _, index in exits)
+    last = max(index for _, _, _, index in exits)
+    reaches = [-rings[index][0] if side == "left" else rings[index][2]
+               for index in range(first, last + 1)]
+    places = {}
+    for index, reach in zip(range(first, last + 1), envelope(reaches)):
+        x = reach + HUG_MARGIN + LINE // 2
+        places[index] = x + -x % R.GRID
+    sign = -1 if side == "left" else 1
+    via_reach = R.rule("via.1a") // 2 + R.rule("via.5a")
+    for index in range(first, last + 1):
+        x = sign * places[index]
+        if index == first:
+            bottom = min(y for _, y, _, at in exits if at == index) - via_reach
+        else:
+            bottom = jog_height(rings, index - 1) - LINE // 2
+        if index == last:
+            top = max(y for _, y, _, at in exits if at == index) + via_reach
+        else:
+            jog = jog_height(rings, index)
+            top = jog + LINE // 2
+            x0, x1 = sorted((x, sign * places[index + 1]))
+            drawing.rect(R.MET1, x0 - LINE // 2, jog - LINE // 2, x1 + LINE // 2, jog + LINE // 2)
+        drawing.rect(R.MET1, x - LINE // 2, bottom, x + LINE // 2, top)
+    return places
+
+
+def jog_height(rings, index):
+    """Middle of the gap above ring `index`."""
+    y = (rings[index][3] + rings[index + 1][1]) // 2
+    return y - y % R.GRID
+
+
 def draw_core(design, plan, cell):
     groups = core_groups(design, plan, cell)
     drawing = P.Drawing(cell)
@@ -161,45 +211,62 @@ def draw_core(design, plan, cell):
     # every exit and ring tie, in the core's coordinates
     exits = []
     records = []
-    for item in placed:
+    rings = []
+    for index, item in enumerate(placed):
         drawn = item.drawn
         drawing.place(drawn.drawing, item.dx, item.dy)
         for net, side, y, x in drawn.exits:
-            exits.append((net, side, y + item.dy, x + item.dx))
+            exits.append((net, side, y + item.dy, x + item.dx, index))
         ring = [v + d for v, d in zip(drawn.ring, (item.dx, item.dy, item.dx, item.dy))]
+        rings.append(ring)
         body = "VSS" if item.nmos else "VDD"
         centre = R.RING_TAP // 2
         y = ring[1] + centre
         for side, x in (("left", ring[0] + centre), ("right", ring[2] - centre)):
             P.via1(drawing, x, y)
-            exits.append((body, side, y, x - half_via_m2 if side == "left" else x + half_via_m2))
+            exits.append((body, side, y, x - half_via_m2 if side == "left" else x + half_via_m2,
+                          index))
         # the ring check reads only the names and finds the groups in the layout itself
         if drawn.group["name"] in MATCHED:
             records.append({"name": drawn.group["name"]})
 
-    # channel lines, the a side's on the left and the b side's mirrored on the right
+    # hugging lines first, then the channel lines outside them, the a side's on the left and the
+    # b side's mirrored on the right
+    hugged = {}
+    for stem in HUGGING:
+        for side in ("left", "right"):
+            mine = [(net, y, x, index) for net, one, y, x, index in exits
+                    if one == side and channel_net(net) == stem]
+            if mine:
+                hugged[(stem, side)] = hugging_line(drawing, mine, rings, side)
     extent = drawing.bbox()
     reach = max(-extent[0], extent[2])
     lines = {}
     x = reach + CHANNEL_MARGIN
     for stem in CHANNEL_NETS:
+        if stem in HUGGING:
+            continue
         width = RAIL if stem in ("VDD", "VSS") else LINE
         x += width // 2
         x += -x % R.GRID
         lines[stem] = (x, width)
         x += width // 2 + R.rule("m1.2") + 2 * R.rule("via.5a")
     spans = {}
-    for net, side, y, edge in exits:
+    for net, side, y, edge, index in exits:
         stem = channel_net(net)
-        if stem not in lines:
+        if (stem, side) in hugged:
+            line_x = hugged[(stem, side)][index]
+        elif stem in lines:
+            line_x = lines[stem][0]
+        else:
             continue
-        line_x, _ = lines[stem]
         target = -line_x if side == "left" else line_x
         x0, x1 = sorted((edge, target))
         drawing.rect(R.MET2, x0 - (half_via_m2 if side == "left" else 0), y - half_m2,
                      x1 + (half_via_m2 if side == "right" else 0), y + half_m2)
         P.via1(drawing, target, y)
-        spans.setdefault((stem, side), []).append(y)
+        if stem in lines:
+            spans.setdefault((stem, side), []).append(y)
     via_reach = R.rule("via.1a") // 2 + R.rule("via.5a")
     for (stem, side), ys in spans.items():
         line_x, width = lines[stem]

@@ -12,7 +12,7 @@ def input_pair(name, fingers, finger_width, length):
         cell=name, group="M1", model="nfet_01v8",
         fingers=fingers, finger_width=finger_width, length=length,
         a=Device("M1a", "DA", "GA", "S"), b=Device("M1b", "DB", "GB", "S"),
-        body="VSS", ports=["DA", "DB", "GA", "GB", "S", "VSS"])
+        body="VSS", ports=["DA", "DB", "GA", "GB", "S", "VSS"], quiet=["DA", "DB"])
 
 
 def cross_pair(name, fingers, finger_width, length):
@@ -20,7 +20,7 @@ def cross_pair(name, fingers, finger_width, length):
         cell=name, group="M6", model="nfet_01v8",
         fingers=fingers, finger_width=finger_width, length=length,
         a=Device("M6a", "XP", "XN", "T"), b=Device("M6b", "XN", "XP", "T"),
-        body="VSS", ports=["XP", "XN", "T", "VSS"])
+        body="VSS", ports=["XP", "XN", "T", "VSS"], quiet=["XP", "XN"])
 
 
 def fold_pair(name, fingers, finger_width, length):
@@ -28,10 +28,11 @@ def fold_pair(name, fingers, finger_width, length):
         cell=name, group="M2", model="pfet_01v8",
         fingers=fingers, finger_width=finger_width, length=length,
         a=Device("M2a", "XP", "VBP", "VDD"), b=Device("M2b", "XN", "VBP", "VDD"),
-        body="VDD", ports=["XP", "XN", "VBP", "VDD"])
+        body="VDD", ports=["XP", "XN", "VBP", "VDD"], quiet=["XP", "XN"])
 
 
-# Placeholder sizes until the sizing step writes them; the variants bound the generator's range
+# Placeholder sizes until the sizing step writes them; the variants bound the generator's range.
+# The drains are quiet, as the folding nodes are in the core.
 PAIR_CELLS = [
     input_pair("input_pair", 8, 2500, 500),
     cross_pair("cross_pair", 4, 1000, 2000),

@@ -9,6 +9,10 @@ trunks at the side that the net is given.
 
 A mirror group holds the two halves of a differential branch side by side, the b half the mirror
 image of the a half about the group's axis, each row a diffusion island with a dummy at each end.
+
+A net may be named quiet (the folding nodes in the core). Its strips keep met1 only at the end that
+faces its bus, its buses and trunks stand QUIET_SPACE from their neighbours, and the other net of
+its row runs on a bus over the middle of the row, so no other riser passes under a quiet bus.
 """
 
 from dataclasses import dataclass, field
@@ -17,6 +21,10 @@ from . import primitives as P
 from . import rules as R
 
 SWAP = {"A": "B", "B": "A"}
+
+# Buses and trunks of a quiet net keep this much metal space from their neighbours. A met2 line at
+# the minimum space couples about three times as much to its neighbour as at 1 um.
+QUIET_SPACE = 1000
 
 
 @dataclass
@@ -40,6 +48,7 @@ class PairSpec:
     body: str
     ports: list = field(default_factory=list)
     sides: dict = field(default_factory=dict)   # net -> "left", "right" or "both"; default left
+    quiet: list = field(default_factory=list)   # nets whose buses and trunks keep QUIET_SPACE
 
 
 @dataclass
@@ -97,6 +106,19 @@ def gate_centres(strips, length):
 
 def unique(seq):
     return list(dict.fromkeys(seq))
+
+
+def spread(nets, first, width, space, quiet, step=1):
+    """Centres of parallel lines of `width`, one per net from `first` on, `space` apart or
+    QUIET_SPACE next to a quiet net."""
+    places = {}
+    at = first
+    for index, net in enumerate(nets):
+        if index:
+            wide = net in quiet or nets[index - 1] in quiet
+            at += step * (width + (max(space, QUIET_SPACE) if wide else space))
+        places[net] = at
+    return places
 
 
 def check_grid(cell, length, width):
@@ -200,8 +222,13 @@ def draw_pair_rows(drawing, spec, rows, stack):
     gates_top = gate_extents(rows.owners_top, stack.top_y0, stack.top_y1, "A", stack.upper_pad)
     gates_bottom = gate_extents(rows.owners_bottom, stack.bottom_y0, stack.bottom_y1, "B",
                                 stack.lower_pad)
-    centres, m1_top, diff_top = P.mos_row(drawing, 0, stack.top_y0, width, length, gates_top)
-    _, m1_bottom, _ = P.mos_row(drawing, 0, stack.bottom_y0, width, length, gates_bottom)
+    # strips of a quiet net keep their met1 at the end that faces their bus
+    short_top = {i: "top" for i, net in enumerate(rows.nets_top) if net in spec.quiet}
+    short_bottom = {i: "bottom" for i, net in enumerate(rows.nets_bottom) if net in spec.quiet}
+    centres, m1_top, diff_top = P.mos_row(drawing, 0, stack.top_y0, width, length, gates_top,
+                                          short_top)
+    _, m1_bottom, _ = P.mos_row(drawing, 0, stack.bottom_y0, width, length, gates_bottom,
+                                short_bottom)
     return PairPlaced(gate_centres(centres, length), centres, m1_top, m1_bottom, diff_top[2])
 
 
@@ -246,23 +273,54 @@ def draw_pair_bars(drawing, spec, rows, stack, placed):
     return bars
 
 
-def draw_pair_risers(drawing, rows, stack, placed):
-    """Met1 from every strip to its net's met2 bus: above for the upper row, below for the lower."""
-    bus_pitch = R.MET2_VIA_WIDTH + R.rule("m2.2")
+def over_row(nets, quiet):
+    """Nets whose bus runs over the middle of their row: the others of a row that holds a quiet
+    net, so that their risers never cross a quiet bus."""
+    if not set(nets) & set(quiet):
+        return []
+    return [net for net in unique(nets) if net not in quiet]
+
+
+def draw_pair_risers(drawing, rows, stack, placed, quiet=()):
+    """Met1 from every strip to its net's met2 bus: above for the upper row, below for the lower,
+    or over the row itself beside a quiet net."""
     first_upper = stack.upper_pad + stack.pad_reach + R.MET2_VIA_WIDTH // 2
     first_lower = stack.lower_pad - stack.pad_reach - R.MET2_VIA_WIDTH // 2
-    upper_bus = {net: first_upper + i * bus_pitch for i, net in enumerate(unique(rows.nets_top))}
-    lower_bus = {net: first_lower - i * bus_pitch
-                 for i, net in enumerate(unique(rows.nets_bottom))}
+    over_top = over_row(rows.nets_top, quiet)
+    over_bottom = over_row(rows.nets_bottom, quiet)
+    upper_bus = spread([net for net in unique(rows.nets_top) if net not in over_top], first_upper,
+                       R.MET2_VIA_WIDTH, R.rule("m2.2"), quiet)
+    lower_bus = spread([net for net in unique(rows.nets_bottom) if net not in over_bottom],
+                       first_lower, R.MET2_VIA_WIDTH, R.rule("m2.2"), quiet, -1)
+    middle_top = (stack.top_y0 + stack.top_y1) // 2
+    middle_bottom = (stack.bottom_y0 + stack.bottom_y1) // 2
+    upper_bus.update({net: middle_top - middle_top % R.GRID for net in over_top})
+    lower_bus.update({net: middle_bottom - middle_bottom % R.GRID for net in over_bottom})
+
     half_m1 = R.MET1_VIA_WIDTH // 2
     via_reach = R.rule("via.1a") // 2 + R.rule("via.5a")
-    for cx, net in zip(placed.centres, rows.nets_top):
+    tie_reach = R.rule("ct.1") // 2 + R.rule("m1.5")
+    short_top = P.strap_extent(placed.m1_top, "top")[0]
+    short_bottom = P.strap_extent(placed.m1_bottom, "bottom")[1]
+    ends = (0, len(placed.centres) - 1)
+    for index, (cx, net) in enumerate(zip(placed.centres, rows.nets_top)):
         y = upper_bus[net]
-        drawing.rect(R.MET1, cx - half_m1, placed.m1_top[0], cx + half_m1, y + via_reach)
+        if net in over_top:
+            # an outer strip also reaches its dummy's tie
+            top = stack.upper_pad + tie_reach if index in ends else placed.m1_top[1]
+            drawing.rect(R.MET1, cx - half_m1, placed.m1_top[0], cx + half_m1, top)
+        else:
+            start = short_top if net in quiet else placed.m1_top[0]
+            drawing.rect(R.MET1, cx - half_m1, start, cx + half_m1, y + via_reach)
         P.via1(drawing, cx, y)
-    for cx, net in zip(placed.centres, rows.nets_bottom):
+    for index, (cx, net) in enumerate(zip(placed.centres, rows.nets_bottom)):
         y = lower_bus[net]
-        drawing.rect(R.MET1, cx - half_m1, y - via_reach, cx + half_m1, placed.m1_bottom[1])
+        if net in over_bottom:
+            bottom = stack.lower_pad - tie_reach if index in ends else placed.m1_bottom[0]
+            drawing.rect(R.MET1, cx - half_m1, bottom, cx + half_m1, placed.m1_bottom[1])
+        else:
+            end = short_bottom if net in quiet else placed.m1_bottom[1]
+            drawing.rect(R.MET1, cx - half_m1, y - via_reach, cx + half_m1, end)
         P.via1(drawing, cx, y)
     return upper_bus, lower_bus
 
@@ -270,17 +328,15 @@ def draw_pair_risers(drawing, rows, stack, placed):
 def trunk_places(spec, nets, row_x1):
     """x of each net's trunk on each of its sides; the right side mirrors the left about the rows."""
     half_m1 = R.MET1_VIA_WIDTH // 2
-    pitch = R.MET1_VIA_WIDTH + R.rule("m1.2") + 2 * R.GRID
     first = -(R.rule("m1.2") * 3) - half_m1
     first -= first % R.GRID
     places = {net: {} for net in nets}
-    counts = {"left": 0, "right": 0}
-    for net in nets:
-        side = spec.sides.get(net, "left")
-        for one in (("left", "right") if side == "both" else (side,)):
-            x = first - counts[one] * pitch
+    for one in ("left", "right"):
+        mine = [net for net in nets if spec.sides.get(net, "left") in (one, "both")]
+        spaced = spread(mine, first, R.MET1_VIA_WIDTH, R.rule("m1.2") + 2 * R.GRID,
+                        spec.quiet, -1)
+        for net, x in spaced.items():
             places[net][one] = x if one == "left" else row_x1 - x
-            counts[one] += 1
     return places
 
 
@@ -395,7 +451,7 @@ def draw_pair(spec):
     placed = draw_pair_rows(drawing, spec, rows, stack)
     draw_implant(drawing, nmos, (0, stack.bottom_y0, placed.row_x1, stack.top_y1))
     bars = draw_pair_bars(drawing, spec, rows, stack, placed)
-    buses = draw_pair_risers(drawing, rows, stack, placed)
+    buses = draw_pair_risers(drawing, rows, stack, placed, spec.quiet)
     trunks, bus_ys = draw_pair_trunks(drawing, spec, rows, placed, bars, buses)
     tie_pair_dummies(drawing, stack, placed)
     # a pair whose nets leave on both sides is placed on an axis, and its ring is centred there
@@ -444,6 +500,7 @@ class MirrorSpec:
     b: Half
     devices: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    quiet: list = field(default_factory=list)
 
 
 # the two halves keep this much apart at the axis, in diffusion
@@ -508,7 +565,8 @@ def draw_mirror_row(drawing, spec, row, y0):
         strips = island_strips(half, fingers)
         if side == "left":
             strips = list(reversed(strips))
-        centres, m1_extent, box = P.mos_row(drawing, x0, row_y0, width, length, gates)
+        short = {i: "top" for i, net in enumerate(strips) if net in spec.quiet}
+        centres, m1_extent, box = P.mos_row(drawing, x0, row_y0, width, length, gates, short)
         islands.append(box)
         gate_x = gate_centres(centres, length)
 
@@ -524,12 +582,25 @@ def draw_mirror_row(drawing, spec, row, y0):
                          middle + half_m1, bar_y)
             P.via1(drawing, middle, gate_bus[net])
 
-        # strips onto their buses above, which leave at the half's outer side
+        # strips onto their buses, which leave at the half's outer side. Beside a quiet net the
+        # other net's bus runs over the middle of the row, so none of its risers cross the quiet
+        # bus, and the quiet strips keep their met1 at the top, clear of it.
         nets = [net for net in (half.drain, half.source) if net in strips]
-        buses = {net: first_strip_bus + i * bus_pitch for i, net in enumerate(nets)}
-        for cx, net in zip(centres, strips):
-            drawing.rect(R.MET1, cx - half_m1, m1_extent[0], cx + half_m1,
-                         buses[net] + via_reach)
+        over = over_row(nets, spec.quiet)
+        above = [net for net in nets if net not in over]
+        buses = spread(above, first_strip_bus, R.MET2_VIA_WIDTH, R.rule("m2.2"), spec.quiet)
+        middle = row_y0 + width // 2
+        buses.update({net: middle - middle % R.GRID for net in over})
+        short_start = P.strap_extent(m1_extent, "top")[0]
+        tie_reach = pad_y + R.rule("ct.1") // 2 + R.rule("m1.5")
+        for index, (cx, net) in enumerate(zip(centres, strips)):
+            if net in over:
+                # an outer strip also reaches up to its dummy's tie
+                top = tie_reach if index in (0, len(strips) - 1) else m1_extent[1]
+                drawing.rect(R.MET1, cx - half_m1, m1_extent[0], cx + half_m1, top)
+            else:
+                start = short_start if net in spec.quiet else m1_extent[0]
+                drawing.rect(R.MET1, cx - half_m1, start, cx + half_m1, buses[net] + via_reach)
             P.via1(drawing, cx, buses[net])
         for net, y in buses.items():
             drawing.rect(R.MET2, centres[0] - half_via_m2, y - half_m2,
@@ -573,8 +644,11 @@ def draw_mirror(spec):
                 x = islands[0][0]
                 drawing.label(R.MET2, net, (x, bus_y - half, x + R.MET2_VIA_WIDTH, bus_y + half))
                 labelled.add(net)
-        # the next row's gate risers keep met1 spacing from this row's via pads
-        y = top + R.rule("m1.2") + R.MET2_VIA_WIDTH
+        # the next row's gate risers keep met1 spacing from this row's via pads, and its gate
+        # buses keep the quiet space from a quiet bus on top
+        top_net = max(row_exits, key=lambda exit: exit[2])[0]
+        space = QUIET_SPACE if top_net in spec.quiet else R.rule("m1.2")
+        y = top + space + R.MET2_VIA_WIDTH
         y += -y % R.GRID
     box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
            max(b[2] for b in boxes), max(b[3] for b in boxes))

@@ -157,12 +157,15 @@ def ring(drawing, outer, kind, contacts=True):
     return (x0 + width, y0 + width, x1 - width, y1 - width)
 
 
-def mos_row(drawing, x0, y0, width, length, gates):
+def mos_row(drawing, x0, y0, width, length, gates, short=None):
     """One diffusion row of fingers with contacted source/drain strips.
 
-    `gates` lists, for each finger, the (bottom, top) extent of its poly. Returns the strip
-    centres along x and the (bottom, top) extent of the met1 on each strip.
+    `gates` lists, for each finger, the (bottom, top) extent of its poly. `short` maps a strip's
+    index to the end ("top" or "bottom") where its only mcon sits; the other strips carry met1 over
+    their whole li. Returns the strip centres along x and the (bottom, top) extent of the met1 on
+    a whole strip.
     """
+    short = short or {}
     if width < R.rule("difftap.2"):
         raise ValueError(f"finger width {width} nm is below the {R.rule('difftap.2')} nm minimum")
     if length < R.rule("poly.1a"):
@@ -195,6 +198,20 @@ def mos_row(drawing, x0, y0, width, length, gates):
         centres.append(cx)
         cut_column(drawing, R.LICON, R.CONTACT, cx, licons)
         drawing.rect(R.LI, cx - half_li, li_bottom, cx + half_li, li_top)
+        if index in short:
+            end = short[index]
+            cut_column(drawing, R.MCON, R.rule("ct.1"), cx, mcons[-1:] if end == "top" else mcons[:1])
+            bottom, top = strap_extent(m1_extent, end)
+            drawing.rect(R.MET1, cx - half_m1, bottom, cx + half_m1, top)
+            continue
         cut_column(drawing, R.MCON, R.rule("ct.1"), cx, mcons)
         drawing.rect(R.MET1, cx - half_m1, m1_extent[0], cx + half_m1, m1_extent[1])
     return centres, m1_extent, (x0, y0, x1, y1)
+
+
+def strap_extent(m1_extent, end):
+    """(bottom, top) of the met1 over the one mcon that a short strip keeps at `end`."""
+    pad = R.rule("ct.1") + 2 * R.rule("m1.5")
+    if end == "top":
+        return m1_extent[1] - pad, m1_extent[1]
+    return m1_extent[0], m1_extent[0] + pad
