@@ -150,3 +150,17 @@ def test_hugging_line_on_one_ring_is_straight(tmp_path):
     (box,) = [b for layer, b in drawing.boxes if layer == rules.MET1]
     assert box[0] > 9000 and box[3] - box[1] == 3000 + 2 * (rules.rule("via.1a") // 2 +
                                                              rules.rule("via.5a"))
+
+
+def test_even_rows_are_asked_for_and_kept_within_the_half_width():
+    counts = [len(row.gates) for row in blocks.split_rows(["vbp"] * 58, 500, True)]
+    assert counts == [30, 28]
+    assert [len(row.gates) for row in blocks.split_rows(["vbp"] * 58, 500)] == [29, 29]
+    # an odd total cannot be split in even rows
+    assert [len(row.gates) for row in blocks.split_rows(["vbp"] * 31, 500, True)] == [16, 15]
+    for count in (58, 60, 62, 120):
+        rows = blocks.split_rows(["vbp"] * count, 500, True)
+        assert sum(len(row.gates) for row in rows) == count
+        assert all(len(row.gates) % 2 == 0 for row in rows)
+        most = (blocks.HALF_WIDTH - rules.SD_WIDTH) // (rules.SD_WIDTH + 500) - 2
+        assert all(len(row.gates) <= most for row in rows)

@@ -257,3 +257,14 @@ def test_quiet_pair_keeps_its_source_over_the_rows_and_its_drains_apart():
     assert stack.top_y0 < sources[1] < stack.top_y1
     upper = {net: y for net, _, y, _ in drawn.exits if net in ("DA", "DB") and y > 0}
     assert abs(upper["DA"] - upper["DB"]) == rules.MET2_VIA_WIDTH + matched.QUIET_SPACE
+
+
+@pytest.mark.parametrize("quiet", [["ya"], ["OUTN"]])
+def test_island_ends_avoid_a_quiet_net(quiet):
+    half = matched.Half("OUTN", "ya")
+    even = matched.island_strips(half, 4, quiet)
+    assert even[0] == even[-1] and even[0] not in quiet
+    # an odd count leaves one end on each net
+    odd = matched.island_strips(half, 3, quiet)
+    assert {odd[0], odd[-1]} == {"OUTN", "ya"}
+    assert matched.island_strips(half, 4)[0] == "ya"

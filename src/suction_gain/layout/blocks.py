@@ -51,15 +51,18 @@ def load(sizing_path, plan_path):
     return design, plan
 
 
-def split_rows(gates, length):
-    """The a half's fingers in rows of nearly equal count that keep within HALF_WIDTH."""
+def split_rows(gates, length, even=False):
+    """The a half's fingers in rows of nearly equal count that keep within HALF_WIDTH; asked for
+    even rows, an even total is split into rows of even count."""
     pitch = R.SD_WIDTH + length
     most = max(1, (HALF_WIDTH - R.SD_WIDTH) // pitch - 2)
-    count = math.ceil(len(gates) / most)
-    size, extra = divmod(len(gates), count)
+    step = 2 if even and len(gates) % 2 == 0 and most >= 2 else 1
+    units = len(gates) // step
+    count = math.ceil(units / (most // step))
+    size, extra = divmod(units, count)
     rows, start = [], 0
     for index in range(count):
-        stop = start + size + (1 if index < extra else 0)
+        stop = start + step * (size + (1 if index < extra else 0))
         rows.append(MirrorRow(length, gates[start:stop]))
         start = stop
     return rows
@@ -88,7 +91,9 @@ def core_groups(design, plan, cell):
     if model("share") != model("m5"):
         raise BlockError("the CMFB share of M5 must be the same kind of device as M5")
 
-    # the plan counts every mirror output in fingers of its reference device
+    # the plan counts every mirror output in fingers of its reference device; rows on X are split
+    # in even counts where they can be, so that both ends of a row, and the dummies, sit on the
+    # other net
     groups = []
     tail = plan["m0"]
     if tail % 2:
@@ -110,12 +115,13 @@ def core_groups(design, plan, cell):
         for bit in range(first, int(design["trim"]["bits"])):
             gates += [f"gq{bit}"] * 2 ** (bit - first)
         gates += ["vbq"] * int(design["copy_base_units"])
-        groups.append(mirror("Q", model("copy"), split_rows(gates, length("copy")),
+        groups.append(mirror("Q", model("copy"), split_rows(gates, length("copy"), True),
                              Half("xa", "VDD"), Half("xb", "VDD"), ["qa", "qb"]))
-    groups.append(mirror("M2", model("m2"), split_rows(["vbp"] * plan["m2"], length("m2")),
+    groups.append(mirror("M2", model("m2"),
+                         split_rows(["vbp"] * plan["m2"], length("m2"), True),
                          Half("xa", "VDD"), Half("xb", "VDD"), ["m2a", "m2b"]))
     groups.append(mirror("M3", model("m3"),
-                         split_rows(["vbc"] * int(devices["m3"]["nf"]), length("m3")),
+                         split_rows(["vbc"] * int(devices["m3"]["nf"]), length("m3"), True),
                          Half("OUTN", "xa"), Half("OUTP", "xb"), ["m3a", "m3b"]))
     groups.append(mirror("M4", model("m4"),
                          split_rows(["vbn"] * int(devices["m4"]["nf"]), length("m4")),
@@ -232,6 +238,8 @@ def draw_core(design, plan, cell):
 
     # hugging lines first, then the channel lines outside them, the a side's on the left and the
     # b side's mirrored on the right
+    extent = drawing.bbox()
+    reach = max(-extent[0], extent[2])
     hugged = {}
     for stem in HUGGING:
         for side in ("left", "right"):
@@ -239,10 +247,10 @@ def draw_core(design, plan, cell):
                     if one == side and channel_net(net) == stem]
             if mine:
                 hugged[(stem, side)] = hugging_line(drawing, mine, rings, side)
-    extent = drawing.bbox()
-    reach = max(-extent[0], extent[2])
+    hugging = max((x for places in hugged.values() for x in places.values()), default=0)
     lines = {}
-    x = reach + CHANNEL_MARGIN
+    x = max(reach + CHANNEL_MARGIN,
+            hugging + LINE // 2 + R.rule("m1.2") + 2 * R.rule("via.5a"))
     for stem in CHANNEL_NETS:
         if stem in HUGGING:
             continue

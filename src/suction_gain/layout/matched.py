@@ -518,8 +518,13 @@ def runs(seq):
     return [tuple(run) for run in found]
 
 
-def island_strips(half, fingers):
-    nets = [half.source if index % 2 == 0 else half.drain for index in range(fingers + 1)]
+def island_strips(half, fingers, quiet=()):
+    """Strip nets of an island, from its start; the ends, and so the dummies, avoid a quiet net
+    where the count allows."""
+    first, second = half.source, half.drain
+    if first in quiet and second not in quiet:
+        first, second = second, first
+    nets = [first if index % 2 == 0 else second for index in range(fingers + 1)]
     return [nets[0]] + nets + [nets[-1]]
 
 
@@ -562,7 +567,7 @@ def draw_mirror_row(drawing, spec, row, y0):
         # the a half runs from the axis leftwards, so its island starts at its outer end
         owners = list(reversed(row.gates)) if side == "left" else list(row.gates)
         x0 = -AXIS_GAP // 2 - span if side == "left" else AXIS_GAP // 2
-        strips = island_strips(half, fingers)
+        strips = island_strips(half, fingers, spec.quiet)
         if side == "left":
             strips = list(reversed(strips))
         short = {i: "top" for i, net in enumerate(strips) if net in spec.quiet}

@@ -200,7 +200,8 @@ def mos_row(drawing, x0, y0, width, length, gates, short=None):
         drawing.rect(R.LI, cx - half_li, li_bottom, cx + half_li, li_top)
         if index in short:
             end = short[index]
-            cut_column(drawing, R.MCON, R.rule("ct.1"), cx, mcons[-1:] if end == "top" else mcons[:1])
+            kept = mcons[-1:] if end == "top" else mcons[:1]
+            cut_column(drawing, R.MCON, R.rule("ct.1"), cx, kept)
             bottom, top = strap_extent(m1_extent, end)
             drawing.rect(R.MET1, cx - half_m1, bottom, cx + half_m1, top)
             continue
