@@ -104,6 +104,29 @@ Every mirror output of the netlist is made of whole copies of its reference devi
 Those copies share all their nets, so the drawing counts fingers, not copies. A half longer than
 26 um is split into rows of nearly equal count, and the layout holds exactly the netlist's fingers.
 
+Quiet nets
+----------
+
+A pair or a mirror group can name some of its nets quiet. In ``pfb_core`` these are the folding
+nodes XP and XN (``xa`` and ``xb``), whose capacitance sets the DM phase margin, and the pair cells
+name their drains quiet so that sign-off covers the same drawing. A quiet net is drawn so that the
+other nets of its group pass it as far away as the rules allow:
+
+* Its strips keep a single mcon, at the end that faces the net's bus, and met1 only from there to
+  the bus. The li carries the current along the strip. A 2 um strip has under 150 ohm of li
+  (12.8 ohm per square), and the largest strip current in the core is about 6 uA (M1), so the
+  drop stays under 1 mV.
+* In a row that holds a quiet net, the other net's bus runs on met2 over the middle of the row,
+  with a via on each of its strips. No riser of that net then passes under the quiet bus, and the
+  other net keeps its full strip of met1.
+* Its buses and trunks keep ``QUIET_SPACE`` (1 um) of metal space from their neighbours, and the
+  next row of a mirror group keeps the same space from a quiet bus below it. At the minimum space
+  of 0.14 um two met2 lines couple about three times as much as at 1 um.
+* In a mirror group, a row starts on the other net, so that both ends of an even row, and so both
+  dummies, sit on that net. The groups on X split their halves into rows of even count where the
+  total is even (M2's 58 fingers a half into 30 and 28). An odd row keeps one dummy on the quiet
+  net, as do the pairs, whose order the centroid fixes.
+
 pfb_core
 --------
 
@@ -163,11 +186,15 @@ half, next to the trim block.
      - 2 um and 0.5 um
 
 The nets that join groups run on met1 lines in a channel on each side of the stack. The a half's
-XP (``xa``), OUTN and YP (``ya``) run on the left and the b half's on the right, each line the
-mirror of its partner, and the tail, VDD and VSS run on both sides. Every bus reaches its line
-on met2, across the rings and the other lines, with a via at the line. Each ring joins the VDD or
-VSS line at both sides. The pins are labelled on metal: VDD, VSS and OUTN on the left channel,
-OUTP on the right, INP and INN on M1's trunks, T on M6's, and the gate pins on their buses.
+OUTN and YP (``ya``) run on the left and the b half's on the right, each line the mirror of its
+partner, and the tail, VDD and VSS run on both sides. Every bus reaches its line on met2, across
+the rings and the other lines, with a via at the line. Each ring joins the VDD or VSS line at both
+sides. XP and XN have lines of their own that follow the rings of the groups they join (M1 to M3),
+1 um outside each ring. Such a line steps out towards the widest of those groups and back in after
+it, with a jog in the middle of the gap between two rings, and never steps in before the widest.
+The channel lines start outside both the groups and these lines. The pins are labelled on metal:
+VDD, VSS and OUTN on the left channel, OUTP on the right, INP and INN on M1's trunks, T on M6's,
+and the gate pins on their buses.
 
 With only one finger per device, M6 has A in the upper row and B in the lower one, so its
 centroids sit a row pitch apart. The trim takes out the offset that this adds to the crossing.
@@ -175,8 +202,163 @@ centroids sit a row pitch apart. The trim takes out the offset that this adds to
 .. image:: img/pfb_core.png
    :alt: pfb_core, M5 at the top and M0 at the bottom, with the channel lines on both sides
 
-The core holds 370 fingers and 638 um2 of gate. Sign-off gives its area as 7,039 um2, and passes its
-DRC, LVS and extraction (``signoff run signoff/ota.toml`` at commit ab7fd93).
+The core holds 370 fingers and 638 um2 of gate. Sign-off gives its area as 6,910 um2, and passes its
+DRC and LVS (``signoff run signoff/ota.toml --only drc,lvs`` at commit d6964a9).
+
+Wiring on the folding nodes
+---------------------------
+
+Magic's extraction (``make extract``) gives every wire's capacitance to its neighbours, and the
+folding nodes carry the most of it. We found where XP's wiring came from by cutting the net at
+every mcon and via1, and at the edge of every ring, labelling each piece and extracting again. The
+pieces add up to the whole net within 0.6 fF. The table gives XP's wiring by group and by cause,
+before (commit fdd2af4) and after (commit d6964a9) the quiet drawing. XN's figures differ from
+XP's by under 1 fF.
+
+.. list-table:: XP's wiring by group, fF
+   :header-rows: 1
+
+   * - group
+     - li over the strips
+     - met1 straps and risers
+     - met2 buses in the ring
+     - met2 exits
+     - before
+     - after
+   * - M1
+     - 2.6
+     - 6.5
+     - 5.8
+     - 6.9
+     - 21.7
+     - 10.2
+   * - M6
+     - 1.5
+     - 0.9
+     - 1.0
+     - 2.0
+     - 5.4
+     - 3.4
+   * - Q, two rows
+     - 4.9
+     - 7.2
+     - 5.9
+     - 4.0
+     - 21.9
+     - 10.5
+   * - M2, two rows
+     - 9.2
+     - 13.6
+     - 9.4
+     - 0.9
+     - 33.1
+     - 17.8
+   * - M3
+     - 3.7
+     - 6.4
+     - 2.6
+     - 2.2
+     - 14.9
+     - 6.2
+   * - x line
+     -
+     - 5.8
+     -
+     -
+     - 5.8
+     - 9.0
+   * - all
+     - 21.9
+     - 40.3
+     - 24.6
+     - 15.9
+     - 102.8
+     - 57.1
+
+The four middle columns are the figures before. Each row of M2 carried 16.5 fF and each row of Q
+11 fF. The causes were these:
+
+* The met1 over every XP strip ran its whole length beside the met1 of the strips next to it,
+  0.59 um away in M2, and the risers of the other net crossed under XP's bus on their way to
+  their own bus (VDD in M2 and Q, the tail in M1, OUTN in M3).
+* Each of XP's buses ran 0.14 um from the other net's bus over the whole row and out to the
+  channel. Leaving out the source risers and buses of M2 and Q took 14 fF off XP in a trial.
+* The exits of M1, M6, Q and M3 crossed 13 to 25 um of open ground to the x line, which stood
+  outside the widest group of the whole core. M1's exits ran beside the tail's all the way.
+* Over the n-wells of M2, Q and M3 the ground of every wire is VDD, which is why VDD took 47.8 fF.
+* The li over XP's strips couples to the strips and the gates beside it. That part stays.
+
+After the change the met1 straps carry 9.9 fF, the buses 13.8 fF, the exits 1.4 fF, the li
+23.1 fF and the x line, now longer with its jogs, 9.0 fF. The XP to XN coupling grew from 1.68 to
+2.87 fF, because with the tail over the rows M1's XN bus lies next to XP's, 1 um away, and XN's
+risers still cross XP's bus. It counts twice in DM, and the tail coupling that it replaced was
+14.8 fF.
+
+.. list-table:: Wiring of the core's inner nets from ``make extract``, fF
+   :header-rows: 1
+
+   * - net
+     - before
+     - after
+     - largest neighbours after
+   * - XP (``xa``)
+     - 102.2
+     - 56.9
+     - VDD 24.3, VSS 11.5, vbp 5.1, OUTN 3.5, XN 2.9, tail 2.8
+   * - XN (``xb``)
+     - 102.6
+     - 57.5
+     - VDD 24.4, VSS 12.2, vbp 4.9, OUTP 3.5, XP 2.9, tail 2.8
+   * - OUTN
+     - 22.2
+     - 17.2
+     - YP 5.3, XP 3.5, VSS 2.5, vbc 2.2, VDD 2.0
+   * - OUTP
+     - 22.2
+     - 17.2
+     - YN 5.3, XN 3.5, VSS 2.5, vbc 2.2, VDD 2.0
+   * - YP (``ya``)
+     - 27.0
+     - 26.7
+     - VSS 17.1, OUTN 5.3, servo 2.0
+   * - YN (``yb``)
+     - 27.0
+     - 26.7
+     - VSS 17.1, OUTP 5.3, servo 2.0
+
+Before, XP's largest neighbours were VDD 47.8, tail 14.8, VSS 11.9, OUTN 10.2 and vbp 6.7 fF. The
+two sides now differ by 0.6 fF (1 %). Three of the seven dummies that sat on each folding node
+remain (M1, M6 and Q's odd row). The area went from 7,039 to 6,910 um2, because the over-row buses
+took one bus out of every row on X and the x line left the channel.
+
+``loop_gain`` on ``pfb_ota``, with Magic's core and the other blocks from the schematic, gives
+these figures. Before, the margin was 57.5 deg at all three corners. The schematic gives 67.7 deg.
+
+.. list-table:: ``loop_gain`` with the extracted core
+   :header-rows: 1
+
+   * - corner
+     - DM phase margin, before
+     - after
+     - unity-gain frequency, before
+     - after
+   * - tt
+     - 57.5 deg
+     - 61.0 deg
+     - 155.1 MHz
+     - 157.4 MHz
+   * - ss_cold
+     - 57.5 deg
+     - 60.8 deg
+     -
+     - 172.2 MHz
+   * - ss_hot
+     - 57.5 deg
+     - 61.0 deg
+     -
+     - 127.3 MHz
+
+A run at one corner takes 90 to 100 s of bench time.
 
 Floorplan of pfb_ota
 --------------------
@@ -211,10 +393,10 @@ at the height of M1 on the left and right edges.
 
 The area below is estimated from the devices of each block in ``build/netlist/pfb_ota.spice``. A
 row of fingers takes the strips and gates along it and about 2.6 um of bar, pads and buses across
-it. The drawn core takes 3.62 times its rows, in rings, dummies, gaps and channels, and the other
+it. The drawn core takes 3.55 times its rows, in rings, dummies, gaps and channels, and the other
 blocks are scaled by the same factor, so the total is an upper estimate. The CMFB's long devices
 spend less of their area on strips and rings than the core does. The table is printed by
-``python3 doc/area.py`` at commit ab7fd93.
+``python3 doc/area.py`` at commit d6964a9.
 
 .. list-table::
    :header-rows: 1
@@ -230,31 +412,31 @@ spend less of their area on strips and rings than the core does. The table is pr
      - 370
      - 638
      - 1,944
-     - 7,039 (drawn)
+     - 6,910 (drawn)
    * - ``pfb_cmfb``
      - 42
      - 972
      - 6,939
      - 17,256
-     - 62,486
+     - 61,336
    * - ``pfb_bias``
      - 23
      - 146
      - 529
      - 1,428
-     - 5,171
+     - 5,076
    * - ``pfb_trim``
      - 35
      - 264
      - 859
      - 2,317
-     - 8,389
+     - 8,234
    * - all
      -
      -
      - 8,966
      - 22,945
-     - 83,085
+     - 81,556
 
 The rows column counts the high_po resistor bodies too. The servo's two folds and its capacitor
 hold 4,160 um2 of the CMFB's 6,939 um2 of gate, so that block sets the size of the whole. The
