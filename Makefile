@@ -66,9 +66,10 @@ redraw:
 check-rings:
 	$(SG) check-rings --netlist build/netlist $(RING_CELLS:%=build/gds/%.gds)
 
-# Magic's netlist of each drawn block, through sign-off, from the layout already built
+# Magic's netlist of each drawn block, through sign-off, from the layout already built. Sign-off
+# hands back our own netlist where a cell names one, so the name is emptied here.
 extract:
-	signoff extract signoff/ota.toml $(EXTRACTED_CELLS)
+	signoff extract -D own_extraction= signoff/ota.toml $(EXTRACTED_CELLS)
 
 # Magic's fingers merged back into the schematic's devices, for sign-off on our own extraction
 merge-extraction:
