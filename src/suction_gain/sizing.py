@@ -13,7 +13,8 @@ from .tables import TableError
 # The tables hold devices of 2 um fingers, and the kit's per-width figures move with the finger
 # width (narrow-width effect), so every device is drawn in fingers of the tables' width
 FINGER_WIDTHS = (tables.FINGER_WIDTH,)
-PASSES = 8
+# the drawn core's wiring slows the cascode current's approach to its target: 10 passes with it
+PASSES = 16
 BISECTIONS = 36
 SLOW = "ss_hot"
 COLD = "ss_cold"
