@@ -1,6 +1,6 @@
 * cm_step: common-mode loop of pfb_ota by Tian probes, by a step at the sense pins and by a step on VCM
 
-.param vcm=0.970 ibias=10u
+.param vcm=0.965 ibias=10u
 .param code=20 lvl=0
 .param step=10m
 

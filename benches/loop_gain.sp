@@ -1,6 +1,6 @@
 * loop_gain: differential and common-mode loop gain of pfb_ota in unity feedback, with its trim search
 
-.param vcm=0.970 ibias=10u
+.param vcm=0.965 ibias=10u
 .param lvl=0
 
 xdut vdd 0 inp inn outp outn sensep sensen vcm ibias tr6 tr5 tr4 tr3 tr2 tr1 tr0 pfb_ota

@@ -1,6 +1,6 @@
 * loop_gain_fc: differential and common-mode loop gain of fc_ota in unity feedback
 
-.param vcm=0.970 ibias=10u
+.param vcm=0.965 ibias=10u
 
 xdut vdd 0 inp inn outp outn sensep sensen vcm ibias fc_ota
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * loops_servo: 1 Hz differential gain of pfb_ota by Tian probes in unity feedback and by a DC servo
 
-.param vcm=0.970 ibias=10u
+.param vcm=0.965 ibias=10u
 .param code=20 lvl=0
 
 * trim bits of code, TRIM[0] first

@@ -1,6 +1,6 @@
 * trim_search: the right-half-plane crossing of pfb_ota by bisection over TRIM, at most 9 reads, and its margin to the ends
 
-.param vcm=0.970 ibias=10u
+.param vcm=0.965 ibias=10u
 * differential output level; sign-off reads the crossing at 0 V, and the characterisation also at
 * the ends of the swing
 .param level=0

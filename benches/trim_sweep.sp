@@ -1,6 +1,6 @@
 * trim_sweep: 1 Hz loop gain of pfb_ota at every trim code, the right-half-plane crossing and its margin to the ends
 
-.param vcm=0.970 ibias=10u
+.param vcm=0.965 ibias=10u
 
 xdut vdd 0 inp inn outp outn sensep sensen vcm ibias tr6 tr5 tr4 tr3 tr2 tr1 tr0 pfb_ota
 vdd vdd 0 {vdd}

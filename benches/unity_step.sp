@@ -1,6 +1,6 @@
 * unity_step: 100 mV differential step of pfb_ota in unity feedback after a supply ramp, below and past its own crossing
 
-.param vcm=0.970 ibias=10u
+.param vcm=0.965 ibias=10u
 
 xdut vdd 0 inp inn outp outn sensep sensen vcm ibias tr6 tr5 tr4 tr3 tr2 tr1 tr0 pfb_ota
 vdd vdd 0 dc {vdd}

@@ -202,8 +202,11 @@ centroids sit a row pitch apart. The trim takes out the offset that this adds to
 .. image:: img/pfb_core.png
    :alt: pfb_core, M5 at the top and M0 at the bottom, with the channel lines on both sides
 
-The core holds 370 fingers and 638 um2 of gate. Sign-off gives its area as 6,910 um2, and passes its
-DRC and LVS (``signoff run signoff/ota.toml --only drc,lvs`` at commit d6964a9).
+Drawn from the first sizing, the core held 370 fingers and 638 um2 of gate, and sign-off gave its
+area as 6,910 um2 and passed its DRC and LVS (``signoff run signoff/ota.toml --only drc,lvs`` at
+commit d6964a9). The second pass of the sizing counts the drawn wiring and raised the cascode
+current (see the sizing notes), so the core drawn from it holds 494 fingers and 845 um2 of gate in
+8,222 um2 (``python3 doc/area.py`` at commit cded438).
 
 Wiring on the folding nodes
 ---------------------------
@@ -393,10 +396,10 @@ at the height of M1 on the left and right edges.
 
 The area below is estimated from the devices of each block in ``build/netlist/pfb_ota.spice``. A
 row of fingers takes the strips and gates along it and about 2.6 um of bar, pads and buses across
-it. The drawn core takes 3.55 times its rows, in rings, dummies, gaps and channels, and the other
+it. The drawn core takes 3.19 times its rows, in rings, dummies, gaps and channels, and the other
 blocks are scaled by the same factor, so the total is an upper estimate. The CMFB's long devices
 spend less of their area on strips and rings than the core does. The table is printed by
-``python3 doc/area.py`` at commit d6964a9.
+``python3 doc/area.py`` at commit cded438, on the second-pass sizing.
 
 .. list-table::
    :header-rows: 1
@@ -408,38 +411,38 @@ spend less of their area on strips and rings than the core does. The table is pr
      - rows (um2)
      - at the core's overhead (um2)
    * - ``pfb_core``
-     - 57
-     - 370
-     - 638
-     - 1,944
-     - 6,910 (drawn)
+     - 71
+     - 494
+     - 845
+     - 2,580
+     - 8,222 (drawn)
    * - ``pfb_cmfb``
      - 42
-     - 972
-     - 6,939
-     - 17,256
-     - 61,336
+     - 973
+     - 6,941
+     - 17,217
+     - 55,014
    * - ``pfb_bias``
-     - 23
+     - 24
      - 146
-     - 529
-     - 1,428
-     - 5,076
+     - 533
+     - 1,413
+     - 4,571
    * - ``pfb_trim``
      - 35
      - 264
      - 859
      - 2,317
-     - 8,234
+     - 7,383
    * - all
      -
      -
-     - 8,966
-     - 22,945
-     - 81,556
+     - 9,178
+     - 23,593
+     - 75,190
 
 The rows column counts the high_po resistor bodies too. The servo's two folds and its capacitor
-hold 4,160 um2 of the CMFB's 6,939 um2 of gate, so that block sets the size of the whole. The
+hold 4,160 um2 of the CMFB's 6,941 um2 of gate, so that block sets the size of the whole. The
 block will lie between its rows alone and the estimate at the core's overhead, above the plan's
 25,000 to 35,000 um2 unless the CMFB is drawn much denser than the core.
 

@@ -32,7 +32,7 @@ Pins
      - CMFB sense pins, joined to OUTP and OUTN at the level above
    * - VCM
      - input
-     - output common-mode reference, 0.970 V as sized
+     - output common-mode reference, 0.965 V as sized
    * - IBIAS
      - input
      - 10 uA into the pin

@@ -73,7 +73,9 @@ The steps, in the order the tool takes them:
    cascode current is set so that the folding pole, gm3 over every capacitance on X, sits at
    ``fold_pole_ratio`` times the UGF at the worst corner. Each pass resizes the devices, chooses
    VCM, places the crossings and the trim range, and evaluates UGF, folding pole and phase margin
-   at every corner; the passes stop when both currents move by less than 3 %.
+   at every corner; the passes stop when both currents move by less than 3 %, or after 16. Once
+   the spec has a ``[wiring]`` table, the drawn core's wiring counts on X, on the outputs and on Y
+   in every pass (see "The wiring of the drawn core").
 5. **VCM.** Between 0.95 and 1.10 V the tool bisects for the VCM where the rows that gain headroom
    with VCM (input tail, M4 at the bottom output, the sense tail at the bottom output) meet the
    rows that lose it (M1, M3 at the top output), at ss_cold and at ss_hot, with M2 and the copy
@@ -173,10 +175,35 @@ the diode's share follows the PMOS overdrive over process and temperature, which
 hold fixed. The schematic report of the runs folder gives the prediction error of every row at
 every corner.
 
+The wiring of the drawn core
+----------------------------
+
+The first sizing counted only device capacitance. Magic's extraction of the core drawn from it put
+102 fF of wiring on each folding node, about half of the 193 fF that the devices put there, and
+``loop_gain`` with Magic's netlist of the core gave a DM phase margin of 57.3 to 58.1 degrees at
+tt and the ss and ff corners, 52.8 at sf and 61.2 at fs, against 67.0 to 68.9 on the schematic
+(``python3 runs/extracted_core.py`` at commit 2284219). The layout notes describe how the drawing then took X down to 57 fF.
+
+The sizing now counts the wiring per finger. ``[wiring]`` in the spec holds figures measured on the
+drawn core with ``make extract check-wiring``: the wiring of one folding node per finger on it,
+less the XP to XN coupling, that coupling per finger, and the wiring per finger on the outputs
+and on Y. The fingers on X are those of M1, M2 and M3, the drain of one M6 and the gate of the
+other, and the copy. The coupling counts twice, because the two folding nodes move in opposite
+directions in DM. With the figures measured on the core drawn from the first sizing (0.431 fF on
+X, 0.0228 fF of coupling, 0.575 fF on the outputs and 1.114 fF on Y, commit d49c6ea), the sizing
+raised the cascode current from 39 to 74 uA a side to hold the folding pole at 3.5 times the UGF.
+The core drawn from that sizing measured 0.395 fF on X and 0.0149 fF of coupling per finger
+(``runs/core_wiring.md``), so the second pass counts about 11 fF more on X than is drawn. We left
+it at that rather than size a third time.
+
+With the extracted core the margin is now 66.4 to 68.0 degrees on our own merged netlist and 64.1
+to 69.3 on Magic's, against 71.1 to 73.0 on the schematic, and the current at tt is 463 uA
+(``runs/extracted_core.md``).
+
 The report of the default spec
 ------------------------------
 
-``make size`` at commit 69d8ab2 printed:
+``make size`` at commit cded438 printed:
 
 .. code-block:: text
 
@@ -185,14 +212,14 @@ The report of the default spec
     Devices (W and current per device; fc_ota where it differs)
       role       device           L um       fingers     W um     I uA   fc W um  fc I uA
       sense_tail nfet_01v8           4        42 x 2    84.00    16.00     84.00    16.00
-      m0         nfet_01v8           2        69 x 2   138.00    87.79    160.00   101.76
-      m1         nfet_01v8         0.5        15 x 2    30.00    43.90     34.00    50.88
-      m2         pfet_01v8         0.5        62 x 2   124.00    82.98    144.00    96.17
-      m3         pfet_01v8        0.35        20 x 2    40.00    39.08     46.00    45.29
-      m4         nfet_01v8           1        10 x 2    20.00    39.08     24.00    45.29
-      m5         nfet_01v8           2        15 x 2    30.00    39.08     34.00    45.29
-      m6         nfet_01v8           1         1 x 2     2.00     3.19         -        -
-      share      nfet_01v8         0.5         4 x 2     8.00    17.59     10.00    20.38
+      m0         nfet_01v8           2        72 x 2   144.00    94.86    162.00   107.24
+      m1         nfet_01v8         0.5        16 x 2    32.00    47.43     36.00    53.62
+      m2         pfet_01v8         0.5        89 x 2   178.00   121.32    202.00   137.16
+      m3         pfet_01v8        0.35        35 x 2    70.00    73.89     80.00    83.54
+      m4         nfet_01v8           1        20 x 2    40.00    73.89     46.00    83.54
+      m5         nfet_01v8           2        28 x 2    56.00    73.89     64.00    83.54
+      m6         nfet_01v8           1         1 x 2     2.00     5.83         -        -
+      share      nfet_01v8         0.5         8 x 2    16.00    33.25     18.00    37.59
       sense      nfet_01v8_lvt       1        16 x 2    32.00    16.00     32.00    16.00
       copy       pfet_01v8         0.5         1 x 2     2.00     0.56         -        -
       dac        nfet_01v8           2         1 x 2     2.00     0.28         -        -
@@ -200,10 +227,12 @@ The report of the default spec
       M3 at L = 0.35 um and gm/ID 14: the fastest that keeps gm/gds 20 at the top output at ss_hot
       CMFB sense at gm/ID 20: the most tail headroom with an output at 0.75 V
       M6 carries IADJ/2 (tt current shown) and is sized at its ss_hot crossing
-      6 passes; converged within 3 %.
+      Wiring of the drawn core per finger: 0.431 fF on X (173 fingers), 0.0228 fF from XP to XN, counted twice, 0.575 fF on OUT (55) and 1.114 fF on Y (48)
+      Measured by make extract check-wiring at commit d49c6ea
+      10 passes; converged within 3 %.
 
     Bias, VCM and trim
-      VCM = 0.970 V, chosen in 0.95 to 1.1 V at ss_cold and ss_hot
+      VCM = 0.965 V, chosen in 0.95 to 1.1 V at ss_cold and ss_hot
       X sits 181 mV under VDD and Y 263 mV over VSS, held by the wide-swing bias
       IADJ = LSB x (1 + TRIM[6:0]), LSB = IBIAS / 36 = 0.2778 uA, 0.28 to 35.56 uA
       The IADJ/2 copy beside each M2 follows TRIM[6:2] in fingers of 0.556 uA, with 0 for the base; the rest, at most 0.42 uA, comes out of M3
@@ -216,115 +245,123 @@ The report of the default spec
 
                                                          tt  ss_cold   ss_hot  ff_cold   ff_hot       sf       fs
     pfb_ota
-      crossing IADJ (uA)                               6.46     4.48    12.83     4.53    11.71     6.45     6.49
-      crossing code                                    22.3     15.1     45.2     15.3     41.2     22.2     22.3
-      trim code                                          22       14       43       15       41       22       22
-      IADJ at the code (uA)                            6.39     4.17    12.22     4.44    11.67     6.39     6.39
-      gain at 0 V (dB)                                105.1     90.5     90.1    102.9    112.1    107.1    102.9
-      gain at +-0.25 V (dB)                           103.4     90.4     90.0    101.7    104.8    105.0    101.5
-      gain at +-0.5 V (dB)                             98.8     90.6     99.3     98.5     94.6     99.8     97.6
-      least gain over the swing (dB)                   98.8     90.4     90.0     98.5     94.6     99.8     97.6
-      gain, short form (dB)                            84.0     81.5     76.5     86.5     81.8     84.1     83.8
-      UGF at 0.5 pF (MHz)                             157.3    177.0    129.8    182.6    134.1    157.3    157.4
-      phase margin at 0.5 pF (deg)                     74.3     74.3     73.7     75.3     74.6     73.9     74.8
-      folding pole (MHz)                                556      622      439      690      484      542      573
-      gm1 (uS)                                          782      889      647      906      659      783      781
-      go2 at its bias (uS)                            36.68    31.89    48.26    32.72    46.63    36.70    36.69
-      go of the copy at the code (uS)                  0.90     0.51     2.02     0.55     2.06     0.90     0.90
-      IADJ/2 not copied (uA)                           0.42     0.42     0.56     0.56     0.28     0.42     0.42
-      Cx: M1 drain (fF)                                14.1     15.1     15.3     12.9     13.1     12.5     15.5
-      Cx: M2 drain (fF)                                63.9     64.1     70.9     58.5     64.6     67.5     60.0
-      Cx: M3 gate-source (fF)                          60.8     66.4     56.4     64.7     54.6     60.7     60.8
-      Cx: M3 source junction (fF)                      12.9     13.4     14.1     11.8     12.3     14.1     11.7
+      crossing IADJ (uA)                              11.89     7.63    29.84     7.67    26.02    11.84    11.95
+      crossing code                                    41.8     26.5    106.4     26.6     92.7     41.6     42.0
+      trim code                                          41       25       -1       26       92       41       42
+      IADJ at the code (uA)                           11.67     7.22     0.28     7.50    25.83    11.67    11.94
+      gain at 0 V (dB)                                 99.2     91.0        -     99.7    106.1    101.2    127.6
+      gain at +-0.25 V (dB)                            97.6     91.0        -     98.4     99.5     99.3    112.3
+      gain at +-0.5 V (dB)                             93.4     93.0        -     94.6     89.6     94.5     99.8
+      least gain over the swing (dB)                   93.4     91.0        -     94.6     89.6     94.5     99.8
+      gain, short form (dB)                            78.8     78.0     54.3     81.7     76.8     79.0     79.7
+      UGF at 0.5 pF (MHz)                             157.1    176.7    121.4    182.6    134.1    157.2    157.1
+      phase margin at 0.5 pF (deg)                     74.3     74.3     76.1     75.0     74.5     74.0     74.6
+      folding pole (MHz)                                552      619      447      675      479      541      564
+      gm1 (uS)                                          843      958      697      977      711      843      841
+      go2 at its bias (uS)                            54.19    46.99    71.58    48.15    69.06    54.21    54.20
+      go of the copy at the code (uS)                  1.79     1.02     0.00     1.09     4.75     1.79     1.79
+      IADJ/2 not copied (uA)                           0.28     0.28     0.14     0.42     0.14     0.28     0.42
+      Cx: M1 drain (fF)                                15.0     16.1     16.3     13.8     13.9     13.4     16.6
+      Cx: M2 drain (fF)                                92.0     92.2    102.1     84.2     93.1     97.2     86.4
+      Cx: M3 gate-source (fF)                         107.4    117.2     99.8    114.1     96.7    107.4    107.5
+      Cx: M3 source junction (fF)                      22.6     23.5     24.7     20.6     21.6     24.7     20.4
       Cx: IADJ/2 copy drains (fF)                      28.5     29.0     31.0     26.5     28.2     30.3     26.5
       Cx: IADJ/2 copy switches (fF)                     0.0      0.0      0.0      0.0      0.0      0.0      0.0
-      Cx: M6 drain and gate (fF)                       12.6     12.9     12.8     12.8     12.6     12.5     12.7
-      Cx: wiring (fF)                                   0.0      0.0      0.0      0.0      0.0      0.0      0.0
-      Cx in all (fF)                                  192.8    201.0    200.4    187.2    185.3    197.7    187.3
-      output in all (fF)                              764.0    768.7    763.1    765.6    759.8    763.6    764.3
-      M0 input tail (mV)                                140      108      137      141      174      165      114
-      M1 input pair (mV)                               1291     1178     1056     1509     1387     1265     1316
-      M2 folding source (mV)                             69       82       48       85       52       69       69
-      M3 at the top output (mV)                         283      114       79      481      447      283      283
-      M4 at the bottom output (mV)                      330      354      293      357      297      330      330
-      M5 lower sink (mV)                                123      148       84      152       89      123      123
-      CMFB share of M5 (mV)                             165      184      134      186      138      165      165
+      Cx: M6 drain and gate (fF)                       13.0     13.2     10.0     13.1     13.1     12.9     13.1
+      Cx: wiring (fF)                                  74.6     74.6     74.6     74.6     74.6     74.6     74.6
+      Cx: XP to XN coupling, twice (fF)                 7.9      7.9      7.9      7.9      7.9      7.9      7.9
+      Cx in all (fF)                                  361.1    373.7    366.4    354.8    349.1    368.4    353.0
+      output: core wiring (fF)                         31.6     31.6     31.6     31.6     31.6     31.6     31.6
+      output in all (fF)                              821.5    827.7    822.3    821.6    815.7    820.5    822.2
+      Y: wiring (fF)                                   53.5     53.5     53.5     53.5     53.5     53.5     53.5
+      Y in all (fF)                                   302.3    309.8    312.9    299.9    301.5    295.0    309.1
+      M0 input tail (mV)                                133      102      131      135      167      159      108
+      M1 input pair (mV)                               1295     1182     1061     1514     1391     1270     1321
+      M2 folding source (mV)                             68       81       47       84       52       68       68
+      M3 at the top output (mV)                         284      116       80      483      448      284      284
+      M4 at the bottom output (mV)                      328      351      291      354      296      328      328
+      M5 lower sink (mV)                                122      148       83      151       88      122      122
+      CMFB share of M5 (mV)                             167      185      136      188      140      167      167
       IADJ/2 copy (mV)                                   99      110       82      112       85       99       99
-      DAC unit under T (mV)                             671      504      467      844      812      695      646
-      sense tail, output at 0.720 V (mV)                124       80      128      124      174      150       98
-      sense tail on VCM, output at 0.720 V (mV)         293      253      290      298      337      320      267
-      sense tail, output at 1.220 V (mV)                510      470      507      515      554      537      483
-      sense tail on VCM, output at 1.220 V (mV)         339      294      343      339      389      366      312
-      VCM (V)                                         0.970    0.970    0.970    0.970    0.970    0.970    0.970
-      total current (uA)                              331.1    328.9    336.9    329.2    336.4    331.1    331.1
+      DAC unit under T (mV)                             632      478      678      820      733      657      606
+      sense tail, output at 0.715 V (mV)                120       76      123      120      169      146       93
+      sense tail on VCM, output at 0.715 V (mV)         289      249      286      294      332      316      262
+      sense tail, output at 1.215 V (mV)                506      465      502      511      550      533      479
+      sense tail on VCM, output at 1.215 V (mV)         335      290      338      335      385      361      308
+      VCM (V)                                         0.965    0.965    0.965    0.965    0.965    0.965    0.965
+      total current (uA)                              417.3    412.9    405.9    413.1    431.5    417.3    417.6
     fc_ota
-      gain at 0 V (dB)                                 63.3     65.3     58.0     66.2     59.7     63.3     63.3
-      gain at +-0.25 V (dB)                            63.2     65.0     57.7     66.2     59.6     63.2     63.2
-      gain at +-0.5 V (dB)                             62.8     63.6     54.9     65.9     59.3     62.8     62.8
-      least gain over the swing (dB)                   62.8     63.6     54.9     65.9     59.3     62.8     62.8
-      gain, short form (dB)                            62.5     64.4     57.1     65.4     59.0     62.5     62.5
-      UGF at 0.5 pF (MHz)                             168.9    192.8    135.8    198.4    140.1    169.0    168.8
-      phase margin at 0.5 pF (deg)                     77.6     77.1     77.9     78.0     78.6     77.3     77.9
-      folding pole (MHz)                                709      789      563      876      623      694      727
-      gm1 (uS)                                          902     1025      746     1046      761      903      901
-      go2 at its bias (uS)                            42.47    36.92    55.84    37.89    53.97    42.48    42.47
-      Cx: M1 drain (fF)                                16.0     17.1     17.3     14.7     14.8     14.2     17.6
-      Cx: M2 drain (fF)                                74.2     74.4     82.2     67.9     75.0     78.4     69.6
-      Cx: M3 gate-source (fF)                          70.0     76.5     64.9     74.5     62.8     69.9     70.0
-      Cx: M3 source junction (fF)                      14.9     15.4     16.2     13.5     14.2     16.2     13.4
-      Cx: wiring (fF)                                   0.0      0.0      0.0      0.0      0.0      0.0      0.0
-      Cx in all (fF)                                  174.9    183.4    180.7    170.6    166.8    178.7    170.6
-      output in all (fF)                              779.8    785.1    778.9    781.6    775.0    779.3    780.2
-      M0 input tail (mV)                                138      107      136      140      172      164      113
-      M1 input pair (mV)                               1291     1178     1057     1510     1387     1266     1317
-      M2 folding source (mV)                             69       82       48       85       53       69       69
-      M3 at the top output (mV)                         282      114       79      481      446      283      282
-      M4 at the bottom output (mV)                      332      355      295      358      299      332      332
-      M5 lower sink (mV)                                122      147       83      151       87      122      122
-      CMFB share of M5 (mV)                             168      186      137      189      141      167      168
-      sense tail, output at 0.720 V (mV)                124       80      128      124      174      150       98
-      sense tail on VCM, output at 0.720 V (mV)         293      253      290      298      337      320      267
-      sense tail, output at 1.220 V (mV)                510      470      507      515      554      537      483
-      sense tail on VCM, output at 1.220 V (mV)         339      294      343      339      389      366      312
-      VCM (V)                                         0.970    0.970    0.970    0.970    0.970    0.970    0.970
-      total current (uA)                              331.9    331.9    331.9    331.9    331.9    331.9    331.9
+      gain at 0 V (dB)                                 60.6     62.6     55.2     63.5     56.9     60.6     60.6
+      gain at +-0.25 V (dB)                            60.5     62.4     54.9     63.5     56.8     60.5     60.5
+      gain at +-0.5 V (dB)                             60.0     61.0     52.2     63.2     56.5     60.0     60.0
+      least gain over the swing (dB)                   60.0     61.0     52.2     63.2     56.5     60.0     60.0
+      gain, short form (dB)                            59.6     61.4     54.1     62.6     56.0     59.6     59.6
+      UGF at 0.5 pF (MHz)                             165.6    188.4    133.6    194.5    138.3    165.9    165.5
+      phase margin at 0.5 pF (deg)                     76.7     76.3     77.1     77.0     77.5     76.4     77.0
+      folding pole (MHz)                                654      731      527      797      571      642      667
+      gm1 (uS)                                          952     1081      787     1103      803      953      950
+      go2 at its bias (uS)                            61.13    53.04    80.67    54.36    77.86    61.15    61.14
+      Cx: M1 drain (fF)                                16.9     18.1     18.4     15.5     15.7     15.0     18.7
+      Cx: M2 drain (fF)                               104.3    104.6    115.8     95.5    105.5    110.3     98.0
+      Cx: M3 gate-source (fF)                         122.6    133.8    113.9    130.3    110.3    122.6    122.7
+      Cx: M3 source junction (fF)                      25.9     26.9     28.2     23.5     24.7     28.2     23.3
+      Cx: wiring (fF)                                  68.5     68.5     68.5     68.5     68.5     68.5     68.5
+      Cx: XP to XN coupling, twice (fF)                 7.3      7.3      7.3      7.3      7.3      7.3      7.3
+      Cx in all (fF)                                  345.5    359.1    352.0    340.7    332.0    351.8    338.4
+      output: core wiring (fF)                         36.2     36.2     36.2     36.2     36.2     36.2     36.2
+      output in all (fF)                              844.1    851.2    845.1    844.2    837.6    843.0    845.0
+      Y: wiring (fF)                                   61.3     61.3     61.3     61.3     61.3     61.3     61.3
+      Y in all (fF)                                   346.4    355.2    358.3    343.9    345.3    338.1    354.3
+      M0 input tail (mV)                                133      102      130      135      166      158      107
+      M1 input pair (mV)                               1295     1182     1061     1514     1391     1270     1321
+      M2 folding source (mV)                             68       81       47       84       52       68       68
+      M3 at the top output (mV)                         285      117       81      483      448      285      285
+      M4 at the bottom output (mV)                      329      352      292      354      297      329      328
+      M5 lower sink (mV)                                123      148       84      152       89      123      123
+      CMFB share of M5 (mV)                             167      185      136      188      140      167      167
+      sense tail, output at 0.715 V (mV)                120       76      123      120      169      146       93
+      sense tail on VCM, output at 0.715 V (mV)         289      249      286      294      332      316      262
+      sense tail, output at 1.215 V (mV)                506      465      502      511      550      533      479
+      sense tail on VCM, output at 1.215 V (mV)         335      290      338      335      385      361      308
+      VCM (V)                                         0.965    0.965    0.965    0.965    0.965    0.965    0.965
+      total current (uA)                              418.5    418.5    418.5    418.5    418.5    418.5    418.5
 
     Headroom is VDS - VDSAT with the outputs at VCM +- 0.25 V (the swing ends).
     CMFB sense tails at ss_cold and ss_hot, VDS - VDSAT (mV):
-      sense tail, output at 0.720 V (ss_cold)                        80
-      sense tail on VCM, output at 0.720 V (ss_cold)                253
+      sense tail, output at 0.715 V (ss_cold)                        76
+      sense tail on VCM, output at 0.715 V (ss_cold)                249
       sense tail, output at 0.750 V (ss_cold)                       102
-      sense tail on VCM, output at 0.750 V (ss_cold)                255
-      sense tail, output at 1.220 V (ss_cold)                       470
-      sense tail on VCM, output at 1.220 V (ss_cold)                294
+      sense tail on VCM, output at 0.750 V (ss_cold)                251
+      sense tail, output at 1.215 V (ss_cold)                       465
+      sense tail on VCM, output at 1.215 V (ss_cold)                290
       sense tail, output at 1.250 V (ss_cold)                       494
-      sense tail on VCM, output at 1.250 V (ss_cold)                299
-      sense tail, output at 0.720 V (ss_hot)                        128
-      sense tail on VCM, output at 0.720 V (ss_hot)                 290
-      sense tail, output at 0.750 V (ss_hot)                        149
-      sense tail on VCM, output at 0.750 V (ss_hot)                 292
-      sense tail, output at 1.220 V (ss_hot)                        507
-      sense tail on VCM, output at 1.220 V (ss_hot)                 343
+      sense tail on VCM, output at 1.250 V (ss_cold)                295
+      sense tail, output at 0.715 V (ss_hot)                        123
+      sense tail on VCM, output at 0.715 V (ss_hot)                 286
+      sense tail, output at 0.750 V (ss_hot)                        148
+      sense tail on VCM, output at 0.750 V (ss_hot)                 288
+      sense tail, output at 1.215 V (ss_hot)                        502
+      sense tail on VCM, output at 1.215 V (ss_hot)                 338
       sense tail, output at 1.250 V (ss_hot)                        531
-      sense tail on VCM, output at 1.250 V (ss_hot)                 348
+      sense tail on VCM, output at 1.250 V (ss_hot)                 344
 
     pfb_ota against the specification (signoff/ota.limits.toml), at the worst corner:
-      supply_current    max 1000 uA: 336.9 at ss_hot, met
-      dc_gain           min 70 dB: 90.1 at ss_hot, met
-      gain_over_swing   min 70 dB: 90.0 at ss_hot, met
-      dc_gain_stretch   min 90 dB: 90.0 at ss_hot, MISSED (stretch)
-      ugf               min 100 MHz: 129.8 at ss_hot, met
-      phase_margin      min 60 deg: 73.7 at ss_hot, met
-      trim_range        min 4 codes: 15.1 at ss_cold, met
+      supply_current    max 1000 uA: 431.5 at ff_hot, met
+      dc_gain           min 70 dB: no code in the left half-plane at ss_hot, MISSED
+      gain_over_swing   min 70 dB: no code in the left half-plane at ss_hot, MISSED
+      dc_gain_stretch   min 90 dB: no code in the left half-plane at ss_hot, MISSED (stretch)
+      ugf               min 100 MHz: 121.4 at ss_hot, met
+      phase_margin      min 60 deg: 74.0 at sf, met
+      trim_range        min 4 codes: 20.6 at ss_hot, met
 
     fc_ota against the specification (signoff/baseline.limits.toml), at the worst corner:
-      supply_current    max 1000 uA: 331.9 at tt, met
-      ugf               min 100 MHz: 135.8 at ss_hot, met
-      phase_margin      min 60 deg: 77.1 at ss_cold, met
-      dc_gain           min 70 dB: 58.0 at ss_hot, MISSED (stretch)
-      gain_over_swing   min 70 dB: 54.9 at ss_hot, MISSED (stretch)
+      supply_current    max 1000 uA: 418.5 at tt, met
+      ugf               min 100 MHz: 133.6 at ss_hot, met
+      phase_margin      min 60 deg: 76.3 at ss_cold, met
+      dc_gain           min 70 dB: 55.2 at ss_hot, MISSED (stretch)
+      gain_over_swing   min 70 dB: 52.2 at ss_hot, MISSED (stretch)
 
-    fc_ota draws +0.23 % of the current of pfb_ota at tt.
+    fc_ota draws +0.28 % of the current of pfb_ota at tt.
 
 The trim ends come from the second pass (see below). With an LSB of IBIAS / 36 and the base at one
 unit, the predicted crossings lie 15.1 codes (ss_cold) to 45.2 codes (ss_hot) into the range. The

@@ -217,7 +217,14 @@ def write(rows, written, projected, workers):
 
     if "magic" in names and "merged" in names:
         lines += ["## Merged against Magic's netlist", "",
-                  "Each figure of our own merged core less the same figure on Magic's.", "",
+                  "Each figure of our own merged core less the same figure on Magic's. The two "
+                  "carry the same wiring, widths and junctions (`make merge-extraction` compares "
+                  "them), and they agree at tt. At the other process corners the kit's models "
+                  "shift the threshold by an amount that depends on the instance's w, so one "
+                  "device of nf fingers and nf devices of one finger carry different currents "
+                  "(the finger-count case of tests/test_bench_cases.py), and the trim code and "
+                  "the current move with it, most at sf and fs. The merged netlist keeps the "
+                  "schematic's devices, so it follows the schematic there.", "",
                   "| Corner | trim code | gain at 0 V (dB) | least gain (dB) | UGF (%) | PM (deg) "
                   "| CM PM (deg) | current (uA) |", "|---|---|---|---|---|---|---|---|"]
         by = {(row["netlist"], row["corner"]): row for row in rows if not row["error"]}

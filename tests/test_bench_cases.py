@@ -91,10 +91,6 @@ def test_m6_quarter_search_stays_in_range(m6_quarter):
     assert figures["search_valid"] == 1
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "M6 at L = 4 um still crosses at tt: codes 127, 111, 103 and 99 read in the right "
-    "half-plane (t_dm = -16213 at 127, -440602 at 99), so the bisection takes 9 reads and "
-    "keeps trim_code = 98 over candidates 98 to 95, with 29 reads in all"))
 def test_m6_quarter_never_crosses(m6_quarter):
     figures, visited = m6_quarter
     right = sorted({int(read["code"]) for read in visited if not read["t_dm"] > 0})
@@ -241,10 +237,6 @@ def test_crossing_just_past_the_top_margin(sweeps):
     assert 3 < figures["margin_codes"] < 4
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "M6 at L = 4 um still crosses inside the range at tt, so trim_sweep finds a change of sign "
-    "and a positive margin_codes (44.2 codes from the top end in a trim_search run of this case "
-    "at commit 9eff941), not the negative margin of a crossing past the range"))
 def test_m6_quarter_sweep_has_no_crossing(sweeps):
     figures, _ = sweeps["quarter"]
     assert figures["sweep_valid"] == 1 and figures["points"] == 128

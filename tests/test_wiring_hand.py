@@ -34,4 +34,8 @@ def test_hand_sum_is_its_parts(hand):
     parts = sum(layer.to_ground + layer.to_well for layer in hand.layers)
     parts += sum(item.area * item.cap / 1000 for item in hand.overlaps)
     assert hand.total == pytest.approx(parts)
-    assert set(hand.magic) >= {wiring.GROUND, wiring.SUPPLY}
+    assert set(hand.magic) == {wiring.GROUND, wiring.SUPPLY}
+    supplies = sum(item.area * item.cap / 1000 for item in hand.overlaps
+                   if item.net in (wiring.GROUND.lower(), wiring.SUPPLY.lower()))
+    assert hand.grounded == pytest.approx(parts - sum(
+        item.area * item.cap / 1000 for item in hand.overlaps) + supplies)

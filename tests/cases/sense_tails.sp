@@ -1,6 +1,6 @@
 * sense_tails: drain headroom of the CMFB sense tails (fast pairs and servo pairs) of pfb_ota with the outputs forced apart
 
-.param vcm=0.970 ibias=10u
+.param vcm=0.965 ibias=10u
 
 xdut vdd 0 vcm vcm outp outn outp outn vcm ibias 0 0 0 0 0 0 0 pfb_ota
 vdd vdd 0 {vdd}

@@ -437,12 +437,19 @@ class Hand:
                 + sum(item.value for item in self.overlaps))
 
     @property
+    def grounded(self):
+        """The part priced to the substrate, the wells and the supplies' conductors."""
+        return (sum(layer.to_ground + layer.to_well for layer in self.layers)
+                + sum(item.value for item in self.overlaps
+                      if item.net.lower() in {net.lower() for net in self.magic}))
+
+    @property
     def magic_total(self):
         return sum(self.magic.values())
 
     @property
     def ratio(self):
-        return self.total / self.magic_total
+        return self.grounded / self.magic_total
 
 
 def layout_nets(gds_path, schematic_path):
@@ -568,8 +575,9 @@ def hand_calculation(gds_path, schematic_path, extracted, tech=None):
             (remaining & well).area() * micron2, edges.length() * micron,
             edges.inside_part(well).length() * micron, kit["area"][name], kit["fringe"][name]))
 
+    # Magic's coupling to a signal net that the net crosses is mostly beside it, which an area
+    # sum does not price, so only the substrate and the supplies are compared
     neighbours = [GROUND.lower(), SUPPLY.lower()]
-    neighbours += sorted({item.net for item in overlaps} - set(neighbours))
     magic = {extracted.names.get(other, other): coupling(extracted, NETS[HAND_NET], other)
              for other in neighbours}
     hand = Hand(HAND_NET, NETS[HAND_NET], tech, layers, overlaps, magic)
@@ -710,8 +718,12 @@ def render_hand(hand):
     else:
         lines += ["No conductor of another net lies under the net."]
     magic = ", ".join(f"{net} {value:.2f}" for net, value in hand.magic.items())
-    lines += ["", f"By hand {hand.total:.2f} fF against Magic's {hand.magic_total:.2f} fF to the "
-                  f"same neighbours ({magic}), a ratio of {hand.ratio:.2f}. The tests hold the "
+    lines += ["", f"By hand {hand.total:.2f} fF in all, of which {hand.grounded:.2f} fF to the "
+                  f"substrate, the wells and the supplies, against Magic's "
+                  f"{hand.magic_total:.2f} fF to the supplies ({magic}), a ratio of "
+                  f"{hand.ratio:.2f}. The overlaps with signal nets are left out of the ratio, "
+                  "because Magic's coupling to a net that this one crosses lies mostly beside "
+                  "it, where an area sum does not price it. The tests hold the "
                   f"ratio within {100 * HAND_TOLERANCE:.0f} % of 1, so a factor of 2 fails.", ""]
     return lines
 
