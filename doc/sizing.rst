@@ -191,19 +191,22 @@ and on Y. The fingers on X are those of M1, M2 and M3, the drain of one M6 and t
 other, and the copy. The coupling counts twice, because the two folding nodes move in opposite
 directions in DM. With the figures measured on the core drawn from the first sizing (0.431 fF on
 X, 0.0228 fF of coupling, 0.575 fF on the outputs and 1.114 fF on Y, commit d49c6ea), the sizing
-raised the cascode current from 39 to 74 uA a side to hold the folding pole at 3.5 times the UGF.
-The core drawn from that sizing measured 0.395 fF on X and 0.0149 fF of coupling per finger
-(``runs/core_wiring.md``), so the second pass counts about 11 fF more on X than is drawn. We left
-it at that rather than size a third time.
+raised the cascode current from 39 to 73 uA a side to hold the folding pole at 3.5 times the UGF,
+in 9 passes. The core drawn from that sizing measured 0.391 fF on X and 0.0150 fF of coupling per
+finger (``make wiring-report`` at commit e81ee5f), so the second pass counts about 11 fF more on X
+than is drawn. We left it at that rather than size a third time.
 
-With the extracted core the margin is now 66.4 to 68.0 degrees on our own merged netlist and 64.1
-to 69.3 on Magic's, against 71.1 to 73.0 on the schematic, and the current at tt is 463 uA
-(``runs/extracted_core.md``).
+The larger go2 moved the crossings up and widened their spread over the swing, so the trim ends
+were measured again on the new schematic (see "The second pass of the trim ends"), and the LSB went
+from IBIAS / 36 to IBIAS / 24. With the extracted core the DM margin is now 64.5 to 66.1 degrees on
+our own merged netlist and 61.9 to 67.8 on Magic's, against 69.2 to 71.2 on the schematic, and the
+current at tt is 461 uA (``python3 runs/extracted_core.py`` at commit RUNCOMMIT). Magic's netlist
+did not converge at ff_cold in that run.
 
 The report of the default spec
 ------------------------------
 
-``make size`` at commit cded438 printed:
+``make size`` at commit e81ee5f printed:
 
 .. code-block:: text
 
@@ -212,119 +215,119 @@ The report of the default spec
     Devices (W and current per device; fc_ota where it differs)
       role       device           L um       fingers     W um     I uA   fc W um  fc I uA
       sense_tail nfet_01v8           4        42 x 2    84.00    16.00     84.00    16.00
-      m0         nfet_01v8           2        72 x 2   144.00    94.86    162.00   107.24
-      m1         nfet_01v8         0.5        16 x 2    32.00    47.43     36.00    53.62
-      m2         pfet_01v8         0.5        89 x 2   178.00   121.32    202.00   137.16
-      m3         pfet_01v8        0.35        35 x 2    70.00    73.89     80.00    83.54
-      m4         nfet_01v8           1        20 x 2    40.00    73.89     46.00    83.54
-      m5         nfet_01v8           2        28 x 2    56.00    73.89     64.00    83.54
-      m6         nfet_01v8           1         1 x 2     2.00     5.83         -        -
-      share      nfet_01v8         0.5         8 x 2    16.00    33.25     18.00    37.59
+      m0         nfet_01v8           2        72 x 2   144.00    95.25    162.00   107.62
+      m1         nfet_01v8         0.5        16 x 2    32.00    47.63     36.00    53.81
+      m2         pfet_01v8         0.5        90 x 2   180.00   120.40    204.00   136.02
+      m3         pfet_01v8        0.35        35 x 2    70.00    72.77     80.00    82.22
+      m4         nfet_01v8           1        19 x 2    38.00    72.77     42.00    82.22
+      m5         nfet_01v8           2        27 x 2    54.00    72.77     62.00    82.22
+      m6         nfet_01v8           1         1 x 2     2.00     5.62         -        -
+      share      nfet_01v8         0.5         8 x 2    16.00    32.75     18.00    37.00
       sense      nfet_01v8_lvt       1        16 x 2    32.00    16.00     32.00    16.00
-      copy       pfet_01v8         0.5         1 x 2     2.00     0.56         -        -
-      dac        nfet_01v8           2         1 x 2     2.00     0.28         -        -
+      copy       pfet_01v8         0.5         1 x 2     2.00     0.83         -        -
+      dac        nfet_01v8           2         1 x 2     2.00     0.42         -        -
       M2 at gm/ID 14: the least whose VDSAT at ss_hot stays under 140 mV
       M3 at L = 0.35 um and gm/ID 14: the fastest that keeps gm/gds 20 at the top output at ss_hot
       CMFB sense at gm/ID 20: the most tail headroom with an output at 0.75 V
       M6 carries IADJ/2 (tt current shown) and is sized at its ss_hot crossing
-      Wiring of the drawn core per finger: 0.431 fF on X (173 fingers), 0.0228 fF from XP to XN, counted twice, 0.575 fF on OUT (55) and 1.114 fF on Y (48)
+      Wiring of the drawn core per finger: 0.431 fF on X (174 fingers), 0.0228 fF from XP to XN, counted twice, 0.575 fF on OUT (54) and 1.114 fF on Y (46)
       Measured by make extract check-wiring at commit d49c6ea
-      10 passes; converged within 3 %.
+      9 passes; converged within 3 %.
 
     Bias, VCM and trim
       VCM = 0.965 V, chosen in 0.95 to 1.1 V at ss_cold and ss_hot
       X sits 181 mV under VDD and Y 263 mV over VSS, held by the wide-swing bias
-      IADJ = LSB x (1 + TRIM[6:0]), LSB = IBIAS / 36 = 0.2778 uA, 0.28 to 35.56 uA
-      The IADJ/2 copy beside each M2 follows TRIM[6:2] in fingers of 0.556 uA, with 0 for the base; the rest, at most 0.42 uA, comes out of M3
-      Trim ends: second pass, from the crossings measured at sf_1v98_m40_rchigh (4.195 uA) and fs_1v62_m40_rclow (8.439 uA)
-      with allowances of 1.57 uA (low) and 5.508 uA (high), three sigma of each end's spread, and 4 codes more at each end
-      The LSB is at least 0.823 uA / 3, so that loop_gain's 4 candidate codes span the crossing's spread over the swing
-      Measured by python3 runs/crossings.py at commits e54cf8f (low end) and facab9d (high end), python3 runs/trim_ends.py at commit d23a3b1
-      Room beyond the measured ends: 14.1 codes under the lowest, 97.6 codes over the highest
+      IADJ = LSB x (1 + TRIM[6:0]), LSB = IBIAS / 24 = 0.4167 uA, 0.42 to 53.33 uA
+      The IADJ/2 copy beside each M2 follows TRIM[6:2] in fingers of 0.833 uA, with 0 for the base; the rest, at most 0.62 uA, comes out of M3
+      Trim ends: second pass, from the crossings measured at ss_cold (10.445 uA) and ff_hot (13.776 uA)
+      with allowances of 5.644 uA (low) and 6.637 uA (high), three sigma of each end's spread, and 4 codes more at each end
+      The LSB is at least 1.236 uA / 3, so that loop_gain's 4 candidate codes span the crossing's spread over the swing
+      Measured by python3 runs/trim_ends.py at commit e77d0f9
+      Room beyond the measured ends: 24.1 codes under the lowest, 94.9 codes over the highest
       The crossings and both allowances fit in the 128 codes.
 
                                                          tt  ss_cold   ss_hot  ff_cold   ff_hot       sf       fs
     pfb_ota
-      crossing IADJ (uA)                              11.89     7.63    29.84     7.67    26.02    11.84    11.95
-      crossing code                                    41.8     26.5    106.4     26.6     92.7     41.6     42.0
-      trim code                                          41       25       -1       26       92       41       42
-      IADJ at the code (uA)                           11.67     7.22     0.28     7.50    25.83    11.67    11.94
-      gain at 0 V (dB)                                 99.2     91.0        -     99.7    106.1    101.2    127.6
-      gain at +-0.25 V (dB)                            97.6     91.0        -     98.4     99.5     99.3    112.3
-      gain at +-0.5 V (dB)                             93.4     93.0        -     94.6     89.6     94.5     99.8
-      least gain over the swing (dB)                   93.4     91.0        -     94.6     89.6     94.5     99.8
-      gain, short form (dB)                            78.8     78.0     54.3     81.7     76.8     79.0     79.7
-      UGF at 0.5 pF (MHz)                             157.1    176.7    121.4    182.6    134.1    157.2    157.1
-      phase margin at 0.5 pF (deg)                     74.3     74.3     76.1     75.0     74.5     74.0     74.6
-      folding pole (MHz)                                552      619      447      675      479      541      564
-      gm1 (uS)                                          843      958      697      977      711      843      841
-      go2 at its bias (uS)                            54.19    46.99    71.58    48.15    69.06    54.21    54.20
-      go of the copy at the code (uS)                  1.79     1.02     0.00     1.09     4.75     1.79     1.79
-      IADJ/2 not copied (uA)                           0.28     0.28     0.14     0.42     0.14     0.28     0.42
+      crossing IADJ (uA)                              11.61     7.51    29.33     7.55    25.54    11.57    11.68
+      crossing code                                    26.9     17.0     69.4     17.1     60.3     26.8     27.0
+      trim code                                          26       16       -1       17       60       26       27
+      IADJ at the code (uA)                           11.25     7.08     0.42     7.50    25.42    11.25    11.67
+      gain at 0 V (dB)                                 94.8     90.7        -    110.1    109.1     95.8    126.3
+      gain at +-0.25 V (dB)                            93.7     90.6        -    106.3    100.7     94.7    111.9
+      gain at +-0.5 V (dB)                             90.7     92.3        -     99.0     89.9     91.4     99.6
+      least gain over the swing (dB)                   90.7     90.6        -     99.0     89.9     91.4     99.6
+      gain, short form (dB)                            78.5     78.1     54.6     82.7     77.1     78.6     79.9
+      UGF at 0.5 pF (MHz)                             157.6    177.3    122.0    183.4    134.6    157.7    157.7
+      phase margin at 0.5 pF (deg)                     74.0     74.0     75.8     74.7     74.1     73.6     74.3
+      folding pole (MHz)                                542      609      438      663      470      531      554
+      gm1 (uS)                                          845      961      699      980      713      846      844
+      go2 at its bias (uS)                            53.21    46.26    69.99    47.46    67.63    53.23    53.22
+      go of the copy at the code (uS)                  1.80     1.10     0.00     1.16     5.38     1.80     1.80
+      IADJ/2 not copied (uA)                           0.63     0.21     0.21     0.42     0.21     0.63     0.83
       Cx: M1 drain (fF)                                15.0     16.1     16.3     13.8     13.9     13.4     16.6
-      Cx: M2 drain (fF)                                92.0     92.2    102.1     84.2     93.1     97.2     86.4
-      Cx: M3 gate-source (fF)                         107.4    117.2     99.8    114.1     96.7    107.4    107.5
+      Cx: M2 drain (fF)                                92.7     93.0    102.8     84.9     93.7     98.0     87.0
+      Cx: M3 gate-source (fF)                         107.2    117.0     99.6    114.0     96.4    107.2    107.3
       Cx: M3 source junction (fF)                      22.6     23.5     24.7     20.6     21.6     24.7     20.4
-      Cx: IADJ/2 copy drains (fF)                      28.5     29.0     31.0     26.5     28.2     30.3     26.5
+      Cx: IADJ/2 copy drains (fF)                      29.8     30.1     32.6     27.5     29.7     31.6     27.8
       Cx: IADJ/2 copy switches (fF)                     0.0      0.0      0.0      0.0      0.0      0.0      0.0
-      Cx: M6 drain and gate (fF)                       13.0     13.2     10.0     13.1     13.1     12.9     13.1
-      Cx: wiring (fF)                                  74.6     74.6     74.6     74.6     74.6     74.6     74.6
+      Cx: M6 drain and gate (fF)                       13.0     13.2     10.3     13.1     13.1     12.9     13.1
+      Cx: wiring (fF)                                  75.0     75.0     75.0     75.0     75.0     75.0     75.0
       Cx: XP to XN coupling, twice (fF)                 7.9      7.9      7.9      7.9      7.9      7.9      7.9
-      Cx in all (fF)                                  361.1    373.7    366.4    354.8    349.1    368.4    353.0
-      output: core wiring (fF)                         31.6     31.6     31.6     31.6     31.6     31.6     31.6
-      output in all (fF)                              821.5    827.7    822.3    821.6    815.7    820.5    822.2
-      Y: wiring (fF)                                   53.5     53.5     53.5     53.5     53.5     53.5     53.5
-      Y in all (fF)                                   302.3    309.8    312.9    299.9    301.5    295.0    309.1
-      M0 input tail (mV)                                133      102      131      135      167      159      108
-      M1 input pair (mV)                               1295     1182     1061     1514     1391     1270     1321
-      M2 folding source (mV)                             68       81       47       84       52       68       68
-      M3 at the top output (mV)                         284      116       80      483      448      284      284
-      M4 at the bottom output (mV)                      328      351      291      354      296      328      328
-      M5 lower sink (mV)                                122      148       83      151       88      122      122
-      CMFB share of M5 (mV)                             167      185      136      188      140      167      167
-      IADJ/2 copy (mV)                                   99      110       82      112       85       99       99
-      DAC unit under T (mV)                             632      478      678      820      733      657      606
-      sense tail, output at 0.715 V (mV)                120       76      123      120      169      146       93
-      sense tail on VCM, output at 0.715 V (mV)         289      249      286      294      332      316      262
-      sense tail, output at 1.215 V (mV)                506      465      502      511      550      533      479
-      sense tail on VCM, output at 1.215 V (mV)         335      290      338      335      385      361      308
-      VCM (V)                                         0.965    0.965    0.965    0.965    0.965    0.965    0.965
-      total current (uA)                              417.3    412.9    405.9    413.1    431.5    417.3    417.6
-    fc_ota
-      gain at 0 V (dB)                                 60.6     62.6     55.2     63.5     56.9     60.6     60.6
-      gain at +-0.25 V (dB)                            60.5     62.4     54.9     63.5     56.8     60.5     60.5
-      gain at +-0.5 V (dB)                             60.0     61.0     52.2     63.2     56.5     60.0     60.0
-      least gain over the swing (dB)                   60.0     61.0     52.2     63.2     56.5     60.0     60.0
-      gain, short form (dB)                            59.6     61.4     54.1     62.6     56.0     59.6     59.6
-      UGF at 0.5 pF (MHz)                             165.6    188.4    133.6    194.5    138.3    165.9    165.5
-      phase margin at 0.5 pF (deg)                     76.7     76.3     77.1     77.0     77.5     76.4     77.0
-      folding pole (MHz)                                654      731      527      797      571      642      667
-      gm1 (uS)                                          952     1081      787     1103      803      953      950
-      go2 at its bias (uS)                            61.13    53.04    80.67    54.36    77.86    61.15    61.14
-      Cx: M1 drain (fF)                                16.9     18.1     18.4     15.5     15.7     15.0     18.7
-      Cx: M2 drain (fF)                               104.3    104.6    115.8     95.5    105.5    110.3     98.0
-      Cx: M3 gate-source (fF)                         122.6    133.8    113.9    130.3    110.3    122.6    122.7
-      Cx: M3 source junction (fF)                      25.9     26.9     28.2     23.5     24.7     28.2     23.3
-      Cx: wiring (fF)                                  68.5     68.5     68.5     68.5     68.5     68.5     68.5
-      Cx: XP to XN coupling, twice (fF)                 7.3      7.3      7.3      7.3      7.3      7.3      7.3
-      Cx in all (fF)                                  345.5    359.1    352.0    340.7    332.0    351.8    338.4
-      output: core wiring (fF)                         36.2     36.2     36.2     36.2     36.2     36.2     36.2
-      output in all (fF)                              844.1    851.2    845.1    844.2    837.6    843.0    845.0
-      Y: wiring (fF)                                   61.3     61.3     61.3     61.3     61.3     61.3     61.3
-      Y in all (fF)                                   346.4    355.2    358.3    343.9    345.3    338.1    354.3
+      Cx in all (fF)                                  363.3    375.9    369.3    356.8    351.4    370.6    355.2
+      output: core wiring (fF)                         31.0     31.0     31.0     31.0     31.0     31.0     31.0
+      output in all (fF)                              819.9    826.1    820.6    820.1    814.2    819.0    820.5
+      Y: wiring (fF)                                   51.2     51.2     51.2     51.2     51.2     51.2     51.2
+      Y in all (fF)                                   289.4    296.4    300.0    286.9    289.0    282.4    296.0
       M0 input tail (mV)                                133      102      130      135      166      158      107
       M1 input pair (mV)                               1295     1182     1061     1514     1391     1270     1321
-      M2 folding source (mV)                             68       81       47       84       52       68       68
-      M3 at the top output (mV)                         285      117       81      483      448      285      285
-      M4 at the bottom output (mV)                      329      352      292      354      297      329      328
-      M5 lower sink (mV)                                123      148       84      152       89      123      123
-      CMFB share of M5 (mV)                             167      185      136      188      140      167      167
+      M2 folding source (mV)                             69       82       48       85       52       69       69
+      M3 at the top output (mV)                         285      117       81      484      449      285      285
+      M4 at the bottom output (mV)                      326      349      289      352      293      326      326
+      M5 lower sink (mV)                                121      147       82      150       86      121      121
+      CMFB share of M5 (mV)                             167      186      137      188      141      167      168
+      IADJ/2 copy (mV)                                   87       98       69      101       72       87       87
+      DAC unit under T (mV)                             627      473      650      813      725      652      600
       sense tail, output at 0.715 V (mV)                120       76      123      120      169      146       93
       sense tail on VCM, output at 0.715 V (mV)         289      249      286      294      332      316      262
       sense tail, output at 1.215 V (mV)                506      465      502      511      550      533      479
       sense tail on VCM, output at 1.215 V (mV)         335      290      338      335      385      361      308
       VCM (V)                                         0.965    0.965    0.965    0.965    0.965    0.965    0.965
-      total current (uA)                              418.5    418.5    418.5    418.5    418.5    418.5    418.5
+      total current (uA)                              414.9    410.7    404.1    411.1    429.1    414.9    415.3
+    fc_ota
+      gain at 0 V (dB)                                 60.7     62.8     55.4     63.7     57.0     60.7     60.7
+      gain at +-0.25 V (dB)                            60.6     62.5     55.1     63.6     57.0     60.6     60.6
+      gain at +-0.5 V (dB)                             60.2     61.1     52.5     63.4     56.6     60.2     60.2
+      least gain over the swing (dB)                   60.2     61.1     52.5     63.4     56.6     60.2     60.2
+      gain, short form (dB)                            59.8     61.6     54.3     62.7     56.2     59.7     59.8
+      UGF at 0.5 pF (MHz)                             166.6    189.5    134.5    195.5    139.2    166.8    166.5
+      phase margin at 0.5 pF (deg)                     76.4     76.0     76.8     76.7     77.3     76.1     76.7
+      folding pole (MHz)                                644      720      519      785      562      632      657
+      gm1 (uS)                                          954     1085      789     1106      805      955      953
+      go2 at its bias (uS)                            60.01    52.19    78.89    53.57    76.24    60.04    60.02
+      Cx: M1 drain (fF)                                16.9     18.1     18.4     15.5     15.7     15.0     18.7
+      Cx: M2 drain (fF)                               105.0    105.3    116.5     96.2    106.2    111.0     98.6
+      Cx: M3 gate-source (fF)                         122.3    133.6    113.6    130.1    110.0    122.3    122.4
+      Cx: M3 source junction (fF)                      25.9     26.9     28.2     23.5     24.7     28.2     23.3
+      Cx: wiring (fF)                                  69.0     69.0     69.0     69.0     69.0     69.0     69.0
+      Cx: XP to XN coupling, twice (fF)                 7.3      7.3      7.3      7.3      7.3      7.3      7.3
+      Cx in all (fF)                                  346.4    360.1    352.9    341.6    332.8    352.8    339.2
+      output: core wiring (fF)                         35.1     35.1     35.1     35.1     35.1     35.1     35.1
+      output in all (fF)                              840.9    847.9    841.7    841.1    834.5    840.0    841.5
+      Y: wiring (fF)                                   57.9     57.9     57.9     57.9     57.9     57.9     57.9
+      Y in all (fF)                                   322.9    330.5    335.1    319.8    322.8    315.0    330.4
+      M0 input tail (mV)                                133      101      130      135      166      158      107
+      M1 input pair (mV)                               1295     1183     1061     1514     1391     1270     1321
+      M2 folding source (mV)                             69       82       48       85       53       69       69
+      M3 at the top output (mV)                         286      117       81      484      449      286      285
+      M4 at the bottom output (mV)                      325      349      288      352      292      325      325
+      M5 lower sink (mV)                                122      148       83      151       88      122      122
+      CMFB share of M5 (mV)                             167      186      137      188      141      167      167
+      sense tail, output at 0.715 V (mV)                120       76      123      120      169      146       93
+      sense tail on VCM, output at 0.715 V (mV)         289      249      286      294      332      316      262
+      sense tail, output at 1.215 V (mV)                506      465      502      511      550      533      479
+      sense tail on VCM, output at 1.215 V (mV)         335      290      338      335      385      361      308
+      VCM (V)                                         0.965    0.965    0.965    0.965    0.965    0.965    0.965
+      total current (uA)                              416.0    416.0    416.0    416.0    416.0    416.0    416.0
 
     Headroom is VDS - VDSAT with the outputs at VCM +- 0.25 V (the swing ends).
     CMFB sense tails at ss_cold and ss_hot, VDS - VDSAT (mV):
@@ -346,39 +349,40 @@ The report of the default spec
       sense tail on VCM, output at 1.250 V (ss_hot)                 344
 
     pfb_ota against the specification (signoff/ota.limits.toml), at the worst corner:
-      supply_current    max 1000 uA: 431.5 at ff_hot, met
+      supply_current    max 1000 uA: 429.1 at ff_hot, met
       dc_gain           min 70 dB: no code in the left half-plane at ss_hot, MISSED
       gain_over_swing   min 70 dB: no code in the left half-plane at ss_hot, MISSED
       dc_gain_stretch   min 90 dB: no code in the left half-plane at ss_hot, MISSED (stretch)
-      ugf               min 100 MHz: 121.4 at ss_hot, met
-      phase_margin      min 60 deg: 74.0 at sf, met
-      trim_range        min 4 codes: 20.6 at ss_hot, met
+      ugf               min 100 MHz: 122.0 at ss_hot, met
+      phase_margin      min 60 deg: 73.6 at sf, met
+      trim_range        min 4 codes: 17.0 at ss_cold, met
 
     fc_ota against the specification (signoff/baseline.limits.toml), at the worst corner:
-      supply_current    max 1000 uA: 418.5 at tt, met
-      ugf               min 100 MHz: 133.6 at ss_hot, met
-      phase_margin      min 60 deg: 76.3 at ss_cold, met
-      dc_gain           min 70 dB: 55.2 at ss_hot, MISSED (stretch)
-      gain_over_swing   min 70 dB: 52.2 at ss_hot, MISSED (stretch)
+      supply_current    max 1000 uA: 416.0 at tt, met
+      ugf               min 100 MHz: 134.5 at ss_hot, met
+      phase_margin      min 60 deg: 76.0 at ss_cold, met
+      dc_gain           min 70 dB: 55.4 at ss_hot, MISSED (stretch)
+      gain_over_swing   min 70 dB: 52.5 at ss_hot, MISSED (stretch)
 
     fc_ota draws +0.28 % of the current of pfb_ota at tt.
 
-The trim ends come from the second pass (see below). With an LSB of IBIAS / 36 and the base at one
-unit, the predicted crossings lie 15.1 codes (ss_cold) to 45.2 codes (ss_hot) into the range. The
-first pass, from the predicted crossings and the spec's 12 uA allowances, could not hold the low
-allowance: our crossings (4.5 uA at ss_cold to 12.8 uA at ss_hot) are far lower than the plan's
-study (20 to 58 uA), because M2 runs with real drain headroom and go2 is 32 to 48 uS rather than
-116 to 148 uS.
+The trim ends come from the second pass (see below), measured on the schematic of this sizing. With
+an LSB of IBIAS / 24 and the base at one unit, the predicted crossings lie 17.0 codes (ss_cold) to
+69.4 codes (ss_hot) into the range. The first pass, from the predicted crossings and the spec's
+12 uA allowances, could not hold the low allowance of the first design: its crossings (4.5 uA at
+ss_cold to 12.8 uA at ss_hot) were far lower than the plan's study (20 to 58 uA), because M2 runs
+with real drain headroom and go2 was 32 to 48 uS rather than 116 to 148 uS.
 
 Against the specification, the predictions meet every row that the sizing can predict at its worst
-corner but the stretch row, which they put at 90.0 dB at ss_hot, a few hundredths under its 90 dB.
-The prediction holds the kept code up to one LSB under the crossing, and the LSB grew from
-IBIAS / 41 to IBIAS / 36 in the second pass. On the schematic, sign-off measures
-85.6 dB at ss_hot, with ss_cold (89.1 dB) and ff_hot (87.1 dB) under 90 dB too (``signoff run
-signoff/ota.toml`` at commit e54cf8f). The bias mend of the design review's row W1 cost that gain,
-and the stretch row is noted as missed, not gated. For ``fc_ota`` the two gain rows, which are
-stretch rows of the baseline, miss at 55 to 58 dB, as a folded cascode without the pair is
-expected to. The Monte Carlo rows and the unity-step and CM rows are not predicted here.
+corner but the gain rows at ss_hot, where they keep no code. The tables put the ss_hot crossing at
+29.3 uA (code 69.4), while the schematic crosses near code 23 there (``python3
+runs/extracted_core.py`` at commit RUNCOMMIT), and at the four codes under the predicted crossing
+the predicted pole leaves the left half-plane at some output level. This is the tables' known miss
+at the hot corner (37 codes on the first-pass schematic), which grew with go2. Sign-off judges the
+gain rows on the schematic, where they hold at every corner (least 85.5 dB at ff_hot in
+``signoff run signoff/ota.toml`` at commit e81ee5f). For ``fc_ota`` the two
+gain rows, which are stretch rows of the baseline, miss at 52 to 56 dB, as a folded cascode without
+the pair is expected to. The Monte Carlo rows and the unity-step and CM rows are not predicted here.
 
 The second pass of the trim ends
 --------------------------------
@@ -493,3 +497,44 @@ schematic:
 * ``mc_trim_margin``: least 10.74 codes over the 180 samples of its six corners, at
   sf_1v98_m40_rchigh with seed 30 (11.50 codes at ss_cold over four corners at commit 3f8ea21).
 * ``gain_over_swing``: least 85.6 dB at ss_hot, against 90.3 dB (fs) at commit 3f8ea21.
+
+The ends on the second-pass sizing
+----------------------------------
+
+The wiring's second pass raised go2, which moved every crossing up and widened the spread of the
+samples, so ``python3 runs/trim_ends.py`` ran again on its schematic at commit e77d0f9 (LSB
+IBIAS / 36 still):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nominal crossing
+     - three sigma
+   * - ss_cold
+     - 10.445 uA (code 36.60)
+     - 5.644 uA
+   * - ff_cold
+     - 11.732 uA (code 41.24)
+     - 6.755 uA
+   * - ss_hot
+     - 11.504 uA (code 40.41)
+     - 5.054 uA
+   * - ff_hot
+     - 13.776 uA (code 48.59)
+     - 6.637 uA
+
+The spread over the swing grew to 1.236 uA (seed 116), so the LSB is now IBIAS / 24 = 0.4167 uA, a
+range of 0.42 to 53.33 uA with the base at one unit, and the spec takes its ends from these four
+corners. The corner crossings were not run again. On the first design they put the lowest reach at
+sf_1v98_m40_rchigh, 0.34 uA under ss_cold's, and ``mc_trim_margin`` judges that corner in every CI
+run. In ``signoff run signoff/ota.toml`` at commit e81ee5f the trim rows gave these figures on the
+schematic:
+
+* ``trim_range``: least 16.9 codes, at sf_1v98_m40_rchigh.
+* ``mc_trimmed_gain``: every one of the 30 samples keeps a code, and the least gain over the swing
+  is 79.6 dB (sample 5). Before the trim ends were measured again, sample 23 kept no code at
+  IBIAS / 36, because its crossing at -0.5 V lay more than three codes under the 0 V one.
+* ``mc_trim_margin``: least 11.67 codes over the 180 samples of its six corners, at
+  sf_1v98_m40_rchigh with seed 8.
+* ``gain_over_swing``: least 85.5 dB at ff_hot.

@@ -163,7 +163,10 @@ def prediction(predictions, corner, key, path):
         raise ReportError(f"{shown(path)} has no predictions at {corner}")
     if key not in predictions[corner]:
         raise ReportError(f"{shown(path)} has no prediction {key} at {corner}")
-    return float(predictions[corner][key])
+    # the sizing writes no figure where none of its candidate codes keeps the pole in the left
+    # half-plane
+    value = predictions[corner][key]
+    return None if value is None else float(value)
 
 
 # statistics
@@ -269,7 +272,8 @@ def error_text(simulated, predicted, unit):
 
 def setup(config):
     data = load_toml(ROOT / config)
-    cells = data.get("cell", [])
+    # a drawn block that names our own extraction is not the amplifier that the benches measure
+    cells = [entry for entry in data.get("cell", []) if "extracted" not in entry]
     decks = [entry for entry in data.get("bench", []) if entry.get("name") == BENCH]
     if len(cells) != 1 or len(decks) != 1 or "include" not in data:
         raise ReportError(f"{config}: expected one cell, one {BENCH} bench and an include")
@@ -347,6 +351,10 @@ def section(config):
                 misses.append("not predicted")
                 continue
             predicted = prediction(predictions, corner, key, run["sizing"])
+            if predicted is None:
+                cells.append(f"{simulated[corner]:.1f} (no code)")
+                misses.append("no code predicted")
+                continue
             cells.append(f"{simulated[corner]:.1f} ({predicted:.1f})")
             misses.append(error_text(simulated[corner], predicted, unit))
         where, value = worst(simulated, bound)

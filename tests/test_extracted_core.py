@@ -123,3 +123,36 @@ def test_merged_less_magic_in_the_report(tmp_path, monkeypatch):
     extracted_core.write(rows, {"magic": (None, 100), "merged": (None, 60)}, None, 2)
     assert "| tt | +0 | +0.00 | +0.00 | +2.00 | +0.50 | +0.00 | +0.0 |" in (
         tmp_path / "out.md").read_text()
+
+
+def test_rows_of_an_earlier_start_are_read_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(extracted_core, "MD_OUT", tmp_path / "out.md")
+    monkeypatch.setattr(extracted_core, "CSV_OUT", tmp_path / "out.csv")
+    rows = [dict(row("magic", "tt", 60.0, 150.0), commit="commit abc1234", workers=3),
+            dict(row("magic", "ss_hot", 0, 0), error="ngspice failed", commit="commit abc1234",
+                 workers=3)]
+    extracted_core.write(rows, {"magic": (None, 100)}, None, 8)
+    back = extracted_core.read_rows(tmp_path / "out.csv")
+    assert back[0]["pm_deg"] == 60.0 and back[0]["devices"] == 100
+    assert back[1]["error"] == "ngspice failed" and "pm_deg" not in back[1]
+    extracted_core.write(back, {"magic": (None, 100)}, None, 8)
+    assert "at commit abc1234, with 3 workers" in (tmp_path / "out.md").read_text()
+
+
+@pytest.mark.parametrize("text", ["", "netlist,corner\nmagic,tt\n",
+                                  None])
+def test_garbled_rows_fail(tmp_path, text):
+    path = tmp_path / "rows.csv"
+    if text is None:
+        header = ",".join(extracted_core.FIELDS)
+        values = ["magic", "tt", "soon", "100", ""] + ["1"] * len(extracted_core.FIGURES) + [
+            "commit abc1234", "3"]
+        text = header + "\n" + ",".join(values) + "\n"
+    path.write_text(text)
+    with pytest.raises(extracted_core.RunError):
+        extracted_core.read_rows(path)
+
+
+def test_missing_rows_fail(tmp_path):
+    with pytest.raises(extracted_core.RunError, match="cannot read"):
+        extracted_core.read_rows(tmp_path / "none.csv")

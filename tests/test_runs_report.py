@@ -320,3 +320,43 @@ def test_second_pass_without_its_figures_fails(tmp_path):
     sizing["design"]["trim"]["pass"] = "second"
     with pytest.raises(schematic.ReportError, match="no trim allowance or LSB"):
         schematic.trim_margin(run, ROW, values, csv_path, sizing)
+
+
+CONFIG_WITH_A_BLOCK = """include = "signoff/ota.limits.toml"
+
+[library]
+cells = ["pfb_core"]
+schematic = "build/netlist/{cell}.spice"
+
+[[cell]]
+name = "pfb_ota"
+layout = ""
+
+[[cell]]
+name = "pfb_core"
+extracted = "build/merged/pfb_core.spice"
+
+[[bench]]
+name = "loop_gain"
+deck = "benches/loop_gain.sp"
+"""
+
+
+def test_block_with_its_own_extraction_is_not_the_amplifier(tmp_path):
+    config = write(tmp_path, CONFIG_WITH_A_BLOCK, "ota.toml")
+    assert schematic.setup(config)["cell"] == "pfb_ota"
+
+
+def test_two_amplifiers_fail(tmp_path):
+    text = CONFIG_WITH_A_BLOCK.replace('extracted = "build/merged/pfb_core.spice"\n', "")
+    config = write(tmp_path, text, "ota.toml")
+    with pytest.raises(schematic.ReportError, match="expected one cell"):
+        schematic.setup(config)
+
+
+def test_no_predicted_code_is_none(tmp_path):
+    predictions = {"ss_hot": {"gain_db": None, "trim_code": -1}}
+    assert schematic.prediction(predictions, "ss_hot", "gain_db", tmp_path / "p.json") is None
+    assert schematic.prediction(predictions, "ss_hot", "trim_code", tmp_path / "p.json") == -1.0
+    with pytest.raises(schematic.ReportError, match="no prediction ugf_mhz"):
+        schematic.prediction(predictions, "ss_hot", "ugf_mhz", tmp_path / "p.json")

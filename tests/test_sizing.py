@@ -472,9 +472,10 @@ def test_headroom_at_the_swing_ends_by_hand(pfb):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "second pass: the tables put the ss_hot crossing at code 106.4 (29.8 uA), where the "
-    "schematic puts it at code 38, so none of the four codes under it keeps the pole in the left "
-    "half-plane and the prediction keeps no code (trim_code -1 at ss_hot)"))
+    "second pass: the tables put the ss_hot crossing at code 69.4 (29.3 uA), where the "
+    "schematic crosses near code 23, and none of the four codes under the predicted crossing "
+    "keeps the predicted pole in the left half-plane, so the prediction keeps no code "
+    "(trim_code -1 at ss_hot)"))
 def test_trim_codes_stay_inside_the_range(pfb):
     for result in pfb["predictions"].values():
         assert 0 <= result["trim_code"] <= 127
