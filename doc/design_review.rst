@@ -189,12 +189,12 @@ an extraction of ``fold_pair``.
      - M2's row alone adds about 100 fF of DM load on X (0.68 fF per finger to VDD and 0.42 fF of XP to XN coupling in the extracted ``fold_pair``), which moves the margin from 67.9 to about 59.6 degrees at tt.
      - high
      - The wiring report counts the XP to XN coupling twice, the core's wiring per finger goes back into the design spec, and ``loop_gain`` runs with the extracted core before the other blocks are drawn.
-     - Not yet. ``pfb_core`` is drawn and extracted by sign-off, and the core-extraction issue measures it.
+     - Partly. Magic's netlist of the first-pass core carried 102 fF on each folding node, and ``loop_gain`` with it gave 57.3 to 58.1 deg at tt and the ss and ff corners and 52.8 at sf (``python3 runs/extracted_core.py`` at commit 2284219). The wiring report (``make check-wiring``) gives the XP to XN coupling apart, the drawing took X down to 57 fF (layout notes, "Wiring on the folding nodes"), and the sizing's second pass counts the measured wiring per finger (sizing notes, "The wiring of the drawn core"). With the core drawn from it the margin is 64.5 to 66.1 deg on our own merged netlist and 61.9 to 67.8 on Magic's, which did not converge at ff_cold, against 69.2 to 71.2 on the schematic (``python3 runs/extracted_core.py`` at commit b3fadbd). ``phase_margin`` on the whole extracted block waits for the other blocks.
    * - V2
      - Magic extracts every finger as a device, so the block grows from about 150 devices to about 1,800 and a read takes about twelve times longer, past the 60-minute CI budget.
      - high
      - Time one ``loop_gain`` on the extracted core first, and merge each device's fingers back with Magic's capacitances kept where the budget needs it.
-     - Not yet. The core-extraction issue times it.
+     - Yes. ``loop_gain`` at tt on ``pfb_ota`` took 25.5 s on the schematic, 340 s with Magic's netlist of the core and 27.5 s with our own merged one. A line through the first two puts the whole block on Magic's netlists at about 50 times the schematic's bench time, and the two-core CI, which took 55 minutes on the schematic, at about 1,400 to 2,300 minutes. On merged netlists that run as the core's did it would take about 59, just under the budget (``python3 runs/extracted_core.py`` at commit b3fadbd). Sign-off takes our own merged netlist (``make merge-extraction``, ``extracted`` in ``signoff/ota.toml``), which holds Magic's wiring and junctions and agrees with Magic's netlist at tt within 0.1 dB and 0.1 deg. At the other process corners the two part, because the kit's corner models shift the threshold with the instance's width. Each issue's closing note gives the two-core CI time.
    * - V3
      - The oversize fault grew M6 only in the netlist writer, so a rebuilt layout would keep one finger of M6 and fail LVS, and the patch would stop applying after the split.
      - medium

@@ -334,6 +334,13 @@ two sides now differ by 0.6 fF (1 %). Three of the seven dummies that sat on eac
 remain (M1, M6 and Q's odd row). The area went from 7,039 to 6,910 um2, because the over-row buses
 took one bus out of every row on X and the x line left the channel.
 
+On the core drawn from the second-pass sizing the wiring report (``make wiring-report`` at commit
+b3fadbd) gives 68.1 and 68.5 fF on XP and XN, 2.5 fF between them, 28.5 and 28.6 fF on the outputs
+and 41.6 and 41.3 fF on YP and YN. The inputs still couple unevenly to the folding nodes: INP to XP
+1.8 fF against INN to XN 1.0 fF, because the gate trunks of M1 leave its rows on different sides.
+That 0.8 fF turns a common-mode input into a small differential current at high frequency. It is
+not judged, and it is left for the layout of the whole block.
+
 ``loop_gain`` on ``pfb_ota``, with Magic's core and the other blocks from the schematic, gives
 these figures. Before, the margin was 57.5 deg at all three corners. The schematic gives 67.7 deg.
 

@@ -200,7 +200,7 @@ The larger go2 moved the crossings up and widened their spread over the swing, s
 were measured again on the new schematic (see "The second pass of the trim ends"), and the LSB went
 from IBIAS / 36 to IBIAS / 24. With the extracted core the DM margin is now 64.5 to 66.1 degrees on
 our own merged netlist and 61.9 to 67.8 on Magic's, against 69.2 to 71.2 on the schematic, and the
-current at tt is 461 uA (``python3 runs/extracted_core.py`` at commit RUNCOMMIT). Magic's netlist
+current at tt is 461 uA (``python3 runs/extracted_core.py`` at commit b3fadbd). Magic's netlist
 did not converge at ff_cold in that run.
 
 The report of the default spec
@@ -376,7 +376,7 @@ with real drain headroom and go2 was 32 to 48 uS rather than 116 to 148 uS.
 Against the specification, the predictions meet every row that the sizing can predict at its worst
 corner but the gain rows at ss_hot, where they keep no code. The tables put the ss_hot crossing at
 29.3 uA (code 69.4), while the schematic crosses near code 23 there (``python3
-runs/extracted_core.py`` at commit RUNCOMMIT), and at the four codes under the predicted crossing
+runs/extracted_core.py`` at commit b3fadbd), and at the four codes under the predicted crossing
 the predicted pole leaves the left half-plane at some output level. This is the tables' known miss
 at the hot corner (37 codes on the first-pass schematic), which grew with go2. Sign-off judges the
 gain rows on the schematic, where they hold at every corner (least 85.5 dB at ff_hot in

@@ -285,8 +285,8 @@ def write(rows, written, projected, workers):
             lines[-1] += (f" Our merged core ran {p['merged_factor']:.2f} times as long as the "
                           "schematic.")
         if "ci" in p:
-            lines += ["", f"The two-core sign-off run that is given took {p['ci'] / 60:.1f} "
-                      f"minutes, of which the spec check took {p['bench'] / 60:.1f} and the "
+            lines += ["", f"The CI run given here, on two pinned cores, took {p['ci'] / 60:.1f} "
+                      f"minutes, of which sign-off's spec check took {p['bench'] / 60:.1f} and the "
                       f"faults check {p['faults'] / 60:.1f}. Once every block is extracted, the "
                       "spec rows run on the extracted netlist. On Magic's netlists the run would "
                       f"take {p['low'] / 60:.0f} minutes with only the spec check slower, and "
