@@ -12,7 +12,6 @@ import csv
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -20,8 +19,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "runs"))
 
 from suction_gain import benches  # noqa: E402
+
+from trim_ends import commit  # noqa: E402
 
 COMMAND = "python3 runs/extracted_core.py"
 FOLDER = ROOT / "build" / "extracted_core"
@@ -130,17 +132,6 @@ def read_rows(path):
             raise RunError(f"{path}:{number}: unknown netlist {converted['netlist']}")
         rows.append(converted)
     return rows
-
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                              capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=ROOT, check=True, capture_output=True, text=True).stdout
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" + uncommitted changes" if dirty.strip() else "")
 
 
 # projection

@@ -96,6 +96,15 @@ def logical_lines(path, text):
     return lines
 
 
+def find_subcircuit(lines, cell):
+    """Index of the .subckt line of `cell` among logical lines, or None."""
+    for index, (_, line) in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            return index
+    return None
+
+
 def parse_mos(where, words, nodes, required):
     if len(nodes) != 5:
         raise MergeError(f"{where}: garbled line, {words[0]} has {len(nodes) - 1} terminals "
@@ -130,12 +139,7 @@ def read(path, cell, source="magic"):
     except UnicodeDecodeError as error:
         raise MergeError(f"{path}: unreadable netlist ({error})") from None
 
-    start = None
-    for index, (_, line) in enumerate(lines):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            start = index
-            break
+    start = find_subcircuit(lines, cell)
     if start is None:
         raise MergeError(f"{path}: no subcircuit {cell}")
     header = lines[start][1].split()

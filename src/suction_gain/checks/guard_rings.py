@@ -281,19 +281,8 @@ def schematic_netlist(cell, devices):
     return netlist, circuit
 
 
-def locate(l2n, cell, devices):
-    """Schematic device name -> gate boxes of the layout fingers that the comparer pairs with it."""
-    layout_netlist = l2n.netlist()
-    layout_circuit = layout_netlist.circuit_by_name(cell)
-    if layout_circuit is None:
-        return {}
-    finger_boxes = fingers(l2n, layout_circuit)
-    schematic, schematic_circuit = schematic_netlist(cell, devices)
-
-    names_by_key = {}
-    for device in devices:
-        names_by_key.setdefault(device.key(), []).append(device.name)
-
+def compare(layout_netlist, layout_circuit, schematic, schematic_circuit):
+    """KLayout's cross reference of a layout netlist and a schematic, by wiring alone."""
     # sizes are sign-off's business, and parallel copies and fingers combine to different widths
     for netlist in (layout_netlist, schematic):
         netlist.case_sensitive = False
@@ -315,6 +304,23 @@ def locate(l2n, cell, devices):
             comparer.same_nets(layout_circuit, schematic_circuit, same[0], net)
     pairs = db.NetlistCrossReference()
     comparer.compare(layout_netlist, schematic, pairs)
+    return pairs
+
+
+def locate(l2n, cell, devices):
+    """Schematic device name -> gate boxes of the layout fingers that the comparer pairs with it."""
+    layout_netlist = l2n.netlist()
+    layout_circuit = layout_netlist.circuit_by_name(cell)
+    if layout_circuit is None:
+        return {}
+    finger_boxes = fingers(l2n, layout_circuit)
+    schematic, schematic_circuit = schematic_netlist(cell, devices)
+
+    names_by_key = {}
+    for device in devices:
+        names_by_key.setdefault(device.key(), []).append(device.name)
+
+    pairs = compare(layout_netlist, layout_circuit, schematic, schematic_circuit)
 
     found = {}
     for circuit_pair in pairs.each_circuit_pair():

@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import extraction
+
 CELL = "pfb_core"
 
 # the plan's names of the core's nets, and the netlist's
@@ -58,24 +60,11 @@ def subcircuit_lines(path, cell, what):
     except (OSError, UnicodeDecodeError) as error:
         raise WiringError(f"{path}: unreadable {what} ({error})")
 
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise WiringError(f"{path}:{number}: continuation before any line")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-
-    start = None
-    for index, (_, line) in enumerate(lines):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            start = index
-            break
+    try:
+        lines = extraction.logical_lines(path, text)
+    except extraction.MergeError as error:
+        raise WiringError(str(error)) from None
+    start = extraction.find_subcircuit(lines, cell)
     if start is None:
         raise WiringError(f"{path}: no .subckt {cell}")
     body = []
@@ -454,8 +443,6 @@ class Hand:
 
 def layout_nets(gds_path, schematic_path):
     """KLayout's extraction of the layout, and its nets named by a match with the schematic."""
-    import klayout.db as db
-
     from . import guard_rings
 
     try:
@@ -478,25 +465,7 @@ def layout_nets(gds_path, schematic_path):
         if key is None or len(key[1]) == 1:
             circuit.remove_device(device)
     schematic, schematic_circuit = guard_rings.schematic_netlist(CELL, devices)
-    for each in (netlist, schematic):
-        each.case_sensitive = False
-        for device_class in each.each_device_class():
-            device_class.equal_parameters = (
-                db.EqualDeviceParameters.ignore(device_class.parameter_id("W"))
-                + db.EqualDeviceParameters.ignore(device_class.parameter_id("L")))
-        each.combine_devices()
-
-    comparer = db.NetlistComparer()
-    labelled = {}
-    for net in circuit.each_net():
-        if net.name:
-            labelled.setdefault(net.name.lower(), []).append(net)
-    for net in schematic_circuit.each_net():
-        same = labelled.get(net.name.lower(), [])
-        if len(same) == 1:
-            comparer.same_nets(circuit, schematic_circuit, same[0], net)
-    pairs = db.NetlistCrossReference()
-    comparer.compare(netlist, schematic, pairs)
+    pairs = guard_rings.compare(netlist, circuit, schematic, schematic_circuit)
     names = {}
     for circuit_pair in pairs.each_circuit_pair():
         for net_pair in pairs.each_net_pair(circuit_pair):
