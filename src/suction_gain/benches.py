@@ -107,7 +107,12 @@ def compose(deck, netlists, where, params=None, title=None, pdk_root=None, pdk=N
 
 def run(deck, netlists, corner_name, folder, params=None, limits=LIMITS, seed=None):
     """Figures that a bench printed at one corner (one mismatch sample with a seed), and its log."""
-    text = compose(deck, netlists, corner(corner_name, limits), params, seed=seed)
+    return run_at(deck, netlists, corner(corner_name, limits), folder, params, seed)
+
+
+def run_at(deck, netlists, where, folder, params=None, seed=None):
+    """The same at a corner of our own, such as a crossing of the specification's ranges."""
+    text = compose(deck, netlists, where, params, seed=seed)
     try:
         log = spice.run(text, folder, name=Path(deck).stem)
     except spice.SpiceError as error:

@@ -1,0 +1,54 @@
+# Stand-ins for pfb_ota (candidate_stub.spice) read by loop_gain, one for each case of the
+# candidate rule. crossings holds the crossing code at each output level from -0.5 V to +0.5 V,
+# and factor multiplies the loop gain at the codes it names (1 elsewhere). The 1 Hz loop gain at a
+# code is factor / (slope * (crossing - code)). reach_less, where given, puts the +0.5 V crossing
+# that many codes under the 0 V one less the bench's reach, so the case follows the bench's count.
+# kept, candidate_codes and least_code are worked out by hand from these figures: least_code is
+# the level whose crossing lies furthest over the kept code.
+slope = 1e-5
+
+[[case]]
+name = "top_four_qualify"
+crossings = [60.6, 60.7, 60.5, 60.8, 60.9]
+kept = 60
+candidate_codes = 4
+
+[[case]]
+name = "top_five_cross_at_plus_half"
+crossings = [60.5, 60.5, 60.5, 60.5, 55.5]
+kept = 55
+candidate_codes = 9
+
+[[case]]
+name = "top_five_cross_at_minus_half"
+crossings = [55.5, 60.5, 60.5, 60.5, 60.5]
+kept = 55
+candidate_codes = 9
+
+[[case]]
+name = "two_qualify_at_the_reach"
+crossings = [60.5, 60.5, 60.5, 60.5, 0]
+reach_less = 2
+kept = -1
+candidate_codes = 0
+
+[[case]]
+name = "none_within_the_reach"
+crossings = [60.5, 60.5, 60.5, 60.5, 0]
+reach_less = 0
+kept = -1
+candidate_codes = 0
+
+[[case]]
+name = "lower_code_gains_more"
+crossings = [60.6, 60.7, 60.5, 60.8, 60.9]
+factor = {58 = 6.0}
+kept = 58
+candidate_codes = 4
+
+[[case]]
+name = "top_code_gains_more"
+crossings = [60.6, 60.7, 60.5, 60.8, 60.9]
+factor = {59 = 1.5, 57 = 2.0}
+kept = 60
+candidate_codes = 4
