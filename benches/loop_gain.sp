@@ -59,6 +59,7 @@ let vds_tail = 0
 let idd = 0
 let candidate = 0
 let candidates = 0
+let qualified = 0
 let level_index = 0
 let least = 0
 let best = -1
@@ -73,6 +74,10 @@ let levels[2] = 0
 let levels[3] = 0.25
 let levels[4] = 0.5
 let top = 0
+* Codes read under the top until four qualify. At the highest crossing of the trim the crossing at
+* an end of the swing lay up to 10.3 codes under the one at 0 V, so four qualifying codes can lie
+* 15 codes down.
+let reach = 20
 
 while phase lt 3
   * trim pins and output level of this read
@@ -184,7 +189,7 @@ while phase lt 3
       let least = 1e30
     end
   else
-    * candidates just below the crossing, five levels each
+    * candidates from the top of the bisection down, five levels each
     let candidates = candidate + 1
     if t_dm le 0
       let lhp_all = 0
@@ -204,6 +209,7 @@ while phase lt 3
       let level = levels[level_index]
     else
       if lhp_all eq 1
+        let qualified = qualified + 1
         if least gt best_least
           let best_least = least
           let best_zero = zero
@@ -216,7 +222,10 @@ while phase lt 3
       let lhp_all = 1
       let least = 1e30
       let code = top - candidate
-      if candidate ge 4
+      if qualified ge 4
+        let phase = 3
+      end
+      if candidate ge reach
         let phase = 3
       end
       if code lt 0
@@ -350,6 +359,7 @@ echo "idd_ua = $&idd_ua"
 echo "fom = $&fom"
 echo "bisection_reads = $&bisection_reads"
 echo "candidate_codes = $&candidates"
+echo "qualified_codes = $&qualified"
 echo "levels = 5"
 echo "reads = $&reads"
 echo "search_valid = $&ok"

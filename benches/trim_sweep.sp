@@ -1,6 +1,8 @@
 * trim_sweep: 1 Hz loop gain of pfb_ota at every trim code, the right-half-plane crossing and its margin to the ends
 
 .param vcm=0.965 ibias=10u
+* differential output level; sign-off sweeps at 0 V, and the characterisation also over the swing
+.param level=0
 
 xdut vdd 0 inp inn outp outn sensep sensen vcm ibias tr6 tr5 tr4 tr3 tr2 tr1 tr0 pfb_ota
 vdd vdd 0 {vdd}
@@ -12,10 +14,10 @@ clb outn 0 {cload}
 * differential probes and the two level sources, one in each feedback path
 vdp outp fp dc 0 ac 0
 idp 0 outp dc 0 ac 0
-vlp fp inn dc 0
+vlp fp inn dc {level / 2}
 vdn outn fn dc 0 ac 0
 idn 0 outn dc 0 ac 0
-vln fn inp dc 0
+vln fn inp dc {-level / 2}
 
 * common-mode probes between each output and its sense pin
 vcp outp sensep dc 0 ac 0

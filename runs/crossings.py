@@ -1,5 +1,8 @@
 """Corner crossings of pfb_ota and fc_ota on the schematic, outside CI: runs/crossings.md and .csv.
 
+At every point the four benches run on the nominal die and trim_search on the mismatch seeds; then
+loop_gain runs on the same seeds at the two points whose trim crossing reaches lowest and highest.
+
     python3 runs/crossings.py [--workers N]    run every bench, then write the report
     python3 runs/crossings.py --resume         reuse the finished runs of an earlier start
 """
@@ -8,9 +11,9 @@ import argparse
 import csv
 import itertools
 import os
+import re
 import sys
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -36,7 +39,7 @@ LIMITS = {"ota": ("signoff/ota.limits.toml", "signoff/ota.toml"),
 BENCHES = {
     "loop_gain": ("benches/loop_gain.sp", "build/netlist/pfb_ota.spice",
                   ("trim_code", "gain_db", "gain_min_db", "ugf_mhz", "pm_deg", "cm_pm_deg",
-                   "idd_ua", "search_valid")),
+                   "idd_ua", "candidate_codes", "search_valid")),
     "trim_search": ("benches/trim_search.sp", "build/netlist/pfb_ota.spice",
                     ("crossing_code", "margin_codes", "reads", "search_valid")),
     "unity_step": ("benches/unity_step.sp", "build/netlist/pfb_ota.spice",
@@ -46,7 +49,9 @@ BENCHES = {
                       "search_valid")),
 }
 FIGURES = tuple(dict.fromkeys(name for _, _, names in BENCHES.values() for name in names))
-FIELDS = ("bench", "corner", "seed", "error") + FIGURES
+# crossed: for loop_gain, the levels at which candidate codes held a right-half-plane pole
+FIELDS = ("bench", "corner", "seed", "error") + FIGURES + ("crossed",)
+READ = re.compile(r"^read code = (\S+) level = (\S+) t_dm = (\S+) t_cm = (\S+) icm_off = (\S+)$")
 
 # the bench that stands for each of the specification's benches here; trim_search reads the
 # same crossing as trim_sweep (held within 0.05 codes by a test), in about a fifteenth of the time
@@ -146,6 +151,12 @@ def sampled_jobs(names):
     return [("trim_search", name, seed) for name in names for seed in SEEDS]
 
 
+def end_jobs(reach):
+    """loop_gain on every seed at the points of the lowest and the highest reach."""
+    names = dict.fromkeys((reach["low"][0], reach["high"][0]))
+    return [("loop_gain", name, seed) for name in names for seed in SEEDS]
+
+
 def place(job, by_name):
     bench, name, seed = job
     deck, netlist, _ = BENCHES[bench]
@@ -154,10 +165,44 @@ def place(job, by_name):
     return folder, Path(deck).stem, text
 
 
-def row_of(job, figures, error=""):
+def level_text(level):
+    return "0 V" if level == 0 else f"{level:+g} V"
+
+
+def crossed_levels(log, figures):
+    """Per level, from -0.5 V up, how many candidate codes of loop_gain held a right-half-plane
+    pole, such as '+0.25 V at 1 code, +0.5 V at 5 codes', or 'none'. The candidate reads follow
+    the bisection's; a garbled read line or a count of reads other than the bench printed fails."""
+    reads = []
+    for line in log.splitlines():
+        line = line.strip()
+        if not line.startswith("read "):
+            continue
+        match = READ.match(line)
+        if not match:
+            raise CrossingsError(f"garbled read line {line!r}")
+        code, level, t_dm = (number(value, f"read line {line!r}") for value in match.groups()[:3])
+        reads.append((int(code), level, t_dm))
+    for name in ("bisection_reads", "reads"):
+        if name not in figures:
+            raise CrossingsError(f"loop_gain printed no {name}")
+    if len(reads) != figures["reads"]:
+        raise CrossingsError(f"loop_gain printed reads = {figures['reads']:g} and "
+                             f"{len(reads)} read lines")
+    counts = {}
+    for code, level, t_dm in reads[int(figures["bisection_reads"]):]:
+        if t_dm <= 0:
+            counts.setdefault(level, set()).add(code)
+    if not counts:
+        return "none"
+    return ", ".join(f"{level_text(level)} at {len(codes)} code{'s' * (len(codes) != 1)}"
+                     for level, codes in sorted(counts.items()))
+
+
+def row_of(job, figures, error="", crossed=""):
     bench, name, seed = job
     row = dict.fromkeys(FIELDS, "")
-    row.update(bench=bench, corner=name, seed=seed, error=error)
+    row.update(bench=bench, corner=name, seed=seed, error=error, crossed=crossed)
     missing = [key for key in BENCHES[bench][2] if key not in figures]
     if missing and not error:
         row["error"] = f"printed no {', '.join(missing)}"
@@ -179,26 +224,37 @@ def finished(folder, stem, text):
     return log.read_text()
 
 
+def row_of_log(job, log):
+    figures = spice.figures(log)
+    if job[0] != "loop_gain":
+        return row_of(job, figures)
+    try:
+        return row_of(job, figures, crossed=crossed_levels(log, figures))
+    except CrossingsError as error:
+        return row_of(job, figures, str(error))
+
+
 def run_one(task):
     job, by_name, resume = task
     folder, stem, text = place(job, by_name)
     if resume:
         log = finished(folder, stem, text)
         if log is not None:
-            return row_of(job, spice.figures(log)), True
+            return row_of_log(job, log), True
     try:
         log = spice.run(text, folder, name=stem)
     except spice.SpiceError as error:
         return row_of(job, {}, str(error)), False
-    return row_of(job, spice.figures(log)), False
+    return row_of_log(job, log), False
 
 
-def run_jobs(jobs, by_name, workers, resume):
+def run_jobs(jobs, by_name, workers, resume, stage=""):
     for _, netlist, _ in BENCHES.values():
         if not (ROOT / netlist).is_file():
             raise CrossingsError(f"no netlist at {netlist}: run make netlist first")
-    with ProcessPoolExecutor(workers) as pool:
-        done = list(pool.map(run_one, [(job, by_name, resume) for job in jobs]))
+    progress = trim_ends.Progress(f"crossings{stage}", len(jobs))
+    done = trim_ends.run_in_pool(run_one, [(job, by_name, resume) for job in jobs], workers,
+                                 progress, lambda result: (bool(result[0]["error"]), result[1]))
     return [row for row, _ in done], sum(reused for _, reused in done)
 
 
@@ -248,6 +304,10 @@ def read_rows(path=CSV_OUT, names=None):
         if not entry["error"]:
             for name in BENCHES[bench][2]:
                 entry[name] = number(row[name], f"{where}, {name}")
+            if bench == "loop_gain":
+                if not row["crossed"].strip():
+                    raise CrossingsError(f"{where}: loop_gain without its crossed levels")
+                entry["crossed"] = row["crossed"].strip()
         found[key] = entry
     missing = [(bench, name, 0) for name in names for bench in BENCHES
                if (bench, name, 0) not in found]
@@ -334,6 +394,30 @@ def sampled(found, lsb):
                         "three_sigma_ua": three * lsb, "least_seed": least,
                         "least_margin": good[least]["margin_codes"], "invalid": bad,
                         "valid": len(good)}
+    return result
+
+
+def end_dies(found, reach):
+    """Per end point of the trim with loop_gain samples: each die's figures, the die of least gain
+    over the swing, the dies that kept no code and the runs that failed. A missing sample fails."""
+    result = {}
+    for side in ("low", "high"):
+        name = reach[side][0]
+        if name in result:
+            result[name]["sides"].append(side)
+            continue
+        dies = {seed: found.get(("loop_gain", name, seed)) for seed in SEEDS}
+        absent = [seed for seed, entry in dies.items() if entry is None]
+        if absent:
+            raise CrossingsError(f"{name} lacks {trim_ends.seed_list(absent)} of loop_gain")
+        failed = sorted(seed for seed, entry in dies.items() if entry["error"])
+        good = {seed: entry for seed, entry in dies.items() if not entry["error"]}
+        no_code = sorted(seed for seed, entry in good.items()
+                         if entry["trim_code"] < 0 or not entry["search_valid"])
+        least = min(good, key=lambda seed: good[seed]["gain_min_db"]) if good else None
+        result[name] = {"sides": [side], "dies": dies, "failed": failed, "no_code": no_code,
+                        "least_seed": least,
+                        "least_gain": None if least is None else good[least]["gain_min_db"]}
     return result
 
 
@@ -464,6 +548,42 @@ def verdict_lines(verdicts, scope):
     return lines
 
 
+def end_die_lines(ends_found, rows):
+    """The loop_gain samples at the trim's end points, per die, and against the sampled row."""
+    sampled_rows = [row for row in rows if row.samples and row.bench == "loop_gain"]
+    lines = ["| Point | seed | kept code | codes read | least gain over swing (dB) | "
+             "gain at 0 V (dB) | levels that crossed at a code read |",
+             "|---|---|---|---|---|---|---|"]
+    for name, end in ends_found.items():
+        for seed, entry in end["dies"].items():
+            if entry["error"]:
+                lines.append(f"| {name} | {seed} | failed: {entry['error']} | | | | |")
+                continue
+            lines.append(f"| {name} | {seed} | {entry['trim_code']:.0f} | "
+                         f"{entry['candidate_codes']:.0f} | {entry['gain_min_db']:.2f} | "
+                         f"{entry['gain_db']:.2f} | {entry['crossed']} |")
+    for name, end in ends_found.items():
+        lines.append("")
+        sides = " and ".join(end["sides"])
+        if end["least_seed"] is None:
+            lines.append(f"At {name} ({sides} end) every run failed.")
+            continue
+        text = (f"At {name} ({sides} end) the least gain over the swing is "
+                f"{end['least_gain']:.2f} dB at seed {end['least_seed']}")
+        for row in sampled_rows:
+            under = [seed for seed, entry in end["dies"].items()
+                     if not entry["error"] and not row.met(entry["gain_min_db"])]
+            text += (f"; against the row `{row.name}` ({row.limit}) "
+                     + (f"{len(under)} of {len(SEEDS)} dies miss it ("
+                        f"{trim_ends.seed_list(under)})" if under else "every die meets it"))
+        if end["no_code"]:
+            text += f"; {trim_ends.seed_list(end['no_code'])} kept no code"
+        if end["failed"]:
+            text += f"; {trim_ends.seed_list(end['failed'])} failed"
+        lines.append(text + ".")
+    return lines
+
+
 def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
     points_list = points()
     names = [corner.name for corner in points_list]
@@ -476,7 +596,7 @@ def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
     crossing_count = len(points_list) - len(spec_names)
     runs = len(found)
     lines = [f"Generated by `{COMMAND}`; edit the generator, not this file.", "",
-             "# Corner crossings on the schematic", "",
+             f"# Corner crossings on the schematic of {where}", "",
              f"Runs of `{COMMAND}` at {where}, on build/netlist/pfb_ota.spice and fc_ota.spice "
              f"as built from build/sizing, with the {passed}-pass DAC (LSB {lsb:.4f} uA, "
              f"IADJ = LSB x ({base} + TRIM[6:0])). The {crossing_count} crossings are every "
@@ -486,13 +606,16 @@ def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
              "for reference. At each point `loop_gain`, `trim_search` and `unity_step` ran on "
              "pfb_ota and `loop_gain_fc` on fc_ota, each in its own folder under build/crossings "
              "with one ngspice thread. At every point `trim_search` also ran on the mismatch "
-             f"seeds {SEEDS[0]} to {SEEDS[-1]}. There were {runs} runs in all, listed in "
+             f"seeds {SEEDS[0]} to {SEEDS[-1]}, and at the points of the lowest and the highest "
+             "trim reach `loop_gain` ran on the same seeds. "
+             f"There were {runs} runs in all, listed in "
              "runs/crossings.csv."
              + (f" {reused} of them were made by an earlier start of the runner and reused, each "
                 "with the same deck and with neither netlist rebuilt since." if reused else ""),
              "", "The trim margin is read by `trim_search`, which stands in here for the "
              "specification's `trim_sweep` (the two agree within 0.05 codes in a test). The "
-             "Monte Carlo row `mc_trimmed_gain` is not run at the crossings.", "",
+             "Monte Carlo row `mc_trimmed_gain` is run only at the two end points of the trim.",
+             "",
              "## pfb_ota per point", ""]
     lines += crossing_table(found, points_list, spec_names)
     failed = [(key, entry["error"]) for key, entry in found.items() if entry["error"]]
@@ -542,6 +665,12 @@ def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
                          f"{'met' if row.met(value) else 'MISSED'} at these points.")
     else:
         lines.append("No point was sampled.")
+    ends_found = end_dies(found, reach)
+    lines += ["", "## Trimmed gain over mismatch at the trim's end points", "",
+              "`loop_gain` on each seed, trimmed by its own search, at the points whose crossing "
+              "reaches lowest and highest. The levels that crossed are counted over the codes "
+              "that the candidate rule read under the bisection's top.", ""]
+    lines += end_die_lines(ends_found, rows)
     low_name, low_ua, low_three = reach["low"]
     high_name, high_ua, high_three = reach["high"]
     spec_low, spec_high = ends["low"], ends["high"]
@@ -593,17 +722,30 @@ def main(argv=None):
         points_list = points()
         by_name = {corner.name: corner for corner in points_list}
         names = list(by_name)
-        rows, reused = run_jobs(nominal_jobs(points_list), by_name, args.workers, args.resume)
+        rows, reused = run_jobs(nominal_jobs(points_list), by_name, args.workers, args.resume,
+                                " (nominal)")
         write_rows(rows)
         found = read_rows(names=names)
-        more, again = run_jobs(sampled_jobs(names), by_name, args.workers, args.resume)
+        more, again = run_jobs(sampled_jobs(names), by_name, args.workers, args.resume,
+                               " (trim_search samples)")
         write_rows(rows + more)
         found = read_rows(names=names)
+        reach = trim_extremes(found, names, sampled(found, lsb), lsb, base)
+        last, once_more = run_jobs(end_jobs(reach), by_name, args.workers, args.resume,
+                                   " (loop_gain samples at the trim ends)")
+        write_rows(rows + more + last)
+        found = read_rows(names=names)
         compared = against_signoff(found)
-        MD_OUT.write_text(report(found, where, lsb, base, passed, reused + again, compared))
+        MD_OUT.write_text(report(found, where, lsb, base, passed, reused + again + once_more,
+                                 compared))
         failed = [key for key, entry in found.items() if entry["error"]]
         missed = [verdict["row"] for verdict in judge(found, all_limits(), names)
                   if verdict["missed"] and not verdict["row"].stretch]
+        dies = [entry for end in end_dies(found, reach).values() for entry in end["dies"].values()
+                if not entry["error"]]
+        missed += [row for row in all_limits()
+                   if row.samples and row.bench == "loop_gain" and not row.stretch
+                   and any(not row.met(entry["gain_min_db"]) for entry in dies)]
     except (CrossingsError, trim_ends.TrimEndsError, benches.BenchError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

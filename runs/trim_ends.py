@@ -19,7 +19,8 @@ import os
 import statistics
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -112,6 +113,69 @@ def resume_one(task):
     return dict(row_of(job, spice.figures(log), dac_figures), reused=True)
 
 
+# progress of a long run
+
+def duration(seconds):
+    """A span such as 1 h 02 min, 5 min 03 s or 42 s."""
+    seconds = max(0, round(seconds))
+    hours, rest = divmod(seconds, 3600)
+    minutes, seconds = divmod(rest, 60)
+    if hours:
+        return f"{hours} h {minutes:02d} min"
+    if minutes:
+        return f"{minutes} min {seconds:02d} s"
+    return f"{seconds} s"
+
+
+class Progress:
+    """Runs done of all, failures so far, time spent and the time left, printed at most once
+    every `every` seconds. The time left is projected from the runs made here, not the reused."""
+
+    def __init__(self, name, total, every=10.0, clock=time.monotonic, out=None):
+        self.name, self.total, self.every, self.clock = name, total, every, clock
+        self.out = out if out is not None else sys.stderr
+        self.done = self.failed = self.reused = 0
+        self.start = self.last = clock()
+
+    def step(self, failed=False, reused=False):
+        self.done += 1
+        self.failed += bool(failed)
+        self.reused += bool(reused)
+        now = self.clock()
+        if now - self.last < self.every:
+            return None
+        self.last = now
+        line = self.line(now)
+        print(line, file=self.out, flush=True)
+        return line
+
+    def line(self, now):
+        spent = now - self.start
+        made = self.done - self.reused
+        left = self.total - self.done
+        if left == 0:
+            projection = "none left"
+        elif made:
+            projection = f"about {duration(spent / made * left)} left"
+        else:
+            projection = "no time left projected yet"
+        return (f"{self.name}: {self.done} of {self.total} runs done, {self.failed} failed, "
+                f"{duration(spent)} spent, {projection}")
+
+
+def run_in_pool(function, tasks, workers, progress, judge):
+    """function over tasks on workers, results in the tasks' order; progress steps as each run
+    ends, with judge(result) giving (failed, reused)."""
+    results = [None] * len(tasks)
+    with ProcessPoolExecutor(workers) as pool:
+        futures = {pool.submit(function, task): index for index, task in enumerate(tasks)}
+        for future in as_completed(futures):
+            result = future.result()
+            results[futures[future]] = result
+            progress.step(*judge(result))
+    return results
+
+
 def run_all(workers, lsb, base, resume=False):
     """Every job, or with resume only those without a finished run; returns the errors and the
     count of reused runs."""
@@ -119,12 +183,14 @@ def run_all(workers, lsb, base, resume=False):
         raise TrimEndsError(f"no netlist at {NETLIST}: run make netlist first")
     rows, errors, reused = [], [], 0
     tasks = [(job, (lsb, base)) for job in jobs()]
-    with ProcessPoolExecutor(workers) as pool:
-        for row in pool.map(resume_one if resume else run_one, tasks):
-            if "error" in row:
-                errors.append(row.pop("error"))
-            reused += bool(row.pop("reused", False))
-            rows.append(row)
+    progress = Progress("trim-ends", len(tasks))
+    done = run_in_pool(resume_one if resume else run_one, tasks, workers, progress,
+                       lambda row: ("error" in row, row.get("reused", False)))
+    for row in done:
+        if "error" in row:
+            errors.append(row.pop("error"))
+        reused += bool(row.pop("reused", False))
+        rows.append(row)
     with CSV_OUT.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, FIELDS)
         writer.writeheader()

@@ -19,7 +19,8 @@ NAMES = [corner.name for corner in POINTS]
 LSB, BASE = 0.25, 1
 
 GOOD = {"loop_gain": {"trim_code": 20, "gain_db": 100.0, "gain_min_db": 92.0, "ugf_mhz": 170.0,
-                      "pm_deg": 68.0, "cm_pm_deg": 70.0, "idd_ua": 370.0, "search_valid": 1},
+                      "pm_deg": 68.0, "cm_pm_deg": 70.0, "idd_ua": 370.0,
+                      "candidate_codes": 4, "search_valid": 1, "crossed": "none"},
         "trim_search": {"crossing_code": 20.5, "margin_codes": 20.5, "reads": 9,
                         "search_valid": 1},
         "unity_step": {"crossing_code": 20.5, "overshoot_pct": 1.5, "settled": 1,
@@ -28,11 +29,16 @@ GOOD = {"loop_gain": {"trim_code": 20, "gain_db": 100.0, "gain_min_db": 92.0, "u
                          "cm_pm_deg": 64.0, "idd_ua": 370.0, "search_valid": 1}}
 
 
-def found_of(change=None):
-    """Every nominal run at its good figures; change(found) may edit them."""
+def found_of(change=None, dies=False):
+    """Every nominal run at its good figures, with dies also loop_gain on every seed at every
+    point; change(found) may edit them."""
     found = {}
     for bench, name, seed in crossings.nominal_jobs(POINTS):
         found[(bench, name, seed)] = dict(GOOD[bench], error="")
+    if dies:
+        for name in NAMES:
+            for seed in crossings.SEEDS:
+                found[("loop_gain", name, seed)] = dict(GOOD["loop_gain"], error="")
     if change:
         change(found)
     return found
@@ -305,7 +311,7 @@ def test_report_names_misses_and_worst_points():
         found[("trim_search", "ss_1v98_m40_rchigh", 0)]["crossing_code"] = 11.0
         found[("trim_search", "ss_1v98_m40_rchigh", 0)]["margin_codes"] = 11.0
         found[("unity_step", "tt", 0)] = {"error": "ngspice failed: no convergence"}
-    found = found_of(change)
+    found = found_of(change, dies=True)
     text = crossings.report(found, "commit 0000000", LSB, BASE, "second", ends=ENDS)
     assert "commit 0000000" in text and "60 crossings" in text
     assert "| ota:cm_phase_margin | loop_gain | min 45 deg | ff_1v62_125_rclow | 44.00 | -1.00 " \
@@ -320,7 +326,7 @@ def test_report_gives_an_end_past_the_design_spec():
     def change(found):
         found[("trim_search", "sf_1v98_m40_rchigh", 0)]["crossing_code"] = 3.0
         found[("trim_search", "ss_1v62_125_rclow", 0)]["crossing_code"] = 60.0
-    text = crossings.report(found_of(change), "commit 0000000", LSB, BASE, "second", ends=ENDS)
+    text = crossings.report(found_of(change, dies=True), "commit 0000000", LSB, BASE, "second", ends=ENDS)
     assert 'low_corner = "sf_1v98_m40_rchigh"' in text and "low_crossing_ua = 1.000" in text
     assert 'high_corner = "ss_1v62_125_rclow"' in text and "high_crossing_ua = 15.250" in text
     assert "The low reach lies 1.000 uA under" in text
@@ -328,7 +334,7 @@ def test_report_gives_an_end_past_the_design_spec():
 
 
 def test_report_gives_no_end_inside_the_design_spec():
-    text = crossings.report(found_of(), "commit 0000000", LSB, BASE, "second", ends=ENDS)
+    text = crossings.report(found_of(dies=True), "commit 0000000", LSB, BASE, "second", ends=ENDS)
     assert "low_corner" not in text and "high_corner" not in text
     assert "inside the spec's low end" in text
     assert not re.search(r"lies -|reach -", text)
@@ -337,7 +343,7 @@ def test_report_gives_no_end_inside_the_design_spec():
 @pytest.mark.parametrize("first, second", [("tt", "ss_hot"), ("ss_hot", "tt")])
 def test_report_names_the_largest_difference_from_signoff(first, second):
     compared = [("ugf", first, 170.0, 170.5), ("ugf", second, 150.0, 150.1)]
-    text = crossings.report(found_of(), "commit 0000000", LSB, BASE, "second", compared=compared,
+    text = crossings.report(found_of(dies=True), "commit 0000000", LSB, BASE, "second", compared=compared,
                             ends=ENDS)
     assert f"| ugf | 2 | 0.5 | {first} |" in text
 
@@ -346,7 +352,7 @@ def test_report_counts_a_long_list_of_misses():
     def lower(found):
         for name in NAMES[:7]:
             found[("loop_gain", name, 0)]["gain_min_db"] = 85.0
-    text = crossings.report(found_of(lower), "commit 0000000", LSB, BASE, "second", ends=ENDS)
+    text = crossings.report(found_of(lower, dies=True), "commit 0000000", LSB, BASE, "second", ends=ENDS)
     assert "| 7 of 67 |" in text
 
 

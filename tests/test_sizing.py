@@ -176,7 +176,9 @@ def test_second_pass_lsb_spans_the_spread_over_the_swing(tmp_path):
                                    level_spread_ua=2.0)
     # the highest candidate lies up to a code under the crossing, so 4 candidates span 3 codes
     assert ends["fits"] and ends["lsb_ua"] >= 2.0 / 3
-    assert "at least 2 uA / 3, so that loop_gain's 4 candidate codes" in text
+    assert "at least 2 uA / 3, so that at that spread" in text
+    assert "first 4 candidate codes qualify" in text
+    assert "down to 20 codes under the crossing" in text
     _, finer, _ = second_pass(tmp_path, low_crossing_ua=8.0, high_crossing_ua=12.0,
                               low_allowance_ua=2.0, high_allowance_ua=2.0, level_spread_ua=0.2)
     assert finer["lsb_ua"] < ends["lsb_ua"]
@@ -351,6 +353,59 @@ def test_candidate_codes_never_wrap(code, expected):
     assert sizing.candidate_codes(code, 4, 127) == expected
 
 
+def test_candidate_codes_reach_down_the_count():
+    assert sizing.candidate_codes(60.5, 20, 127) == list(range(60, 40, -1))
+
+
+def crossing_gains(crossings, factor=None):
+    """Loop gains per level of a stand-in die: negative under each level's crossing code."""
+    factor = factor or {}
+
+    def gains_at(code):
+        return {level: -factor.get(code, 1.0) / (1e-5 * (cross - code)) if code < cross
+                else 1.0 for level, cross in crossings.items()}
+    return gains_at
+
+
+def test_top_four_qualify_and_no_more_are_read():
+    best, tried = sizing.keep_code(range(60, 40, -1), crossing_gains({0: 60.6, 0.5: 60.9}), 4)
+    assert list(tried) == [60, 59, 58, 57]
+    assert best[0] == 60
+
+
+def test_top_five_fail_at_one_level_and_the_next_four_qualify():
+    best, tried = sizing.keep_code(range(60, 40, -1), crossing_gains({0: 60.5, 0.5: 55.5}), 4)
+    assert list(tried) == list(range(60, 51, -1))
+    assert best[0] == 55
+
+
+def test_no_code_qualifies_within_the_reach():
+    best, tried = sizing.keep_code(range(60, 40, -1), crossing_gains({0: 60.5, 0.5: 40.5}), 4)
+    assert best is None and len(tried) == 20
+
+
+@pytest.mark.parametrize("factor, kept", [({58: 6.0}, 58), ({59: 1.5, 57: 2.0}, 60)])
+def test_the_greatest_least_gain_is_kept_in_either_order(factor, kept):
+    best, _ = sizing.keep_code(range(60, 40, -1),
+                               crossing_gains({0: 60.5, 0.5: 60.5}, factor), 4)
+    assert best[0] == kept
+
+
+@pytest.mark.parametrize("line, message", [
+    ("candidate_reach = 3", "candidate_reach must be at least candidate_codes"),
+    ("candidate_reach = 4", None),
+    ("", "candidate_reach must be a number"),
+    ('candidate_reach = "deep"', "candidate_reach must be a number")])
+def test_reach_under_the_kept_count_or_missing_is_refused(tmp_path, line, message):
+    path = spec_with_measured(tmp_path)
+    path.write_text(path.read_text().replace("candidate_reach = 20", line))
+    if message is None:
+        assert sizing.load_spec(path)["candidate_reach"] == 4
+        return
+    with pytest.raises(SizingError, match=message):
+        sizing.load_spec(path)
+
+
 # design spec
 
 def write_spec(folder, text):
@@ -471,11 +526,6 @@ def test_headroom_at_the_swing_ends_by_hand(pfb):
         assert 0 < top < vx - design["vcm"] - 0.25
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "second pass: the tables put the ss_hot crossing at code 69.4 (29.3 uA), where the "
-    "schematic crosses near code 23, and none of the four codes under the predicted crossing "
-    "keeps the predicted pole in the left half-plane, so the prediction keeps no code "
-    "(trim_code -1 at ss_hot)"))
 def test_trim_codes_stay_inside_the_range(pfb):
     for result in pfb["predictions"].values():
         assert 0 <= result["trim_code"] <= 127

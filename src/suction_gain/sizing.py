@@ -105,6 +105,9 @@ def load_spec(path):
     for key in ("lsb_max_ua", "first_iadj_ua"):
         spec[key] = _number(trim, key, f"{path} [trim]")
     spec["candidate_codes"] = int(_number(trim, "candidate_codes", f"{path} [trim]"))
+    spec["candidate_reach"] = int(_number(trim, "candidate_reach", f"{path} [trim]"))
+    if spec["candidate_reach"] < spec["candidate_codes"]:
+        raise SizingError(f"{path} [trim]: candidate_reach must be at least candidate_codes")
     spec["end_margin_codes"] = _number(trim, "end_margin_codes", f"{path} [trim]",
                                        positive=False)
     spec["measured"] = measured_ends(trim.get("measured"), f"{path} [trim.measured]")
@@ -319,11 +322,12 @@ def trim_ends(crossings, allowance_low, allowance_high, bits, lsb_max, ibias, ls
 
 
 def level_lsb(spec):
-    """The least LSB whose candidate codes span the crossing's spread over the swing.
+    """The least LSB at which the first candidate codes span the crossing's spread over the swing.
 
-    loop_gain tries the highest code under the 0 V crossing and the codes under it. The highest
-    lies up to one code under the crossing, so the candidates reach at least candidate_codes - 1
-    codes under it, and that must cover how far the crossing moves at an end of the swing.
+    loop_gain reads down from the highest code under the 0 V crossing until candidate_codes of
+    them qualify. The highest lies up to one code under the crossing, so the first candidate_codes
+    reach candidate_codes - 1 codes under it; where that covers how far the crossing moves at an
+    end of the swing they all qualify and no further code is read.
     """
     spans = spec["candidate_codes"] - 1
     if spans < 1:
@@ -365,9 +369,11 @@ def trim_lines(spec, trim):
                      f"{measured['high_allowance_ua']:g} uA (high), three sigma of each end's "
                      f"spread, and {spec['end_margin_codes']:g} codes more at each end")
         lines.append(f"  The LSB is at least {measured['level_spread_ua']:g} uA / "
-                     f"{spec['candidate_codes'] - 1}, so that loop_gain's "
-                     f"{spec['candidate_codes']} candidate codes span the crossing's spread over "
-                     "the swing")
+                     f"{spec['candidate_codes'] - 1}, so that at that spread of the crossing over "
+                     f"the swing loop_gain's first {spec['candidate_codes']} candidate codes "
+                     "qualify;")
+        lines.append(f"  a wider spread at a corner costs more reads, down to "
+                     f"{spec['candidate_reach']} codes under the crossing")
         lines.append(f"  Measured by {measured['run']}")
     else:
         lines.append(f"  Trim ends: first pass, from the predicted crossings with allowances of "
@@ -1025,12 +1031,37 @@ def total_current(spec, design, iadj):
     return total
 
 
-def candidate_codes(code, count, codes):
-    """Codes just below a crossing code, highest first, never wrapping past either end."""
+def candidate_codes(code, reach, codes):
+    """The codes that loop_gain may read under a crossing code, highest first, never wrapping
+    past either end."""
     if code <= 0:
         return []
     top = min(codes, math.ceil(code) - 1)
-    return [top - step for step in range(count) if top - step >= 0]
+    return [top - step for step in range(reach) if top - step >= 0]
+
+
+def keep_code(codes, gains_at, count):
+    """The code that loop_gain keeps, read from codes in their order (highest first).
+
+    A code qualifies when its loop gain at every level is negative (the pole in the left
+    half-plane). Reading stops once count codes qualify or codes run out; of those that qualified
+    the one with the greatest least gain is kept. Returns (code, least, gains) or None, and the
+    gains of every code read.
+    """
+    best = None
+    tried = {}
+    qualified = 0
+    for code in codes:
+        if qualified >= count:
+            break
+        gains = gains_at(code)
+        tried[code] = gains
+        if all(g < 0 for g in gains.values()):
+            qualified += 1
+            least = min(abs(g) for g in gains.values())
+            if best is None or least > best[1]:
+                best = (code, least, gains)
+    return best, tried
 
 
 def predict(ev, spec, design, corner):
@@ -1045,18 +1076,16 @@ def predict(ev, spec, design, corner):
         code_x = iadj_x / lsb - base
         result.update(crossing_iadj_ua=iadj_x * 1e6, crossing_gm6_us=gm6_x * 1e6,
                       crossing_code=code_x)
-        best = None
-        tried = {}
-        for code in candidate_codes(code_x, spec["candidate_codes"], codes):
+
+        def gains_at(code):
             iadj = (base + code) * lsb
             m6 = cross_point(ev, design, corner, iadj)
-            gains = {level: level_gain(ev, design, corner, iadj, level, m6) for level in levels}
-            tried[code] = {f"{level:g}": core.gain_db(g) if g < 0 else None
-                           for level, g in gains.items()}
-            if all(g < 0 for g in gains.values()):
-                least = min(abs(g) for g in gains.values())
-                if best is None or least > best[1]:
-                    best = (code, least, gains)
+            return {level: level_gain(ev, design, corner, iadj, level, m6) for level in levels}
+
+        best, tried = keep_code(candidate_codes(code_x, spec["candidate_reach"], codes),
+                                gains_at, spec["candidate_codes"])
+        tried = {code: {f"{level:g}": core.gain_db(g) if g < 0 else None
+                        for level, g in gains.items()} for code, gains in tried.items()}
         result["codes_tried"] = tried
         if best is None:
             result.update(trim_code=-1, gain_db=None, gain_min_db=None)

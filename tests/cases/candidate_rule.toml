@@ -1,11 +1,11 @@
 # Stand-ins for pfb_ota (candidate_stub.spice) read by loop_gain, one for each case of the
 # candidate rule. crossings holds the crossing code at each output level from -0.5 V to +0.5 V,
 # and factor multiplies the loop gain at the codes it names (1 elsewhere). The 1 Hz loop gain at a
-# code is factor / (slope * (crossing - code)). reach_less, where given, puts the +0.5 V crossing
-# that many codes under the 0 V one less the bench's reach, so the case follows the bench's count.
-# kept, candidate_codes and least_code are worked out by hand from these figures: least_code is
-# the level whose crossing lies furthest over the kept code.
+# code is factor / (slope * (crossing - code)). kept and candidate_codes are worked out by hand
+# for a bench that reads at most reach codes; the test works out the gains at the kept code from
+# the same formula.
 slope = 1e-5
+reach = 20
 
 [[case]]
 name = "top_four_qualify"
@@ -27,17 +27,15 @@ candidate_codes = 9
 
 [[case]]
 name = "two_qualify_at_the_reach"
-crossings = [60.5, 60.5, 60.5, 60.5, 0]
-reach_less = 2
-kept = -1
-candidate_codes = 0
+crossings = [60.5, 60.5, 60.5, 60.5, 42.5]
+kept = 42
+candidate_codes = 20
 
 [[case]]
 name = "none_within_the_reach"
-crossings = [60.5, 60.5, 60.5, 60.5, 0]
-reach_less = 0
+crossings = [60.5, 60.5, 60.5, 60.5, 40.5]
 kept = -1
-candidate_codes = 0
+candidate_codes = 20
 
 [[case]]
 name = "lower_code_gains_more"

@@ -15,8 +15,8 @@ bfactor factor vss v = pwl(v(code), {factor_points})
 bgo go vss v = 2 * {gm} * {slope} * (v(cross) - v(code)) / v(factor)
 
 * each output: the input pair, the output conductance, and the CM loop through the sense pins
-bp outp vss i = {gm} * (v(inp) - v(inn)) + 0.5 * v(go) * (v(outp) - v(outn)) + {gcm} * ((v(sensep) + v(sensen)) / 2 - v(vcm)) + {gco} * ((v(outp) + v(outn)) / 2 - v(vcm))
-bn outn vss i = -{gm} * (v(inp) - v(inn)) - 0.5 * v(go) * (v(outp) - v(outn)) + {gcm} * ((v(sensep) + v(sensen)) / 2 - v(vcm)) + {gco} * ((v(outp) + v(outn)) / 2 - v(vcm))
+bp outp vss i = -{gm} * (v(inp) - v(inn)) + 0.5 * v(go) * (v(outp) - v(outn)) + {gcm} * ((v(sensep) + v(sensen)) / 2 - v(vcm)) + {gco} * ((v(outp) + v(outn)) / 2 - v(vcm))
+bn outn vss i = {gm} * (v(inp) - v(inn)) - 0.5 * v(go) * (v(outp) - v(outn)) + {gcm} * ((v(sensep) + v(sensen)) / 2 - v(vcm)) + {gco} * ((v(outp) + v(outn)) / 2 - v(vcm))
 .ends pfb_ota
 
 * the bench reads the tail node of the core

@@ -3,7 +3,9 @@
 # review's draw on the schematic of commit b879f86 kept no code on seeds 1051, 1063, 1064 and 1065
 # (trim_code -1, both gains 0), because the crossing at an end of the swing lay further under the
 # 0 V crossing than the four candidate codes reached. Seed 1052 kept code 30 with 78.7 dB.
-# Each case wants a kept code and the specification's 70 dB over the swing.
+# kept and gain_min_db are what loop_gain prints once it reads down from the top of the bisection
+# until four codes qualify, on the netlist of commit b879f86 (candidate_codes is how many codes it
+# read). Each case also wants the specification's 70 dB over the swing.
 netlist = "build/netlist/pfb_ota.spice"
 bench = "benches/loop_gain.sp"
 process = "fs"
@@ -15,15 +17,30 @@ least_gain_db = 70
 
 [[die]]
 seed = 1051
+kept = 41
+gain_min_db = 76.6214
+candidate_codes = 8
 
 [[die]]
 seed = 1052
+kept = 30
+gain_min_db = 78.7098
+candidate_codes = 6
 
 [[die]]
 seed = 1063
+kept = 30
+gain_min_db = 69.2578
+candidate_codes = 12
 
 [[die]]
 seed = 1064
+kept = 24
+gain_min_db = 70.9178
+candidate_codes = 10
 
 [[die]]
 seed = 1065
+kept = 47
+gain_min_db = 70.2993
+candidate_codes = 15
