@@ -81,18 +81,32 @@ The search runs at 0 V in two phases.
    the interval between the highest positive and the lowest negative code, seven times, until the
    two are adjacent. The highest positive code is the top of the candidates. This takes at most
    nine reads (``bisection_reads``).
-2. **Candidates.** The top code and the three codes below it (never below code 0) are each read at
-   the five levels, from -0.5 V up. A candidate qualifies when ``t_dm`` is positive at every level.
-   Of the qualifying codes the bench keeps the one with the highest least gain over the levels.
-   This is the rule that the sizing uses for its predictions (Sizing, section "How the sizing
-   works", step 9).
+2. **Candidates.** From the top code down (never below code 0), each code is read at the five
+   levels, from -0.5 V up. A candidate qualifies when ``t_dm`` is positive at every level. The
+   bench stops once four codes have qualified or once it has read ``reach`` codes (20). Of the
+   qualifying codes it keeps the one with the highest least gain over the levels. This is the
+   rule that the sizing uses for its predictions (Sizing, section "How the sizing works", step 9).
+   The bench prints how many codes it read (``candidate_codes``) and how many qualified
+   (``qualified_codes``).
 
-A whole search therefore takes at most 29 reads. The level-0 read of the top code is repeated in
-the second phase, and the log shows that line twice.
+Where the top four codes qualify, the search takes 29 reads, as it did when the bench read four
+codes and no more. A whole search takes at most 9 + 5 x 20 = 109 reads. The level-0 read of the
+top code is repeated in the second phase, and the log shows that line twice.
+
+The reach comes from the widest spread of the crossing over the swing that has been measured. At
+the highest trim crossing of the corner crossings (fs, 1.62 V, -40 C, low resistors and
+capacitors), ``trim_search`` at the five levels on seeds 101 to 130 and on the five seeds of the
+bench case of that crossing put the crossing at an end of the swing up to 10.34 codes under the one
+at 0 V (seed 1065, +0.5 V); the next widest were 7.23 and 7.14 codes, and the mean was 2.05 codes.
+That was a study run at commit b879f86 and not kept as a runner. At tt the greatest of 100 samples
+was 1.236 uA, 2.97 codes (Sizing, "The second pass of the trim ends"). The top code lies up to one
+code under the 0 V crossing, so four qualifying codes under a spread of 10.3 codes lie at most
+about 15 codes down; 20 leaves five codes of room. A die whose four qualifying codes would lie
+deeper keeps the ones within the reach, and a die with none keeps no code.
 
 When no candidate qualifies, the bench prints ``trim_code = -1`` and both gains as 0. This happens
 when the crossing at the highest or lowest level sits further below the crossing at 0 V than the
-candidates reach, and the schematic report names the levels at which each candidate crossed.
+reach, and the schematic report names the levels at which each candidate crossed.
 
 Validity
 --------
@@ -161,9 +175,10 @@ The bench prints these figures:
    * - ``fom``
      - MHz pF/mA
      - UGF times the load on one output, over the supply current
-   * - ``bisection_reads``, ``candidate_codes``, ``levels``, ``reads``
+   * - ``bisection_reads``, ``candidate_codes``, ``qualified_codes``, ``levels``, ``reads``
      -
-     - counts of the search
+     - counts of the search: bisection reads, codes read at the five levels, codes of those that
+       qualified, levels, and all reads
    * - ``search_valid``
      -
      - 1 when every read and the final sweep passed the validity rules
@@ -180,7 +195,7 @@ search. It reads the five levels once each with the same two validity rules. A m
 the reads here, since nothing is steered by them, but it still prints the failing figures.
 ``gain_db`` and ``gain_min_db`` are printed when ``t_dm`` is positive at every level and as 0
 otherwise. The bench prints the same figures as ``loop_gain`` except ``trim_code``,
-``bisection_reads`` and ``candidate_codes``.
+``bisection_reads``, ``candidate_codes`` and ``qualified_codes``.
 
 The Monte Carlo row
 -------------------
@@ -445,7 +460,8 @@ To read a run, compare its ``crossing_code`` with that of ``trim_sweep`` at the 
 interpolate between the same two codes when the gain changes sign only once. We hold the two within
 1 code at tt and ss_hot, and the schematic report prints whether they are. ``code_below`` is the top code of the ``loop_gain``
 search, so it equals the kept code of ``loop_gain`` unless that bench kept a lower candidate for
-its gain over the swing.
+its gain over the swing. ``unity_step`` does not take the candidate rule: it steps at the top code
+of its bisection, so the rule's reach does not change it.
 
 Trim search
 -----------

@@ -95,17 +95,20 @@ The steps, in the order the tool takes them:
    the spec's ``allowance_low_ua`` and ``allowance_high_ua``. The second, used whenever the spec
    has a ``[trim.measured]`` table, takes the crossings measured on the schematic at the two end
    corners with three sigma of each end's own spread, and an LSB no finer than
-   ``level_spread_ua`` over ``candidate_codes`` - 1, so that the candidate codes of ``loop_gain``
-   span the crossing's movement over the swing (see "The second pass of the trim ends").
+   ``level_spread_ua`` over ``candidate_codes`` - 1, so that at the spread measured at tt the first
+   ``candidate_codes`` codes that ``loop_gain`` reads all qualify and the search reads no more
+   (see "The second pass of the trim ends"). A wider spread at a corner or on a die costs more
+   reads, down to ``candidate_reach`` codes.
 8. **The IADJ/2 copy.** A PMOS copy of IADJ/2 beside each M2 keeps the current of M3 off the code.
    Its fingers carry 2\ :sup:`from_bit` LSBs / 2 each and follow TRIM[6:3]; the three low bits and
    the base are left out, because a finger of half an LSB would be narrower than the tables'
    finger. The rest, at most 0.64 uA at the default spec, comes out of M3 and the CMFB. The copy's
    gates, not its drains, are switched, so its switches put nothing on X, while every copy drain
    does.
-9. **Predictions.** At each corner the tool tries up to four codes just below the crossing, as the
-   ``loop_gain`` search will, and keeps the one with the highest least gain over the five output
-   levels whose pole stays in the left half-plane at every level. At that code it reports the
+9. **Predictions.** At each corner the tool reads codes down from the one just below the
+   crossing, as the ``loop_gain`` search will, until ``candidate_codes`` (4) of them keep the pole
+   in the left half-plane at every one of the five output levels or ``candidate_reach`` (20) codes
+   have been read, and keeps the one of those with the highest least gain over the levels. At that code it reports the
    gain at each level, UGF, phase margin, folding pole, go2, every capacitance on X, the headroom
    of every device at both swing ends, and the total current.
 
@@ -206,7 +209,7 @@ did not converge at ff_cold in that run.
 The report of the default spec
 ------------------------------
 
-``make size`` at commit e81ee5f printed:
+``make size`` at commit 026b22b printed:
 
 .. code-block:: text
 
@@ -241,7 +244,8 @@ The report of the default spec
       The IADJ/2 copy beside each M2 follows TRIM[6:2] in fingers of 0.833 uA, with 0 for the base; the rest, at most 0.62 uA, comes out of M3
       Trim ends: second pass, from the crossings measured at ss_cold (10.445 uA) and ff_hot (13.776 uA)
       with allowances of 5.644 uA (low) and 6.637 uA (high), three sigma of each end's spread, and 4 codes more at each end
-      The LSB is at least 1.236 uA / 3, so that loop_gain's 4 candidate codes span the crossing's spread over the swing
+      The LSB is at least 1.236 uA / 3, so that at that spread of the crossing over the swing loop_gain's first 4 candidate codes qualify;
+      a wider spread at a corner costs more reads, down to 20 codes under the crossing
       Measured by python3 runs/trim_ends.py at commit e77d0f9
       Room beyond the measured ends: 24.1 codes under the lowest, 94.9 codes over the highest
       The crossings and both allowances fit in the 128 codes.
@@ -250,30 +254,30 @@ The report of the default spec
     pfb_ota
       crossing IADJ (uA)                              11.61     7.51    29.33     7.55    25.54    11.57    11.68
       crossing code                                    26.9     17.0     69.4     17.1     60.3     26.8     27.0
-      trim code                                          26       16       -1       17       60       26       27
-      IADJ at the code (uA)                           11.25     7.08     0.42     7.50    25.42    11.25    11.67
-      gain at 0 V (dB)                                 94.8     90.7        -    110.1    109.1     95.8    126.3
-      gain at +-0.25 V (dB)                            93.7     90.6        -    106.3    100.7     94.7    111.9
-      gain at +-0.5 V (dB)                             90.7     92.3        -     99.0     89.9     91.4     99.6
-      least gain over the swing (dB)                   90.7     90.6        -     99.0     89.9     91.4     99.6
-      gain, short form (dB)                            78.5     78.1     54.6     82.7     77.1     78.6     79.9
-      UGF at 0.5 pF (MHz)                             157.6    177.3    122.0    183.4    134.6    157.7    157.7
-      phase margin at 0.5 pF (deg)                     74.0     74.0     75.8     74.7     74.1     73.6     74.3
-      folding pole (MHz)                                542      609      438      663      470      531      554
+      trim code                                          26       16       65       17       60       26       27
+      IADJ at the code (uA)                           11.25     7.08    27.50     7.50    25.42    11.25    11.67
+      gain at 0 V (dB)                                 94.8     90.7     87.0    110.1    109.1     95.8    126.3
+      gain at +-0.25 V (dB)                            93.7     90.6     87.0    106.3    100.7     94.7    111.9
+      gain at +-0.5 V (dB)                             90.7     92.3    102.2     99.0     89.9     91.4     99.6
+      least gain over the swing (dB)                   90.7     90.6     87.0     99.0     89.9     91.4     99.6
+      gain, short form (dB)                            78.5     78.1     72.0     82.7     77.1     78.6     79.9
+      UGF at 0.5 pF (MHz)                             157.6    177.3    130.0    183.4    134.6    157.7    157.7
+      phase margin at 0.5 pF (deg)                     74.0     74.0     73.5     74.7     74.1     73.6     74.3
+      folding pole (MHz)                                542      609      434      663      470      531      554
       gm1 (uS)                                          845      961      699      980      713      846      844
       go2 at its bias (uS)                            53.21    46.26    69.99    47.46    67.63    53.23    53.22
-      go of the copy at the code (uS)                  1.80     1.10     0.00     1.16     5.38     1.80     1.80
-      IADJ/2 not copied (uA)                           0.63     0.21     0.21     0.42     0.21     0.63     0.83
+      go of the copy at the code (uS)                  1.80     1.10     5.73     1.16     5.38     1.80     1.80
+      IADJ/2 not copied (uA)                           0.63     0.21     0.42     0.42     0.21     0.63     0.83
       Cx: M1 drain (fF)                                15.0     16.1     16.3     13.8     13.9     13.4     16.6
       Cx: M2 drain (fF)                                92.7     93.0    102.8     84.9     93.7     98.0     87.0
       Cx: M3 gate-source (fF)                         107.2    117.0     99.6    114.0     96.4    107.2    107.3
       Cx: M3 source junction (fF)                      22.6     23.5     24.7     20.6     21.6     24.7     20.4
       Cx: IADJ/2 copy drains (fF)                      29.8     30.1     32.6     27.5     29.7     31.6     27.8
       Cx: IADJ/2 copy switches (fF)                     0.0      0.0      0.0      0.0      0.0      0.0      0.0
-      Cx: M6 drain and gate (fF)                       13.0     13.2     10.3     13.1     13.1     12.9     13.1
+      Cx: M6 drain and gate (fF)                       13.0     13.2     13.4     13.1     13.1     12.9     13.1
       Cx: wiring (fF)                                  75.0     75.0     75.0     75.0     75.0     75.0     75.0
       Cx: XP to XN coupling, twice (fF)                 7.9      7.9      7.9      7.9      7.9      7.9      7.9
-      Cx in all (fF)                                  363.3    375.9    369.3    356.8    351.4    370.6    355.2
+      Cx in all (fF)                                  363.3    375.9    372.3    356.8    351.4    370.6    355.2
       output: core wiring (fF)                         31.0     31.0     31.0     31.0     31.0     31.0     31.0
       output in all (fF)                              819.9    826.1    820.6    820.1    814.2    819.0    820.5
       Y: wiring (fF)                                   51.2     51.2     51.2     51.2     51.2     51.2     51.2
@@ -286,13 +290,13 @@ The report of the default spec
       M5 lower sink (mV)                                121      147       82      150       86      121      121
       CMFB share of M5 (mV)                             167      186      137      188      141      167      168
       IADJ/2 copy (mV)                                   87       98       69      101       72       87       87
-      DAC unit under T (mV)                             627      473      650      813      725      652      600
+      DAC unit under T (mV)                             627      473      371      813      725      652      600
       sense tail, output at 0.715 V (mV)                120       76      123      120      169      146       93
       sense tail on VCM, output at 0.715 V (mV)         289      249      286      294      332      316      262
       sense tail, output at 1.215 V (mV)                506      465      502      511      550      533      479
       sense tail on VCM, output at 1.215 V (mV)         335      290      338      335      385      361      308
       VCM (V)                                         0.965    0.965    0.965    0.965    0.965    0.965    0.965
-      total current (uA)                              414.9    410.7    404.1    411.1    429.1    414.9    415.3
+      total current (uA)                              414.9    410.7    431.1    411.1    429.1    414.9    415.3
     fc_ota
       gain at 0 V (dB)                                 60.7     62.8     55.4     63.7     57.0     60.7     60.7
       gain at +-0.25 V (dB)                            60.6     62.5     55.1     63.6     57.0     60.6     60.6
@@ -349,12 +353,12 @@ The report of the default spec
       sense tail on VCM, output at 1.250 V (ss_hot)                 344
 
     pfb_ota against the specification (signoff/ota.limits.toml), at the worst corner:
-      supply_current    max 1000 uA: 429.1 at ff_hot, met
-      dc_gain           min 70 dB: no code in the left half-plane at ss_hot, MISSED
-      gain_over_swing   min 70 dB: no code in the left half-plane at ss_hot, MISSED
-      dc_gain_stretch   min 90 dB: no code in the left half-plane at ss_hot, MISSED (stretch)
-      ugf               min 100 MHz: 122.0 at ss_hot, met
-      phase_margin      min 60 deg: 73.6 at sf, met
+      supply_current    max 1000 uA: 431.1 at ss_hot, met
+      dc_gain           min 70 dB: 87.0 at ss_hot, met
+      gain_over_swing   min 70 dB: 87.0 at ss_hot, met
+      dc_gain_stretch   min 90 dB: 87.0 at ss_hot, MISSED (stretch)
+      ugf               min 100 MHz: 130.0 at ss_hot, met
+      phase_margin      min 60 deg: 73.5 at ss_hot, met
       trim_range        min 4 codes: 17.0 at ss_cold, met
 
     fc_ota against the specification (signoff/baseline.limits.toml), at the worst corner:
@@ -374,11 +378,13 @@ ss_cold to 12.8 uA at ss_hot) were far lower than the plan's study (20 to 58 uA)
 with real drain headroom and go2 was 32 to 48 uS rather than 116 to 148 uS.
 
 Against the specification, the predictions meet every row that the sizing can predict at its worst
-corner but the gain rows at ss_hot, where they keep no code. The tables put the ss_hot crossing at
-29.3 uA (code 69.4), while the schematic crosses near code 23 there (``python3
-runs/extracted_core.py`` at commit b3fadbd), and at the four codes under the predicted crossing
-the predicted pole leaves the left half-plane at some output level. This is the tables' known miss
-at the hot corner (37 codes on the first-pass schematic), which grew with go2. Sign-off judges the
+corner; the stretch row ``dc_gain_stretch`` misses at ss_hot with 87.0 dB. The tables put the ss_hot
+crossing at 29.3 uA (code 69.4), while the schematic crosses near code 23 there (``python3
+runs/extracted_core.py`` at commit b3fadbd). This is the tables' known miss at the hot corner
+(37 codes on the first-pass schematic), which grew with go2. Under the predicted crossing the
+predicted pole leaves the left half-plane at some output level down to code 66, so with four
+candidate codes the prediction kept no code at ss_hot; since the candidate rule reads down to 20
+codes it keeps code 65, the fifth code read. Sign-off judges the
 gain rows on the schematic, where they hold at every corner (least 85.5 dB at ff_hot in
 ``signoff run signoff/ota.toml`` at commit e81ee5f). For ``fc_ota`` the two
 gain rows, which are stretch rows of the baseline, miss at 52 to 56 dB, as a folded cascode without
@@ -423,10 +429,12 @@ At commit b502f1c, on the first-pass schematic (LSB IBIAS / 52), it found:
 
 The ends are therefore ss_cold and ff_hot, not ff_cold and ss_hot as the plan's study had them. Each
 end keeps three sigma of its own spread and 4 codes more. Those two figures alone would allow an LSB
-near 0.09 uA, but the LSB also has to serve ``loop_gain``. Its candidates are the highest code under
-the 0 V crossing and the three under it, and a die whose crossing at an end of the swing lies more
-than about three codes under the 0 V one keeps no code. That is what sample 14 of the
-specification's Monte Carlo did on the first pass. Over the 100 samples at tt the crossing at -0.5
+near 0.09 uA, but the LSB also has to serve ``loop_gain``. Its candidates were then the highest
+code under the 0 V crossing and the three under it, and a die whose crossing at an end of the swing
+lay more than about three codes under the 0 V one kept no code. That is what sample 14 of the
+specification's Monte Carlo did on the first pass. (The candidate rule now reads down to 20 codes
+until four qualify; the LSB still keeps the first four codes qualifying at tt, so that the search
+reads no more codes there.) Over the 100 samples at tt the crossing at -0.5
 or +0.5 V lay up to 0.718 uA (seed 157) under the 0 V one, and the spread has a long tail, so the
 spec takes the greatest sample as ``level_spread_ua``. The LSB is at least a third of it. That gave
 IBIAS / 41 = 0.2439 uA, a range of 0.24 to 31.22 uA with the base at one unit.

@@ -6,7 +6,7 @@ and how far mismatch spreads it, written to runs/trim_ends.md and runs/trim_ends
 
 trim_search runs at 0 V on the nominal die and on 30 mismatch samples at each corner of
 END_CORNERS, and at tt at the output levels of LEVELS on the seeds of LEVEL_SEEDS, for the spread
-of the crossing over the swing, which the candidate codes of loop_gain must span. Each run has its
+of the crossing over the swing, which the first candidate codes of loop_gain should span. Each run has its
 own folder under build/trim_ends/ and one ngspice thread. The netlist is the one that `make netlist`
 built, and the report names the commit and the seeds.
 """
@@ -362,10 +362,11 @@ def report(found, lsb, base, where, passed="first", reused=0):
               f"high end {high} (nominal crossing plus three sigma is greatest).", "",
               "## Spread of the crossing over the swing, trim_search at tt", "",
               f"How far the crossing at -0.5 V or +0.5 V lies under the one at 0 V, the more of "
-              f"the two, per sample (codes of {lsb:.4f} uA). loop_gain tries the highest code "
-              "under the 0 V crossing and the three under it. The highest lies up to a code "
-              "under the crossing, so the four reach at least three codes under it, and a "
-              "sample whose crossing at an end of the swing lies further under may keep no "
+              f"the two, per sample (codes of {lsb:.4f} uA). loop_gain reads down from the "
+              "highest code under the 0 V crossing until four codes qualify. The highest lies up "
+              "to a code under the crossing, so the first four reach at least three codes under "
+              "it; a sample whose crossing at an end of the swing lies further under costs more "
+              "reads, and one whose qualifying codes lie deeper than the bench's reach keeps no "
               "code.", "",
               "| Figure | codes | uA |", "|---|---|---|",
               f"| nominal die | {levels['nominal']:.2f} | {levels['nominal'] * lsb:.3f} |",

@@ -314,6 +314,8 @@ def test_report_names_misses_and_worst_points():
     found = found_of(change, dies=True)
     text = crossings.report(found, "commit 0000000", LSB, BASE, "second", ends=ENDS)
     assert "commit 0000000" in text and "60 crossings" in text
+    assert "# Corner crossings on the schematic of commit 0000000" in text
+    assert "## Trimmed gain over mismatch at the trim's end points" in text
     assert "| ota:cm_phase_margin | loop_gain | min 45 deg | ff_1v62_125_rclow | 44.00 | -1.00 " \
            "| ff_1v62_125_rclow |" in text
     assert "- unity_step at tt failed: ngspice failed: no convergence" in text
@@ -362,3 +364,128 @@ def test_every_point_gets_its_samples():
     assert ("trim_search", "sf_1v98_m40_rchigh", 101) in jobs
     assert ("trim_search", "tt", 130) in jobs
     assert {bench for bench, _, _ in jobs} == {"trim_search"}
+
+
+# loop_gain samples at the trim's end points
+
+def read_line(code, level, t_dm):
+    return f"read code = {code} level = {level} t_dm = {t_dm} t_cm = 50 icm_off = 0.001"
+
+
+def loop_log(reads, bisection, printed=None):
+    lines = [read_line(*read) for read in reads]
+    lines += [f"bisection_reads = {bisection}", f"reads = {printed or len(reads)}"]
+    return "\n".join(lines) + "\n"
+
+
+LEVELS = (-0.5, -0.25, 0, 0.25, 0.5)
+
+
+def candidate_reads(code, crossing_levels=()):
+    return [(code, level, -3.0 if level in crossing_levels else 40.0) for level in LEVELS]
+
+
+def test_crossed_levels_count_codes_per_level_after_the_bisection():
+    # a bisection read past the crossing is not counted
+    reads = [(0, 0, 500.0), (127, 0, -20.0), (60, 0, 900.0)]
+    reads += candidate_reads(60, (0.5, -0.5)) + candidate_reads(59, (0.5,))
+    reads += candidate_reads(58)
+    log = loop_log(reads, 3)
+    figures = crossings.spice.figures(log)
+    assert crossings.crossed_levels(log, figures) == "-0.5 V at 1 code, +0.5 V at 2 codes"
+
+
+def test_crossed_levels_none():
+    log = loop_log([(0, 0, 500.0)] + candidate_reads(60), 1)
+    assert crossings.crossed_levels(log, crossings.spice.figures(log)) == "none"
+
+
+@pytest.mark.parametrize("log, message", [
+    (loop_log([(0, 0, 500.0)], 1) + "read code = 5 level = 0 t_dm = 1e3\n", "garbled read line"),
+    (loop_log([(0, 0, 500.0)], 1, printed=6), "reads = 6 and 1 read lines"),
+    (read_line(0, 0, 500.0) + "\nreads = 1\n", "printed no bisection_reads"),
+    (read_line(0, 0, "1.O") + "\nbisection_reads = 1\nreads = 1\n", "not a number")])
+def test_garbled_or_short_loop_gain_log_fails(log, message):
+    with pytest.raises(crossings.CrossingsError, match=message):
+        crossings.crossed_levels(log, crossings.spice.figures(log))
+
+
+def test_a_garbled_log_makes_a_failed_run():
+    log = "read code = 5 level = 0\nbisection_reads = 1\nreads = 1\n"
+    row = crossings.row_of_log(("loop_gain", "tt", 101), log)
+    assert "garbled read line" in row["error"]
+
+
+def test_loop_gain_row_without_crossed_levels_fails(tmp_path):
+    def blank(found):
+        found[("loop_gain", "tt", 0)]["crossed"] = ""
+    path = write_csv(tmp_path / "runs.csv", found_of(blank))
+    with pytest.raises(crossings.CrossingsError, match="crossed levels"):
+        crossings.read_rows(path, NAMES)
+
+
+REACH = {"low": ("sf_1v98_m40_rchigh", 3.0, 1.0), "high": ("fs_1v62_m40_rclow", 20.0, 2.0)}
+# both ends at one point, where with_dies puts the samples
+ONE_END = {"low": REACH["high"], "high": REACH["high"]}
+
+
+def test_end_jobs_sample_loop_gain_at_both_ends_once_each():
+    jobs = crossings.end_jobs(REACH)
+    assert len(jobs) == 60 and {bench for bench, _, _ in jobs} == {"loop_gain"}
+    assert ("loop_gain", "sf_1v98_m40_rchigh", 101) in jobs
+    assert ("loop_gain", "fs_1v62_m40_rclow", 130) in jobs
+    same = {"low": REACH["low"], "high": REACH["low"]}
+    assert len(crossings.end_jobs(same)) == 30
+
+
+def with_dies(gains, name="fs_1v62_m40_rclow", change=None):
+    """Nominal runs and loop_gain on every seed at name, with the given least gains by seed."""
+    def add(found):
+        for seed in crossings.SEEDS:
+            found[("loop_gain", name, seed)] = dict(GOOD["loop_gain"], error="",
+                                                    gain_min_db=gains.get(seed, 80.0))
+        if change:
+            change(found)
+    return found_of(add)
+
+
+@pytest.mark.parametrize("low, high", [(101, 130), (130, 101)])
+def test_least_die_in_either_order(low, high):
+    ends = crossings.end_dies(with_dies({low: 71.0, high: 72.0}), ONE_END)
+    end = ends["fs_1v62_m40_rclow"]
+    assert end["least_seed"] == low and end["least_gain"] == 71.0
+    assert end["sides"] == ["low", "high"]
+
+
+def test_two_end_points_each_need_their_dies():
+    with pytest.raises(crossings.CrossingsError, match="sf_1v98_m40_rchigh lacks seeds 101"):
+        crossings.end_dies(with_dies({}), REACH)
+
+
+def test_die_without_a_code_and_failed_die_are_named():
+    def change(found):
+        found[("loop_gain", "fs_1v62_m40_rclow", 105)].update(trim_code=-1, gain_min_db=0.0,
+                                                             gain_db=0.0)
+        found[("loop_gain", "fs_1v62_m40_rclow", 106)] = {"error": "ngspice failed"}
+    ends = crossings.end_dies(with_dies({}, change=change), ONE_END)
+    end = ends["fs_1v62_m40_rclow"]
+    assert end["no_code"] == [105] and end["failed"] == [106]
+    assert end["least_seed"] == 105
+
+
+def test_missing_die_fails():
+    def drop(found):
+        del found[("loop_gain", "fs_1v62_m40_rclow", 117)]
+    with pytest.raises(crossings.CrossingsError, match="seed 117 of loop_gain"):
+        crossings.end_dies(with_dies({}, change=drop), ONE_END)
+
+
+@pytest.mark.parametrize("value, text", [
+    (69.99, "against the row `mc_trimmed_gain` (min 70 dB) 1 of 30 dies miss it (seed 112)"),
+    (70.0, "against the row `mc_trimmed_gain` (min 70 dB) every die meets it")])
+def test_die_just_past_the_sampled_gain_row(value, text):
+    found = with_dies({112: value})
+    ends = crossings.end_dies(found, ONE_END)
+    lines = "\n".join(crossings.end_die_lines(ends, crossings.all_limits()))
+    assert text in lines
+    assert f"| fs_1v62_m40_rclow | 112 | 20 | 4 | {value:.2f} | 100.00 | none |" in lines

@@ -153,3 +153,78 @@ def test_runs_of_two_dacs_fail(tmp_path):
         return row
     with pytest.raises(trim_ends.TrimEndsError, match="mixes runs of 2 DACs"):
         trim_ends.read_rows(write_runs(tmp_path / "runs.csv", change))
+
+
+# progress of a long run
+
+class Clock:
+    def __init__(self):
+        self.now = 0.0
+
+    def __call__(self):
+        return self.now
+
+
+def progress(total):
+    clock, lines = Clock(), []
+
+    class Out:
+        def write(self, text):
+            if text.strip():
+                lines.append(text.strip())
+
+        def flush(self):
+            pass
+    return trim_ends.Progress("trim-ends", total, clock=clock, out=Out()), clock, lines
+
+
+def test_progress_prints_at_most_a_line_every_ten_seconds():
+    meter, clock, lines = progress(100)
+    for second in (1, 5, 9.99, 10.0, 15, 19.99, 20.0, 21):
+        clock.now = second
+        meter.step()
+    assert len(lines) == 2
+    assert lines[0].startswith("trim-ends: 4 of 100 runs done, 0 failed, 10 s spent")
+    assert lines[1].startswith("trim-ends: 7 of 100 runs done")
+
+
+def test_progress_projects_from_the_runs_made_here():
+    meter, clock, lines = progress(100)
+    for _ in range(50):
+        meter.step(reused=True)
+    for index in range(10):
+        clock.now = 2.0 * (index + 1)
+        meter.step(failed=index < 3)
+    # 10 runs made in 20 s, 40 left: 80 s
+    assert lines[-1] == ("trim-ends: 60 of 100 runs done, 3 failed, 20 s spent, "
+                         "about 1 min 20 s left")
+
+
+def test_progress_without_a_run_made_projects_nothing():
+    meter, clock, lines = progress(10)
+    clock.now = 30.0
+    meter.step(reused=True)
+    assert lines == ["trim-ends: 1 of 10 runs done, 0 failed, 30 s spent, "
+                     "no time left projected yet"]
+
+
+def test_progress_at_the_last_run_leaves_none():
+    meter, clock, lines = progress(2)
+    meter.step()
+    clock.now = 3600.0 + 125
+    meter.step(failed=True)
+    assert lines == ["trim-ends: 2 of 2 runs done, 1 failed, 1 h 02 min spent, none left"]
+
+
+@pytest.mark.parametrize("seconds, text", [(42, "42 s"), (303, "5 min 03 s"),
+                                           (3720, "1 h 02 min"), (-1, "0 s")])
+def test_duration(seconds, text):
+    assert trim_ends.duration(seconds) == text
+
+
+def test_pool_keeps_the_task_order_and_steps_once_a_run():
+    meter, clock, lines = progress(5)
+    results = trim_ends.run_in_pool(abs, [-3, 1, -4, 1, -5], 2, meter,
+                                    lambda result: (result > 3, False))
+    assert results == [3, 1, 4, 1, 5]
+    assert (meter.done, meter.failed) == (5, 2)

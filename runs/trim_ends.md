@@ -17,7 +17,7 @@ The low end is ss_cold (nominal crossing less three sigma is least) and the high
 
 ## Spread of the crossing over the swing, trim_search at tt
 
-How far the crossing at -0.5 V or +0.5 V lies under the one at 0 V, the more of the two, per sample (codes of 0.2778 uA). loop_gain tries the highest code under the 0 V crossing and the three under it. The highest lies up to a code under the crossing, so the four reach at least three codes under it, and a sample whose crossing at an end of the swing lies further under may keep no code.
+How far the crossing at -0.5 V or +0.5 V lies under the one at 0 V, the more of the two, per sample (codes of 0.2778 uA). loop_gain reads down from the highest code under the 0 V crossing until four codes qualify. The highest lies up to a code under the crossing, so the first four reach at least three codes under it; a sample whose crossing at an end of the swing lies further under costs more reads, and one whose qualifying codes lie deeper than the bench's reach keeps no code.
 
 | Figure | codes | uA |
 |---|---|---|
