@@ -51,6 +51,8 @@ BENCHES = {
 FIGURES = tuple(dict.fromkeys(name for _, _, names in BENCHES.values() for name in names))
 # crossed: for loop_gain, the levels at which candidate codes held a right-half-plane pole
 FIELDS = ("bench", "corner", "seed", "error") + FIGURES + ("crossed",)
+# output levels of each candidate code
+LEVELS = 5
 READ = re.compile(r"^read code = (\S+) level = (\S+) t_dm = (\S+) t_cm = (\S+) icm_off = (\S+)$")
 
 # the bench that stands for each of the specification's benches here; trim_search reads the
@@ -183,14 +185,19 @@ def crossed_levels(log, figures):
             raise CrossingsError(f"garbled read line {line!r}")
         code, level, t_dm = (number(value, f"read line {line!r}") for value in match.groups()[:3])
         reads.append((int(code), level, t_dm))
-    for name in ("bisection_reads", "reads"):
+    for name in ("bisection_reads", "candidate_codes", "reads"):
         if name not in figures:
             raise CrossingsError(f"loop_gain printed no {name}")
     if len(reads) != figures["reads"]:
         raise CrossingsError(f"loop_gain printed reads = {figures['reads']:g} and "
                              f"{len(reads)} read lines")
+    bisection = int(figures["bisection_reads"])
+    candidates = reads[bisection:]
+    if not 0 <= bisection <= len(reads) or len(candidates) != LEVELS * figures["candidate_codes"]:
+        raise CrossingsError(f"loop_gain printed bisection_reads = {bisection}, candidate_codes = "
+                             f"{figures['candidate_codes']:g} and {len(reads)} read lines")
     counts = {}
-    for code, level, t_dm in reads[int(figures["bisection_reads"]):]:
+    for code, level, t_dm in candidates:
         if t_dm <= 0:
             counts.setdefault(level, set()).add(code)
     if not counts:

@@ -372,9 +372,11 @@ def read_line(code, level, t_dm):
     return f"read code = {code} level = {level} t_dm = {t_dm} t_cm = 50 icm_off = 0.001"
 
 
-def loop_log(reads, bisection, printed=None):
+def loop_log(reads, bisection, printed=None, codes=None):
     lines = [read_line(*read) for read in reads]
-    lines += [f"bisection_reads = {bisection}", f"reads = {printed or len(reads)}"]
+    codes = (len(reads) - bisection) // 5 if codes is None else codes
+    lines += [f"bisection_reads = {bisection}", f"candidate_codes = {codes}",
+              f"reads = {printed or len(reads)}"]
     return "\n".join(lines) + "\n"
 
 
@@ -403,15 +405,21 @@ def test_crossed_levels_none():
 @pytest.mark.parametrize("log, message", [
     (loop_log([(0, 0, 500.0)], 1) + "read code = 5 level = 0 t_dm = 1e3\n", "garbled read line"),
     (loop_log([(0, 0, 500.0)], 1, printed=6), "reads = 6 and 1 read lines"),
-    (read_line(0, 0, 500.0) + "\nreads = 1\n", "printed no bisection_reads"),
-    (read_line(0, 0, "1.O") + "\nbisection_reads = 1\nreads = 1\n", "not a number")])
+    (read_line(0, 0, 500.0) + "\ncandidate_codes = 0\nreads = 1\n",
+     "printed no bisection_reads"),
+    (read_line(0, 0, "1.O") + "\nbisection_reads = 1\ncandidate_codes = 0\nreads = 1\n",
+     "not a number"),
+    # the bisection's count past the reads would read every candidate as none
+    (loop_log(candidate_reads(60, (0.5,)), 9, codes=0), "bisection_reads = 9"),
+    (loop_log([(0, 0, 500.0)] + candidate_reads(60, (0.5,)), 1, codes=2),
+     "candidate_codes = 2")])
 def test_garbled_or_short_loop_gain_log_fails(log, message):
     with pytest.raises(crossings.CrossingsError, match=message):
         crossings.crossed_levels(log, crossings.spice.figures(log))
 
 
 def test_a_garbled_log_makes_a_failed_run():
-    log = "read code = 5 level = 0\nbisection_reads = 1\nreads = 1\n"
+    log = "read code = 5 level = 0\nbisection_reads = 1\ncandidate_codes = 0\nreads = 1\n"
     row = crossings.row_of_log(("loop_gain", "tt", 101), log)
     assert "garbled read line" in row["error"]
 
