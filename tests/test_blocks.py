@@ -27,16 +27,24 @@ def region(layout, layer):
     return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
 
 
-def test_core_holds_every_finger_of_the_plan(tmp_path):
-    layout, _, design, plan = core(tmp_path)
+def planned_gates(design, plan):
+    """Gates that the core's plan draws, dummies included."""
     devices = design["devices"]
     fingers = (plan["m0"] + 2 * devices["m1"]["nf"] + 2 * devices["m6"]["nf"]
                + 2 * (2 ** 5 - 1) + 2 * plan["m2"] + 2 * devices["m3"]["nf"]
                + 2 * devices["m4"]["nf"] + 2 * plan["m5_fixed"] + 2 * plan["share_units"])
-    gates = region(layout, rules.POLY) & region(layout, rules.DIFF)
     # a dummy at each end of every row: two rows of each pair, two islands of each mirror row
     rows = 2 + 2 + 2 * (4 + 2 + 2 + 1 + 1 + 2)
-    assert gates.count() == fingers + 2 * rows
+    return fingers + 2 * rows
+
+
+def drawn_gates(layout):
+    return (region(layout, rules.POLY) & region(layout, rules.DIFF)).count()
+
+
+def test_core_holds_every_finger_of_the_plan(tmp_path):
+    layout, _, design, plan = core(tmp_path)
+    assert drawn_gates(layout) == planned_gates(design, plan)
 
 
 def test_core_diffusion_is_mirror_symmetric(tmp_path):
@@ -63,12 +71,21 @@ def test_every_matched_group_is_listed(tmp_path):
     assert names == ["M1", "M6", "M2", "M3", "M4", "M5"]
 
 
-def test_grown_cross_pair_is_drawn(tmp_path):
-    def grow(design, plan):
-        design["devices"]["m6"]["nf"] = 35
+def grow(design, plan):
+    design["devices"]["m6"]["nf"] = 35
 
-    layout, _, _, _ = core(tmp_path, grow)
-    assert not region(layout, rules.DIFF).is_empty()
+
+def test_grown_cross_pair_is_drawn(tmp_path):
+    layout, _, design, plan = core(tmp_path, grow)
+    assert drawn_gates(layout) == planned_gates(design, plan)
+
+
+def test_grown_count_fails_a_core_drawn_without_the_grown_fingers(tmp_path):
+    # the core as a generator that ignored the grown count would draw it
+    layout, _, design, plan = core(tmp_path)
+    grown = copy.deepcopy(design)
+    grow(grown, plan)
+    assert planned_gates(grown, plan) - drawn_gates(layout) == 2 * (35 - 1)
 
 
 def test_odd_tail_is_refused(tmp_path):

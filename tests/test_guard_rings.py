@@ -513,13 +513,17 @@ def test_schematic_without_the_cell_is_an_error(tmp_path, capsys):
     assert "no subcircuit cell" in text
 
 
-@pytest.mark.parametrize("garble", ["no ends", "short line", "binary"])
+@pytest.mark.parametrize("garble", ["no ends", "short line", "binary", pytest.param(
+    "no model", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "an X line without a model is read as another instance and left out of its group")))])
 def test_garbled_schematic_is_an_error(tmp_path, capsys, garble):
     text = schematic_text("rings_pair.spice")
     if garble == "no ends":
         text = text.replace(".ends", "")
     elif garble == "short line":
         text = text.replace("XM1b D1B G1B S1 VSS", "XM1b D1B G1B")
+    elif garble == "no model":
+        text = text.replace("XM1b D1B G1B S1 VSS sky130_fd_pr__nfet_01v8", "XM1b D1B G1B S1 VSS")
     path = save(tmp_path, ringed(), schematic=text)
     if garble == "binary":
         (tmp_path / "netlist" / "cell.spice").write_bytes(bytes(range(256)) * 4)
@@ -555,6 +559,32 @@ def test_empty_group_list_is_an_error(tmp_path, capsys):
     code, text = run(capsys, save(tmp_path, ringed(), ()))
     assert code == 2
     assert "names no group" in text
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "an X line without a model is read as another instance and left out of its group"))
+def test_device_line_without_its_model_is_refused(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(".subckt core a vbp VDD\n"
+                    "Xm2a_0 a vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5\n"
+                    "Xm2a_1 a vbp VDD VDD w=4 l=0.5\n"
+                    ".ends\n")
+    try:
+        guard_rings.read_schematic(path, "core")
+    except guard_rings.CheckError as error:
+        assert "Xm2a_1" in str(error)
+    else:
+        assert False, "the line without a model was read"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "a group list without cell is taken as the layout's own"))
+def test_group_list_without_its_cell_is_an_error(tmp_path, capsys):
+    path = save(tmp_path, ringed())
+    path.with_suffix(".groups.json").write_text(json.dumps({"groups": [{"name": "M1"}]}))
+    code, text = run(capsys, path)
+    assert code == 2
+    assert "names no cell" in text
 
 
 def test_group_list_of_another_cell_is_an_error(tmp_path, capsys):

@@ -220,18 +220,78 @@ deck = "benches/trim_sweep.sp"
         schematic.setup(config)
 
 
-@pytest.mark.parametrize("misses, fails", [([], False), (["ss_hot"], True)])
-def test_check_fails_when_the_crossings_part(tmp_path, monkeypatch, misses, fails):
-    monkeypatch.setattr(schematic, "report", lambda: "report\n")
+CHECKED = """include = "signoff/ota.limits.toml"
+
+[library]
+schematic = "build/netlist/{cell}.spice"
+
+[[cell]]
+name = "pfb_ota"
+
+[[bench]]
+name = "loop_gain"
+deck = "benches/loop_gain.sp"
+"""
+NETLIST = "* pfb_ota\n.subckt pfb_ota a b\nXM1 a b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n.ends\n"
+
+
+def checked_tree(tmp_path, monkeypatch, compared=("tt", "ss_hot"), misses=(), simulated=None):
+    """A tree with one configuration whose sign-off run simulated the netlist of build/ (or
+    simulated, where given), and a report that compared the crossings at compared."""
+    config = write(tmp_path, CHECKED, "ota.toml")
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    (tmp_path / "build" / "netlist" / "pfb_ota.spice").write_text(NETLIST)
+    used = tmp_path / "build" / "signoff" / "ota" / "netlists"
+    used.mkdir(parents=True)
+    (used / "pfb_ota.schematic.spice").write_text(simulated or NETLIST)
+
+    def report():
+        schematic.CROSSING_MISSES.extend(misses)
+        if hasattr(schematic, "COMPARED"):
+            schematic.COMPARED.extend(compared)
+        return "report\n"
+
+    monkeypatch.setattr(schematic, "report", report)
     monkeypatch.setattr(schematic, "OUT", tmp_path / "schematic.md")
     monkeypatch.setattr(schematic, "ROOT", tmp_path)
-    monkeypatch.setattr(schematic, "CROSSING_MISSES", list(misses))
-    if fails:
-        with pytest.raises(SystemExit, match="part by more than 1 code at ss_hot"):
-            schematic.main(["--check"])
-    else:
+    monkeypatch.setattr(schematic, "CONFIGS", (config.name,))
+    monkeypatch.setattr(schematic, "CROSSING_MISSES", [])
+    if hasattr(schematic, "COMPARED"):
+        monkeypatch.setattr(schematic, "COMPARED", [])
+
+
+def check_message():
+    """The message that main --check exits with, or None when it passes."""
+    try:
         schematic.main(["--check"])
-        assert (tmp_path / "schematic.md").read_text() == "report\n"
+    except SystemExit as error:
+        return str(error.code)
+    return None
+
+
+def test_check_passes_when_the_crossings_agree(tmp_path, monkeypatch):
+    checked_tree(tmp_path, monkeypatch)
+    assert check_message() is None
+    assert (tmp_path / "schematic.md").read_text() == "report\n"
+
+
+def test_check_fails_when_the_crossings_part(tmp_path, monkeypatch):
+    checked_tree(tmp_path, monkeypatch, misses=["ss_hot"])
+    assert "part by more than 1 code at ss_hot" in (check_message() or "")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "--check fails only on a crossing miss, and a report that compared no corner has none"))
+def test_check_fails_when_no_corner_was_compared(tmp_path, monkeypatch):
+    checked_tree(tmp_path, monkeypatch, compared=())
+    assert "no corner was compared" in (check_message() or "")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "a sign-off run of another netlist only adds a note to the report"))
+def test_check_fails_when_signoff_simulated_another_netlist(tmp_path, monkeypatch):
+    checked_tree(tmp_path, monkeypatch, simulated=NETLIST.replace("w=2", "w=4"))
+    assert "simulated another netlist" in (check_message() or "")
 
 
 # the project's trim-margin row

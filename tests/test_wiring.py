@@ -215,3 +215,21 @@ def test_hand_layer_sum():
     layer = wiring.HandLayer("met2", 12.0, 10.0, 4.0, 22.0, 6.0, 17.5, 37.76)
     assert layer.to_ground == pytest.approx((6.0 * 17.5 + 16.0 * 37.76) / 1000)
     assert layer.to_well == pytest.approx((4.0 * 17.5 + 6.0 * 37.76) / 1000)
+
+
+def hand_at(ratio):
+    """A hand figure of one met2 shape whose ratio to Magic's figure is ratio."""
+    layer = wiring.HandLayer("met2", 12.0, 10.0, 4.0, 22.0, 6.0, 17.5, 37.76)
+    grounded = layer.to_ground + layer.to_well
+    return wiring.Hand(wiring.HAND_NET, wiring.NETS[wiring.HAND_NET],
+                       CASES / "wiring_tech.tech", [layer], [], {wiring.GROUND: grounded / ratio})
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the wiring report works the hand figure out and never judges it"))
+@pytest.mark.parametrize("ratio", [0.5, 2.0])
+def test_hand_figure_a_factor_of_two_off_fails_the_report(capsys, monkeypatch, ratio):
+    monkeypatch.setattr(wiring, "hand_calculation", lambda *args, **kwargs: hand_at(ratio))
+    code, out, _ = run(capsys, "balanced", "--gds", "pfb_core.gds")
+    assert f"a ratio of {ratio:.2f}" in out
+    assert code == 1
