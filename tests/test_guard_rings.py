@@ -513,9 +513,7 @@ def test_schematic_without_the_cell_is_an_error(tmp_path, capsys):
     assert "no subcircuit cell" in text
 
 
-@pytest.mark.parametrize("garble", ["no ends", "short line", "binary", pytest.param(
-    "no model", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "an X line without a model is read as another instance and left out of its group")))])
+@pytest.mark.parametrize("garble", ["no ends", "short line", "binary", "no model"])
 def test_garbled_schematic_is_an_error(tmp_path, capsys, garble):
     text = schematic_text("rings_pair.spice")
     if garble == "no ends":
@@ -561,24 +559,16 @@ def test_empty_group_list_is_an_error(tmp_path, capsys):
     assert "names no group" in text
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "an X line without a model is read as another instance and left out of its group"))
 def test_device_line_without_its_model_is_refused(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(".subckt core a vbp VDD\n"
                     "Xm2a_0 a vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5\n"
                     "Xm2a_1 a vbp VDD VDD w=4 l=0.5\n"
                     ".ends\n")
-    try:
+    with pytest.raises(guard_rings.CheckError, match="Xm2a_1 names VDD, neither a kit device"):
         guard_rings.read_schematic(path, "core")
-    except guard_rings.CheckError as error:
-        assert "Xm2a_1" in str(error)
-    else:
-        assert False, "the line without a model was read"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "a group list without cell is taken as the layout's own"))
 def test_group_list_without_its_cell_is_an_error(tmp_path, capsys):
     path = save(tmp_path, ringed())
     path.with_suffix(".groups.json").write_text(json.dumps({"groups": [{"name": "M1"}]}))
@@ -610,3 +600,16 @@ def test_crashing_extraction_is_an_error(tmp_path, capsys, monkeypatch):
 def test_no_layout_given_is_an_error(capsys):
     code, text = run(capsys)
     assert code == 2
+
+
+def test_instance_of_a_subcircuit_of_the_same_netlist_is_read(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt pair a b VSS\n"
+                    "XM1a a b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+                    ".ends\n"
+                    ".subckt top a b VSS\n"
+                    "Xpair a b VSS pair\n"
+                    "XM1b a b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+                    ".ends\n")
+    devices = guard_rings.read_schematic(path, "top")
+    assert [device.name for device in devices] == ["M1b"]

@@ -247,8 +247,7 @@ def checked_tree(tmp_path, monkeypatch, compared=("tt", "ss_hot"), misses=(), si
 
     def report():
         schematic.CROSSING_MISSES.extend(misses)
-        if hasattr(schematic, "COMPARED"):
-            schematic.COMPARED.extend(compared)
+        schematic.COMPARED.extend(compared)
         return "report\n"
 
     monkeypatch.setattr(schematic, "report", report)
@@ -256,8 +255,7 @@ def checked_tree(tmp_path, monkeypatch, compared=("tt", "ss_hot"), misses=(), si
     monkeypatch.setattr(schematic, "ROOT", tmp_path)
     monkeypatch.setattr(schematic, "CONFIGS", (config.name,))
     monkeypatch.setattr(schematic, "CROSSING_MISSES", [])
-    if hasattr(schematic, "COMPARED"):
-        monkeypatch.setattr(schematic, "COMPARED", [])
+    monkeypatch.setattr(schematic, "COMPARED", [])
 
 
 def check_message():
@@ -280,15 +278,17 @@ def test_check_fails_when_the_crossings_part(tmp_path, monkeypatch):
     assert "part by more than 1 code at ss_hot" in (check_message() or "")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "--check fails only on a crossing miss, and a report that compared no corner has none"))
+def test_check_fails_without_the_simulated_netlist(tmp_path, monkeypatch):
+    checked_tree(tmp_path, monkeypatch)
+    (tmp_path / "build" / "signoff" / "ota" / "netlists" / "pfb_ota.schematic.spice").unlink()
+    assert "is missing" in (check_message() or "")
+
+
 def test_check_fails_when_no_corner_was_compared(tmp_path, monkeypatch):
     checked_tree(tmp_path, monkeypatch, compared=())
     assert "no corner was compared" in (check_message() or "")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "a sign-off run of another netlist only adds a note to the report"))
 def test_check_fails_when_signoff_simulated_another_netlist(tmp_path, monkeypatch):
     checked_tree(tmp_path, monkeypatch, simulated=NETLIST.replace("w=2", "w=4"))
     assert "simulated another netlist" in (check_message() or "")

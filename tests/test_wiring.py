@@ -9,17 +9,24 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = CASES / "wiring_schematic.spice"
 SIZING = CASES / "wiring_sizing.json"
+HAND_CALCULATION = wiring.hand_calculation
 
 
 def report(name, sizing=SIZING):
     return wiring.build(CASES / f"wiring_{name}.spice", SCHEMATIC, sizing)
 
 
-def run(capsys, name, *extra):
+def run(capsys, name, *extra, gds=("--gds", "pfb_core.gds")):
     code = cli.main(["wiring-report", str(CASES / f"wiring_{name}.spice"), "--schematic",
-                     str(SCHEMATIC), "--sizing", str(SIZING), *extra])
+                     str(SCHEMATIC), "--sizing", str(SIZING), *gds, *extra])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
+
+
+@pytest.fixture(autouse=True)
+def hand_in_agreement(monkeypatch):
+    """The cases here have no layout, so the hand figure stands at Magic's own."""
+    monkeypatch.setattr(wiring, "hand_calculation", lambda *args, **kwargs: hand_at(1.0))
 
 
 # figures
@@ -151,7 +158,8 @@ def test_unreadable_extraction_fails(capsys, name, says):
     assert "PASS" not in out
 
 
-def test_missing_files_fail(capsys, tmp_path):
+def test_missing_files_fail(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(wiring, "hand_calculation", HAND_CALCULATION)
     code, _, err = run(capsys, "absent")
     assert code == 2 and "no such extracted netlist" in err
     code, _, err = run(capsys, "balanced", "--schematic", str(tmp_path / "none.spice"))
@@ -225,11 +233,26 @@ def hand_at(ratio):
                        CASES / "wiring_tech.tech", [layer], [], {wiring.GROUND: grounded / ratio})
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the wiring report works the hand figure out and never judges it"))
 @pytest.mark.parametrize("ratio", [0.5, 2.0])
 def test_hand_figure_a_factor_of_two_off_fails_the_report(capsys, monkeypatch, ratio):
     monkeypatch.setattr(wiring, "hand_calculation", lambda *args, **kwargs: hand_at(ratio))
-    code, out, _ = run(capsys, "balanced", "--gds", "pfb_core.gds")
+    code, out, _ = run(capsys, "balanced")
     assert f"a ratio of {ratio:.2f}" in out
     assert code == 1
+    assert "the hand figure of X off" in out.replace(wiring.HAND_NET, "X")
+
+
+@pytest.mark.parametrize("ratio, agrees", [(0.69, False), (0.71, True), (1.29, True),
+                                           (1.31, False)])
+def test_hand_figure_just_inside_and_past_the_bound(capsys, monkeypatch, ratio, agrees):
+    assert wiring.hand_agrees(ratio) is agrees
+    monkeypatch.setattr(wiring, "hand_calculation", lambda *args, **kwargs: hand_at(ratio))
+    code, out, _ = run(capsys, "balanced")
+    assert hand_at(ratio).ratio == pytest.approx(ratio)
+    assert code == (0 if agrees else 1)
+
+
+def test_report_without_a_layout_fails(capsys):
+    code, _, err = run(capsys, "balanced", gds=())
+    assert code == 2
+    assert "no layout given (--gds)" in err

@@ -17,16 +17,11 @@ def hand():
                                    BUILD / "netlist" / "pfb_core.spice", extracted)
 
 
-def test_tolerance_catches_a_factor_of_two():
-    for ratio in (2.0, 0.5):
-        assert abs(ratio - 1) > wiring.HAND_TOLERANCE
-
-
 def test_hand_figure_against_magic(hand):
     assert hand.name == wiring.HAND_NET
     assert {layer.layer for layer in hand.layers} >= {"li", "met1", "met2"}
     assert hand.magic_total > 0
-    assert abs(hand.ratio - 1) <= wiring.HAND_TOLERANCE, (
+    assert hand.agrees, (
         f"{hand.name}: {hand.total:.2f} fF by hand, {hand.magic_total:.2f} fF by Magic")
 
 

@@ -105,6 +105,8 @@ def read_schematic(path, cell):
             break
     if body is None:
         raise CheckError(f"{path}: no subcircuit {cell}")
+    subcircuits = {line.split()[1].lower() for line in lines
+                   if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
 
     devices = []
     for line in lines[body:]:
@@ -123,6 +125,9 @@ def read_schematic(path, cell):
             nodes.append(word)
         if len(nodes) < 2:
             raise CheckError(f"{path}: unreadable schematic (no model on {words[0]})")
+        if not nodes[-1].lower().startswith(KIT_PREFIX) and nodes[-1].lower() not in subcircuits:
+            raise CheckError(f"{path}: unreadable schematic ({words[0]} names {nodes[-1]}, "
+                             f"neither a kit device nor a subcircuit of {path.name})")
         model = nodes[-1].lower().removeprefix(KIT_PREFIX)
         if model.startswith(("nfet", "pfet")) and len(nodes) != 5:
             raise CheckError(f"{path}: unreadable schematic ({words[0]} has {len(nodes) - 1} "
@@ -147,9 +152,11 @@ def read_group_list(path, cell):
         names = [group["name"] for group in listing["groups"]]
         if not all(isinstance(name, str) for name in names):
             raise ValueError("a group name is not a string")
-        listed_cell = listing.get("cell", cell)
+        listed_cell = listing.get("cell")
     except (ValueError, KeyError, TypeError) as error:
         raise CheckError(f"{path}: unreadable group list ({error})")
+    if listed_cell is None:
+        raise CheckError(f"{path}: the list names no cell")
     if not names:
         raise CheckError(f"{path}: the list names no group")
     if listed_cell != cell:
