@@ -32,6 +32,9 @@ CSV_OUT = ROOT / "runs" / "crossings.csv"
 MD_OUT = ROOT / "runs" / "crossings.md"
 SPEC = ROOT / "specs" / "pfb_ota.toml"
 SIGNOFF_VALUES = ROOT / "build" / "signoff" / "ota" / "spec" / "values.csv"
+SIGNOFF_NETLIST = ROOT / "build" / "signoff" / "ota" / "netlists" / "pfb_ota.schematic.spice"
+# the same deck, netlist and models: the figures agree to the printed digits
+SIGNOFF_TOLERANCE = 1e-3
 LIMITS = {"ota": ("signoff/ota.limits.toml", "signoff/ota.toml"),
           "baseline": ("signoff/baseline.limits.toml", "signoff/baseline.toml")}
 
@@ -228,7 +231,7 @@ def finished(folder, stem, text):
     if any((ROOT / netlist).stat().st_mtime > saved.stat().st_mtime
            for _, netlist, _ in BENCHES.values()):
         return None
-    return log.read_text()
+    return trim_ends.clean_log(log)
 
 
 def row_of_log(job, log):
@@ -428,6 +431,19 @@ def end_dies(found, reach):
     return result
 
 
+def sampled_misses(spreads, rows):
+    """The sampled trim_search rows that a sample misses, or that an invalid sample leaves
+    unjudged."""
+    missed = []
+    for row in rows:
+        if not row.samples or row.bench != "trim_search" or row.stretch:
+            continue
+        if any(spread["invalid"] or not row.met(spread["least_margin"])
+               for spread in spreads.values()):
+            missed.append(row)
+    return missed
+
+
 def design_ends(path=SPEC):
     """The low and high ends of the design spec's second pass, in uA with their allowances."""
     try:
@@ -457,13 +473,17 @@ def trim_extremes(found, names, spreads, lsb, base):
     return {"low": (low,) + reach[low], "high": (high,) + reach[high]}
 
 
-def against_signoff(found, path=SIGNOFF_VALUES):
+def against_signoff(found, path=SIGNOFF_VALUES, used=SIGNOFF_NETLIST,
+                    netlist=ROOT / BENCHES["loop_gain"][1]):
     """Our loop_gain at the specification's corners beside sign-off's own run of the same rows:
-    (row, corner, ours, sign-off's)."""
+    (row, corner, ours, sign-off's). Sign-off must have simulated the netlist that we ran."""
     path = Path(path)
     if not path.is_file():
         raise CrossingsError(f"no sign-off values at {path}: run signoff run signoff/ota.toml "
                              "first")
+    if not Path(used).is_file() or devices(used) != devices(netlist):
+        raise CrossingsError(f"sign-off's values at {path} are of another netlist than "
+                             f"{netlist}: run signoff run signoff/ota.toml again")
     compared = []
     with path.open(newline="") as handle:
         for line in csv.DictReader(handle):
@@ -478,6 +498,17 @@ def against_signoff(found, path=SIGNOFF_VALUES):
     if not compared:
         raise CrossingsError(f"{path} holds no loop_gain row at a corner that was run here")
     return compared
+
+
+def devices(path):
+    return [line.split() for line in Path(path).read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def signoff_gaps(compared, tolerance=SIGNOFF_TOLERANCE):
+    """The comparisons whose two figures part by more than the tolerance, relative."""
+    return [item for item in compared
+            if abs(item[2] - item[3]) > tolerance * max(abs(item[2]), abs(item[3]), 1e-12)]
 
 
 AGAINST = {"supply_current": "idd_ua", "dc_gain": "gain_db", "gain_over_swing": "gain_min_db",
@@ -707,7 +738,8 @@ def report(found, where, lsb, base, passed, reused=0, compared=None, ends=None):
         lines += ["", "## Against sign-off", "",
                   "Our loop_gain at the specification's corners beside sign-off's schematic run "
                   "of the same rows (build/signoff/ota/spec/values.csv), as a check that the "
-                  "runner loads the same models, supply and temperature:", "",
+                  "runner loads the same models, supply and temperature. The runner fails "
+                  f"where a figure parts by more than {100 * SIGNOFF_TOLERANCE:g} %:", "",
                   "| Row | corners compared | largest difference | at |", "|---|---|---|---|"]
         for name in dict.fromkeys(item[0] for item in compared):
             pairs = [item for item in compared if item[0] == name]
@@ -748,6 +780,8 @@ def main(argv=None):
         failed = [key for key, entry in found.items() if entry["error"]]
         missed = [verdict["row"] for verdict in judge(found, all_limits(), names)
                   if verdict["missed"] and not verdict["row"].stretch]
+        missed += sampled_misses(sampled(found, lsb), all_limits())
+        gaps = signoff_gaps(compared)
         dies = [entry for end in end_dies(found, reach).values() for entry in end["dies"].values()
                 if not entry["error"]]
         missed += [row for row in all_limits()
@@ -757,9 +791,13 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     print(f"crossings: wrote {MD_OUT.relative_to(ROOT)}")
-    if failed or missed:
-        print(f"crossings: {len(failed)} runs failed and {len(missed)} rows are missed at some "
-              "point; see the report", file=sys.stderr)
+    for row, where, ours, theirs in gaps:
+        print(f"crossings: {row} at {where} is {ours:g} here and {theirs:g} in sign-off",
+              file=sys.stderr)
+    if failed or missed or gaps:
+        print(f"crossings: {len(failed)} runs failed, {len(missed)} rows are missed at some "
+              f"point and {len(gaps)} figures part from sign-off; see the report",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -98,14 +98,26 @@ def one(job):
     row = {"netlist": name, "corner": corner, "devices": count, "error": ""}
     try:
         found, _ = benches.run(DECK, [path], corner, FOLDER / f"{name}_{corner}")
-        missing = [figure for figure in FIGURES if figure not in found]
+        missing = [figure for figure in FIGURES + ("search_valid",) if figure not in found]
         if missing:
             raise benches.BenchError(f"loop_gain printed no {missing[0]}")
+        if found["search_valid"] != 1 or found["trim_code"] < 0:
+            # the bench prints zeros for the figures then
+            raise benches.BenchError(f"loop_gain kept no valid code (trim_code = "
+                                     f"{found['trim_code']:g}, search_valid = "
+                                     f"{found['search_valid']:g})")
         row.update({figure: found[figure] for figure in FIGURES})
     except benches.BenchError as error:
         row["error"] = str(error)
     row["seconds"] = round(time.monotonic() - start, 1)
     return row
+
+
+def rows_verdict(least_pm, least_ugf):
+    """met, or which of the two rows the least figures miss."""
+    missed = [name for name, value, low in (("phase_margin", least_pm, PM_MIN),
+                                            ("ugf", least_ugf, UGF_MIN)) if value < low]
+    return "MISSED " + " and ".join(missed) if missed else "met"
 
 
 def read_rows(path):
@@ -225,23 +237,25 @@ def write(rows, written, projected, workers):
     lines += ["## Least DM phase margin and UGF", "",
               f"Against the specification's phase_margin (min {PM_MIN:g} deg) and ugf (min "
               f"{UGF_MIN:g} MHz), over the corners run.", "",
-              "| netlist | least PM (deg) | at | least UGF (MHz) | at |", "|---|---|---|---|---|"]
+              "| netlist | least PM (deg) | at | least UGF (MHz) | at | rows |",
+              "|---|---|---|---|---|---|"]
     for name in names:
         done = [row for row in rows if row["netlist"] == name and not row["error"]]
         if not done:
-            lines.append(f"| {name} | no run finished ||||")
+            lines.append(f"| {name} | no run finished |||| MISSED |")
             continue
         pm = min(done, key=lambda row: row["pm_deg"])
         ugf = min(done, key=lambda row: row["ugf_mhz"])
+        verdict = rows_verdict(pm["pm_deg"], ugf["ugf_mhz"])
         lines.append(f"| {name} | {pm['pm_deg']:.2f} | {pm['corner']} | {ugf['ugf_mhz']:.1f} "
-                     f"| {ugf['corner']} |")
+                     f"| {ugf['corner']} | {verdict} |")
     lines.append("")
 
     if "magic" in names and "merged" in names:
         lines += ["## Merged against Magic's netlist", "",
                   "Each figure of our own merged core less the same figure on Magic's. The two "
                   "carry the same wiring, widths and junctions (`make merge-extraction` compares "
-                  "them), and they agree at tt. At the other process corners the kit's models "
+                  "them). At the other process corners the kit's models "
                   "shift the threshold by an amount that depends on the instance's w, so one "
                   "device of nf fingers and nf devices of one finger carry different currents "
                   "(the finger-count case of tests/test_bench_cases.py), and the trim code and "
@@ -328,6 +342,11 @@ def main(argv=None):
             for row in rows:
                 row.update(commit=ran, workers=args.workers)
         failed = [row for row in rows if row["error"]]
+        missed = [name for name in names
+                  if (done := [row for row in rows if row["netlist"] == name
+                               and not row["error"]])
+                  and rows_verdict(min(row["pm_deg"] for row in done),
+                                   min(row["ugf_mhz"] for row in done)) != "met"]
         projected = (projection(rows, written, args.ci_report, args.ci_seconds)
                      if "tt" in corners and {"schematic", "magic"} <= set(names) else None)
         write(rows, written, projected, args.workers)
@@ -337,8 +356,11 @@ def main(argv=None):
     for row in failed:
         print(f"extracted core: {row['netlist']} at {row['corner']} failed: {row['error']}",
               file=sys.stderr)
+    for name in missed:
+        print(f"extracted core: {name} misses phase_margin or ugf at some corner",
+              file=sys.stderr)
     print(f"wrote {MD_OUT.relative_to(ROOT)} and {CSV_OUT.relative_to(ROOT)}")
-    return 1 if failed else 0
+    return 1 if failed or missed else 0
 
 
 if __name__ == "__main__":

@@ -102,7 +102,16 @@ def finished(job):
         return None
     if NETLIST.stat().st_mtime > saved.stat().st_mtime:
         return None
-    return log.read_text()
+    return clean_log(log)
+
+
+def clean_log(path):
+    """The text of a finished run's log, or None where ngspice reported an error in it, so that
+    the run is made again rather than reused."""
+    text = path.read_text()
+    if any(spice.ERROR_LINE.match(line) for line in text.splitlines()):
+        return None
+    return text
 
 
 def resume_one(task):
@@ -231,7 +240,13 @@ def read_rows(path=CSV_OUT):
             figures["crossing_code"] = number(row["crossing_code"], where)
             figures["margin_codes"] = number(row["margin_codes"], where)
         dacs.add((number(row["lsb_ua"], where), int(number(row["base_units"], where))))
+        if key in found:
+            raise TrimEndsError(f"{where}: {key} is listed twice")
         found[key] = figures
+    known = set(jobs())
+    unknown = [key for key in found if key not in known]
+    if unknown:
+        raise TrimEndsError(f"{path} holds {len(unknown)} runs of no job, the first {unknown[0]}")
     missing = [job for job in jobs() if job not in found]
     if missing:
         raise TrimEndsError(f"{path} lacks {len(missing)} runs, the first {missing[0]}")
@@ -417,6 +432,10 @@ def main(argv=None):
         print(f"trim-ends: {error}", file=sys.stderr)
         return 1
     print(f"trim-ends: wrote {MD_OUT.relative_to(ROOT)}")
+    if errors:
+        print(f"trim-ends: {len(errors)} runs failed; the report leaves them out",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -289,18 +289,72 @@ def test_signoff_values_missing_fails(tmp_path):
         crossings.against_signoff(found_of(), tmp_path / "values.csv")
 
 
+NETLIST = "* pfb_ota\n.subckt pfb_ota a b\nXM1 a b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n.ends\n"
+
+
+def netlists(tmp_path, simulated=NETLIST):
+    """Our netlist and the one that sign-off simulated."""
+    ours, used = tmp_path / "pfb_ota.spice", tmp_path / "pfb_ota.schematic.spice"
+    ours.write_text(NETLIST)
+    used.write_text(simulated)
+    return {"used": used, "netlist": ours}
+
+
 def test_signoff_values_compared(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nugf,tt,171.5,MHz,schematic\n"
                     "ugf,tt,150.0,MHz,extracted\ntrim_range,tt,20.5,codes,schematic\n")
-    assert crossings.against_signoff(found_of(), path) == [("ugf", "tt", 170.0, 171.5)]
+    compared = crossings.against_signoff(found_of(), path, **netlists(tmp_path))
+    assert compared == [("ugf", "tt", 170.0, 171.5)]
+
+
+def test_signoff_values_of_another_netlist_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nugf,tt,170.0,MHz,schematic\n")
+    with pytest.raises(crossings.CrossingsError, match="of another netlist"):
+        crossings.against_signoff(found_of(), path,
+                                  **netlists(tmp_path, NETLIST.replace("w=2", "w=4")))
+    with pytest.raises(crossings.CrossingsError, match="of another netlist"):
+        crossings.against_signoff(found_of(), path, used=tmp_path / "none.spice",
+                                  netlist=netlists(tmp_path)["netlist"])
 
 
 def test_signoff_value_garbled_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nugf,tt,17l.5,MHz,schematic\n")
     with pytest.raises(crossings.CrossingsError, match="ugf"):
-        crossings.against_signoff(found_of(), path)
+        crossings.against_signoff(found_of(), path, **netlists(tmp_path))
+
+
+@pytest.mark.parametrize("theirs, parts", [(170.0, False), (170.169, False), (170.171, True),
+                                           (169.831, False), (169.829, True)])
+def test_figure_parting_from_signoff(theirs, parts):
+    gaps = crossings.signoff_gaps([("ugf", "tt", 170.0, theirs)])
+    assert bool(gaps) is parts
+
+
+# exit status of sampled rows
+
+def test_sample_under_the_margin_or_invalid_misses_the_row():
+    row_ = next(item for item in crossings.all_limits() if item.name == "mc_trim_margin")
+    assert row_.low == 4
+    met = {"least_margin": 4.0, "invalid": []}
+    assert crossings.sampled_misses({"ss_cold": met}, [row_]) == []
+    assert crossings.sampled_misses({"ss_cold": dict(met, least_margin=3.99)}, [row_]) == [row_]
+    assert crossings.sampled_misses({"ss_cold": dict(met, invalid=[108])}, [row_]) == [row_]
+
+
+def test_resume_runs_a_failed_log_again(tmp_path, monkeypatch):
+    by_name = {corner.name: corner for corner in POINTS}
+    job = ("trim_search", "tt", 0)
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    folder, stem, text = crossings.place(job, by_name)
+    folder.mkdir(parents=True)
+    (folder / f"{stem}.sp").write_text(text)
+    (folder / f"{stem}.log").write_text("Error: no such vector t_dm\ncrossing_code = 21.5\n")
+    assert crossings.finished(folder, stem, text) is None
+    (folder / f"{stem}.log").write_text("crossing_code = 21.5\n")
+    assert crossings.finished(folder, stem, text) == "crossing_code = 21.5\n"
 
 
 # the report

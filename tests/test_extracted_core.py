@@ -156,3 +156,29 @@ def test_garbled_rows_fail(tmp_path, text):
 def test_missing_rows_fail(tmp_path):
     with pytest.raises(extracted_core.RunError, match="cannot read"):
         extracted_core.read_rows(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("pm, ugf, verdict", [
+    (60.0, 100.0, "met"), (59.99, 100.0, "MISSED phase_margin"), (60.0, 99.99, "MISSED ugf"),
+    (59.99, 99.99, "MISSED phase_margin and ugf")])
+def test_least_figures_just_past_the_rows(pm, ugf, verdict):
+    assert extracted_core.rows_verdict(pm, ugf) == verdict
+
+
+def test_report_marks_a_missed_margin(tmp_path, monkeypatch):
+    monkeypatch.setattr(extracted_core, "MD_OUT", tmp_path / "out.md")
+    monkeypatch.setattr(extracted_core, "CSV_OUT", tmp_path / "out.csv")
+    extracted_core.write([row("magic", "tt", 40.0, 150.0)], {"magic": (None, 100)}, None, 2)
+    assert "| magic | 40.00 | tt | 150.0 | tt | MISSED phase_margin |" in (
+        tmp_path / "out.md").read_text()
+
+
+@pytest.mark.parametrize("printed, fails", [
+    ({"search_valid": 1, "trim_code": 20}, False), ({"search_valid": 0, "trim_code": 20}, True),
+    ({"search_valid": 1, "trim_code": -1}, True), ({"trim_code": 20}, True)])
+def test_run_without_a_valid_code_fails(monkeypatch, printed, fails):
+    figures = {name: 1.0 for name in extracted_core.FIGURES}
+    figures.update(printed)
+    monkeypatch.setattr(extracted_core.benches, "run", lambda *args, **kwargs: (figures, ""))
+    result = extracted_core.one(("magic", "pfb_ota_magic.spice", 100, "tt"))
+    assert bool(result["error"]) is fails

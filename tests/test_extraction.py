@@ -113,6 +113,19 @@ def test_merged_pair_equals_magics(capsys, tmp_path):
     assert rows["junction perimeter (um), 4 nets"][2] == "equal on each"
 
 
+def test_lost_or_changed_resistor_differs(capsys, tmp_path):
+    _, _, _, out = merge(capsys, tmp_path)
+    merged = out.read_text()
+    assert compared(out)[0]["other elements"] == (1, 1, "equal")
+    resistor = next(line for line in merged.splitlines() if line.startswith("X10 "))
+    magic = extraction.read(MAGIC, "pair")
+    for changed in ("", resistor.replace("l=3.5", "l=7")):
+        out.write_text(merged.replace(resistor, changed))
+        rows, differing = extraction.compare(magic, extraction.read(out, "pair", "merged"))
+        assert ("other elements", 1, 1 if changed else 0, "DIFFERENT") in rows
+        assert extraction.differs(rows, differing)
+
+
 def test_areas_on_the_wrong_side_differ_on_their_nets():
     rows, differing = compared(CASES / "merge_pair_swapped.spice")
     assert [row[0] for row in differing] == [

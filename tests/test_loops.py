@@ -200,6 +200,15 @@ def test_run_with_a_missing_or_garbled_figure_fails(monkeypatch, capsys, servo, 
     assert "loop cross-check: " in out and message in out
 
 
+@pytest.mark.parametrize("gain, status", [(-92527.8, 1), (-0.5, 1), (0.5, 0)])
+def test_code_past_the_crossing_fails(monkeypatch, capsys, gain, status):
+    # the gap limit is not in play: both methods read the same gain
+    servo = {"tian_gain": gain, "servo_gain": gain}
+    monkeypatch.setattr(benches, "run", fake_runs(servo, GOOD_STEP))
+    assert loops.main(["netlist.spice", "folder"]) == status
+    assert ("lies past the crossing at tt" in capsys.readouterr().out) == bool(status)
+
+
 def test_latched_vcm_step_fails(monkeypatch, capsys):
     latched = dict(GOOD_STEP, vcm_out_mv=0.02, vcm_peak_mv=0.03)
     monkeypatch.setattr(benches, "run", fake_runs(GOOD_SERVO, latched))

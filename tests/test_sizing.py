@@ -559,6 +559,23 @@ def test_predicted_crossing_against_simulation_in_codes(simulated):
         <= equation.CROSSING_CODES
 
 
+def equation_result(simulated, predicted):
+    return {"code": 20, "simulated_db": 90.0, "core_db": 90.5, "error_db": 0.5,
+            "flipped_db": 70.0, "gap_db": 20.0, "crossing_simulated": simulated,
+            "crossing_predicted": predicted, "gains": {}}
+
+
+@pytest.mark.parametrize("simulated, predicted, status", [
+    (30.0, 18.0, 1), (30.0, 27.99, 1), (30.0, 28.01, 0), (30.0, 31.99, 0), (30.0, 32.01, 1),
+    (None, 30.0, 1)])
+def test_equation_check_judges_the_crossing(monkeypatch, capsys, simulated, predicted, status):
+    monkeypatch.setattr(equation, "run",
+                        lambda *args: equation_result(simulated, predicted))
+    assert equation.main(["sizing.json", "folder"]) == status
+    if status and simulated is not None:
+        assert "codes from the simulated one, more than 2" in capsys.readouterr().out
+
+
 def test_equation_test_on_a_garbled_sizing_fails(tmp_path):
     path = tmp_path / "pfb_ota.json"
     path.write_text('{"design": {}}')

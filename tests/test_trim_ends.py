@@ -228,3 +228,44 @@ def test_pool_keeps_the_task_order_and_steps_once_a_run():
                                     lambda result: (result > 3, False))
     assert results == [3, 1, 4, 1, 5]
     assert (meter.done, meter.failed) == (5, 2)
+
+
+# runs listed twice or of no job, failed runs
+
+def test_run_listed_twice_fails(tmp_path):
+    path = write_runs(tmp_path / "runs.csv")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines + [lines[1]]) + "\n")
+    with pytest.raises(trim_ends.TrimEndsError, match="listed twice"):
+        trim_ends.read_rows(path)
+
+
+def test_run_of_no_job_fails(tmp_path):
+    path = write_runs(tmp_path / "runs.csv")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines + [lines[1].replace("ss_cold", "tt", 1)
+                                        .replace(",0,0.0,", ",0,0.75,", 1)]) + "\n")
+    with pytest.raises(trim_ends.TrimEndsError, match="runs of no job"):
+        trim_ends.read_rows(path)
+
+
+def test_failed_runs_fail_the_runner(tmp_path, monkeypatch, capsys):
+    path = write_runs(tmp_path / "runs.csv")
+    monkeypatch.setattr(trim_ends, "CSV_OUT", path)
+    monkeypatch.setattr(trim_ends, "MD_OUT", tmp_path / "trim_ends.md")
+    monkeypatch.setattr(trim_ends, "ROOT", tmp_path)
+    monkeypatch.setattr(trim_ends, "dac", lambda: (LSB, BASE, "second"))
+    monkeypatch.setattr(trim_ends, "run_all", lambda *args, **kwargs: ([], 0))
+    assert trim_ends.main([]) == 0
+    monkeypatch.setattr(trim_ends, "run_all",
+                        lambda *args, **kwargs: (["ngspice failed on seed_105"], 0))
+    assert trim_ends.main([]) == 1
+    assert "1 runs failed" in capsys.readouterr().err
+
+
+def test_log_with_an_error_line_is_not_reused(tmp_path):
+    log = tmp_path / "trim_search.log"
+    log.write_text("Error: no such vector t_dm\ncrossing_code = 21.5\nsearch_valid = 1\n")
+    assert trim_ends.clean_log(log) is None
+    log.write_text("crossing_code = 21.5\nsearch_valid = 1\n")
+    assert trim_ends.clean_log(log) == "crossing_code = 21.5\nsearch_valid = 1\n"

@@ -317,6 +317,11 @@ def compare(first, second):
     first_fF = sum(value for _, value in first.wiring) * 1e15
     second_fF = sum(value for _, value in second.wiring) * 1e15
     rows.append(("wiring capacitance (fF)", first_fF, second_fF, verdict(first_fF, second_fF)))
+    # resistors, diodes and other instances pass through the merge line for line
+    kept = [" ".join(line.split()).lower() for line in first.kept]
+    other = [" ".join(line.split()).lower() for line in second.kept]
+    rows.append(("other elements", len(kept), len(other),
+                 "equal" if sorted(kept) == sorted(other) else "DIFFERENT"))
 
     # fingers may differ from the schematic's width by the merge's own tolerance
     first_widths, second_widths = widths(first), widths(second)

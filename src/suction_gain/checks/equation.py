@@ -220,9 +220,13 @@ def main(argv=None):
         return 1
     print(f"crossing_simulated = {result['crossing_simulated']:.2f}")
     print(f"crossing_predicted = {result['crossing_predicted']:.2f}")
-    print(f"crossing_error_codes = "
-          f"{result['crossing_predicted'] - result['crossing_simulated']:.2f}")
+    crossing_error = result["crossing_predicted"] - result["crossing_simulated"]
+    print(f"crossing_error_codes = {crossing_error:.2f}")
     status = 0
+    if abs(crossing_error) > CROSSING_CODES:
+        print(f"equation core: the predicted crossing lies {crossing_error:+.2f} codes from the "
+              f"simulated one, more than {CROSSING_CODES:g}")
+        status = 1
     if abs(result["error_db"]) > LIMIT_DB:
         print(f"equation core: gain off by {result['error_db']:+.2f} dB at code "
               f"{result['code']}, more than {LIMIT_DB:g} dB")

@@ -1,4 +1,4 @@
-"""Loop figures of pfb_ota against a second method, at tt and one trim code below the crossing."""
+"""Loop figures of pfb_ota against a second method, at tt and a trim code under the crossing."""
 
 import math
 import sys
@@ -141,6 +141,10 @@ def run(netlist=NETLIST, folder=FOLDER, corner=CORNER, code=CODE):
     tian = figure(found, "tian_gain", SERVO_DECK)
     servo = figure(found, "servo_gain", SERVO_DECK)
     gap, failures = compare_gains(tian, servo)
+    # both methods agree past the crossing too, where the trimmed loop is not what is read
+    if tian < 0:
+        failures.append(f"the Tian gain {tian:.6g} is negative: code {code} lies past the "
+                        f"crossing at {corner}")
 
     found, _ = benches.run(STEP_DECK, [netlist], corner, folder / "cm_step", params)
     step = {name: figure(found, name, STEP_DECK) for name in STEP_FIGURES}
