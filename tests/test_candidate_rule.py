@@ -87,8 +87,9 @@ def test_candidate_rule(runs, case):
     assert figures["candidate_codes"] == case["candidate_codes"]
     assert figures["reads"] == figures["bisection_reads"] + 5 * case["candidate_codes"]
     assert figures["reads"] == len(reads)
-    read_codes = list(dict.fromkeys(int(code) for code, _, _ in reads[int(figures["bisection_reads"]):]))
-    top = math.ceil(case["crossings"][2]) - 1
+    bisection = int(figures["bisection_reads"])
+    read_codes = list(dict.fromkeys(int(code) for code, _, _ in reads[bisection:]))
+    top = case.get("top", math.ceil(case["crossings"][2]) - 1)
     assert read_codes == list(range(top, top - case["candidate_codes"], -1))
     if case["kept"] < 0:
         assert figures["gain_db"] == 0 and figures["gain_min_db"] == 0
