@@ -790,7 +790,8 @@ def main(argv=None):
     except (CrossingsError, trim_ends.TrimEndsError, benches.BenchError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    print(f"crossings: wrote {MD_OUT.relative_to(ROOT)}")
+    written = MD_OUT.relative_to(ROOT) if MD_OUT.is_relative_to(ROOT) else MD_OUT
+    print(f"crossings: wrote {written}")
     for row, where, ours, theirs in gaps:
         print(f"crossings: {row} at {where} is {ours:g} here and {theirs:g} in sign-off",
               file=sys.stderr)

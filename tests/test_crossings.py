@@ -551,3 +551,58 @@ def test_die_just_past_the_sampled_gain_row(value, text):
     lines = "\n".join(crossings.end_die_lines(ends, crossings.all_limits()))
     assert text in lines
     assert f"| fs_1v62_m40_rclow | 112 | 20 | 4 | {value:.2f} | 100.00 | none |" in lines
+
+
+# the runner's exit status
+
+def fake_runs(change=None):
+    """run_jobs as the runner calls it, from good figures; change(job, row) may edit a row."""
+    def run_jobs(jobs, by_name, workers, resume, stage=""):
+        rows = []
+        for job in jobs:
+            bench, _, seed = job
+            figures = dict(GOOD[bench])
+            if bench == "trim_search" and seed:
+                figures["margin_codes"] = 12.0
+            row = crossings.row_of(job, {k: v for k, v in figures.items() if k != "crossed"},
+                                   crossed=figures.get("crossed", ""))
+            if change:
+                change(job, row)
+            rows.append(row)
+        return rows, 0
+    return run_jobs
+
+
+@pytest.fixture
+def runner(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "CSV_OUT", tmp_path / "crossings.csv")
+    monkeypatch.setattr(crossings, "MD_OUT", tmp_path / "crossings.md")
+    monkeypatch.setattr(crossings.trim_ends, "commit", lambda: "commit 0000000")
+    monkeypatch.setattr(crossings.trim_ends, "dac", lambda: (LSB, BASE, "second"))
+    monkeypatch.setattr(crossings, "against_signoff", lambda found: [])
+    monkeypatch.setattr(crossings, "design_ends", lambda: ENDS)
+
+    def start(change=None):
+        monkeypatch.setattr(crossings, "run_jobs", fake_runs(change))
+        return crossings.main([])
+    return start
+
+
+def test_runner_passes_on_good_runs(runner):
+    assert runner() == 0
+
+
+def test_runner_fails_on_a_sample_under_the_margin(runner, capsys):
+    def change(job, row):
+        if job == ("trim_search", "ss_cold", 107):
+            row["margin_codes"] = 3.99
+    assert runner(change) == 1
+    assert "1 rows are missed" in capsys.readouterr().err
+
+
+def test_runner_fails_on_a_die_under_the_trimmed_gain(runner, capsys):
+    def change(job, row):
+        if job[0] == "loop_gain" and job[2] == 112:
+            row["gain_min_db"] = 69.99
+    assert runner(change) == 1
+    assert "1 rows are missed" in capsys.readouterr().err
