@@ -477,6 +477,11 @@ the end corners as well, and ``runs/trim_ends.py`` at commit d23a3b1 measured th
      - 2.625 uA
      - fs_1v62_m40_rclow, 8.501 + 5.394 uA
      - 13.895 uA
+   * - 026b22b, crossings at IBIAS / 24
+     - sf_1v98_m40_rchigh, 7.441 - 2.856 uA
+     - 4.585 uA
+     - fs_1v62_m40_rclow, 15.520 + 10.365 uA
+     - 25.885 uA
 
 The reach is the nominal crossing less (low) or plus (high) three sigma of its 30 samples. The
 facab9d crossings widened the span that the end corners alone gave by 0.292 uA at the bottom and
@@ -494,6 +499,12 @@ and the high end up by 4.553 uA. Against the figures that the spec held before t
 (b502f1c) the low end moved down by 0.080 uA and the high end up by 0.987 uA. The range keeps
 14.1 codes under the lowest nominal crossing, for 5.7 codes of three sigma and 4 of margin, and
 97.6 codes over the highest.
+
+The crossings ran again on the second-pass design (``runs/crossings.md``, commit 026b22b). The low
+reach came out 0.216 uA under the low end that the spec takes from the end corners, and the high
+reach 5.472 uA over its high end. The spec keeps the end corners' figures, because the range holds
+both with room: over the 67 points the least trim margin is 16.86 codes and the least sampled
+margin 13.32 codes, both at sf_1v98_m40_rchigh.
 
 In ``signoff run signoff/ota.toml`` at commit e54cf8f the trim rows gave these figures on the
 schematic:
