@@ -251,4 +251,4 @@ combinations of process, supply, temperature and passives that the specification
      - At the highest trim crossing (fs, 1.62 V, -40 C, low resistors and capacitors) the crossing at an end of the swing can lie further under the 0 V crossing than the four candidate codes of ``loop_gain`` reach. On the schematic of commit b879f86, seeds 1051, 1063, 1064 and 1065 of ``loop_gain`` there kept no code (``trim_code = -1``), while code 41 of seed 1051 held every level with 76.6 dB. ``trim_search`` at the five levels on seeds 101 to 130 and these five put the widest spread there at 10.34 codes (seed 1065, +0.5 V), in a study run at commit b879f86 that was not kept as a runner.
      - high
      - The candidate rule reads down from the bisection's top until four codes qualify, within 20 codes, in ``loop_gain`` and in the sizing's prediction (bench notes, "The trim search"). Where the top four qualify the search still takes 29 reads.
-     - Partly. ``tests/test_highest_crossing.py`` runs the five dies of the draw in CI, and each keeps a code (41, 30, 30, 24 and 47). Seed 1063 keeps code 30 with 69.26 dB over the swing, under the 70 dB of ``gain_over_swing``, and stays a listed miss. ``tests/test_candidate_rule.py`` holds the rule on stand-ins, with a sign that turns back under the crossing among them. In ``python3 runs/crossings.py`` at commit 026b22b, ``loop_gain`` on seeds 101 to 130 kept a code on every die at both end points of the trim. The least gain over the swing was 71.22 dB at ``fs_1v62_m40_rclow`` (seed 117, 11 codes read) and 78.86 dB at ``sf_1v98_m40_rchigh``, and six dies at the high end would have kept no code under the old rule. The crossings after extraction are not run.
+     - Partly. ``tests/test_highest_crossing.py`` runs the five dies of the draw in CI, and each keeps a code (41, 30, 30, 24 and 47). Seed 1063 keeps code 30 with 69.26 dB over the swing, under the 70 dB of ``gain_over_swing``, and stays a listed miss. ``tests/test_candidate_rule.py`` holds the rule on stand-ins, with a sign that turns back under the crossing among them. In ``python3 runs/crossings.py`` at commit 3d92ec7, ``loop_gain`` on seeds 101 to 130 kept a code on every die at both end points of the trim. The least gain over the swing was 71.22 dB at ``fs_1v62_m40_rclow`` (seed 117, 11 codes read) and 78.86 dB at ``sf_1v98_m40_rchigh``, and six dies at the high end would have kept no code under the old rule. The crossings after extraction are not run.

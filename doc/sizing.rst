@@ -477,7 +477,7 @@ the end corners as well, and ``runs/trim_ends.py`` at commit d23a3b1 measured th
      - 2.625 uA
      - fs_1v62_m40_rclow, 8.501 + 5.394 uA
      - 13.895 uA
-   * - 026b22b, crossings at IBIAS / 24
+   * - 3d92ec7, crossings at IBIAS / 24
      - sf_1v98_m40_rchigh, 7.441 - 2.856 uA
      - 4.585 uA
      - fs_1v62_m40_rclow, 15.520 + 10.365 uA
@@ -500,7 +500,7 @@ and the high end up by 4.553 uA. Against the figures that the spec held before t
 14.1 codes under the lowest nominal crossing, for 5.7 codes of three sigma and 4 of margin, and
 97.6 codes over the highest.
 
-The crossings ran again on the second-pass design (``runs/crossings.md``, commit 026b22b). The low
+The crossings ran again on the second-pass design (``runs/crossings.md``, commit 3d92ec7). The low
 reach came out 0.216 uA under the low end that the spec takes from the end corners, and the high
 reach 5.472 uA over its high end. The spec keeps the end corners' figures, because the range holds
 both with room: over the 67 points the least trim margin is 16.86 codes and the least sampled
