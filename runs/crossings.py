@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "runs"))
 from suction_gain import benches, spice  # noqa: E402
 from suction_gain.lookup import Corner  # noqa: E402
 
+import schematic  # noqa: E402
 import trim_ends  # noqa: E402
 
 COMMAND = "python3 runs/crossings.py"
@@ -432,16 +433,29 @@ def end_dies(found, reach):
 
 
 def sampled_misses(spreads, rows):
-    """The sampled trim_search rows that a sample misses, or that an invalid sample leaves
-    unjudged."""
+    """The sampled trim_search rows that a sample misses, that an invalid sample leaves
+    unjudged, or that no sample judged."""
     missed = []
     for row in rows:
         if not row.samples or row.bench != "trim_search" or row.stretch:
             continue
-        if any(spread["invalid"] or not row.met(spread["least_margin"])
-               for spread in spreads.values()):
+        if not spreads or any(spread["invalid"] or not row.met(spread["least_margin"])
+                              for spread in spreads.values()):
             missed.append(row)
     return missed
+
+
+def dies_under(end, row):
+    """The seeds of one end point whose least gain over the swing misses a sampled row."""
+    return [seed for seed, entry in end["dies"].items()
+            if not entry["error"] and not row.met(entry["gain_min_db"])]
+
+
+def gain_misses(ends_found, rows):
+    """The sampled loop_gain rows that a die at an end point misses."""
+    return [row for row in rows
+            if row.samples and row.bench == "loop_gain" and not row.stretch
+            and any(dies_under(end, row) for end in ends_found.values())]
 
 
 def design_ends(path=SPEC):
@@ -481,7 +495,7 @@ def against_signoff(found, path=SIGNOFF_VALUES, used=SIGNOFF_NETLIST,
     if not path.is_file():
         raise CrossingsError(f"no sign-off values at {path}: run signoff run signoff/ota.toml "
                              "first")
-    if not Path(used).is_file() or devices(used) != devices(netlist):
+    if not Path(used).is_file() or schematic.devices(used) != schematic.devices(netlist):
         raise CrossingsError(f"sign-off's values at {path} are of another netlist than "
                              f"{netlist}: run signoff run signoff/ota.toml again")
     compared = []
@@ -498,11 +512,6 @@ def against_signoff(found, path=SIGNOFF_VALUES, used=SIGNOFF_NETLIST,
     if not compared:
         raise CrossingsError(f"{path} holds no loop_gain row at a corner that was run here")
     return compared
-
-
-def devices(path):
-    return [line.split() for line in Path(path).read_text().splitlines()
-            if line.strip() and not line.lstrip().startswith("*")]
 
 
 def signoff_gaps(compared, tolerance=SIGNOFF_TOLERANCE):
@@ -609,8 +618,7 @@ def end_die_lines(ends_found, rows):
         text = (f"At {name} ({sides} end) the least gain over the swing is "
                 f"{end['least_gain']:.2f} dB at seed {end['least_seed']}")
         for row in sampled_rows:
-            under = [seed for seed, entry in end["dies"].items()
-                     if not entry["error"] and not row.met(entry["gain_min_db"])]
+            under = dies_under(end, row)
             text += (f"; against the row `{row.name}` ({row.limit}) "
                      + (f"{len(under)} of {len(SEEDS)} dies miss it ("
                         f"{trim_ends.seed_list(under)})" if under else "every die meets it"))
@@ -782,11 +790,7 @@ def main(argv=None):
                   if verdict["missed"] and not verdict["row"].stretch]
         missed += sampled_misses(sampled(found, lsb), all_limits())
         gaps = signoff_gaps(compared)
-        dies = [entry for end in end_dies(found, reach).values() for entry in end["dies"].values()
-                if not entry["error"]]
-        missed += [row for row in all_limits()
-                   if row.samples and row.bench == "loop_gain" and not row.stretch
-                   and any(not row.met(entry["gain_min_db"]) for entry in dies)]
+        missed += gain_misses(end_dies(found, reach), all_limits())
     except (CrossingsError, trim_ends.TrimEndsError, benches.BenchError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -342,6 +342,8 @@ def test_sample_under_the_margin_or_invalid_misses_the_row():
     assert crossings.sampled_misses({"ss_cold": met}, [row_]) == []
     assert crossings.sampled_misses({"ss_cold": dict(met, least_margin=3.99)}, [row_]) == [row_]
     assert crossings.sampled_misses({"ss_cold": dict(met, invalid=[108])}, [row_]) == [row_]
+    # no sample judged at all
+    assert crossings.sampled_misses({}, [row_]) == [row_]
 
 
 def test_resume_runs_a_failed_log_again(tmp_path, monkeypatch):
@@ -550,6 +552,8 @@ def test_die_just_past_the_sampled_gain_row(value, text):
     ends = crossings.end_dies(found, ONE_END)
     lines = "\n".join(crossings.end_die_lines(ends, crossings.all_limits()))
     assert text in lines
+    missed = [row_.name for row_ in crossings.gain_misses(ends, crossings.all_limits())]
+    assert missed == (["mc_trimmed_gain"] if value < 70 else [])
     assert f"| fs_1v62_m40_rclow | 112 | 20 | 4 | {value:.2f} | 100.00 | none |" in lines
 
 

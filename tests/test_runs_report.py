@@ -199,27 +199,6 @@ def test_no_unity_crossing_does_not_agree():
     assert schematic.agreement(26.3093, -1) == (None, False)
 
 
-def test_config_with_one_of_the_two_benches_fails(tmp_path):
-    config = write(tmp_path, """include = "signoff/ota.limits.toml"
-
-[library]
-schematic = "build/netlist/{cell}.spice"
-
-[[cell]]
-name = "pfb_ota"
-
-[[bench]]
-name = "loop_gain"
-deck = "benches/loop_gain.sp"
-
-[[bench]]
-name = "trim_sweep"
-deck = "benches/trim_sweep.sp"
-""", "ota.toml")
-    with pytest.raises(schematic.ReportError, match="list both or neither"):
-        schematic.setup(config)
-
-
 CHECKED = """include = "signoff/ota.limits.toml"
 
 [library]
@@ -232,6 +211,18 @@ name = "pfb_ota"
 name = "loop_gain"
 deck = "benches/loop_gain.sp"
 """
+
+
+def test_config_with_one_of_the_two_benches_fails(tmp_path):
+    config = write(tmp_path, CHECKED + """
+[[bench]]
+name = "trim_sweep"
+deck = "benches/trim_sweep.sp"
+""", "ota.toml")
+    with pytest.raises(schematic.ReportError, match="list both or neither"):
+        schematic.setup(config)
+
+
 NETLIST = "* pfb_ota\n.subckt pfb_ota a b\nXM1 a b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n.ends\n"
 
 

@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -351,6 +352,15 @@ def test_worst_without_finite_values_fails(values):
     (-3.0, []), (140.0, [127, 126, 125, 124])])
 def test_candidate_codes_never_wrap(code, expected):
     assert sizing.candidate_codes(code, 4, 127) == expected
+
+
+def test_spec_and_bench_read_the_same_codes():
+    # the sizing predicts the code that loop_gain keeps, so both take the same count and reach
+    spec = sizing.load_spec(SPEC)
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "loop_gain.sp").read_text()
+    assert re.search(r"^let reach = (\d+)$", deck, re.M).group(1) == str(spec["candidate_reach"])
+    assert re.search(r"^\s*if qualified ge (\d+)$", deck, re.M).group(1) == str(
+        spec["candidate_codes"])
 
 
 def test_candidate_codes_reach_down_the_count():

@@ -105,8 +105,8 @@ def read_schematic(path, cell):
             break
     if body is None:
         raise CheckError(f"{path}: no subcircuit {cell}")
-    subcircuits = {line.split()[1].lower() for line in lines
-                   if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
+    subcircuits = {words[1].lower() for words in map(str.split, lines)
+                   if words[0].lower() == ".subckt" and len(words) > 1}
 
     devices = []
     for line in lines[body:]:
