@@ -708,97 +708,26 @@ The CM margin was 69.9 deg, and the sense step overshot 0.9 % against a band of 
 Results on the schematic
 ------------------------
 
-The schematic report collects the sign-off figures of both amplifiers beside the sizing's
-predictions, corner by corner, after each sign-off run. The table below takes the worst corner of
-each ``pfb_ota`` row from it, with the sizing's prediction for that corner. The sizing predicts
-the crossing code but not the steps, so the margin of ``trim_range`` is predicted from the crossing.
+The schematic report (``runs/schematic.md``, written by ``python3 runs/schematic.py`` after both
+sign-off runs) gives every row of both amplifiers at the seven corners of the specification, with
+the sizing's prediction for the same corner and its error. It also lists the crossings of
+``trim_sweep`` and ``unity_step`` per corner, every sample of ``mc_trimmed_gain`` with its kept code,
+and the least margin of ``mc_trim_margin`` at each of its six corners. Its per-corner tables take
+the corners of the specification, so the two that ``signoff/ota.toml`` adds (ss_1v62_125_rclow and
+sf_1v98_m40_rchigh) appear only under ``mc_trim_margin``. Sign-off judges every row at both, and
+the sizing makes no prediction there. The figures are kept in the report alone and are not
+repeated here.
 
-.. list-table:: Worst corner of each row of ``pfb_ota`` on the schematic, from ``signoff run
-   signoff/ota.toml`` at commit e54cf8f, collected by ``python3 runs/schematic.py``
-   :header-rows: 1
-
-   * - row
-     - limit
-     - worst
-     - where
-     - predicted there
-   * - ``supply_current``
-     - at most 1000 uA
-     - 380.2 uA
-     - ff_hot
-     - 336.4 uA
-   * - ``dc_gain``
-     - at least 70 dB
-     - 89.8 dB
-     - ss_hot
-     - 90.1 dB
-   * - ``gain_over_swing``
-     - at least 70 dB (stretch 90 dB)
-     - 85.6 dB
-     - ss_hot
-     - 90.0 dB
-   * - ``ugf``
-     - at least 100 MHz
-     - 143.0 MHz
-     - ss_1v62_125_rclow
-     - not predicted (143.2 MHz at ss_hot, predicted 129.8 MHz)
-   * - ``phase_margin``
-     - at least 60 deg
-     - 66.9 deg
-     - ss_cold
-     - 74.3 deg
-   * - ``cm_phase_margin``
-     - at least 45 deg
-     - 61.2 deg
-     - ss_1v62_125_rclow
-     - not predicted
-   * - ``trim_range``
-     - at least 4 codes
-     - 14.1 codes
-     - sf_1v98_m40_rchigh
-     - not predicted (17.9 codes at ss_cold, predicted 15.1)
-   * - ``unity_overshoot``
-     - at most 10 %
-     - 2.00 %
-     - ss_cold
-     - not predicted
-   * - ``unity_settles``
-     - at least 1
-     - 1
-     - every corner
-     - not predicted
-   * - ``unity_settles_rhp``
-     - at least 1
-     - 1
-     - every corner
-     - not predicted
-   * - ``mc_trimmed_gain``
-     - at least 70 dB
-     - 76.8 dB (sample 14)
-     - tt, 30 samples
-     - not predicted
-   * - ``mc_trim_margin`` (the project's row)
-     - at least 4 codes
-     - 10.74 codes (seed 30)
-     - sf_1v98_m40_rchigh, of 30 samples at each of six corners
-     - not predicted
-
-The sizing predicts the seven corners of the specification only, so the two crossings that stand
-as corners of ``signoff/ota.toml`` have no prediction. The crossing of ``trim_sweep`` lies between
-code 14.1 (sf_1v98_m40_rchigh) and 26.5 (ss_1v62_125_rclow), 17.9 (ss_cold) to 23.0 (ff_hot) over
-the seven corners, and ``unity_step`` finds the same crossing to the printed digits at every corner,
-with ``code_below`` equal to the kept code of ``loop_gain``. Every step past the crossing reads
-``sign_above = -1`` and settles, and the output common mode stays within 0.4 mV of VCM after every
-ramp and step. The sizing's crossing is furthest off at ss_hot, where it predicts 45.2 against
-19.2. These figures are those of the mended bias and the trim ends from the crossings (LSB
-IBIAS / 36). Before the mend (LSB IBIAS / 41, commit 3f8ea21) the crossings lay between code 14.6
-and 36.2 and the least gain over the swing was 90.3 dB (fs). At the first pass (LSB IBIAS / 52, in
-the sign-off run of the clean-clone CI at commit de0bee3) they lay between code 18.9 and 46.2, the
-least gain over the swing was 91.2 dB (sf), and sample 14 of ``mc_trimmed_gain`` kept no code.
+The report's first line names the commit whose sign-off runs it read. The copy in the repository
+was written at commit 2ef118a from the sign-off runs of the design at commit eb0185e. The DAC units
+went to L = 4 um after that, at commit e33b09e (see "DAC sweep"), and the report has not been
+written again from a sign-off run of that design.
 
 The two plots below come from ``PYTHONPATH=src python3 doc/plot_benches.py``, which runs
 ``loop_gain`` at tt and ss_hot through ``suction_gain.benches.run`` into ``build/bench-plots/``
-(together with the ``trim_sweep`` runs of the plot under "Trim sweep").
+(together with the ``trim_sweep`` runs of the plot under "Trim sweep"). They were drawn at commit
+b89d359, before the sizing counted the drawn core's wiring (sizing notes, "The wiring of the drawn
+core"), and have not been drawn again since.
 
 .. figure:: img/loop_gain_tt.png
 
