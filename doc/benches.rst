@@ -719,9 +719,8 @@ the sizing makes no prediction there. The figures are kept in the report alone a
 repeated here.
 
 The report's first line names the commit whose sign-off runs it read. The copy in the repository
-was written at commit 2ef118a from the sign-off runs of the design at commit eb0185e. The DAC units
-went to L = 4 um after that, at commit e33b09e (see "DAC sweep"), and the report has not been
-written again from a sign-off run of that design.
+was written by ``make test`` in the clean-clone CI run at commit 66c4746, whose sign-off runs give
+every figure in it.
 
 The two plots below come from ``PYTHONPATH=src python3 doc/plot_benches.py``, which runs
 ``loop_gain`` at tt and ss_hot through ``suction_gain.benches.run`` into ``build/bench-plots/``
