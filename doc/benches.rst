@@ -715,12 +715,8 @@ the sizing's prediction for the same corner and its error. It also lists the cro
 and the least margin of ``mc_trim_margin`` at each of its six corners. Its per-corner tables take
 the corners of the specification, so the two that ``signoff/ota.toml`` adds (ss_1v62_125_rclow and
 sf_1v98_m40_rchigh) appear only under ``mc_trim_margin``. Sign-off judges every row at both, and
-the sizing makes no prediction there. The figures are kept in the report alone and are not
-repeated here.
-
-The report's first line names the commit whose sign-off runs it read. The copy in the repository
-was written by ``make test`` in the clean-clone CI run at commit 66c4746, whose sign-off runs give
-every figure in it.
+the sizing makes no prediction there. The figures are kept in the report alone, whose first line
+names the commit of the sign-off runs it read.
 
 The two plots below come from ``PYTHONPATH=src python3 doc/plot_benches.py``, which runs
 ``loop_gain`` at tt and ss_hot through ``suction_gain.benches.run`` into ``build/bench-plots/``
